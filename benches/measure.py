@@ -1,0 +1,236 @@
+"""Figures of the Kutvane benches, computed from the tables that the decks write with wrdata."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
+from smallsignal import margins, tian  # noqa: E402
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A vector that appears in two columns is complex (real, imaginary).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {}
+    k = 0
+    while k < len(names):
+        name = names[k]
+        if k + 1 < len(names) and names[k + 1] == name:
+            columns[name.lower()] = data[:, k] + 1j * data[:, k + 1]
+            k += 2
+        else:
+            columns[name.lower()] = data[:, k]
+            k += 1
+    return columns
+
+
+def column(table, name, path="table"):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"{path}: no column {name}") from None
+
+
+def mean_between(time, value, start, stop):
+    """Time-weighted mean of a waveform between start and stop (trapezoids on its own points)."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def peak_to_peak(time, value, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.union1d(time[(time >= start) & (time <= stop)], [start, stop])
+    samples = np.interp(grid, time, value)
+    return float(samples.max() - samples.min())
+
+
+def settling_time(time, value, edge, hold, band, final_window=2e-6):
+    """Time from an edge until the waveform last enters a band of +-band around its own final value.
+
+    The final value is the mean over the last final_window of the hold.
+    """
+    final = mean_between(time, value, edge + hold - final_window, edge + hold)
+    inside = (time >= edge) & (time <= edge + hold)
+    t = time[inside]
+    error = np.abs(value[inside] - final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise MeasureError(f"edge at {edge:g} s: still outside the band at the end of the hold")
+    # interpolate the entry into the band between the last point outside and the next one
+    e0, e1 = error[last], error[last + 1]
+    fraction = (e0 - band) / (e0 - e1) if e0 != e1 else 0.0
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - edge)
+
+
+def ready_time(time, error, start, band):
+    """Time from start until |error| last enters the band, 0 if it never leaves it after start."""
+    after = time >= start
+    t = time[after]
+    e = np.abs(error[after])
+    if e[-1] > band:
+        raise MeasureError("output is outside the band at the end of the run")
+    outside = np.nonzero(e > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    fraction = (e[last] - band) / (e[last] - e[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def interpolate_log(freqs, values, at):
+    if not freqs[0] <= at <= freqs[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.exp(np.interp(np.log(at), np.log(freqs), np.log(values))))
+
+
+# BENCHES
+def bench_ac(folder):
+    outer = read_table(folder / "outer.dat")
+    freqs = column(outer, "frequency").real
+    gain = column(outer, "v(load)") / column(outer, "v(ref)")
+    voltage = read_table(folder / "inner_v.dat")
+    current = read_table(folder / "inner_i.dat")
+    loop = tian(column(voltage, "v(cmo)"), column(voltage, "i(vprobe)"),
+                column(current, "v(cmo)"), column(current, "i(vprobe)"))
+    figures = {}
+    outer_margins = margins(gain, freqs)
+    inner_margins = margins(loop, column(voltage, "frequency").real)
+    # past the sweep the phase is not known: a gain margin with no -180 degree crossing is the
+    # attenuation at the last frequency, a lower bound
+    for result, gain_curve in ((outer_margins, gain), (inner_margins, loop)):
+        if math.isinf(result["gm_db"]):
+            result["gm_db"] = float(-20 * np.log10(np.abs(gain_curve[-1])))
+    figures["gain_db"] = 20 * math.log10(abs(gain[0]))
+    figures["ugf_khz"] = outer_margins["ugf_hz"] / 1e3
+    figures["pm_deg"] = outer_margins["pm_deg"]
+    figures["gm_db"] = outer_margins["gm_db"]
+    figures["inner_ugf_mhz"] = inner_margins["ugf_hz"] / 1e6
+    figures["inner_pm_deg"] = inner_margins["pm_deg"]
+    figures["inner_gm_db"] = inner_margins["gm_db"]
+    return figures
+
+
+def bench_noise(folder):
+    table = read_table(folder / "noise.dat")
+    freqs = column(table, "frequency").real
+    density = column(table, "inoise_spectrum").real
+    return {"vn_100k_nv": interpolate_log(freqs, density, 100e3) * 1e9}
+
+
+# edges of the ring and settle decks: 0.55 to 0.65 V at 2 us, back at 22 us
+STEP_EDGES = (2e-6, 22e-6)
+
+
+def _steps(folder):
+    table = read_table(folder / "step.dat")
+    return column(table, "time").real, column(table, "v(load)").real, STEP_EDGES
+
+
+def bench_ring(folder, step=0.1, hold=20e-6, window=2e-6):
+    time, out, edges = _steps(folder)
+    worst = max(peak_to_peak(time, out, edge + hold - window, edge + hold) for edge in edges)
+    return {"residual_pct": 100 * worst / step}
+
+
+def bench_settle(folder, step=0.1, hold=20e-6):
+    time, out, edges = _steps(folder)
+    worst = max(settling_time(time, out, edge, hold, 1e-3 * step) for edge in edges)
+    return {"settle_us": worst * 1e6}
+
+
+def _final_error(folder, window=5e-6):
+    table = read_table(folder / "tran.dat")
+    time = column(table, "time").real
+    error = column(table, "v(load)").real - column(table, "v(ref)").real
+    return time, error, mean_between(time, error, time[-1] - window, time[-1])
+
+
+def bench_follower(folder):
+    _, _, error = _final_error(folder)
+    return {"error_mv": abs(error) * 1e3}
+
+
+def bench_offset(folder):
+    _, _, error = _final_error(folder)
+    return {"vos_mv": error * 1e3}
+
+
+def bench_supply(folder, window=5e-6):
+    table = read_table(folder / "tran.dat")
+    time = column(table, "time").real
+    current = -column(table, "i(vdd)").real
+    return {"idd_ua": mean_between(time, current, time[-1] - window, time[-1]) * 1e6}
+
+
+def bench_startup(folder, band=1e-3, window=5e-6):
+    table = read_table(folder / "tran.dat")
+    time = column(table, "time").real
+    error = column(table, "v(load)").real - column(table, "v(ref)").real
+    if "SIGNOFF_RAMP" not in os.environ:
+        raise MeasureError("SIGNOFF_RAMP is not set")
+    ramp = float(os.environ["SIGNOFF_RAMP"])
+    leak = mean_between(time, np.abs(column(table, "startup").real), time[-1] - window, time[-1])
+    branch = mean_between(time, np.abs(column(table, "branch").real), time[-1] - window, time[-1])
+    if branch <= 0:
+        raise MeasureError("bias branch carries no current")
+    return {"ready_us": ready_time(time, error, ramp, band) * 1e6, "leak_pct": 100 * leak / branch}
+
+
+BENCHES = {
+    "ac": bench_ac, "noise": bench_noise, "ring": bench_ring, "settle": bench_settle,
+    "follower": bench_follower, "offset": bench_offset, "supply": bench_supply, "startup": bench_startup,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print("usage: measure.py {" + ",".join(BENCHES) + "}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (MeasureError, ValueError, KeyError) as error:
+        print(f"measure.py {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure.py {argv[0]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

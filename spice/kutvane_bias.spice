@@ -1,0 +1,54 @@
+.subckt kutvane_bias vdd vss vbn vbp vbpc vbnc
+
+* BETA MULTIPLIER
+xmref bn_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} ; one UN, diode for vbn
+xmwide bp_raw bn_raw degen vss sg13_lv_nmos w=16u l=1u ng=4 as={(2*0.34u+0.38u)*4u} ad={2*0.38u*4u} ps={4*(4u+0.34u)+2*(4u+0.38u)} pd={4*(4u+0.38u)} ; four UN fingers, K = 4
+xrdegen degen vss vss rppd w=1u l=54.85u ; 14.3 kOhm, sets 5 uA at tt
+xmmirror bn_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP
+xmpdiode bp_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP, diode for vbp
+
+* PMOS CASCODE BIAS
+* The drop across xrshift is copied onto the fold sources as their Vsd, because the
+* replica and the stage cascodes run at the same density with the same source-bulk voltage.
+xrshift vdd shift vss rppd w=1u l=225u ; 58.5 kOhm, fold source Vsd
+xmpcrep bpc_raw bpc_raw shift vdd sg13_lv_pmos w=10u l=0.5u ng=1 as={10u*0.34u} ad={10u*0.34u} ps={2*(10u+0.34u)} pd={2*(10u+0.34u)} ; one UPC, replica of the cascodes
+xmpcsink bpc_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} ; one UN sink
+
+* NMOS CASCODE BIAS
+* Same scheme as above: the drop across xrtail becomes the Vds of the mirror devices.
+xmncsource bnc_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP source
+xmncrep bnc_raw bnc_raw tail vss sg13_lv_nmos w=5u l=0.5u ng=1 as={5u*0.34u} ad={5u*0.34u} ps={2*(5u+0.34u)} pd={2*(5u+0.34u)} ; one UNC, replica of the cascodes
+xrtail tail vss vss rppd w=1u l=212u ; 55 kOhm, mirror Vds
+
+* START-UP
+* xmstart has its source on bn_raw, so once the core runs its Vgs is about -0.3 V
+* and its leakage stays in the pA range even at 105 C.
+xmpull start_gate vss vdd vdd sg13_lv_pmos w=0.15u l=30u ng=1 as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)} ; weak pull-up, under 0.35 uA
+xmsense start_gate bn_raw vss vss sg13_lv_nmos w=1u l=1u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} ; quarter UN, outpulls xmpull when running
+xmstart bp_raw start_gate bn_raw vss sg13_lv_nmos w=0.5u l=4u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} ; small injector, long for low leakage
+
+* OUTPUT FILTERS
+* 100 kOhm with 15 pF, corner near 100 kHz
+xrfiltern bn_raw vbn vss rppd w=1u l=385u
+xcfiltern vbn vss cap_cmim w=100u l=100u
+xrfilterp bp_raw vbp vss rppd w=1u l=385u
+xcfilterp vbp vdd cap_cmim w=100u l=100u
+xrfilterpc bpc_raw vbpc vss rppd w=1u l=385u
+xcfilterpc vbpc vdd cap_cmim w=100u l=100u
+xrfilternc bnc_raw vbnc vss rppd w=1u l=385u
+xcfilternc vbnc vss cap_cmim w=100u l=100u
+
+* WIRE LOADS
+Cw_bn_raw bn_raw vss 5f ; wire estimate
+Cw_bp_raw bp_raw vss 5f ; wire estimate
+Cw_degen degen vss 2f ; wire estimate
+Cw_shift shift vss 2f ; wire estimate
+Cw_bpc_raw bpc_raw vss 3f ; wire estimate
+Cw_tail tail vss 2f ; wire estimate
+Cw_bnc_raw bnc_raw vss 3f ; wire estimate
+Cw_start_gate start_gate vss 2f ; wire estimate
+Cw_vbn vbn vss 20f ; wire estimate
+Cw_vbp vbp vss 20f ; wire estimate
+Cw_vbpc vbpc vss 20f ; wire estimate
+Cw_vbnc vbnc vss 20f ; wire estimate
+.ends kutvane_bias

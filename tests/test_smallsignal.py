@@ -1,0 +1,109 @@
+import json
+import math
+import sys
+from dataclasses import asdict, replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
+import smallsignal as ss  # noqa: E402
+
+# chosen point of the compensation, typical corner
+CHOSEN = ss.Point()
+
+
+def dc_gain_by_hand(p):
+    stage1 = p.gm1 * p.gmb / (p.gmb + p.gfold) / p.g1
+    later = (p.gmf + p.gm2 * p.gm2 * p.gm3 / (p.g2 * p.gm12)) / p.g3
+    return stage1 * later
+
+
+def test_dc_gain_matches_hand_value():
+    # 300u * 1m / 1.02m / 50n = 5882; (480u + 120u^2 * 600u / (40u * 150u)) / 24u = 80
+    result = ss.evaluate(replace(CHOSEN, cload=500e-12))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(5882.35 * 80.0), abs=0.01)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(dc_gain_by_hand(CHOSEN)), abs=0.01)
+
+
+def test_unity_gain_frequency_is_the_miller_integrator():
+    # above the dominant pole the output follows gm1 vd / (s Cm): 300u / (2 pi 40p) = 1.194 MHz
+    result = ss.evaluate(replace(CHOSEN, cload=500e-12))
+    assert result["ugf_khz"] == pytest.approx(1193.7, rel=0.03)
+
+
+def test_factor_of_two_in_cm_halves_the_unity_gain_frequency():
+    single = ss.evaluate(replace(CHOSEN, cload=500e-12))["ugf_khz"]
+    double = ss.evaluate(replace(CHOSEN, cm=80e-12, cload=500e-12))["ugf_khz"]
+    assert double == pytest.approx(single / 2, rel=0.05)
+    assert double != pytest.approx(1193.7, rel=0.2)
+
+
+def test_gm2_and_gm3_swapped_moves_the_gain():
+    swapped = replace(CHOSEN, gm2=CHOSEN.gm3, gm3=CHOSEN.gm2)
+    right = ss.evaluate(replace(CHOSEN, cload=500e-12))["gain_db"]
+    wrong = ss.evaluate(replace(swapped, cload=500e-12))["gain_db"]
+    assert abs(wrong - right) > 3.0
+    assert wrong == pytest.approx(20 * math.log10(dc_gain_by_hand(swapped)), abs=0.01)
+
+
+def test_chosen_point_is_stable_over_the_spread():
+    summary = ss.worst(CHOSEN)
+    assert summary["stable"]
+    assert summary["pm_deg"] > 55 and summary["gm_db"] > 10
+    assert summary["inner_pm_deg"] > 55 and summary["inner_gm_db"] > 10
+
+
+def test_first_cut_without_damping_is_unstable():
+    # the plain first cut of the plan: a grounded capacitor at v1 and a high stage-2 gain
+    first_cut = replace(ss.Point(), cm=10e-12, r1=0.0, c1r=0.0, g2=6e-6)
+    for load in (100e-12, 500e-12):
+        result = ss.evaluate(replace(first_cut, cload=load))
+        assert result["open_max_real_hz"] > 0
+        # the outer loop alone still reads a healthy phase margin
+        assert result["pm_deg"] > 55
+
+
+def test_margins_of_known_loops():
+    freqs = np.logspace(-3, 3, 6001)
+    s = 2j * np.pi * freqs
+    # integrator with a pole at its own crossover: x^2 (1 + x^2) = 1, x = 0.786, PM = 90 - atan(x)
+    loop = 1.0 / (s / (2 * np.pi)) / (1 + s / (2 * np.pi))
+    result = ss.margins(loop, freqs)
+    assert result["ugf_hz"] == pytest.approx(0.786, rel=0.002)
+    assert result["pm_deg"] == pytest.approx(51.83, abs=0.05)
+    # three equal poles, gain 4: -180 degrees at sqrt(3), |T| = 4 / 8
+    loop = 4.0 / (1 + s / (2 * np.pi)) ** 3
+    result = ss.margins(loop, freqs)
+    assert result["gm_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+
+
+def test_tian_returns_the_unilateral_return_ratio():
+    rng = np.random.default_rng(7)
+    y11, y12, y22 = rng.normal(size=3) + 1j * rng.normal(size=3)
+    total = y11 + y12 + y22
+    # voltage run and current run of the probe, with the current counted from load side to driver
+    v_voltage, i_voltage = y11 / total, -y11 * y22 / total
+    v_current, i_current = 1 / total, (y11 + y12) / total
+    assert ss.tian(v_voltage, i_voltage, v_current, i_current) == pytest.approx(y12 / (y11 + y22))
+
+
+def test_missing_input_fails(tmp_path):
+    values = asdict(CHOSEN)
+    del values["cm"]
+    with pytest.raises(KeyError, match="cm"):
+        ss.Point.from_dict(values)
+    point_file = tmp_path / "point.json"
+    point_file.write_text(json.dumps(values))
+    with pytest.raises(KeyError):
+        ss.main(["--point", str(point_file)])
+    with pytest.raises(FileNotFoundError):
+        ss.main(["--point", str(tmp_path / "absent.json")])
+
+
+def test_garbled_input_fails():
+    values = asdict(CHOSEN)
+    values["gm1"] = -1.0
+    with pytest.raises(ValueError):
+        ss.Point.from_dict(values)
