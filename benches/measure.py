@@ -55,18 +55,23 @@ def column(table, name, path="table"):
         raise MeasureError(f"{path}: no column {name}") from None
 
 
+def _window(time, start, stop, slack=1e-12):
+    """A window inside the run; ends within a picosecond of the run's ends are moved onto them."""
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    return max(start, time[0]), min(stop, time[-1])
+
+
 def mean_between(time, value, start, stop):
     """Time-weighted mean of a waveform between start and stop (trapezoids on its own points)."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    start, stop = _window(time, start, stop)
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
     samples = np.interp(grid, time, value)
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
 def peak_to_peak(time, value, start, stop):
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    start, stop = _window(time, start, stop)
     grid = np.union1d(time[(time >= start) & (time <= stop)], [start, stop])
     samples = np.interp(grid, time, value)
     return float(samples.max() - samples.min())

@@ -2,7 +2,7 @@
 
 * INPUT PAIR
 * Side A (inp) drains into cbuf, side B (inn) into fold.
-XM1A cbuf inp tail vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; weak inversion for gm/Id near 20, 40 um2
+XM1A cbuf inp tail vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; 40 um2, weak inversion at 15 uA
 XM1B fold inn tail vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; matched to XM1A
 
 * TAIL

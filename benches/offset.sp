@@ -1,0 +1,17 @@
+Kutvane offset from power-up, mismatch samples
+.include spice/kutvane.spice
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vref src 0 dc 0.6
+Rsrc src ref 1k
+xdut vdd 0 ref load out kutvane
+Cload load 0 500p
+
+.option method=gear reltol=1e-5
+.control
+save v(load) v(ref) i(vdd)
+tran 20n 100u
+set wr_singlescale
+set wr_vecnames
+wrdata tran.dat v(load) v(ref) i(vdd)
+.endc
+.end

@@ -1,0 +1,18 @@
+Kutvane late ringing after 100 mV steps
+.include spice/kutvane.spice
+Vdd vdd 0 {vdd}
+Vref src 0 pwl(0 0.55 2u 0.55 2.01u 0.65 22u 0.65 22.01u 0.55)
+Rsrc src ref 1k
+xdut vdd 0 ref load out kutvane
+Rwire out load 10
+Cload load 0 {cload}
+
+.option method=gear reltol=1e-5
+.control
+save v(load)
+tran 10n 42u
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(load)
+.endc
+.end

@@ -1,0 +1,5 @@
+* Kutvane reference buffer
+.subckt kutvane vdd vss ref sense out
+xbias vdd vss vbn vbp vbpc vbnc kutvane_bias
+xcore vdd vss ref sense out out vbn vbp vbpc vbnc kutvane_core
+.ends kutvane
