@@ -15,10 +15,10 @@ xmpcrep bpc_raw bpc_raw shift vdd sg13_lv_pmos w=10u l=0.5u ng=1 as={10u*0.34u} 
 xmpcsink bpc_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} ; one UN sink
 
 * NMOS CASCODE BIAS
-* Same scheme as above: the drop across xrtail becomes the Vds of the mirror devices.
+* xmncrep stands on xmntail, a long NMOS held in triode by vbnc; its Vds sets the Vds of the mirror devices.
 xmncsource bnc_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP source
 xmncrep bnc_raw bnc_raw tail vss sg13_lv_nmos w=5u l=0.5u ng=1 as={5u*0.34u} ad={5u*0.34u} ps={2*(5u+0.34u)} pd={2*(5u+0.34u)} ; one UNC, replica of the cascodes
-xrtail tail vss vss rppd w=1u l=212u ; 55 kOhm, mirror Vds
+xmntail tail bnc_raw vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} ; triode replica of XM6 under vbnc: its Vds becomes the Vds of the mirror devices and follows their threshold
 
 * START-UP
 * xmstart has its source on bn_raw, so once the core runs its Vgs is about -0.3 V
