@@ -18,7 +18,7 @@ xmpcsink bpc_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u
 * xmncrep stands on xmntail, a long NMOS held in triode by vbnc; its Vds sets the Vds of the mirror devices.
 xmncsource bnc_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP source
 xmncrep bnc_raw bnc_raw tail vss sg13_lv_nmos w=5u l=0.5u ng=1 as={5u*0.34u} ad={5u*0.34u} ps={2*(5u+0.34u)} pd={2*(5u+0.34u)} ; one UNC, replica of the cascodes
-xmntail tail bnc_raw vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} ; triode replica of XM6 under vbnc: its Vds becomes the Vds of the mirror devices and follows their threshold
+xmntail tail bnc_raw vss vss sg13_lv_nmos w=0.3u l=1.3u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} ; triode replica of XM6 under vbnc: its Vds becomes the Vds of the mirror devices and follows their threshold
 
 * START-UP
 * xmstart has its source on bn_raw, so once the core runs its Vgs is about -0.3 V

@@ -21,8 +21,8 @@ XM4B mirror vbpc fold vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.
 * Wide-swing connection: the mirror gates hang on the drain of the diode-side cascode.
 XM5A v1 vbnc lower_a vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u   ; 10 UNC, 50 uA
 XM5B mirror vbnc lower_b vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u   ; 10 UNC, 50 uA
-XM6A lower_a mirror vss vss sg13_lv_nmos w=3u l=0.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u   ; 50 uA; short L for a high Vgs - Vdsat, so XM5B on the diode side stays saturated
-XM6B lower_b mirror vss vss sg13_lv_nmos w=3u l=0.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u   ; matched to XM6A, diode side
+XM6A lower_a mirror vss vss sg13_lv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u   ; 50 uA; W/L of 5 puts Vgs - Vdsat high enough that XM5B on the diode side stays saturated, L of 2u keeps its flicker noise low
+XM6B lower_b mirror vss vss sg13_lv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u   ; matched to XM6A, diode side
 
 * WIRING
 Cw_cbuf cbuf vss 20f   ; wire estimate
