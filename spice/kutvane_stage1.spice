@@ -9,8 +9,8 @@ XM1B fold inn tail vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u p
 XM2 tail vbn vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u   ; 6 UN, 30 uA
 
 * FOLD SOURCES
-XM3A cbuf vbp vdd vdd sg13_lv_pmos w=78u l=2u ng=13 as=15.72p ad=15.72p ps=89.24u pd=89.24u   ; 13 UP, 65 uA
-XM3B fold vbp vdd vdd sg13_lv_pmos w=78u l=2u ng=13 as=15.72p ad=15.72p ps=89.24u pd=89.24u   ; 13 UP, 65 uA
+XM3A cbuf vbp vdd vdd sg13_lv_pmos w=117u l=3u ng=13 as=23.58p ad=23.58p ps=131.24u pd=131.24u   ; 65 uA at the UP density, L of 3u for low flicker noise
+XM3B fold vbp vdd vdd sg13_lv_pmos w=117u l=3u ng=13 as=23.58p ad=23.58p ps=131.24u pd=131.24u   ; 65 uA at the UP density, L of 3u for low flicker noise
 
 * PMOS CASCODES
 * XM4A is the current buffer of the compensation, so cbuf stays a low-impedance node.
