@@ -6,8 +6,9 @@ Rsrc src ref 1k
 xbias vdd 0 vbn vbp vbpc vbnc kutvane_bias
 xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc kutvane_core
 
-* shared net: wire of the datasheet's largest resistance, then the decoupling
-Rwire out load 10
+* shared net: wire from the pin to the sensed load, then the decoupling
+.param rwire=100  ; largest wire resistance that the datasheet allows
+Rwire out load {rwire}
 Cload load 0 {cload}
 
 * outer loop closed at DC only

@@ -4,10 +4,14 @@ Vdd vdd 0 {vdd}
 Vref src 0 dc 0.6 ac 1
 Rsrc src ref 1k
 xdut vdd 0 ref load out kutvane
-Rwire out load 10
+.param rwire=100  ; largest wire resistance from the pin to the sensed load that the datasheet allows
+Rwire out load {rwire}
 Cload load 0 500p
 
 .option method=gear
+* start the operating-point search at the follower's own output: from zero, the search at ff_cold
+* with 100 Ohm of wire ended on a non-physical point (vbnc at -1.6e14 V)
+.nodeset v(load)=0.6 v(out)=0.6
 .control
 op
 noise v(load) vref dec 20 1k 10meg

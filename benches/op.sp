@@ -8,7 +8,8 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 Vref src 0 dc {vref}
 Rsrc src ref 1k
 xdut vdd 0 ref load out kutvane
-Rwire out load 10   ; wire from the pin to the sensed load
+.param rwire=100  ; largest wire resistance from the pin to the sensed load that the datasheet allows
+Rwire out load {rwire}
 Cload load 0 500p
 
 .option method=gear reltol=1e-5

@@ -4,7 +4,8 @@ Vdd vdd 0 {vdd}
 Vref src 0 pwl(0 0.55 2u 0.55 2.01u 0.65 22u 0.65 22.01u 0.55)
 Rsrc src ref 1k
 xdut vdd 0 ref load out kutvane
-Rwire out load 10
+.param rwire=100  ; largest wire resistance from the pin to the sensed load that the datasheet allows
+Rwire out load {rwire}
 Cload load 0 {cload}
 
 .option method=gear reltol=1e-5
