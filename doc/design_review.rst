@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it; each finding
+came with a failing case. This table keeps the findings and says what covers each one here.
+Figures come from ``signoff run signoff/kutvane.toml`` on the schematic netlists at every
+corner, unless a row says otherwise. Parts named "not built" are on the pending list
+(signoff/pending) and are printed by CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered here by
+   * - R1
+     - gmb below gm1 puts the first zero under the crossover: at tt, gmb 200 uA/V against
+       gm1 300 uA/V, the loop gain shelves above z1 and crosses over on unsized poles.
+     - fatal
+     - gmb planned at 1 mA/V, 3.3 gm1 (PMOS cascodes at 50 uA each), from the small-signal
+       model.
+     - Rows phase_margin (worst 58.3 deg, ff_hot, 500 pF) and gain_margin (worst 33.3 dB)
+       at both loads and every corner, and settling (worst 1.36 us). gmb / gm1 at each
+       corner is for the design note, not built.
+   * - R2
+     - Eq. (2) puts Cm out of range, and the inner loop is underdamped at 100 pF.
+     - serious
+     - Cm chosen by a sweep of the small-signal model over both loads with gm +/- 25 % and
+       Cm +/- 20 %: 40 pF with a series 5 kOhm, 5 pF damping branch at v1 (not in series
+       with Cm).
+     - The sweep table in "Design failures", section "Inner loop unstable without a
+       damped pole at v1"; ac rows at 100 pF and 500 pF at every corner.
+   * - R3
+     - Fold-source and mirror noise is twice its budget at ss_hot.
+     - serious
+     - Fold sources at low gm/Id with L of 3u, mirror at L of 2u.
+     - noise_100k at every corner: worst 38.19 nV/rtHz at ss_hot, 30.70 at tt.
+   * - R4
+     - The offset budget is understated once the mirror carries the cascode current.
+     - minor, serious after R1
+     - Input pair 40 um2 each, mirror 20 um2, fold sources 351 um2, each its own instance
+       with ng fingers.
+     - offset_sigma, 30 fixed-seed samples at tt: 1.65 mV. The 300-sample run outside CI
+       has no make target yet.
+   * - R5
+     - v1 at ff_hot drops the mirror cascode into triode.
+     - serious
+     - v1 held between 0.40 and 0.60 V (M10 at L of 1u); a triode NMOS replica biases the
+       cascodes. Still open at the hot corners and ff_cold: at ff_hot v1 leaves 6 mV over
+       the two Vdsat; four attempts are in "Design failures", section "Mirror headroom at
+       the hot and fast corners".
+     - Project rows v1_window (0.439 to 0.544 V, met), saturation (-75.6 mV at ff_hot,
+       missed, pending) and op_error; dc_gain (78.10 dB at ff_hot, missed, pending).
+   * - R6
+     - The start-up figure is negative on the 1 ms ramp, and the branch's turn-off is never
+       checked.
+     - serious
+     - ready_us runs from full supply to the last entry into the 1 mV band, 0 if already in
+       band; the start-up injector's source sits on bn_raw so it is reverse-biased once the
+       bias runs.
+     - Rows startup (worst 14.2 us, ss_hot, 10 us ramp) and startup_off (worst 4.1e-5 %),
+       both ramps, every corner; measurement test test_ready_time_counts_from_full_supply.
+   * - R7
+     - The settling step runs outside the checked window, and the band centre is undefined.
+     - minor
+     - Band centred on each edge's own final value (mean over the last 2 us of a 20 us
+       hold); op rows read 0.55 and 0.65 V.
+     - settling at every corner; measurement tests test_settle_band_follows_each_edge_final_value
+       and test_settle_picks_the_slower_edge_in_either_order; op bench at both ends.
+   * - R8
+     - The inner loop (v1, out, Cm, cbuf) is unstable for every planned Cm while the outer
+       loop reads a healthy margin.
+     - fatal
+     - Compensation sized on the small-signal model of the core first; damping
+       branch at v1.
+     - Model tests test_first_cut_without_damping_is_unstable and
+       test_chosen_point_is_stable_over_the_spread; project rows inner_phase_margin (worst
+       71.6 deg) and inner_gain_margin (worst 22.4 dB), broken at the Cm plate cmo.
+   * - R9
+     - 100 pF, not 500 pF, is the inner loop's hard load.
+     - serious
+     - Every stability figure runs at both loads.
+     - phase_margin, gain_margin, stability_step and the inner-loop rows at 100 pF and
+       500 pF at every corner.
+   * - R10
+     - The planned stability evidence passes an oscillating amplifier.
+     - serious
+     - The ac bench also breaks the inner loop; stability_step holds late ringing.
+     - stability_step (worst 1.3e-5 %), the inner-loop rows; the closed-loop pole check of
+       the design note is not built (the small-signal model prints the largest real part of its closed-loop poles).
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with no simulation, raised three cases.
+Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered here by
+   * - S1
+     - Cm is drawn inside the core with no port on either plate, so the extracted core
+       could not have its inner loop broken, and no row read its margins.
+     - The output-side plate of Cm is the core port cmo, tied to out in kutvane; the ac
+       bench breaks the inner loop there.
+     - Project rows inner_phase_margin and inner_gain_margin at both loads and both wire
+       ends; on the extracted core once the core is drawn (pending drawn_core).
+   * - S2
+     - Sense tied to out at the load puts the wire resistance inside the loop, and every
+       bench used none: 100 Ohm into 500 pF costs tens of degrees of phase margin.
+     - The largest wire from the pin to the sensed load is 100 Ohm; every bench runs with
+       100 Ohm, and the short-wire rows with 1 Ohm. With 150 Ohm the worst phase margin is
+       52.8 deg (ff_hot, 500 pF), so the case was real.
+     - phase_margin at 100 Ohm (worst 58.3 deg), short_wire_phase_margin (worst 76.2 deg),
+       short_wire_gain_margin, short_wire_step, short_wire_settling; the rule goes into the
+       datasheet, not built (pending datasheet).
+   * - S3
+     - The model's bench has no train of client charge kicks, so a model with a stiff
+       output would pass both model rows.
+     - The model gets a loaded electrical output with a fitted output impedance; its bench
+       runs the 1 ms kick train, prints the worst remaining error before the next kick,
+       and checks one kick against the transistors.
+     - Not built: pending row verilog_a_model carries the rule.
