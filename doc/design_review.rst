@@ -52,7 +52,7 @@ First review
      - v1 at ff_hot drops the mirror cascode into triode.
      - serious
      - v1 held between 0.40 and 0.60 V (M10 at L of 1u); a triode NMOS replica biases the
-       cascodes. Still open at the hot corners and ff_cold: at ff_hot v1 leaves 6 mV over
+       cascodes. Still open at the hot corners and ff_cold: at ff_hot v1 (0.496 V, ``signoff sim signoff/kutvane.toml op --corner ff_hot``) leaves about 6 mV over
        the two Vdsat; four attempts are in "Design failures", section "Mirror headroom at
        the hot and fast corners".
      - Project rows v1_window (0.439 to 0.544 V, met), saturation (-75.6 mV at ff_hot,
@@ -121,7 +121,8 @@ Each held for the plan.
        bench used none: 100 Ohm into 500 pF costs tens of degrees of phase margin.
      - The largest wire from the pin to the sensed load is 100 Ohm; every bench runs with
        100 Ohm, and the short-wire rows with 1 Ohm. With 150 Ohm the worst phase margin is
-       52.8 deg (ff_hot, 500 pF), so the case was real.
+       52.8 deg (ff_hot, 500 pF; ``signoff sim signoff/kutvane.toml ac --at
+       rwire=50,100,150``, schematic), so the case was real.
      - phase_margin at 100 Ohm (worst 58.3 deg), short_wire_phase_margin (worst 76.2 deg),
        short_wire_gain_margin, short_wire_step, short_wire_settling; the rule goes into the
        datasheet, not built (pending datasheet).

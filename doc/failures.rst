@@ -104,9 +104,11 @@ Symptom
   at 0.65 V, and DC gain 78.10 dB at ff_hot (90.5 dB at tt). XM5B reads -4.5 mV at ss_hot
   and XM5A 42.8 mV at ff_cold.
 Cause
-  The design review's finding R5. At ff_hot v1, the Vgs of M10, is 0.497 V; XM6A has a
-  threshold of 0.129 V, Vgs 0.499 V and Vdsat 0.328 V, and XM5A needs 0.163 V, which leaves
-  6 mV against the 100 mV that two 50 mV margins need. v1 can't move up: at ss_hot and
+  The design review's finding R5. At ff_hot v1, the Vgs of M10, is 0.496 V (op bench,
+  ref 0.55 V); XM6A has a threshold of 0.129 V, Vgs 0.499 V and Vdsat 0.328 V, and XM5A
+  needs 0.163 V (PSP vth, vdss of the two devices, read from the same op deck at ff_hot,
+  ref 0.55 V, with those vectors saved while debugging), which leaves about 6 mV against
+  the 100 mV that two 50 mV margins need. v1 can't move up: at ss_hot and
   1.08 V the PMOS stack above it already has only 91 mV (XM3) and 51 mV (XM4A) of margin
   with the fold node at 0.753 V.
 Attempts
@@ -122,7 +124,9 @@ Attempts
 Status
   Open and listed in signoff/pending with the figures of the last full run.
 Run
-  ``signoff sim signoff/kutvane.toml op`` at each corner, and ``signoff run signoff/kutvane.toml``.
+  ``signoff sim signoff/kutvane.toml op --corner ff_hot`` (v1 0.496 V and 0.495 V,
+  sat_min_mv -74.2 and -75.6 at ref 0.55 and 0.65 V, weakest device s1_m5a), the op bench
+  at the other corners, and ``signoff run signoff/kutvane.toml``.
 
 Noise bench started from a non-physical operating point
 -------------------------------------------------------
@@ -155,5 +159,6 @@ Fix
   short_wire_* and the inner-loop rows also read 1 Ohm, where the gain margins are
   smallest. The datasheet, not built yet, carries the rule (pending row datasheet).
 Run
-  ``signoff sim signoff/kutvane.toml ac --corner tt --at rwire=10,50,100,200,300,500`` and
-  ``signoff sim signoff/kutvane.toml ac --at rwire=50,100,150``.
+  ``signoff sim signoff/kutvane.toml ac --corner tt --at rwire=10,50,100,200,300,500``,
+  ``signoff sim signoff/kutvane.toml ac --corner tt --at rwire=1,100`` (the 1 Ohm figure)
+  and ``signoff sim signoff/kutvane.toml ac --at rwire=50,100,150`` (every corner).

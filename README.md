@@ -39,7 +39,8 @@ list of what is open is signoff/pending, which CI prints.
 
 Use: tie sense to out at the load, so the drop along the shared net is inside the loop,
 through no more than 100 Ohm of wire from the out pin to that point. With 150 Ohm the
-phase margin into 500 pF falls to 52.8 degrees at ff_hot ("Design failures", section
+phase margin into 500 pF falls to 52.8 degrees at ff_hot (`signoff sim
+signoff/kutvane.toml ac --at rwire=50,100,150`, schematic; "Design failures", section
 "Phase margin lost to the wire from the pin to the sensed load"). cmo, the output-side
 plate of Cm, is tied to out inside kutvane; it is a core port only so the ac bench can
 break the inner loop.
