@@ -11,14 +11,15 @@ xmpdiode bp_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*
 * The drop across xrshift is copied onto the fold sources as their Vsd, because the
 * replica and the stage cascodes run at the same density with the same source-bulk voltage.
 xrshift vdd shift vss rppd w=1u l=225u ; 58.5 kOhm, fold source Vsd
-xmpcrep bpc_raw bpc_raw shift vdd sg13_lv_pmos w=10u l=0.5u ng=1 as={10u*0.34u} ad={10u*0.34u} ps={2*(10u+0.34u)} pd={2*(10u+0.34u)} ; one UPC, replica of the cascodes
+xmpcrep bpc_raw bpc_raw shift vdd sg13_lv_pmos w=12.5u l=0.5u ng=1 as={12.5u*0.34u} ad={12.5u*0.34u} ps={2*(12.5u+0.34u)} pd={2*(12.5u+0.34u)} ; one UPC, replica of the cascodes
 xmpcsink bpc_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} ; one UN sink
 
 * NMOS CASCODE BIAS
-* xmncrep stands on xmntail, a long NMOS held in triode by vbnc; its Vds sets the Vds of the mirror devices.
+* xmncrep is one unit of the mirror cascode at its own density, so the mirror devices see the drop
+* across xrncbias as their Vds.
 xmncsource bnc_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP source
-xmncrep bnc_raw bnc_raw tail vss sg13_lv_nmos w=5u l=0.5u ng=1 as={5u*0.34u} ad={5u*0.34u} ps={2*(5u+0.34u)} pd={2*(5u+0.34u)} ; one UNC, replica of the cascodes
-xmntail tail bnc_raw vss vss sg13_lv_nmos w=0.3u l=1.3u ng=1 as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)} ; triode replica of XM6 under vbnc: its Vds becomes the Vds of the mirror devices and follows their threshold
+xmncrep bnc_raw bnc_raw ncbias vss sg13_lv_nmos w=1.8u l=0.18u ng=1 as={1.8u*0.34u} ad={1.8u*0.34u} ps={2*(1.8u+0.34u)} pd={2*(1.8u+0.34u)} ; one UNC
+xrncbias ncbias vss vss rppd w=1u l=88.5u ; 23 kOhm
 
 * START-UP
 * xmstart has its source on bn_raw, so once the core runs its Vgs is about -0.3 V
@@ -44,7 +45,6 @@ Cw_bp_raw bp_raw vss 5f ; wire estimate
 Cw_degen degen vss 2f ; wire estimate
 Cw_shift shift vss 2f ; wire estimate
 Cw_bpc_raw bpc_raw vss 3f ; wire estimate
-Cw_tail tail vss 2f ; wire estimate
 Cw_bnc_raw bnc_raw vss 3f ; wire estimate
 Cw_start_gate start_gate vss 2f ; wire estimate
 Cw_vbn vbn vss 20f ; wire estimate

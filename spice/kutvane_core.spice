@@ -7,13 +7,17 @@ xstage2 vdd vss v1 v2 vbp kutvane_stage2
 xstage3 vdd vss v1 v2 out kutvane_stage3
 
 * MILLER CAPACITOR
-* Cm = 40 pF as four 10 pF plates. The bottom plates face cmo, the low-impedance side, so their
-* substrate capacitance stays off cbuf. cmo is a port of its own so that the inner loop can be
-* broken there on the extracted core.
-XCm1 cbuf cmo cap_cmim w=81.6u l=81.6u
-XCm2 cbuf cmo cap_cmim w=81.6u l=81.6u
-XCm3 cbuf cmo cap_cmim w=81.6u l=81.6u
-XCm4 cbuf cmo cap_cmim w=81.6u l=81.6u
+* Cm = 40 pF as eight 5 pF plates, because one cap_cmim may hold at most 5625 um2 (rule MIM.g).
+* The bottom plates face cmo, the low-impedance side, so their substrate capacitance stays off cbuf.
+* cmo is a port of its own so that the inner loop can be broken there on the extracted core.
+XCm1 cbuf cmo cap_cmim w=57.7u l=57.7u
+XCm2 cbuf cmo cap_cmim w=57.7u l=57.7u
+XCm3 cbuf cmo cap_cmim w=57.7u l=57.7u
+XCm4 cbuf cmo cap_cmim w=57.7u l=57.7u
+XCm5 cbuf cmo cap_cmim w=57.7u l=57.7u
+XCm6 cbuf cmo cap_cmim w=57.7u l=57.7u
+XCm7 cbuf cmo cap_cmim w=57.7u l=57.7u
+XCm8 cbuf cmo cap_cmim w=57.7u l=57.7u
 
 * V1 DAMPING
 * Makes v1 resistive above 6 MHz, so the inner loop (v1, out, Cm, cbuf) crosses over with one
@@ -21,11 +25,4 @@ XCm4 cbuf cmo cap_cmim w=81.6u l=81.6u
 XR1 v1 v1r vss rppd w=1u l=19u
 XC1 v1r vss cap_cmim w=57.7u l=57.7u
 
-* WIRE ESTIMATES
-Cw_cbuf cbuf vss 20f
-Cw_cmo cmo vss 300f
-Cw_v1 v1 vss 15f
-Cw_v1r v1r vss 60f
-Cw_v2 v2 vss 10f
-Cw_out out vss 30f
 .ends kutvane_core

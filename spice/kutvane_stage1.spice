@@ -14,23 +14,21 @@ XM3B fold vbp vdd vdd sg13_lv_pmos w=117u l=3u ng=13 as=23.58p ad=23.58p ps=131.
 
 * PMOS CASCODES
 * XM4A is the current buffer of the compensation, so cbuf stays a low-impedance node.
-XM4A v1 vbpc cbuf vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u   ; 10 UPC, 50 uA
-XM4B mirror vbpc fold vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u   ; 10 UPC, 50 uA
+XM4A v1 vbpc cbuf vdd sg13_lv_pmos w=125u l=0.5u ng=10 as=27.5p ad=23.75p ps=154.4u pd=128.8u   ; 10 UPC, 50 uA, weak inversion for a low Vdsat
+XM4B mirror vbpc fold vdd sg13_lv_pmos w=125u l=0.5u ng=10 as=27.5p ad=23.75p ps=154.4u pd=128.8u   ; 10 UPC, 50 uA
 
 * NMOS CASCODED MIRROR
-* Wide-swing connection: the mirror gates hang on the drain of the diode-side cascode.
-XM5A v1 vbnc lower_a vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u   ; 10 UNC, 50 uA
-XM5B mirror vbnc lower_b vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u   ; 10 UNC, 50 uA
-XM6A lower_a mirror vss vss sg13_lv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u   ; 50 uA; W/L of 5 puts Vgs - Vdsat high enough that XM5B on the diode side stays saturated, L of 2u keeps its flicker noise low
-XM6B lower_b mirror vss vss sg13_lv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u   ; matched to XM6A, diode side
-
-* WIRING
-Cw_cbuf cbuf vss 20f   ; wire estimate
-Cw_fold fold vss 15f   ; wire estimate
-Cw_tail tail vss 10f   ; wire estimate
-Cw_mirror mirror vss 20f   ; wire estimate
-Cw_lower_a lower_a vss 5f   ; wire estimate
-Cw_lower_b lower_b vss 5f   ; wire estimate
-Cw_v1 v1 vss 15f   ; wire estimate
+* Level-shifted wide-swing mirror. The diode-side cascode drain (mirror) sits a resistor drop above
+* the mirror gates (gate), so both diode-side devices stay saturated where Vgs of XM6 is smaller
+* than their two saturation voltages (hot and fast). XMSG, half an XM6 finger wired as a diode, draws
+* the current for that drop, and XMSA copies it on the output side so both sides stay matched.
+XM5A v1 vbnc lower_a vss sg13_lv_nmos w=45u l=0.5u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u   ; 50 uA at tt
+XM5B mirror vbnc lower_b vss sg13_lv_nmos w=43.65u l=0.5u ng=9 as=9.021p ad=9.021p ps=52.52u pd=52.52u   ; 16 of the 16.5 XM6 fingers of XM5A, same density
+XM6A lower_a gate vss vss sg13_lv_nmos w=80u l=3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u   ; W/L of 27 for a low Vdsat at 70 uA (ff_hot), 240 um2 against flicker noise
+XM6B lower_b gate vss vss sg13_lv_nmos w=80u l=3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u   ; matched to XM6A
+XMSA lower_a gate vss vss sg13_lv_nmos w=2.5u l=3u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; half an XM6 finger, copy of XMSG
+XMSG gate gate vss vss sg13_lv_nmos w=2.5u l=3u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; shift current, small because its Vds differs from XMSA's
+XRS mirror gate vss rppd w=0.5u l=250u   ; 130 kOhm shift
+XCS mirror gate cap_cmim w=51.6u l=51.6u   ; 4 pF bypass, keeps the mirror's own loop single-pole past the XRS pole
 
 .ends kutvane_stage1

@@ -10,7 +10,4 @@ XMd v2 v2 vss vss sg13_lv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd
 * L = 1u centres v1 between 0.40 V (ff_hot) and 0.60 V (ss_cold).
 XM10 v2 v1 vss vss sg13_lv_nmos w=1.8u l=1u ng=4 as=0.477p ad=0.342p ps=4.82u pd=3.32u  ; 16 uA, gm/Id near 8
 
-* WIRING
-Cw_v2 v2 vss 5f  ; wire estimate, v2 run to M11
-
 .ends kutvane_stage2

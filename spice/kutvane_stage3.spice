@@ -9,8 +9,4 @@ XM12 m12 m12 vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u p
 XM13 out m12 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u  ; four M12 units
 XM14 out v1 vss vss sg13_lv_nmos w=7.2u l=1u ng=16 as=1.503p ad=1.368p ps=14.78u pd=13.28u  ; four M10 units, feedforward
 
-* WIRING
-Cw_m12 m12 vss 5f  ; wire estimate, M12 and M13 gates
-Cw_v1 v1 vss 10f  ; wire estimate, v1 run to M14
-
 .ends kutvane_stage3
