@@ -25,3 +25,20 @@ check: test model signoff
 
 clean:
 	rm -rf build
+
+# LAYOUT
+PYTHON_EXE ?= /opt/eda/bin/python3
+CORE_GDS := build/gds/kutvane_core.gds
+
+.PHONY: gds layout-png
+
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/kutvane_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/kutvane_core.py $@
+
+layout-png: doc/kutvane_core_layout.png
+
+doc/kutvane_core_layout.png: $(CORE_GDS) layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) $@
