@@ -212,31 +212,32 @@ def bench_startup(folder, band=1e-3, window=5e-6):
     return {"ready_us": ready_time(time, error, ramp, band) * 1e6, "leak_pct": 100 * leak / branch}
 
 
-def bench_op(folder, window=5e-6):
+def op_figures(folder, window=5e-6):
     """Operating point late in a power-up transient: v1, the fold node, the output error, and the
-    smallest Vds - Vdsat over the saturated devices (the sat_* columns that the deck writes)."""
-    table = read_table(folder / "op.dat")
+    smallest Vds - Vdsat over the saturated devices (the sat_N columns that benches/op.py writes).
+
+    Returns the figures and the N of the weakest device.
+    """
+    table = read_table(Path(folder) / "op.dat")
     time = column(table, "time").real
     start = time[-1] - window
 
     def late(name):
         return mean_between(time, column(table, name).real, start, time[-1])
 
-    margins = {name: late(name) for name in table if name.startswith("sat_")}
+    margins = {name[4:]: late(name) for name in table if name.startswith("sat_")}
     if not margins:
         raise MeasureError("op.dat: no sat_ columns")
     weakest = min(margins, key=margins.get)
-    print(f"weakest device: {weakest[4:]}", file=sys.stderr)
     return {
-        "v1_v": late("v(xdut.xcore.v1)"),
-        "fold_v": late("v(xdut.xcore.xstage1.fold)"),
+        "v1_v": late("v1"),
+        "fold_v": late("fold"),
         "sat_min_mv": margins[weakest] * 1e3,
         "error_mv": abs(late("v(load)") - late("v(ref)")) * 1e3,
-    }
+    }, weakest
 
 
 BENCHES = {
-    "op": bench_op,
     "ac": bench_ac, "noise": bench_noise, "ring": bench_ring, "settle": bench_settle,
     "follower": bench_follower, "offset": bench_offset, "supply": bench_supply, "startup": bench_startup,
 }

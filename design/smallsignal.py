@@ -49,7 +49,7 @@ class Point:
     cm12: float = 0.3e-12
     cgd10: float = 5e-15
     cgd14: float = 20e-15
-    cm: float = 40e-12
+    cm: float = 50e-12
     rz: float = 0.0          # series resistor with Cm
     r1: float = 5e3          # damping resistor from v1 to the deliberate capacitor c1r
     c1r: float = 5e-12

@@ -28,16 +28,16 @@ def test_dc_gain_matches_hand_value():
 
 
 def test_unity_gain_frequency_is_the_miller_integrator():
-    # above the dominant pole the output follows gm1 vd / (s Cm): 300u / (2 pi 40p) = 1.194 MHz
+    # above the dominant pole the output follows gm1 vd / (s Cm): 300u / (2 pi 50p) = 954.9 kHz
     result = ss.evaluate(replace(CHOSEN, cload=500e-12))
-    assert result["ugf_khz"] == pytest.approx(1193.7, rel=0.03)
+    assert result["ugf_khz"] == pytest.approx(954.9, rel=0.03)
 
 
 def test_factor_of_two_in_cm_halves_the_unity_gain_frequency():
     single = ss.evaluate(replace(CHOSEN, cload=500e-12))["ugf_khz"]
-    double = ss.evaluate(replace(CHOSEN, cm=80e-12, cload=500e-12))["ugf_khz"]
+    double = ss.evaluate(replace(CHOSEN, cm=100e-12, cload=500e-12))["ugf_khz"]
     assert double == pytest.approx(single / 2, rel=0.05)
-    assert double != pytest.approx(1193.7, rel=0.2)
+    assert double != pytest.approx(954.9, rel=0.2)
 
 
 def test_gm2_and_gm3_swapped_moves_the_gain():

@@ -1,0 +1,133 @@
+"""Operating point of the whole buffer from a power-up transient, on whatever netlist signoff simulates.
+
+The saturated devices are found in the netlist by walking the hierarchy from kutvane, so the same
+bench serves the schematic core and the extracted one, whose devices are renumbered.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "kutvane.spice"
+MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+
+# Start-up devices of the bias sit in triode or off once the bias runs, by design.
+NOT_SATURATED = {"xbias.xmpull", "xbias.xmsense", "xbias.xmstart"}
+
+CIRCUIT = """\
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vref src 0 dc {vref}
+Rsrc src ref 1k
+xdut vdd 0 ref load out kutvane
+.param rwire=100
+Rwire out load {rwire}
+Cload load 0 500p
+.option method=gear reltol=1e-5
+"""
+
+
+def subcircuits(text):
+    """Instances of each subcircuit: name -> [(instance, [nets], cell)]; continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            cells[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] == "x":
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            if len(nodes) < 2:
+                raise measure.MeasureError(f"unparsed instance in {current}: {line.strip()}")
+            cells[current].append((keyword, nodes[:-1], nodes[-1]))
+    return cells
+
+
+def saturated_devices(cells, top="kutvane"):
+    """Every MOS below top that must be saturated: (path, vector, nets), dummies and start-up left out."""
+    found = []
+
+    def walk(cell, path):
+        if cell not in cells:
+            raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
+        for instance, nets, child in cells[cell]:
+            name = f"{path}.{instance}" if path else instance
+            if child in MOS:
+                drain, gate, source = nets[:3]
+                if drain == source or name in NOT_SATURATED:
+                    continue
+                found.append((name, f"@n.xdut.{name}.{MOS[child]}[vsat]", (drain, gate, source)))
+            elif child in cells or child.startswith("kutvane"):
+                walk(child, name)
+
+    walk(top, "")
+    if not found:
+        raise measure.MeasureError("no saturated device found below kutvane")
+    return found
+
+
+def core_net(cells, name):
+    """A net of the core as ngspice names it: stage nets are flattened by extraction (x1/n is x1_n)."""
+    stage, _, net = name.rpartition(".")
+    flat = f"{stage}_{net}" if stage else net
+    for _, nets, _ in cells["kutvane_core"]:
+        if flat in nets:
+            return f"v(xdut.xcore.{flat})"
+    return f"v(xdut.xcore.{name})"
+
+
+def deck(header, netlist, devices, cells):
+    probes = {"v1": core_net(cells, "v1"), "fold": core_net(cells, "xstage1.fold")}
+    lines = ["Kutvane operating point from power-up", f".include {header}", f".include {netlist}",
+             f".include {TOP}", CIRCUIT, ".control"]
+    lines.append("save v(load) v(ref) " + " ".join(probes.values()) + " " + " ".join(v for _, v, _ in devices))
+    lines.append("tran 20n 120u 100u")
+    lines += [f"let {name} = {vector}" for name, vector in probes.items()]
+    lines += [f"let sat_{index} = {vector}" for index, (_, vector, _) in enumerate(devices)]
+    lines += ["set wr_singlescale", "set wr_vecnames"]
+    lines.append("wrdata op.dat v(load) v(ref) " + " ".join(probes) + " "
+                 + " ".join(f"sat_{index}" for index in range(len(devices))))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"op.py: {missing} is not set", file=sys.stderr)
+        return 1
+    try:
+        cells = subcircuits(Path(netlist).read_text() + TOP.read_text())
+        devices = saturated_devices(cells)
+        (folder / "op.sp").write_text(deck(header, netlist, devices, cells))
+        run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "op.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
+                                            run.stdout + run.stderr, re.I | re.M):
+            raise measure.MeasureError("ngspice failed, see op.log")
+        figures, weakest = measure.op_figures(folder)
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"op.py: {error}", file=sys.stderr)
+        return 1
+    name, _, nets = devices[int(weakest)]
+    print(f"weakest device: {name} (drain {nets[0]}, gate {nets[1]}, source {nets[2]})", file=sys.stderr)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+import op  # noqa: E402
+from test_measure import write_table  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_schematic_devices_found_through_the_hierarchy():
+    cells = op.subcircuits((CASES / "op_schematic.spice").read_text())
+    names = [name for name, _, _ in op.saturated_devices(cells)]
+    assert names == ["xbias.xmref", "xcore.xstage1.xm5a", "xcore.xstage1.xm4b", "xcore.xm14"]
+    vectors = {name: vector for name, vector, _ in op.saturated_devices(cells)}
+    assert vectors["xcore.xstage1.xm4b"] == "@n.xdut.xcore.xstage1.xm4b.nsg13_lv_pmos[vsat]"
+    assert op.core_net(cells, "xstage1.fold") == "v(xdut.xcore.xstage1.fold)"
+
+
+def test_extracted_devices_found_and_dummies_left_out():
+    cells = op.subcircuits((CASES / "op_extracted.spice").read_text())
+    devices = op.saturated_devices(cells)
+    assert [name for name, _, _ in devices] == ["xbias.xmref", "xcore.x0", "xcore.x1", "xcore.x2"]
+    assert devices[1][2] == ("v1", "vbnc", "xstage1_lower_a")
+    assert op.core_net(cells, "xstage1.fold") == "v(xdut.xcore.xstage1_fold)"
+    assert op.core_net(cells, "v1") == "v(xdut.xcore.v1)"
+
+
+def test_missing_cell_fails():
+    cells = op.subcircuits((CASES / "op_schematic.spice").read_text().replace(".subckt kutvane_bias", ".subckt kutvane_bias_old"))
+    with pytest.raises(measure.MeasureError):
+        op.saturated_devices(cells)
+
+
+def op_table(path, margins):
+    time = np.linspace(0, 10e-6, 11)
+    columns = {"time": time, "v(load)": np.full(11, 0.6002), "v(ref)": np.full(11, 0.6),
+               "v1": np.full(11, 0.48), "fold": np.full(11, 0.85)}
+    columns.update({f"sat_{index}": np.full(11, value) for index, value in enumerate(margins)})
+    write_table(path / "op.dat", columns)
+
+
+@pytest.mark.parametrize("margins, weakest", [([0.08, 0.03, 0.12], "1"), ([0.12, 0.08, -0.02], "2")])
+def test_op_figures_pick_the_weakest_device(tmp_path, margins, weakest):
+    op_table(tmp_path, margins)
+    figures, index = measure.op_figures(tmp_path)
+    assert index == weakest
+    assert figures["sat_min_mv"] == pytest.approx(min(margins) * 1e3)
+    assert figures["error_mv"] == pytest.approx(0.2)
+    assert figures["v1_v"] == pytest.approx(0.48)
+
+
+def test_op_figures_fail_without_devices_or_table(tmp_path):
+    op_table(tmp_path, [])
+    with pytest.raises(measure.MeasureError):
+        measure.op_figures(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.op_figures(tmp_path / "absent")
