@@ -1,7 +1,8 @@
 CONFIG := signoff/kutvane.toml
+CORE_CONFIG := signoff/kutvane_core.toml
 PYTHON ?= python3
 
-.PHONY: sim test model sweep signoff check clean
+.PHONY: sim test model sweep offset300 signoff check clean gds layout-png
 
 # whole buffer at typical: follower bench, error against the reference
 sim:
@@ -16,10 +17,15 @@ model:
 sweep:
 	$(PYTHON) design/smallsignal.py --sweep
 
-signoff:
+# 300 fixed-seed mismatch samples of the offset at typical on the extracted core, outside CI
+offset300: gds
+	signoff sim $(CONFIG) offset --corner tt --samples 300
+
+signoff: gds
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 check: test model signoff
 
@@ -30,7 +36,6 @@ clean:
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORE_GDS := build/gds/kutvane_core.gds
 
-.PHONY: gds layout-png
 
 gds: $(CORE_GDS)
 

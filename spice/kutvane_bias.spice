@@ -15,10 +15,11 @@ xmpcrep bpc_raw bpc_raw shift vdd sg13_lv_pmos w=12.5u l=0.5u ng=1 as={12.5u*0.3
 xmpcsink bpc_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} ; one UN sink
 
 * NMOS CASCODE BIAS
-* xmncrep is one unit of the mirror cascode at its own density, so the mirror devices see the drop
-* across xrncbias as their Vds.
+* The mirror devices of stage 1 see vbnc less the Vgs of their cascodes as Vds. xmncrep runs at the
+* cascode density with a short channel, so its Vgs sits 0.10 to 0.11 V above the cascodes' at every
+* corner; the xrncbias drop adds a part that grows with the bias current, as the mirror's Vdsat does.
 xmncsource bnc_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP source
-xmncrep bnc_raw bnc_raw ncbias vss sg13_lv_nmos w=1.8u l=0.18u ng=1 as={1.8u*0.34u} ad={1.8u*0.34u} ps={2*(1.8u+0.34u)} pd={2*(1.8u+0.34u)} ; one UNC
+xmncrep bnc_raw bnc_raw ncbias vss sg13_lv_nmos w=1.8u l=0.18u ng=1 as={1.8u*0.34u} ad={1.8u*0.34u} ps={2*(1.8u+0.34u)} pd={2*(1.8u+0.34u)} ; W/L of one UNC, short for a higher threshold
 xrncbias ncbias vss vss rppd w=1u l=88.5u ; 23 kOhm
 
 * START-UP
@@ -29,14 +30,15 @@ xmsense start_gate bn_raw vss vss sg13_lv_nmos w=1u l=1u ng=1 as={1u*0.34u} ad={
 xmstart bp_raw start_gate bn_raw vss sg13_lv_nmos w=0.5u l=4u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} ; small injector, long for low leakage
 
 * OUTPUT FILTERS
-* 100 kOhm with 15 pF, corner near 100 kHz
-xrfiltern bn_raw vbn vss rppd w=1u l=385u
+* 400 kOhm with 15 pF, corner near 26 kHz. The bias lines carried most of the noise left at 100 kHz
+* on the extracted core; start-up still ends within 25 us.
+xrfiltern bn_raw vbn vss rppd w=1u l=1540u
 xcfiltern vbn vss cap_cmim w=100u l=100u
-xrfilterp bp_raw vbp vss rppd w=1u l=385u
+xrfilterp bp_raw vbp vss rppd w=1u l=1540u
 xcfilterp vbp vdd cap_cmim w=100u l=100u
-xrfilterpc bpc_raw vbpc vss rppd w=1u l=385u
+xrfilterpc bpc_raw vbpc vss rppd w=1u l=1540u
 xcfilterpc vbpc vdd cap_cmim w=100u l=100u
-xrfilternc bnc_raw vbnc vss rppd w=1u l=385u
+xrfilternc bnc_raw vbnc vss rppd w=1u l=1540u
 xcfilternc vbnc vss cap_cmim w=100u l=100u
 
 * WIRE LOADS

@@ -21,7 +21,7 @@ XCm8 cbuf cmo cap_cmim w=64.5u l=64.5u
 
 * V1 DAMPING
 * Makes v1 resistive above 6 MHz, so the inner loop (v1, out, Cm, cbuf) crosses over with one
-* integrator instead of two; a grounded capacitor alone leaves that loop unstable at 40 pF.
+* integrator instead of two; a grounded capacitor alone leaves that loop unstable at 50 pF.
 XR1 v1 v1r vss rppd w=1u l=19u
 XC1 v1r vss cap_cmim w=57.7u l=57.7u
 
