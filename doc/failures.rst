@@ -121,12 +121,38 @@ Attempts
   4. Triode NMOS replica (0.3u, L of 1.0u to 1.4u) in place of the rppd tail: with XM6 at
      10u/2u and L of 1.3u, tt 58 mV, ss_cold 54.5 mV, ff_cold 42.8 mV, ss_hot -4.5 mV and
      ff_hot -74 mV.
+  5. A self-biased high-swing (Sooch) mirror, whose cascode bias is the top of an rppd in
+     the mirror's input branch, was worked through on paper and not built. The diode-side
+     cascode's drain is still the mirror gate, so the diode-side stack must hold two
+     saturated devices within Vgs of XM6, which needs Vgs - Vdsat of XM6 above Vdsat of XM5
+     plus 100 mV, about 0.25 V. At ff_hot no sg13_lv NMOS gets there at 50 uA: a diode
+     sweep of W/L from 5 to 200 and L from 0.5 to 4 um gave at most 0.15 V (5u/0.5u),
+     0.12 V at 10u/2u. The resistor moves the cascode gate, not that stack, so the
+     connection itself had to change.
+  6. Level-shifted wide-swing mirror with vbn sinks. The diode-side cascode drain (mirror)
+     is held a resistor drop above the mirror gates (gate) by a sink at gate, with a copy of
+     the sink at lower_a to keep both sides balanced. The cascode bias became a replica of
+     M10 at 1.5 times its density, so vbnc followed v1. Every stage-1 device held 50 mV at
+     the five corners, but the sinks (one UN each, at the bias density) had only 20 mV over
+     Vdsat at ff_hot, and their Vds differed (Vgs of XM6 against lower_a), which gave a
+     systematic output error of 1.2 to 1.4 mV at ss_cold (op_error over 1 mV).
+  7. The shift current is drawn by XMSG, half an XM6 finger wired as a diode, and copied
+     on the output side by XMSA, half a finger beside XM6A, so both sides match by
+     geometry. A full finger pair still left 0.7 to 1.2 mV of output error, because the
+     two halves see different Vds and an L = 3 um NMOS in this kit has an early voltage
+     near 2 V; half a finger brought the error under 0.26 mV. The cascode bias is now a
+     short-channel (0.18 um) replica of the cascode at its density, 0.10 to 0.11 V above
+     the cascodes' Vgs at every corner, on 23 kOhm of rppd whose drop follows the bias
+     current like the mirror's Vdsat. XM6 went to 80u/3u (W/L of 27) for a lower Vdsat,
+     and the PMOS cascodes to 125u to keep 50 mV at ff_hot with 1.08 V.
 Status
-  Open and listed in signoff/pending with the figures of the last full run.
+  Closed. Every stage-1 device keeps at least 52 mV over its Vdsat at the five corners and
+  at 1.08 and 1.32 V at each of them (rows saturation and saturation_supply), and DC gain
+  is at least 82.4 dB (ss_hot). The figures on the extracted core are in the README.
 Run
-  ``signoff sim signoff/kutvane.toml op --corner ff_hot`` (v1 0.496 V and 0.495 V,
-  sat_min_mv -74.2 and -75.6 at ref 0.55 and 0.65 V, weakest device s1_m5a), the op bench
-  at the other corners, and ``signoff run signoff/kutvane.toml``.
+  ``signoff sim signoff/kutvane.toml op --at vdd=1.08,1.32`` while sizing (schematic), and
+  ``signoff run signoff/kutvane.toml`` for the figures above. The diode sweep of attempt 5
+  was a scratch deck of NMOS diodes at 50 uA at the five corners, not kept.
 
 Noise bench started from a non-physical operating point
 -------------------------------------------------------
@@ -162,3 +188,57 @@ Run
   ``signoff sim signoff/kutvane.toml ac --corner tt --at rwire=10,50,100,200,300,500``,
   ``signoff sim signoff/kutvane.toml ac --corner tt --at rwire=1,100`` (the 1 Ohm figure)
   and ``signoff sim signoff/kutvane.toml ac --at rwire=50,100,150`` (every corner).
+
+Phase margin under 60 degrees at the fast corners
+-------------------------------------------------
+Symptom
+  With the new mirror, phase margin into 500 pF with 100 Ohm of wire read 57.0 degrees at
+  ff_hot and 58.0 at ff_cold, inside the 55 degree limit but short of the 60 degrees that
+  we keep before extraction takes its share.
+Cause
+  The unity-gain frequency is highest at the fast corners (1.5 MHz into 100 pF) and the
+  wire pole at 100 Ohm and 500 pF sits at 3.2 MHz.
+Fix
+  Cm from 40 to 50 pF, as eight plates of 6.25 pF. The model's sweep puts 50 pF at the
+  same worst margin as 40 pF (inner loop 57.1 degrees over the spread). On the schematic,
+  ff_hot then read 63.6 degrees and ugf_slow 789 kHz (ss_hot).
+Run
+  ``signoff sim signoff/kutvane.toml ac`` (schematic, before and after) and ``make sweep``.
+
+Bias noise on the extracted core
+--------------------------------
+Symptom
+  ``vn_100k_nv = 36.325`` at ss_hot on the extracted core against 35.26 on the schematic,
+  over the 36 nV/rtHz that we keep before layout.
+Cause
+  At 100 kHz the bias devices were the largest single terms at ss_hot (xmref 8.7,
+  xmpcsink 6.7 and xmmirror 6.5 nV/rtHz, read from the noise deck with one summary point
+  at 100 kHz). Their filters had a corner near 100 kHz, so they hardly filtered there.
+Fix
+  Filter resistors from 100 to 400 kOhm (corner near 26 kHz). ss_hot reads 34.03 nV/rtHz
+  and the worst start-up time grew from 14.9 to 24.0 us (ss_cold, 10 us ramp).
+Run
+  ``signoff run signoff/kutvane.toml`` (36.325, extracted core) and ``signoff sim
+  signoff/kutvane.toml noise`` and ``... startup`` after the change.
+
+Step asymmetry at ff_hot
+------------------------
+Symptom
+  In the settle deck at ff_hot the falling 100 mV step undershoots further than the rising
+  one overshoots: 11.8 % against 6.7 % with Cm at 50 pF (19 % against 10 % at 40 pF).
+Cause
+  Slewing of one output device. On the falling edge v1 jumps to 0.70 V, v2 falls to
+  0.15 V and M11 cuts off (1 uA), so the PMOS mirror M12 and with it M13 fall to 5 uA while
+  M14 sinks 246 uA. When the loop turns round, M12 has to restart from near zero current,
+  where its node is slow, and the output runs on until M13 is back. On the rising edge M14
+  only drops to 42 uA, since v1 dips to 0.35 V, and M13 pushes 313 uA. The small-signal
+  loop is the same for both edges.
+Fix
+  None. It is the large-signal recovery of the class-AB push path, not a fault: the step
+  settles to 0.1 % in 0.95 us at ff_hot against 6 us, and the late ringing stays under
+  2e-5 % of the step. A keep-alive current in M11 would speed the push path but adds four
+  times its value in M13 at every corner, and ff_hot already draws 392 uA against 400.
+Run
+  The settle deck at ff_hot (schematic) with the currents of M11, M13 and M14 and the nodes
+  v1 and v2 saved, in a scratch copy of the deck; ``signoff sim signoff/kutvane.toml settle
+  --corner ff_hot`` for the figure.

@@ -26,7 +26,7 @@ DEVICES = [
     ("XM6B", "nmos", 80, 3, 16, "lower_b gate vss"),
     ("XMSA", "nmos", 2.5, 3, 1, "lower_a gate vss"),
     ("XMSG", "nmos", 2.5, 3, 1, "gate gate vss"),
-    ("XRS", "rppd", 0.5, 250, 1, "mirror gate"),
+    ("XRS", "rppd", 0.5, 264, 1, "mirror gate"),
     ("XCS", "cmim", 51.6, 51.6, 1, "mirror gate"),
     ("XM9", "pmos", 24, 2, 4, "v2 vbp vdd"),
     ("XMd", "nmos", 0.45, 1, 1, "v2 v2 vss"),
