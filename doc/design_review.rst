@@ -133,3 +133,66 @@ Each held for the plan.
        runs the 1 ms kick train, prints the worst remaining error before the next kick,
        and checks one kick against the transistors.
      - Not built: pending row verilog_a_model carries the rule.
+
+Third review
+------------
+
+A reading of the first transistor landing, with the whole configuration run at its five
+corners, raised eight cases. Figures are from ``signoff run signoff/kutvane.toml`` with the
+extracted core and the schematic bias, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered here by
+   * - T1
+     - The stage-1 mirror's diode-side connection cannot hold both cascode devices in
+       saturation hot and fast (dc_gain 78.1 dB at ff_hot).
+     - Level-shifted wide-swing mirror: the diode-side cascode drain sits a resistor drop
+       above the mirror gates, with the shift current drawn by half an XM6 finger and
+       copied on the output side; a short-channel replica sets the cascode bias.
+     - Rows saturation and saturation_supply (every saturated device at the five corners
+       and at 1.08 and 1.32 V at each), dc_gain; "Design failures", section "Mirror
+       headroom at the hot and fast corners", attempts 5 to 7.
+   * - T2
+     - Noise 4.5 % and phase margin 3.3 degrees from their limits before layout.
+     - Cm from 40 to 50 pF; mirror devices of four times the area; bias filters at 26 kHz.
+     - noise_100k, phase_margin and the inner-loop rows on the extracted core; the
+       sections "Phase margin under 60 degrees at the fast corners" and "Bias noise on the
+       extracted core" of "Design failures".
+   * - T3
+     - Idle current near 400 uA at ff_hot.
+     - The new mirror draws no current of its own; a project row holds every corner.
+     - Project row supply_current_corners.
+   * - T4
+     - The asymmetric 100 mV step at ff_hot.
+     - Explained as the push path (M11, M12, M13) cutting off on the falling edge; not a
+       fault, and not changed.
+     - Rows settling and stability_step; "Design failures", section "Step asymmetry at
+       ff_hot".
+   * - T5
+     - The 300-sample offset run had no target.
+     - ``make offset300``.
+     - The README gives its sigma.
+   * - T6
+     - The new mirror's bias comes from kit resistors (the shift resistor XRS and the
+       cascode-bias resistor xrncbias) and moves with their spread.
+     - Every corner runs at its own resistor setting (wcs with ss, bcs with ff); the
+       mirror's margins at both resistor ends at typical process are in "Design failures".
+     - Rows saturation and saturation_supply at every corner; the typical-process run at
+       both resistor ends in "Design failures", section "Mirror margins at both resistor
+       ends".
+   * - T7
+     - Extraction loads cbuf and v1, the two nodes that set the inner loop.
+     - Cm's bottom plates on cmo, top plates on cbuf; the core has its own configuration
+       and every row runs on the extracted core.
+     - inner_phase_margin and inner_gain_margin, broken at cmo on the extracted core; the
+       planted layout fault with Cm turned over fails LVS.
+   * - T8
+     - Two whole configurations in CI.
+     - Both run in ``make check``; the README gives their times.
+     - CI's own log.

@@ -242,3 +242,40 @@ Run
   The settle deck at ff_hot (schematic) with the currents of M11, M13 and M14 and the nodes
   v1 and v2 saved, in a scratch copy of the deck; ``signoff sim signoff/kutvane.toml settle
   --corner ff_hot`` for the figure.
+
+Mirror margins at both resistor ends
+------------------------------------
+Symptom
+  The mirror's bias comes from kit resistors: XRS sets the shift of the diode side and
+  xrncbias the Vds of the mirror devices, and the bias current itself follows the
+  resistor corner. The locked corners pair ss with wcs and ff with bcs only.
+Run
+  The op bench (benches/op.py) on the extracted core, outside CI, with the header of a
+  signoff run edited to the other resistor corner. Smallest Vds - Vdsat, ref 0.55 V:
+
+  ======= ======== ====== ============ ===========================
+  process resistor supply smallest, mV device
+  ======= ======== ====== ============ ===========================
+  tt      typ      1.2 V  73.1         XM6B
+  tt      wcs      1.2 V  73.7         XM6B
+  tt      bcs      1.2 V  72.3         XM6B
+  ff_hot  wcs      1.08 V 40.2         XM5A
+  ff_hot  wcs      1.32 V 41.6         XM5A
+  ss_hot  bcs      1.08 V 8.1          XM4A
+  ss_hot  bcs      1.32 V 70.2         XM6B
+  ss_cold bcs      1.08 V 47.8         XM3A
+  ff_cold wcs      1.08 V 71.0         XM6B
+  ff_cold wcs      1.32 V 80.3         XM6B
+  ======= ======== ====== ============ ===========================
+
+  At typical process the mirror keeps 72 mV at both resistor ends.
+Cause
+  The crossings move the bias current against the devices. With bcs at ss the bias current
+  is higher than with wcs, so the drop across xrshift, which sets the fold
+  sources' Vsd, grows and XM4A loses its Vds at ss_hot and 1.08 V; with bcs at ss_cold the
+  same drop is too small for XM3A. With wcs at ff_hot the xrncbias drop puts lower_a too
+  high for XM5A.
+Status
+  Open, listed in signoff/pending (process_resistor_crossings). The fold-source Vsd and the
+  mirror Vds both come from resistor drops carrying the bias current, so a fix needs a Vsd
+  reference that follows the devices' Vdsat rather than the resistor.
