@@ -173,7 +173,10 @@ rather than 300; the design note, when built, takes both from ngspice.
   measurements, the model at its chosen point, the GDS, the pending list, and `signoff run`
   of both configurations whole, signoff/kutvane.toml and signoff/kutvane_core.toml.
 
-`.ci/run` installs what is needed and runs `make check`.
+`.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
+on 8 cores it took 4 min 27 s: about 4 min 10 s for signoff/kutvane.toml (spec 223 s, the
+planted fault 24 s) and 20 s for signoff/kutvane_core.toml (DRC 6 s, LVS 2 s, extraction
+2 s, spec 8 s, the planted fault 3 s).
 
 ## Layout of the repository
 
