@@ -270,12 +270,15 @@ Run
 
   At typical process the mirror keeps 72 mV at both resistor ends.
 Cause
-  The crossings move the bias current against the devices. With bcs at ss the bias current
-  is higher than with wcs, so the drop across xrshift, which sets the fold
-  sources' Vsd, grows and XM4A loses its Vds at ss_hot and 1.08 V; with bcs at ss_cold the
-  same drop is too small for XM3A. With wcs at ff_hot the xrncbias drop puts lower_a too
-  high for XM5A.
+  The crossings move the bias current against the devices, and v1, the Vgs of M10, moves
+  with both the threshold and the current. At ss_hot with bcs and 1.08 V, v1 is highest
+  and the PMOS devices need the most Vdsat, so XM3A and XM4A together keep 85 mV over
+  their Vdsat (76.8 and 8.1 mV), against 147 mV with wcs. No split of the fold-source drop
+  (xrshift) gives both 50 mV there. At ff_hot with wcs the NMOS pair XM5A and XM6A keeps
+  103 mV together (40.2 and 62.6 mV), so a better split of the xrncbias drop alone would
+  just hold that case.
 Status
-  Open, listed in signoff/pending (process_resistor_crossings). The fold-source Vsd and the
-  mirror Vds both come from resistor drops carrying the bias current, so a fix needs a Vsd
-  reference that follows the devices' Vdsat rather than the resistor.
+  Open, listed in signoff/pending (process_resistor_crossings). The ss_hot case is a
+  headroom limit of the present split at 1.08 V, not a bias setting: it needs v1 to follow
+  the two stacks' Vdsat instead of the threshold of M10, or less current in the fold at
+  the bcs end.

@@ -96,8 +96,8 @@ netlist is not drawn.
 | saturation_supply (project) | >= 50 mV | 53.0 mV | ff_hot, 1.08 V, ref 0.55 V | met |
 | op_error (project) | <= 1 mV | 0.202 mV | ss_hot, ref 0.65 V | met |
 
-The 300-sample offset run, `make offset300` (outside CI), gave a sigma of 1.19 mV at tt on
-the schematic core, before the core had its layout key.
+The 300-sample offset run, `make offset300` (outside CI, about 8 minutes on 8 cores), gave a
+sigma of 1.07 mV at tt on the extracted core with the schematic bias.
 
 Outside CI we also ran the op bench with the resistor corner opposite to the process corner
 (ss with bcs, ff with wcs). There the smallest margin falls under 50 mV: 8.1 mV on XM4A at
@@ -119,7 +119,7 @@ build/gds/kutvane_core.gds, and `make layout-png` draws the picture above from i
 errors in the kit's KLayout deck, LVS matched (32 devices after merging), capacitance
 extraction, and phase_margin on the extracted core with the schematic bias, worst 63.3
 degrees at ff_hot into 500 pF. Its verdict is SIGNOFF PASS. The core's area
-(kutvane_core.area_um2) is 75,221 um2, of which the Miller plates take about 35,000.
+(kutvane_core.area_um2) is 75,221 um2; the eight Miller plates hold 4,160 um2 of MIM each.
 
 ## Planted faults
 
