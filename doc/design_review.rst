@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it; each finding
 came with a failing case. This table keeps the findings and says what covers each one here.
-Figures come from ``signoff run signoff/kutvane.toml`` on the schematic netlists at every
-corner, unless a row says otherwise. Parts named "not built" are on the pending list
+Figures come from ``signoff run signoff/kutvane.toml`` with the extracted core and the
+schematic bias at every corner, unless a row says otherwise. Parts named "not built" are on the pending list
 (signoff/pending) and are printed by CI.
 
 First review
@@ -25,8 +25,8 @@ First review
      - fatal
      - gmb planned at 1 mA/V, 3.3 gm1 (PMOS cascodes at 50 uA each), from the small-signal
        model.
-     - Rows phase_margin (worst 58.3 deg, ff_hot, 500 pF) and gain_margin (worst 33.3 dB)
-       at both loads and every corner, and settling (worst 1.36 us). gmb / gm1 at each
+     - Rows phase_margin (worst 63.3 deg, ff_hot, 500 pF) and gain_margin (worst 29.5 dB)
+       at both loads and every corner, and settling (worst 1.09 us). gmb / gm1 at each
        corner is for the design note, not built.
    * - R2
      - Eq. (2) puts Cm out of range, and the inner loop is underdamped at 100 pF.
@@ -40,23 +40,24 @@ First review
      - Fold-source and mirror noise is twice its budget at ss_hot.
      - serious
      - Fold sources at low gm/Id with L of 3u, mirror at L of 2u.
-     - noise_100k at every corner: worst 38.19 nV/rtHz at ss_hot, 30.70 at tt.
+     - noise_100k at every corner: worst 34.04 nV/rtHz at ss_hot, 26.9 at tt.
    * - R4
      - The offset budget is understated once the mirror carries the cascode current.
      - minor, serious after R1
-     - Input pair 40 um2 each, mirror 20 um2, fold sources 351 um2, each its own instance
+     - Input pair 40 um2 each, mirror 240 um2, fold sources 351 um2, each its own instance
        with ng fingers.
-     - offset_sigma, 30 fixed-seed samples at tt: 1.65 mV. The 300-sample run outside CI
-       has no make target yet.
+     - offset_sigma, 30 fixed-seed samples at tt: 1.08 mV; ``make offset300`` outside CI:
+       1.07 mV over 300 samples.
    * - R5
      - v1 at ff_hot drops the mirror cascode into triode.
      - serious
-     - v1 held between 0.40 and 0.60 V (M10 at L of 1u); a triode NMOS replica biases the
-       cascodes. Still open at the hot corners and ff_cold: at ff_hot v1 (0.496 V, ``signoff sim signoff/kutvane.toml op --corner ff_hot``) leaves about 6 mV over
-       the two Vdsat; four attempts are in "Design failures", section "Mirror headroom at
-       the hot and fast corners".
-     - Project rows v1_window (0.439 to 0.544 V, met), saturation (-75.6 mV at ff_hot,
-       missed, pending) and op_error; dc_gain (78.10 dB at ff_hot, missed, pending).
+     - v1 held between 0.40 and 0.60 V (M10 at L of 1u). The first mirror could not hold
+       its margins hot and fast; the level-shifted wide-swing mirror of the third review
+       (T1) closed it after seven attempts, recorded in "Design failures", section
+       "Mirror headroom at the hot and fast corners".
+     - Project rows v1_window (0.438 to 0.544 V), saturation (worst 53.2 mV, ss_hot),
+       saturation_supply (worst 53.0 mV, ff_hot at 1.08 V) and op_error; dc_gain (worst
+       82.4 dB, ss_hot). All met.
    * - R6
      - The start-up figure is negative on the 1 ms ramp, and the branch's turn-off is never
        checked.
@@ -64,7 +65,7 @@ First review
      - ready_us runs from full supply to the last entry into the 1 mV band, 0 if already in
        band; the start-up injector's source sits on bn_raw so it is reverse-biased once the
        bias runs.
-     - Rows startup (worst 14.2 us, ss_hot, 10 us ramp) and startup_off (worst 4.1e-5 %),
+     - Rows startup (worst 24.1 us, ss_cold, 10 us ramp) and startup_off (worst 4.1e-5 %),
        both ramps, every corner; measurement test test_ready_time_counts_from_full_supply.
    * - R7
      - The settling step runs outside the checked window, and the band centre is undefined.
@@ -81,7 +82,7 @@ First review
        branch at v1.
      - Model tests test_first_cut_without_damping_is_unstable and
        test_chosen_point_is_stable_over_the_spread; project rows inner_phase_margin (worst
-       71.6 deg) and inner_gain_margin (worst 22.4 dB), broken at the Cm plate cmo.
+       66.7 deg) and inner_gain_margin (worst 21.0 dB), broken at the Cm plate cmo.
    * - R9
      - 100 pF, not 500 pF, is the inner loop's hard load.
      - serious
@@ -92,7 +93,7 @@ First review
      - The planned stability evidence passes an oscillating amplifier.
      - serious
      - The ac bench also breaks the inner loop; stability_step holds late ringing.
-     - stability_step (worst 1.3e-5 %), the inner-loop rows; the closed-loop pole check of
+     - stability_step (worst 3.8e-5 %), the inner-loop rows; the closed-loop pole check of
        the design note is not built (the small-signal model prints the largest real part of its closed-loop poles).
 
 Second review
@@ -115,15 +116,16 @@ Each held for the plan.
      - The output-side plate of Cm is the core port cmo, tied to out in kutvane; the ac
        bench breaks the inner loop there.
      - Project rows inner_phase_margin and inner_gain_margin at both loads and both wire
-       ends; on the extracted core once the core is drawn (pending drawn_core).
+       ends, on the extracted core.
    * - S2
      - Sense tied to out at the load puts the wire resistance inside the loop, and every
        bench used none: 100 Ohm into 500 pF costs tens of degrees of phase margin.
      - The largest wire from the pin to the sensed load is 100 Ohm; every bench runs with
-       100 Ohm, and the short-wire rows with 1 Ohm. With 150 Ohm the worst phase margin is
-       52.8 deg (ff_hot, 500 pF; ``signoff sim signoff/kutvane.toml ac --at
-       rwire=50,100,150``, schematic), so the case was real.
-     - phase_margin at 100 Ohm (worst 58.3 deg), short_wire_phase_margin (worst 76.2 deg),
+       100 Ohm, and the short-wire rows with 1 Ohm. With 150 Ohm the worst phase margin was
+       52.8 deg with Cm at 40 pF (ff_hot, 500 pF; ``signoff sim signoff/kutvane.toml ac --at
+       rwire=50,100,150``, schematic), so the case was real; with Cm at 50 pF on the
+       extracted core it is 57.5 deg (``... ac --at rwire=100,150``).
+     - phase_margin at 100 Ohm (worst 63.3 deg), short_wire_phase_margin (worst 81.7 deg),
        short_wire_gain_margin, short_wire_step, short_wire_settling; the rule goes into the
        datasheet, not built (pending datasheet).
    * - S3

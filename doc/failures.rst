@@ -173,8 +173,8 @@ Phase margin lost to the wire from the pin to the sensed load
 --------------------------------------------------------------
 Symptom
   With sense tied to out at the load, the wire resistance and the load make a pole inside
-  the loop while Cm senses the near end. The outer phase margin into 500 pF falls with the
-  wire: at tt 80.5 (1 Ohm), 70.9 (50), 63.5 (100), 53.6 (200), 47.1 (300) and 39.0 degrees
+  the loop while Cm senses the near end. The outer phase margin into 500 pF (Cm of 40 pF,
+  schematic) falls with the wire: at tt 80.5 (1 Ohm), 70.9 (50), 63.5 (100), 53.6 (200), 47.1 (300) and 39.0 degrees
   (500 Ohm); at ff_hot 65.8 (50), 58.3 (100) and 52.8 degrees (150 Ohm).
 Cause
   The wire pole, 1 / (2 pi Rwire Cload), is 3.2 MHz at 100 Ohm and 500 pF, about twice the
@@ -183,11 +183,14 @@ Fix
   The largest allowed wire is 100 Ohm (worst phase margin 58.3 degrees, ff_hot, 500 pF).
   Every bench puts 100 Ohm between out and the sensed load, and the project rows
   short_wire_* and the inner-loop rows also read 1 Ohm, where the gain margins are
-  smallest. The datasheet, not built yet, carries the rule (pending row datasheet).
+  smallest. The datasheet, not built yet, carries the rule (pending row datasheet). With
+  Cm at 50 pF on the extracted core, ff_hot reads 63.3 degrees at 100 Ohm and 57.5 at
+  150 Ohm.
 Run
   ``signoff sim signoff/kutvane.toml ac --corner tt --at rwire=10,50,100,200,300,500``,
   ``signoff sim signoff/kutvane.toml ac --corner tt --at rwire=1,100`` (the 1 Ohm figure)
-  and ``signoff sim signoff/kutvane.toml ac --at rwire=50,100,150`` (every corner).
+  and ``signoff sim signoff/kutvane.toml ac --at rwire=50,100,150`` (every corner), then
+  ``signoff sim signoff/kutvane.toml ac --at rwire=100,150`` on the extracted core.
 
 Phase margin under 60 degrees at the fast corners
 -------------------------------------------------
