@@ -29,6 +29,6 @@ XM6B lower_b gate vss vss sg13_lv_nmos w=80u l=3u ng=16 as=16.7p ad=15.2p ps=96.
 XMSA lower_a gate vss vss sg13_lv_nmos w=2.5u l=3u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; half an XM6 finger, copy of XMSG
 XMSG gate gate vss vss sg13_lv_nmos w=2.5u l=3u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; shift current, small because its Vds differs from XMSA's
 XRS mirror gate vss rppd w=0.5u l=264u   ; 137 kOhm shift
-XCS mirror gate cap_cmim w=51.6u l=51.6u   ; 4 pF bypass, keeps the mirror's own loop single-pole past the XRS pole
+XCS mirror gate cap_cmim w=51.6u l=51.6u   ; 4 pF bypass of XRS: without it the mirror's own loop peaks and the outer gain margin loses about 10 dB
 
 .ends kutvane_stage1

@@ -40,8 +40,8 @@ built yet; the list of what is open is signoff/pending, which CI prints.
 
 Use: tie sense to out at the load, so the drop along the shared net is inside the loop,
 through no more than 100 Ohm of wire from the out pin to that point. With 150 Ohm the phase
-margin into 500 pF falls to 57.5 degrees at ff_hot (`signoff sim signoff/kutvane.toml ac
---at rwire=100,150`, extracted core; "Design failures", section "Phase margin lost to the
+margin into 500 pF falls to 57.5 degrees at ff_hot, under the 60 degrees that we keep as
+margin (`signoff sim signoff/kutvane.toml ac --at rwire=100,150`, extracted core; "Design failures", section "Phase margin lost to the
 wire from the pin to the sensed load"). cmo, the output-side plate of Cm, is tied to out
 inside kutvane; it is a core port only so the ac bench can break the inner loop.
 
@@ -52,7 +52,9 @@ diode-side cascode (node mirror) sits a resistor drop (XRS, 137 kOhm) above the 
 (node gate), so both diode-side devices keep their saturation margin where Vgs of XM6 is
 smaller than their two saturation voltages, hot and fast. The drop is drawn by XMSG, half a
 finger of XM6 wired as a diode, and XMSA copies it beside XM6A, so both sides of the mirror
-match by geometry. XCS (4 pF) bypasses XRS, so the mirror's own loop stays single-pole. The
+match by geometry. XCS (4 pF) bypasses XRS: without it the mirror's own loop peaks, and the
+outer gain margin at tt into 100 pF with 1 Ohm falls from 24.3 to 14.8 dB (`signoff sim
+signoff/kutvane.toml ac --corner tt --schematic`, with and without XCS). The
 cascode bias vbnc comes from a short-channel replica of the cascode on 23 kOhm of rppd in
 the bias generator. Why the plain and the resistor-biased (Sooch) wide-swing mirrors could
 not do this is in "Design failures", section "Mirror headroom at the hot and fast corners".
