@@ -1,4 +1,6 @@
 Kutvane open loop: outer loop broken at sense, inner loop broken at the Cm plate
+* The core's own configuration lists kutvane_core alone, so the bias comes from its schematic here.
+.include ../spice/kutvane_bias.spice
 Vdd vdd 0 {vdd}
 Vref src 0 dc 0.6 ac 1
 Rsrc src ref 1k

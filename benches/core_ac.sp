@@ -1,44 +1,0 @@
-Kutvane core open loop: outer loop broken at sense, inner loop broken at the Cm plate, schematic bias
-* Only kutvane_core is a cell of the core's configuration, so the bias generator comes from its schematic.
-.include ../spice/kutvane_bias.spice
-
-Vdd vdd 0 {vdd}
-Vref src 0 dc 0.6 ac 1
-Rsrc src ref 1k
-
-xbias vdd 0 vbn vbp vbpc vbnc kutvane_bias
-xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc kutvane_core
-
-* shared net: wire from the pin to the sensed load, then the decoupling
-.param rwire=100  ; largest wire resistance that the datasheet allows
-Rwire out load {rwire}
-Cload load 0 {cload}
-
-* outer loop closed at DC only
-Rdc load sense 1g
-Cdc sense 0 1
-
-* inner loop probe: cmo tied to out through a series source, shunt source into the plate
-Vprobe cmo out dc 0 ac 0
-Iprobe 0 cmo dc 0 ac 0
-
-.option method=gear
-.control
-op
-set wr_singlescale
-set wr_vecnames
-
-ac dec 40 0.01 1g
-wrdata outer.dat v(load) v(ref)
-
-alter vref acmag=0
-alter vprobe acmag=1
-ac dec 40 1 10g
-wrdata inner_v.dat v(cmo) i(vprobe)
-
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1 10g
-wrdata inner_i.dat v(cmo) i(vprobe)
-.endc
-.end
