@@ -2,7 +2,7 @@ CONFIG := signoff/kutvane.toml
 CORE_CONFIG := signoff/kutvane_core.toml
 PYTHON ?= python3
 
-.PHONY: sim test model sweep offset300 signoff check clean gds layout-png
+.PHONY: sim test model sweep offset300 signoff check clean gds layout-png osdi
 
 # whole buffer at typical: follower bench, error against the reference
 sim:
@@ -21,7 +21,7 @@ sweep:
 offset300: gds
 	signoff sim $(CONFIG) offset --corner tt --samples 300
 
-signoff: gds
+signoff: gds osdi
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -47,3 +47,12 @@ layout-png: doc/kutvane_core_layout.png
 
 doc/kutvane_core_layout.png: $(CORE_GDS) layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) $@
+
+# VERILOG-A MODEL
+OSDI := build/osdi/kutvane.osdi
+
+osdi: $(OSDI)
+
+$(OSDI): model/kutvane.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
