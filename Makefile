@@ -2,7 +2,7 @@ CONFIG := signoff/kutvane.toml
 CORE_CONFIG := signoff/kutvane_core.toml
 PYTHON ?= python3
 
-.PHONY: sim test model sweep offset300 signoff check clean gds layout-png osdi
+.PHONY: sim test model sweep offset300 signoff check clean gds layout-png osdi note plots
 
 # whole buffer at typical: follower bench, error against the reference
 sim:
@@ -56,3 +56,41 @@ osdi: $(OSDI)
 $(OSDI): model/kutvane.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# DESIGN NOTE
+# the note at the five corners, and its tables in doc/design_note.rst
+note: gds
+	signoff sim $(CONFIG) note --out build/signoff/note
+	$(PYTHON) design/note_table.py build/signoff/note --rst doc/design_note.rst
+
+# DATASHEET PLOTS
+# signoff sim empties its --out folder first, so each plot keeps its own run under build/plots.
+PLOTS := build/plots
+BODE_RUN = signoff sim $(CONFIG) ac --corner tt,ff_hot --at rwire=100
+NOISE_RUN = signoff sim $(CONFIG) noise --corner tt,ss_hot
+STEP_RUN = signoff sim $(CONFIG) ring --corner tt --at rwire=100
+PSRR_RUN = signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+KICK_RUN = signoff sim $(CONFIG) model --corner tt,ss_hot
+PLOT_INPUTS := $(CORE_GDS) $(wildcard spice/*.spice) benches/measure.py doc/plots.py
+
+plots: doc/bode.png doc/noise.png doc/step.png doc/psrr.png doc/kick.png
+
+doc/bode.png: $(PLOT_INPUTS) benches/ac.sp
+	$(BODE_RUN) --out $(PLOTS)/bode
+	$(PYTHON) doc/plots.py bode $(PLOTS)/bode $@ --run "$(BODE_RUN)"
+
+doc/noise.png: $(PLOT_INPUTS) benches/noise.sp
+	$(NOISE_RUN) --out $(PLOTS)/noise
+	$(PYTHON) doc/plots.py noise $(PLOTS)/noise $@ --run "$(NOISE_RUN)"
+
+doc/step.png: $(PLOT_INPUTS) benches/ring.sp
+	$(STEP_RUN) --out $(PLOTS)/step
+	$(PYTHON) doc/plots.py step $(PLOTS)/step $@ --run "$(STEP_RUN)"
+
+doc/psrr.png: $(PLOT_INPUTS) benches/psrr.sp
+	$(PSRR_RUN) --out $(PLOTS)/psrr
+	$(PYTHON) doc/plots.py psrr $(PLOTS)/psrr $@ --run "$(PSRR_RUN)"
+
+doc/kick.png: $(PLOT_INPUTS) $(OSDI) benches/model.py model/fit.py
+	$(KICK_RUN) --out $(PLOTS)/kick
+	$(PYTHON) doc/plots.py kick $(PLOTS)/kick $@ --run "$(KICK_RUN)"

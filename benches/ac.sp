@@ -14,8 +14,8 @@ Rwire out load {rwire}
 Cload load 0 {cload}
 
 * outer loop closed at DC only
-Rdc load sense 1g
-Cdc sense 0 1
+Rdc load sense 1meg
+Cdc sense 0 1k
 
 * inner loop probe: series source from out to the Cm plate, shunt source into the plate
 Vprobe cmo out dc 0 ac 0

@@ -105,8 +105,8 @@ def open_loop_deck(kind, head, vdd):
         f"Rwire out load {RWIRE}",
         f"Cload load 0 {CLOAD:g}",
         "* outer loop closed at DC only",
-        "Rdc load sense 1g",
-        "Cdc sense 0 1",
+        "Rdc load sense 1meg",
+        "Cdc sense 0 1k",
         ".option method=gear",
     ]
     return lines + control(kind, ["op", "ac dec 40 0.01 100meg", "wrdata open.dat v(load) v(ref)"])

@@ -20,39 +20,55 @@ import numpy as np
 # cmo  output-side plate of Cm (tied to out except while the inner loop is broken)
 # cz   node between Cm and its series resistor, only when rz > 0
 # v1r  node between the damping resistor at v1 and its capacitor, only when r1 > 0
-NODES = ("cb", "fn", "nm", "v1", "v2", "m12", "out", "cmo", "cz", "v1r")
+# ng   gates of the NMOS mirror, only when the level-shift resistor rs > 0 (else part of nm)
+# load sensed end of the wire from out, only when rwire > 0 (else out itself)
+NODES = ("cb", "fn", "nm", "ng", "v1", "v2", "m12", "out", "load", "cmo", "cz", "v1r")
 
 REQUIRED = (
-    "gm1", "gmb", "gmm", "gm2", "gm12", "gm3", "gmf", "g1", "g2", "g3", "gfold",
-    "ccb", "cfn", "cnm", "c1", "c2", "cm12", "cgd10", "cgd14", "cm", "rz", "r1", "c1r", "cload",
+    "gm1", "gmb", "gmm", "gmi", "gms", "gm2", "gm11", "gm12", "gm3", "gmf", "g1", "g2", "g12", "g3",
+    "gfold", "ccb", "cfn", "cnm", "cgate", "c1", "c2", "cm12", "cout", "ccmo", "cgd10", "cgd14", "cm",
+    "cs", "rz", "rs", "r1", "c1r", "rwire", "cload",
 )
+
+# inputs that may be zero: the parts that a first-cut point leaves out
+MAY_BE_ZERO = ("rz", "rs", "r1", "c1r", "cs", "cgate", "gms", "g12", "cgd10", "cgd14", "cout", "ccmo", "rwire")
 
 
 @dataclass(frozen=True)
 class Point:
     gm1: float = 300e-6      # input device, each
     gmb: float = 1.0e-3      # PMOS cascode, each side
-    gmm: float = 400e-6      # NMOS mirror device
-    gm2: float = 120e-6      # M10, and M11 as its copy
+    gmm: float = 400e-6      # NMOS mirror, output side (into v1)
+    gmi: float = 400e-6      # NMOS mirror, diode side
+    gms: float = 0.0         # level-shift diode of the mirror (XMSG)
+    gm2: float = 120e-6      # M10
+    gm11: float = 120e-6     # M11, a copy of M10
     gm12: float = 150e-6     # PMOS diode M12
     gm3: float = 600e-6      # M13
     gmf: float = 480e-6      # M14
     g1: float = 50e-9        # conductance at v1
     g2: float = 40e-6        # conductance at v2: Md diode for a stage-2 gain of 3
+    g12: float = 0.0         # conductance at m12 besides the diode
     g3: float = 24e-6        # conductance at out
     gfold: float = 20e-6     # fold source and input drain at each fold node
     ccb: float = 0.5e-12
     cfn: float = 0.5e-12
     cnm: float = 1.8e-12
+    cgate: float = 0.0       # mirror gates, only apart from cnm when rs > 0
     c1: float = 0.15e-12     # parasitic at v1
     c2: float = 0.04e-12
     cm12: float = 0.3e-12
+    cout: float = 0.0        # out pin side of the wire
+    ccmo: float = 0.0        # Cm bottom plates to substrate
     cgd10: float = 5e-15
     cgd14: float = 20e-15
     cm: float = 50e-12
+    cs: float = 0.0          # bypass of rs (XCS)
     rz: float = 0.0          # series resistor with Cm
+    rs: float = 0.0          # level shift from the mirror drain to its gates (XRS)
     r1: float = 5e3          # damping resistor from v1 to the deliberate capacitor c1r
     c1r: float = 5e-12
+    rwire: float = 0.0       # wire from out to the sensed load
     cload: float = 500e-12
 
     @classmethod
@@ -65,8 +81,12 @@ class Point:
             raise KeyError("unknown small-signal inputs: " + ", ".join(unknown))
         point = cls(**{key: float(values[key]) for key in REQUIRED})
         for key, value in asdict(point).items():
-            if not math.isfinite(value) or value < 0 or (value == 0 and key not in ("rz", "r1", "c1r", "cgd10", "cgd14")):
+            if not math.isfinite(value) or value < 0 or (value == 0 and key not in MAY_BE_ZERO):
                 raise ValueError(f"{key} = {value} is not a usable small-signal value")
+        if point.rs > 0 and point.cgate == 0:
+            raise ValueError("rs > 0 needs the capacitance of the mirror gates (cgate)")
+        if point.rwire > 0 and point.cout == 0:
+            raise ValueError("rwire > 0 needs the capacitance at the out pin (cout)")
         return point
 
 
@@ -107,12 +127,16 @@ class Circuit:
 
 
 def build(point, outer="closed", inner="closed"):
-    """Return (circuit, input column) for one loop configuration.
+    """Nodal matrices of the core for one loop configuration.
 
-    outer: "closed" (sense = out) or "open" (sense held at AC ground).
+    outer: "closed" (sense tied at the load) or "open" (sense held at AC ground).
     inner: "closed" (cmo = out) or "broken" (cmo is its own node for the probe).
     """
     nodes = ["cb", "fn", "nm", "v1", "v2", "m12", "out"]
+    if point.rs > 0:
+        nodes.append("ng")
+    if point.rwire > 0:
+        nodes.append("load")
     if inner == "broken":
         nodes.append("cmo")
     if point.rz > 0:
@@ -121,7 +145,8 @@ def build(point, outer="closed", inner="closed"):
         nodes.append("v1r")
     circuit = Circuit(nodes)
     cmo = "cmo" if inner == "broken" else "out"
-    sense = "out" if outer == "closed" else None
+    load = sense_node(point)
+    sense = load if outer == "closed" else None
 
     # STAGE 1
     circuit.conductance("cb", None, point.gfold + point.gmb)
@@ -133,9 +158,18 @@ def build(point, outer="closed", inner="closed"):
     circuit.vccs("fn", sense, None, -point.gm1 / 2)
     circuit.vccs("v1", "cb", None, point.gmb)
     circuit.vccs("nm", "fn", None, point.gmb)
-    circuit.conductance("nm", None, point.gmm)
     circuit.capacitor("nm", None, point.cnm)
-    circuit.vccs("v1", "nm", None, -point.gmm)
+    # the diode side draws gmi from nm through its cascode
+    gate = "ng" if point.rs > 0 else "nm"
+    if point.rs > 0:
+        circuit.vccs("nm", gate, None, -point.gmi)
+        circuit.conductance("nm", gate, 1.0 / point.rs)
+        circuit.capacitor("nm", gate, point.cs)
+    else:
+        circuit.conductance("nm", None, point.gmi)
+    circuit.conductance(gate, None, point.gms)
+    circuit.capacitor(gate, None, point.cgate)
+    circuit.vccs("v1", gate, None, -point.gmm)
     circuit.conductance("v1", None, point.g1)
     circuit.capacitor("v1", None, point.c1)
     if point.r1 > 0:
@@ -151,16 +185,22 @@ def build(point, outer="closed", inner="closed"):
     circuit.capacitor("v1", "v2", point.cgd10)
 
     # STAGE 3
-    circuit.vccs("m12", "v2", None, -point.gm2)
-    circuit.conductance("m12", None, point.gm12)
+    circuit.vccs("m12", "v2", None, -point.gm11)
+    circuit.conductance("m12", None, point.gm12 + point.g12)
     circuit.capacitor("m12", None, point.cm12)
     circuit.vccs("out", "m12", None, -point.gm3)
     circuit.vccs("out", "v1", None, -point.gmf)
     circuit.conductance("out", None, point.g3)
-    circuit.capacitor("out", None, point.cload)
+    circuit.capacitor("out", None, point.cout)
     circuit.capacitor("v1", "out", point.cgd14)
 
+    # WIRE AND LOAD
+    if point.rwire > 0:
+        circuit.conductance("out", "load", 1.0 / point.rwire)
+    circuit.capacitor(load, None, point.cload)
+
     # MILLER BRANCH
+    circuit.capacitor(cmo, None, point.ccmo)
     if point.rz > 0:
         circuit.capacitor("cb", "cz", point.cm)
         circuit.conductance("cz", cmo, 1.0 / point.rz)
@@ -168,6 +208,11 @@ def build(point, outer="closed", inner="closed"):
     else:
         circuit.capacitor("cb", cmo, point.cm)
     return circuit
+
+
+def sense_node(point):
+    """The node where sense is tied: the far end of the wire."""
+    return "load" if point.rwire > 0 else "out"
 
 
 def poles(point, outer="closed"):
@@ -185,13 +230,13 @@ def _ref_input(circuit, point):
 
 
 def open_loop_gain(point, freqs):
-    """Outer loop broken at sense: vout / (ref - sense) with the inner loop closed."""
+    """Outer loop broken at sense: v(load) / (ref - sense) with the inner loop closed."""
     circuit = build(point, outer="open")
     rhs = _ref_input(circuit, point)
     s = 2j * np.pi * np.asarray(freqs)
     matrices = circuit.g[None, :, :] + s[:, None, None] * circuit.c[None, :, :]
     solution = np.linalg.solve(matrices, np.broadcast_to(rhs, (len(s), len(rhs)))[..., None])[..., 0]
-    return solution[:, circuit.index["out"]]
+    return solution[:, circuit.index[sense_node(point)]]
 
 
 def tian_loop_gain(point, freqs):
@@ -242,7 +287,8 @@ def margins(gain, freqs):
     The return ratio is the negative-feedback gain, whose phase is taken from its lowest frequency
     (0 degrees for the outer loop, +90 for the inner loop, which passes no DC). The unity-gain
     frequency is the last downward unity crossing, and the phase margin is 180 degrees plus the phase
-    there. The gain margin is the smallest -|gain| in dB at a -180 degree crossing above it.
+    there. The gain margin is the smallest -|gain| in dB at a -180 degree crossing above it, and gm_hz
+    the frequency of that crossing (infinite where there is none in the sweep).
     """
     gain = np.asarray(gain)
     freqs = np.asarray(freqs)
@@ -255,20 +301,23 @@ def margins(gain, freqs):
     if len(crossings) == 0:
         if above[-1]:
             raise ValueError("gain never falls below unity in the sweep")
-        return {"ugf_hz": 0.0, "pm_deg": 180.0, "gm_db": float(-20 * np.log10(magnitude.max()))}
+        return {"ugf_hz": 0.0, "pm_deg": 180.0, "gm_db": float(-20 * np.log10(magnitude.max())),
+                "gm_hz": float(freqs[np.argmax(magnitude)])}
     k = crossings[-1]
     ratio = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
     ugf = freqs[k] * (freqs[k + 1] / freqs[k]) ** ratio
     pm = 180.0 + phase_deg[k] + ratio * (phase_deg[k + 1] - phase_deg[k])
-    gm = math.inf
+    gm, gm_hz = math.inf, math.inf
     wrapped = (phase_deg + 180.0) / 360.0
     for j in range(k + 1, len(freqs)):
         if math.floor(wrapped[j - 1]) != math.floor(wrapped[j]):
             level = 360.0 * max(math.floor(wrapped[j - 1]), math.floor(wrapped[j])) - 180.0
             t = (level - phase_deg[j - 1]) / (phase_deg[j] - phase_deg[j - 1])
             mag = math.exp(math.log(magnitude[j - 1]) + t * (math.log(magnitude[j]) - math.log(magnitude[j - 1])))
-            gm = min(gm, -20 * math.log10(mag))
-    return {"ugf_hz": float(ugf), "pm_deg": float(pm), "gm_db": float(gm)}
+            if -20 * math.log10(mag) < gm:
+                gm = -20 * math.log10(mag)
+                gm_hz = freqs[j - 1] * (freqs[j] / freqs[j - 1]) ** t
+    return {"ugf_hz": float(ugf), "pm_deg": float(pm), "gm_db": float(gm), "gm_hz": float(gm_hz)}
 
 
 FREQS = np.logspace(0, 10, 601)
@@ -298,12 +347,12 @@ def stable(result):
     return result["closed_max_real_hz"] < 0 and result["open_max_real_hz"] < 0
 
 
-SPREAD_GM = ("gm1", "gmb", "gmm", "gm2", "gm12", "gm3", "gmf")
+SPREAD_GM = ("gm1", "gmb", "gmm", "gmi", "gms", "gm2", "gm11", "gm12", "gm3", "gmf")
 
 
 def spread(point, loads=(100e-12, 500e-12), gm_factors=(0.75, 1.25), cm_factors=(0.8, 1.2)):
     """Every load, every split of the gm into input, cascode and later-stage groups, and Cm."""
-    groups = (("gm1",), ("gmb", "gmm"), ("gm2", "gm12", "gm3", "gmf"))
+    groups = (("gm1",), ("gmb", "gmm", "gmi", "gms"), ("gm2", "gm11", "gm12", "gm3", "gmf"))
     for load in loads:
         for factors in itertools.product(gm_factors, repeat=len(groups)):
             for cm_factor in cm_factors:

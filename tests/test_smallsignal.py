@@ -16,7 +16,7 @@ CHOSEN = ss.Point()
 
 def dc_gain_by_hand(p):
     stage1 = p.gm1 * p.gmb / (p.gmb + p.gfold) / p.g1
-    later = (p.gmf + p.gm2 * p.gm2 * p.gm3 / (p.g2 * p.gm12)) / p.g3
+    later = (p.gmf + p.gm2 * p.gm11 * p.gm3 / (p.g2 * (p.gm12 + p.g12))) / p.g3
     return stage1 * later
 
 
@@ -41,11 +41,35 @@ def test_factor_of_two_in_cm_halves_the_unity_gain_frequency():
 
 
 def test_gm2_and_gm3_swapped_moves_the_gain():
-    swapped = replace(CHOSEN, gm2=CHOSEN.gm3, gm3=CHOSEN.gm2)
+    swapped = replace(CHOSEN, gm2=CHOSEN.gm3, gm11=CHOSEN.gm3, gm3=CHOSEN.gm2)
     right = ss.evaluate(replace(CHOSEN, cload=500e-12))["gain_db"]
     wrong = ss.evaluate(replace(swapped, cload=500e-12))["gain_db"]
     assert abs(wrong - right) > 3.0
     assert wrong == pytest.approx(20 * math.log10(dc_gain_by_hand(swapped)), abs=0.01)
+
+
+def test_wire_to_the_load_costs_its_pole_in_phase():
+    # the wire and the load make a pole at 1 / (2 pi 100 500p) = 3.18 MHz inside the outer loop,
+    # which costs atan(ugf / 3.18 MHz) of phase at the crossover
+    short = ss.evaluate(replace(CHOSEN, cload=500e-12))
+    wired = ss.evaluate(replace(CHOSEN, cload=500e-12, rwire=100.0, cout=50e-15))
+    expected = math.degrees(math.atan(wired["ugf_khz"] * 1e3 * 2 * math.pi * 100.0 * 500e-12))
+    assert short["pm_deg"] - wired["pm_deg"] == pytest.approx(expected, abs=2.0)
+    assert wired["gain_db"] == pytest.approx(short["gain_db"], abs=0.01)
+
+
+def test_level_shifted_mirror_keeps_unity_gain_at_dc():
+    # through rs the diode XMSG takes gms, the mirror gates pass gmi + gms = gmm: the gain stays
+    plain = ss.evaluate(replace(CHOSEN, cload=500e-12))
+    shifted = ss.evaluate(replace(CHOSEN, cload=500e-12, rs=137e3, cs=4e-12, cgate=3e-12, gms=20e-6, gmi=380e-6))
+    assert shifted["gain_db"] == pytest.approx(plain["gain_db"], abs=0.01)
+    assert ss.stable(shifted)
+
+
+def test_wire_needs_the_pin_capacitance():
+    values = asdict(replace(CHOSEN, rwire=100.0))
+    with pytest.raises(ValueError, match="cout"):
+        ss.Point.from_dict(values)
 
 
 def test_chosen_point_is_stable_over_the_spread():

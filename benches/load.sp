@@ -1,0 +1,26 @@
+Kutvane largest DC load current on the shared net
+.include spice/kutvane.spice
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vref src 0 dc 0.6
+Rsrc src ref 1k
+xdut vdd 0 ref load out kutvane
+.param rwire=100  ; largest wire resistance from the pin to the sensed load that the datasheet allows
+Rwire out load {rwire}
+Cload load 0 500p
+
+* LOAD CURRENT
+* Current drawn from the net is positive. The source ramp runs at 0.1 A/s because the closed-loop
+* output impedance turns inductive above the open-loop pole near 50 Hz: at 1 A/s the source figure
+* at tt read 3 % under its value from settled steps.
+Vload load iload dc 0  ; ammeter
+Iload iload 0 pwl(0 0 100u 0 2100u 600u 2110u 0 2200u 0 12200u -1m)
+
+.option method=gear reltol=1e-5
+.control
+save v(load) i(vload)
+tran 1u 12200u
+set wr_singlescale
+set wr_vecnames
+wrdata load.dat v(load) i(vload)
+.endc
+.end

@@ -1,0 +1,416 @@
+"""Device values at the operating point and the .ac of both loops, for the design note."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import op
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+import note  # noqa: E402
+import smallsignal  # noqa: E402
+
+LOADS = (500e-12, 100e-12)
+SHORT_WIRE = 1.0   # Ohm, sense tied at the pin
+MOS_VALUES = ("gm", "gmb", "gds", "ids", "sdint", "cdd", "cgg", "css", "cgd", "cgsol", "cgdol", "cjs", "cjd")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# Each device of the core by polarity, gate net and the two channel nets.
+ROLES = {
+    "m1a": ("n", "inp", ("cbuf", "xstage1_tail")),
+    "m1b": ("n", "inn", ("xstage1_fold", "xstage1_tail")),
+    "m2": ("n", "vbn", ("xstage1_tail", "vss")),
+    "m3a": ("p", "vbp", ("cbuf", "vdd")),
+    "m3b": ("p", "vbp", ("xstage1_fold", "vdd")),
+    "m4a": ("p", "vbpc", ("v1", "cbuf")),
+    "m4b": ("p", "vbpc", ("xstage1_mirror", "xstage1_fold")),
+    "m5a": ("n", "vbnc", ("v1", "xstage1_lower_a")),
+    "m5b": ("n", "vbnc", ("xstage1_mirror", "xstage1_lower_b")),
+    "m6a": ("n", "xstage1_gate", ("xstage1_lower_a", "vss")),    # XM6A with XMSA
+    "m6b": ("n", "xstage1_gate", ("xstage1_lower_b", "vss")),
+    "msg": ("n", "xstage1_gate", ("xstage1_gate", "vss")),
+    "m9": ("p", "vbp", ("v2", "vdd")),
+    "md": ("n", "v2", ("v2", "vss")),
+    "m10": ("n", "v1", ("v2", "vss")),
+    "m11": ("n", "v2", ("xstage3_m12", "vss")),
+    "m12": ("p", "xstage3_m12", ("xstage3_m12", "vdd")),
+    "m13": ("p", "xstage3_m12", ("out", "vdd")),
+    "m14": ("n", "v1", ("out", "vss")),
+}
+
+# Nets compared between the end of the transient and the operating point.
+WATCHED = ("v1", "v2", "sense", "cbuf", "xstage1_fold", "xstage1_mirror", "xstage1_gate", "xstage3_m12")
+OP_AGREEMENT = 2e-3   # V
+
+# Rdc and Cdc close the loop for the power-up transient. The deck then sets them to the ac bench's
+# 1 MOhm and 1 kF, so the op and the .ac both see its DC path.
+CIRCUIT = """\
+Vdd vdd 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
+Vref src 0 dc {vref} ac 1
+Rsrc src ref 1k
+xbias vdd 0 vbn vbp vbpc vbnc kutvane_bias
+xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc kutvane_core
+Rwire out load {rwire}
+Cload load 0 500p
+Rdc load sense 1
+Cdc sense 0 1e-18
+Vprobe cmo out dc 0 ac 0
+Iprobe 0 cmo dc 0 ac 0
+.option method=gear reltol=1e-5
+"""
+
+
+# NETLIST
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise measure.MeasureError(f"unparsed value {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def ports_and_capacitors(text):
+    """Ports of each subcircuit, and its plain capacitors as (net, net, farads)."""
+    text = re.sub(r"\n\+", " ", text)
+    ports, capacitors, current = {}, defaultdict(list), None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            ports[current] = [word.lower() for word in words[2:] if "=" not in word]
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] == "c":
+            if len(words) < 4:
+                raise measure.MeasureError(f"unparsed capacitor in {current}: {line.strip()}")
+            capacitors[current].append((words[1].lower(), words[2].lower(), number(words[3])))
+    return ports, capacitors
+
+
+def flatten(text, top="kutvane_core", path="xcore"):
+    """Devices and capacitors of the core with its nets named as extraction names them (x1/n is x1_n).
+
+    Returns mos [(path, polarity, d, g, s)], kit [(path, cell, a, b)], wires [(a, b, farads)] and
+    the ngspice name of each net.
+    """
+    cells = op.subcircuits(text)
+    ports, capacitors = ports_and_capacitors(text)
+    found = {"mos": [], "kit": [], "wires": [], "spice": {}}
+
+    def walk(cell, instance_path, nets, prefix):
+        if cell not in cells:
+            raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
+
+        def net(name):
+            if name in nets:
+                return nets[name]
+            found["spice"].setdefault(prefix + name, f"{instance_path}.{name}")
+            return prefix + name
+
+        for a, b, value in capacitors.get(cell, []):
+            found["wires"].append((net(a), net(b), value))
+        for instance, pins, child in cells[cell]:
+            name = f"{instance_path}.{instance}"
+            mapped = [net(pin) for pin in pins]
+            if child in op.MOS:
+                polarity = "n" if "nmos" in child else "p"
+                found["mos"].append((name, polarity, *mapped[:3]))
+            elif child in ("rppd", "cap_cmim"):
+                found["kit"].append((name, child, *mapped[:2]))
+            elif child in cells:
+                if len(ports[child]) != len(mapped):
+                    raise measure.MeasureError(f"{name}: {len(mapped)} nets for {len(ports[child])} ports of {child}")
+                walk(child, name, dict(zip(ports[child], mapped)), f"{prefix}{instance}_")
+            else:
+                raise measure.MeasureError(f"{name}: no model for cell {child}")
+
+    walk(top, path, {port: port for port in ports.get(top, [])}, "")
+    if not found["mos"]:
+        raise measure.MeasureError(f"no transistor found in {top}")
+    return found
+
+
+def assign_roles(mos):
+    """Role of each transistor; dummies (drain on source) get none, any other stray device fails."""
+    roles = {}
+    for name, polarity, drain, gate, source in mos:
+        if drain == source:
+            continue
+        for role, (kind, role_gate, channel) in ROLES.items():
+            if kind == polarity and gate == role_gate and {drain, source} == set(channel):
+                roles[name] = role
+                break
+        else:
+            raise measure.MeasureError(f"{name} (drain {drain}, gate {gate}, source {source}) has no role in the core")
+    missing = set(ROLES) - set(roles.values())
+    if missing:
+        raise measure.MeasureError("no device found for " + ", ".join(sorted(missing)))
+    return roles
+
+
+def vector(name, polarity, value):
+    return f"@n.{name}.nsg13_lv_{polarity}mos[{value}]"
+
+
+def kit_vector(name, cell):
+    return f"@n.{name}.nr1[r_ac]" if cell == "rppd" else f"@c.{name}.c1[capacitance]"
+
+
+# DECK
+def cases(rwire):
+    """Each .ac case by its label: both loads at the run's wire and with sense tied at the pin."""
+    return {f"{load * 1e12:g}p_r{wire:g}": (load, wire) for wire in (rwire, SHORT_WIRE) for load in LOADS}
+
+
+def deck(header, netlist, found, vref, rwire):
+    watched = [found["spice"].get(net, net) for net in WATCHED]
+    probes = " ".join(f"v({net})" for net in watched)
+    lines = ["Kutvane design note: operating point and open loops", f".include {header}",
+             f".include {netlist}", CIRCUIT.format(vref=vref, rwire=rwire), ".control",
+             f"save {probes} v(load) v(ref) v(cmo) i(vprobe)",
+             "set wr_singlescale", "set wr_vecnames",
+             "tran 20n 120u 100u", f"wrdata tran.dat {probes}",
+             "alter rdc = 1meg", "alter cdc = 1k", "op", f"print {probes} v(load)"]
+    for name, polarity, *_ in found["mos"]:
+        lines.append("print " + " ".join(vector(name, polarity, value) for value in MOS_VALUES))
+    for name, cell, *_ in found["kit"]:
+        lines.append(f"print {kit_vector(name, cell)}")
+    for label, (load, wire) in cases(rwire).items():
+        lines += [f"alter cload = {load:g}", f"alter rwire = {wire:g}",
+                  "alter vref acmag=1", "alter vprobe acmag=0", "alter iprobe acmag=0",
+                  "ac dec 40 0.01 1g", f"wrdata ac_{label}/outer.dat v(load) v(ref)",
+                  "alter vref acmag=0", "alter vprobe acmag=1",
+                  "ac dec 40 1 10g", f"wrdata ac_{label}/inner_v.dat v(cmo) i(vprobe)",
+                  "alter vprobe acmag=0", "alter iprobe acmag=1",
+                  "ac dec 40 1 10g", f"wrdata ac_{label}/inner_i.dat v(cmo) i(vprobe)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed_values(log):
+    """Scalars that the deck printed as "name = value", by lower-case name."""
+    values = {}
+    for match in re.finditer(r"^([@v]\S+)\s+=\s+(\S+)\s*$", log, re.M):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise measure.MeasureError(f"unparsed value in note.log: {match.group(0)}") from None
+    return values
+
+
+def check_operating_point(folder, watched, values, window=5e-6):
+    """The op must sit where the transient settled; ngspice would otherwise hand on a failed op."""
+    tran = measure.read_table(folder / "tran.dat")
+    time = measure.column(tran, "time").real
+    voltages = {}
+    for net, spice in watched.items():
+        name = f"v({spice})"
+        settled = measure.mean_between(time, measure.column(tran, name).real, time[-1] - window, time[-1])
+        if name not in values:
+            raise measure.MeasureError(f"{name} not printed at the operating point")
+        static = values[name]
+        if abs(settled - static) > OP_AGREEMENT:
+            raise measure.MeasureError(f"operating point of {net} at {static:.4f} V, "
+                                       f"transient settled at {settled:.4f} V")
+        voltages[net] = static
+    if "v(load)" not in values:
+        raise measure.MeasureError("v(load) not printed at the operating point")
+    voltages["load"] = values["v(load)"]
+    return voltages
+
+
+# SMALL-SIGNAL VALUES
+def small_signal(found, roles, values):
+    """The inputs of the small-signal model from the device values at the operating point."""
+    groups = defaultdict(lambda: defaultdict(float))
+    node = defaultdict(float)
+    pair = defaultdict(float)
+
+    def couple(a, b, value):
+        node[a] += value
+        node[b] += value
+        pair[frozenset((a, b))] += value
+
+    for name, polarity, drain, gate, source in found["mos"]:
+        device = {key: values[vector(name, polarity, key).lower()] for key in MOS_VALUES}
+        # PSP reports a device that runs source-for-drain in its own orientation
+        if device["sdint"] < 0:
+            drain, source = source, drain
+        node[drain] += device["cdd"] + device["cgdol"] + device["cjd"]
+        node[gate] += device["cgg"] + device["cgsol"] + device["cgdol"]
+        node[source] += device["css"] + device["cgsol"] + device["cjs"]
+        role = roles.get(name)
+        if role is not None:
+            for key in ("gm", "gmb", "gds", "ids"):
+                groups[role][key] += device[key]
+            groups[role]["cgd"] += device["cgd"] + device["cgdol"]
+    for a, b, value in found["wires"]:
+        couple(a, b, value)
+    resistors = []
+    for name, cell, a, b in found["kit"]:
+        value = values[kit_vector(name, cell).lower()]
+        if cell == "cap_cmim":
+            couple(a, b, value)
+        else:
+            resistors.append((a, b, value))
+
+    def gm(role):
+        return groups[role]["gm"]
+
+    def gds(role):
+        return groups[role]["gds"]
+
+    def between(a, b):
+        return pair[frozenset((a, b))]
+
+    cm = between("cbuf", "cmo")
+    cs = between("xstage1_mirror", "xstage1_gate")
+    cgd10 = groups["m10"]["cgd"] + between("v1", "v2")
+    cgd14 = groups["m14"]["cgd"] + between("v1", "out")
+    fold_a = gds("m3a") + gds("m1a")
+    cascode_p = gds("m4a") * fold_a / (gm("m4a") + groups["m4a"]["gmb"] + gds("m4a") + fold_a)
+    cascode_n = gds("m5a") * gds("m6a") / (gm("m5a") + groups["m5a"]["gmb"] + gds("m5a") + gds("m6a"))
+    point = {
+        "gm1": (gm("m1a") + gm("m1b")) / 2,
+        "gmb": (gm("m4a") + groups["m4a"]["gmb"] + gm("m4b") + groups["m4b"]["gmb"]) / 2,
+        "gmm": gm("m6a"),
+        "gmi": gm("m6b"),
+        "gms": gm("msg") + gds("msg"),
+        "gm2": gm("m10"),
+        "gm11": gm("m11"),
+        "gm12": gm("m12"),
+        "gm3": gm("m13"),
+        "gmf": gm("m14"),
+        "g1": cascode_p + cascode_n,
+        "g2": gds("m10") + gds("m9") + gm("md") + gds("md"),
+        "g12": gds("m12") + gds("m11"),
+        "g3": gds("m13") + gds("m14"),
+        "gfold": (fold_a + gds("m3b") + gds("m1b")) / 2,
+        "ccb": node["cbuf"] - cm,
+        "cfn": node["xstage1_fold"],
+        "cnm": node["xstage1_mirror"] - cs,
+        "cgate": node["xstage1_gate"] - cs,
+        "c1": node["v1"] - cgd10 - cgd14,
+        "c2": node["v2"] - cgd10,
+        "cm12": node["xstage3_m12"],
+        "cout": node["out"] - cgd14,
+        "ccmo": node["cmo"] - cm,
+        "cgd10": cgd10,
+        "cgd14": cgd14,
+        "cm": cm,
+        "cs": cs,
+        "rz": 0.0,
+        "rs": resistance(resistors, "xstage1_mirror", "xstage1_gate"),
+        "r1": resistance(resistors, "v1", "v1r"),
+        "c1r": node["v1r"],
+    }
+    currents = {role: abs(groups[role]["ids"]) for role in ROLES}
+    return point, currents
+
+
+def resistance(resistors, a, b):
+    """Resistance between two nets through the kit resistors (an extracted resistor comes in pieces)."""
+    reached, frontier = {a}, [a]
+    while frontier:
+        net = frontier.pop()
+        for x, y, _ in resistors:
+            for here, there in ((x, y), (y, x)):
+                if here == net and there not in reached:
+                    reached.add(there)
+                    frontier.append(there)
+    if b not in reached or a == b:
+        raise measure.MeasureError(f"no kit resistor between {a} and {b}")
+
+    # ground b, drive 1 A into a
+    nets = sorted(reached - {b})
+    index = {net: k for k, net in enumerate(nets)}
+    conductance = np.zeros((len(nets), len(nets)))
+    for x, y, value in resistors:
+        if x not in reached:
+            continue
+        for here, there in ((x, y), (y, x)):
+            if here in index:
+                conductance[index[here], index[here]] += 1 / value
+                if there in index:
+                    conductance[index[here], index[there]] -= 1 / value
+    current = np.zeros(len(nets))
+    current[index[a]] = 1.0
+    return float(np.linalg.solve(conductance, current)[index[a]])
+
+
+def crossing_frequencies(folder):
+    """Where the gain margins of the ac bench are read: the -180 degree crossings, in MHz."""
+    outer = measure.read_table(folder / "outer.dat")
+    gain = measure.column(outer, "v(load)") / measure.column(outer, "v(ref)")
+    voltage = measure.read_table(folder / "inner_v.dat")
+    current = measure.read_table(folder / "inner_i.dat")
+    loop = smallsignal.tian(measure.column(voltage, "v(cmo)"), measure.column(voltage, "i(vprobe)"),
+                            measure.column(current, "v(cmo)"), measure.column(current, "i(vprobe)"))
+    return {
+        "gm_mhz": smallsignal.margins(gain, measure.column(outer, "frequency").real)["gm_hz"] / 1e6,
+        "inner_gm_mhz": smallsignal.margins(loop, measure.column(voltage, "frequency").real)["gm_hz"] / 1e6,
+    }
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"note.py: {missing} is not set", file=sys.stderr)
+        return 1
+    vref = float(os.environ.get("SIGNOFF_VREF", "0.6"))
+    rwire = float(os.environ.get("SIGNOFF_RWIRE", "100"))
+    try:
+        found = flatten(Path(netlist).read_text())
+        roles = assign_roles(found["mos"])
+        for label in cases(rwire):
+            (folder / f"ac_{label}").mkdir(exist_ok=True)
+        (folder / "note.sp").write_text(deck(header, netlist, found, vref, rwire))
+        run = subprocess.run(["ngspice", "-b", "note.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "note.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
+                                            run.stdout + run.stderr, re.I | re.M):
+            raise measure.MeasureError("ngspice failed, see note.log")
+        watched = {net: found["spice"].get(net, net) for net in WATCHED}
+        values = printed_values(run.stdout)
+        voltages = check_operating_point(folder, watched, values)
+        wanted = [vector(name, polarity, key).lower() for name, polarity, *_ in found["mos"] for key in MOS_VALUES]
+        wanted += [kit_vector(name, cell).lower() for name, cell, *_ in found["kit"]]
+        absent = [name for name in wanted if name not in values or not math.isfinite(values[name])]
+        if absent:
+            raise measure.MeasureError(f"{len(absent)} device values not printed, first {absent[0]}")
+        point, currents = small_signal(found, roles, values)
+        point.update(rwire=rwire, cload=LOADS[0])
+        operating = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "vref": vref,
+                     "temp": os.environ.get("SIGNOFF_TEMP"),
+                     "v1": voltages["v1"], "dc_path_drop_mv": (voltages["load"] - voltages["sense"]) * 1e3,
+                     "currents_ua": {k: v * 1e6 for k, v in currents.items()},
+                     "point": point}
+        (folder / "note_op.json").write_text(json.dumps(operating, indent=1) + "\n")
+        ac = {label: {"cload": load, "rwire": wire, **measure.bench_ac(folder / f"ac_{label}"),
+                      **crossing_frequencies(folder / f"ac_{label}")}
+              for label, (load, wire) in cases(rwire).items()}
+        (folder / "note_ac.json").write_text(json.dumps(ac, indent=1) + "\n")
+    except (measure.MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"note.py: {error}", file=sys.stderr)
+        return 1
+    return note.main([str(folder / "note_op.json"), "--ac", str(folder / "note_ac.json"),
+                      "--csv", str(folder / "note.csv")])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
