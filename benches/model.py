@@ -344,6 +344,8 @@ def main():
         "kick_error_uv": worst * 1e6,
         "kick_match_pct": match,
         "kick_recovery_ns": recovery * 1e9,
+        "slew_rise_vus": target[0] / 1e6,
+        "slew_fall_vus": target[1] / 1e6,
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -26,14 +26,14 @@ First review
      - gmb planned at 1 mA/V, 3.3 gm1 (PMOS cascodes at 50 uA each), from the small-signal
        model.
      - Rows phase_margin (worst 63.3 deg, ff_hot, 500 pF) and gain_margin (worst 29.5 dB)
-       at both loads and every corner, and settling (worst 1.09 us). gmb / gm1 at each
-       corner is for the design note, not built.
+       at both loads and every corner, and settling (worst 1.09 us); project row
+       note_buffer_ratio holds gmb / gm1 >= 2 at every corner (worst 2.78, ff_cold).
    * - R2
      - Eq. (2) puts Cm out of range, and the inner loop is underdamped at 100 pF.
      - serious
      - Cm chosen by a sweep of the small-signal model over both loads with gm +/- 25 % and
        Cm +/- 20 %: 40 pF with a series 5 kOhm, 5 pF damping branch at v1 (not in series
-       with Cm).
+       with Cm), raised to 50 pF for phase margin at the fast corners (T2).
      - The sweep table in "Design failures", section "Inner loop unstable without a
        damped pole at v1"; ac rows at 100 pF and 500 pF at every corner.
    * - R3
@@ -93,8 +93,9 @@ First review
      - The planned stability evidence passes an oscillating amplifier.
      - serious
      - The ac bench also breaks the inner loop; stability_step holds late ringing.
-     - stability_step (worst 3.8e-5 %), the inner-loop rows; the closed-loop pole check of
-       the design note is not built (the small-signal model prints the largest real part of its closed-loop poles).
+     - stability_step (worst 3.8e-5 %), the inner-loop rows, and project row note_stable:
+       the design note's closed-loop poles on the operating point of each corner, none in
+       the right half-plane.
 
 Second review
 -------------
@@ -126,15 +127,16 @@ Each held for the plan.
        rwire=50,100,150``, schematic), so the case was real; with Cm at 50 pF on the
        extracted core it is 57.5 deg (``... ac --at rwire=100,150``).
      - phase_margin at 100 Ohm (worst 63.3 deg), short_wire_phase_margin (worst 81.7 deg),
-       short_wire_gain_margin, short_wire_step, short_wire_settling; the rule goes into the
-       datasheet, not built (pending datasheet).
+       short_wire_gain_margin, short_wire_step, short_wire_settling; the datasheet states
+       the rule and that the rows hold up to 175 Ohm.
    * - S3
      - The model's bench has no train of client charge kicks, so a model with a stiff
        output would pass both model rows.
      - The model gets a loaded electrical output with a fitted output impedance; its bench
        runs the 1 ms kick train, prints the worst remaining error before the next kick,
        and checks one kick against the transistors.
-     - Not built: pending row verilog_a_model carries the rule.
+     - Project rows kick_error (worst 7.07 uV against 36 uV, ss_hot) and kick_match (worst
+       5.98 % against 50 %); the planted fault with one push unit fails kick_error.
 
 Third review
 ------------

@@ -40,7 +40,9 @@ Fix
   Without damping no Cm holds both margins, and from 40 pF the spread holds an unstable
   case. With damping, 40 pF is the smallest step where the outer (57.0) and inner (61.8)
   phase margins both clear 55 degrees; 50 pF gives the same worst margin (57.1, inner) at a
-  lower UGF (599 kHz against 738 kHz), so the core uses 40 pF.
+  lower UGF (599 kHz against 738 kHz), so the core first used 40 pF. It later went to 50 pF
+  for phase margin at the fast corners (section "Phase margin under 60 degrees at the fast
+  corners").
 Run
   ``make sweep`` (``python3 design/smallsignal.py --sweep``).
 
@@ -285,3 +287,39 @@ Status
   headroom limit of the present split at 1.08 V, not a bias setting: it needs v1 to follow
   the two stacks' Vdsat instead of the threshold of M10, or less current in the fold at
   the bcs end.
+
+DC path of the ac bench lifted its operating point
+--------------------------------------------------
+Symptom
+  The design note's bench, which checks its op against the end of a closed-loop transient,
+  found out and the load 15.7 mV above sense at ff_hot (0.7 mV at ss_cold) in the op that
+  the ac bench linearises about.
+Cause
+  The ac bench closed the loop at DC through 1 GOhm with 1 F. The input devices' gate
+  leakage (about 3.9 pA a finger at ff_hot) flows through that resistor, so the op was not
+  the closed-loop one.
+Fix
+  1 MOhm with 1 kF in the ac, model and note benches: the leakage now drops a few uV and the
+  loop stays open above 0.2 uHz. At ff_hot the DC gain reads 85.18 dB instead of 85.52 dB
+  and the phase margin into 500 pF 63.35 instead of 63.34 degrees.
+Run
+  ``signoff sim signoff/kutvane.toml ac --corner ff_hot`` with each DC path.
+
+Kick agreement read as a recovery time
+--------------------------------------
+Symptom
+  With the planted push-unit fault, the first form of kick_match (the worse of the dip
+  ratio and the ratio of the times to come back within half an LSB) read 42.8 % at
+  ss_hot, while the model's and the transistors' nets after the kick differed by about
+  10 uV.
+Cause
+  Near 1 us after the kick both nets undershot to within about 20 uV of half an LSB, so
+  whether and when each crossed it decided the figure, and a small difference in level
+  moved the crossing time a long way.
+Fix
+  kick_match compares the dip against the transistors' dip, and the net from the client's
+  next sample on against half an LSB. The same runs read 18.3 % with the fault and 6.0 %
+  without it at ss_hot.
+Run
+  ``signoff sim signoff/kutvane.toml model`` on the project and on a copy with
+  tests/faults/single_push_unit.patch applied.

@@ -1,0 +1,662 @@
+Kutvane datasheet
+=================
+
+Kutvane is a low-noise reference buffer for on-die telemetry on IHP SG13G2 (sg13_lv devices).
+In unity gain it copies a 0.57 to 0.63 V reference onto a shared net of 100 to 500 pF of
+decoupling, which the thermal and voltage-monitor ADCs across the die sample. The amplifier
+is a three-stage reversed single active Miller compensation (RSAMC) design with one Miller
+capacitor, after "A Novel Topology in RNMC Amplifiers with Single Miller Compensation
+Capacitor" (Jalalifar, Yavari, Raissi). The inverting input is sensed at the load, so the
+drop along the wire to the decoupling is inside the loop.
+
+Block diagram
+-------------
+
+::
+
+                   vbn vbp vbpc vbnc
+    kutvane_bias ----------------------+
+                                       v
+    ref ---[ stage 1: NMOS-input folded cascode ]-- v1 --[ stage 2: M10 ]-- v2 --[ stage 3: M11, M12/M13 ]--+-- out
+    sense -->                                 |  |                                                        |
+                                              |  +-- XR1 5 kOhm -- XC1 5 pF -- vss                        |
+                                              +---------- v1 ------------------------[ M14, gmf = gm3 ]---+
+                                              ^                                                           |
+                       cbuf (source of the output-side PMOS cascode, gmb) <------- Cm 50 pF -------------+
+                                                                                                          |
+                       sense <------------- tied at the load ---- shared decoupling <--- wire <= 100 Ohm -+
+
+The bias generator is a constant-gm beta multiplier with a start-up branch that turns itself
+off. Its four lines are filtered with 400 kOhm and 15 pF inside the block.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - pin
+     - direction
+     - function
+   * - vdd
+     - supply
+     - core rail, 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - ref
+     - input
+     - reference to be buffered, 0.57 to 0.63 V, from a source of up to 1 kOhm
+   * - sense
+     - input
+     - inverting input; tie it to the shared net at the decoupling, not at the out pin
+   * - out
+     - output
+     - drives the shared net through at most 100 Ohm of wire
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - quantity
+     - range
+     - note
+   * - supply vdd
+     - 1.08 to 1.32 V
+     - sg13_lv devices only
+   * - junction temperature
+     - -20 to 105 C
+     -
+   * - reference
+     - 0.57 to 0.63 V
+     - the benches step 0.55 to 0.65 V
+   * - load capacitance
+     - 100 to 500 pF
+     - the shared decoupling, kit MIM or MOS capacitors
+   * - wire from out to the sensed load
+     - at most 100 Ohm
+     - the rows hold to 175 Ohm, see below
+   * - client kicks
+     - 1 pC at up to 1 MHz
+     - a 12-bit ADC sampling the net
+
+Results
+-------
+
+Every row was run by ``signoff run signoff/kutvane.toml`` (verdict SIGNOFF PASS) on the
+netlist with the core extracted from its layout (Magic, capacitance only) and the bias
+generator as a schematic, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
+ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 105 C), with 100 Ohm
+from out to the sensed load unless the row says 1 Ohm. signoff labels these rows "on the
+schematic" because the bias in the same netlist is not drawn. "Model" rows come from the
+Verilog-A model fitted at the same corner from the same netlist. Rows marked project are the
+project's own, beside the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 21 13 14 15
+
+   * - row
+     - limit
+     - worst (where)
+     - tt
+     - source
+     - status
+   * - dc_gain
+     - >= 80 dB
+     - 82.07 dB (ss_hot)
+     - 87.84 dB
+     - extracted core
+     - met
+   * - ugf_slow
+     - >= 300 kHz
+     - 788.6 kHz (ss_cold, 500 pF)
+     - 1048 kHz
+     - extracted core
+     - met
+   * - phase_margin
+     - >= 55 deg
+     - 63.35 deg (ff_hot, 500 pF)
+     - 69.10 deg
+     - extracted core
+     - met
+   * - gain_margin
+     - >= 10 dB
+     - 29.47 dB (ff_hot, 100 pF)
+     - 30.01 dB
+     - extracted core
+     - met
+   * - stability_step
+     - <= 1 %
+     - 3.8e-5 % (ss_hot, 100 pF)
+     - 3.3e-5 %
+     - extracted core
+     - met
+   * - noise_100k
+     - <= 40 nV/rtHz
+     - 34.04 nV/rtHz (ss_hot)
+     - 26.90 nV/rtHz
+     - extracted core
+     - met
+   * - offset_sigma
+     - <= 4 mV
+     - 1.08 mV (30 samples)
+     - 1.08 mV
+     - extracted core
+     - met
+   * - settling (stretch 4 us)
+     - <= 6 us
+     - 1.09 us (ss_hot)
+     - 1.05 us
+     - extracted core
+     - met
+   * - function_tt
+     - <= 1 mV
+     - 0.013 mV (ref 0.57 V)
+     - 0.013 mV
+     - extracted core
+     - met
+   * - function
+     - <= 1 mV
+     - 0.198 mV (ss_hot, ref 0.63 V)
+     - 0.013 mV
+     - extracted core
+     - met
+   * - startup
+     - <= 50 us
+     - 24.06 us (ss_cold, 10 us ramp)
+     - 16.20 us
+     - extracted core
+     - met
+   * - startup_off
+     - <= 1 %
+     - 4.1e-5 % (ff_hot)
+     - 2.3e-8 %
+     - extracted core
+     - met
+   * - supply_current
+     - <= 400 uA
+     - 247.9 uA (tt only)
+     - 247.9 uA
+     - extracted core
+     - met
+   * - model_ugf
+     - <= 15 %
+     - 1.95 % (ss_cold)
+     - 1.43 %
+     - model and extracted core
+     - met
+   * - output_noise_model (stretch)
+     - <= 50 uVrms
+     - 32.27 uVrms (ss_hot)
+     - 26.19 uVrms
+     - model
+     - met
+   * - inner_phase_margin (project)
+     - >= 55 deg
+     - 66.71 deg (ff_cold, 100 pF, 1 Ohm)
+     - 69.08 deg
+     - extracted core
+     - met
+   * - inner_gain_margin (project)
+     - >= 10 dB
+     - 20.97 dB (ff_cold, 100 pF, 1 Ohm)
+     - 22.32 dB
+     - extracted core
+     - met
+   * - short_wire_phase_margin (project)
+     - >= 55 deg
+     - 81.71 deg (ff_hot, 500 pF)
+     - 85.33 deg
+     - extracted core
+     - met
+   * - short_wire_gain_margin (project)
+     - >= 10 dB
+     - 20.65 dB (ff_cold, 100 pF)
+     - 22.36 dB
+     - extracted core
+     - met
+   * - short_wire_step (project)
+     - <= 1 %
+     - 3.8e-5 % (ss_hot, 100 pF)
+     - 3.3e-5 %
+     - extracted core
+     - met
+   * - short_wire_settling (project)
+     - <= 6 us
+     - 1.40 us (ss_cold)
+     - 0.95 us
+     - extracted core
+     - met
+   * - supply_current_corners (project)
+     - <= 400 uA
+     - 389.2 uA (ff_hot)
+     - 247.9 uA
+     - extracted core
+     - met
+   * - v1_window (project)
+     - 0.40 to 0.60 V
+     - 0.438 to 0.544 V
+     - 0.485 V
+     - extracted core
+     - met
+   * - saturation (project)
+     - >= 50 mV
+     - 53.2 mV (ss_hot, ref 0.55 V)
+     - 73.1 mV
+     - extracted core
+     - met
+   * - saturation_supply (project)
+     - >= 50 mV
+     - 53.0 mV (ff_hot, 1.08 V)
+     - 67.3 mV
+     - extracted core
+     - met
+   * - op_error (project)
+     - <= 1 mV
+     - 0.20 mV (ss_hot)
+     - 0.017 mV
+     - extracted core
+     - met
+   * - kick_error (project)
+     - <= 36 uV
+     - 7.07 uV (ss_hot)
+     - 0.56 uV
+     - model
+     - met
+   * - kick_match (project)
+     - <= 50 %
+     - 5.98 % (ss_hot)
+     - 2.56 %
+     - model and extracted core
+     - met
+   * - note_stable (project)
+     - 0 poles
+     - 0
+     - 0
+     - design note on the extracted core's operating point
+     - met
+   * - note_buffer_ratio (project)
+     - >= 2
+     - 2.78 (ff_cold)
+     - 2.99
+     - extracted core's operating point
+     - met
+   * - note_ugf (project)
+     - 0.9 to 1.1
+     - 1.014 (ss_hot)
+     - 1.008
+     - design note against extracted core
+     - met
+   * - note_phase_margin (project)
+     - -5 to 5 deg
+     - 1.66 deg (ss_hot)
+     - 0.76 deg
+     - design note against extracted core
+     - met
+
+With 300 mismatch samples (``make offset300``, outside CI) the offset sigma at tt is 1.07 mV.
+Outside CI, with the resistor corner set opposite to the process corner (ss with bcs, ff
+with wcs), the smallest saturation margin falls under 50 mV (8.1 mV on XM4A at ss_hot with
+bcs and 1.08 V). That case stays open in the project's pending list, and "Design failures",
+section "Mirror margins at both resistor ends", gives the analysis.
+
+Supply rejection
+----------------
+
+PSRR is the ratio of a ripple on vdd to the ripple it leaves on the sensed net, in unity
+gain into 500 pF through 100 Ohm (bench psrr, ``signoff sim signoff/kutvane.toml psrr --out
+build/sheet/psrr``, extracted core, all five corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - frequency
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1 kHz
+     - 63.6 dB
+     - 60.7 dB
+     - 60.0 dB
+     - 66.3 dB
+     - 66.0 dB
+   * - 100 kHz
+     - 21.4 dB
+     - 18.6 dB
+     - 18.8 dB
+     - 24.3 dB
+     - 23.8 dB
+   * - 1 MHz
+     - 2.4 dB
+     - 1.3 dB
+     - 1.3 dB
+     - 4.3 dB
+     - 3.8 dB
+
+The rejection falls by 20 dB a decade above 1 kHz with the loop gain, reaches its least,
+0.8 to 1 dB, between 1.3 and 2 MHz near the UGF, and rises again as the decoupling takes
+over. Supply ripple between 100 kHz and a few MHz therefore reaches the net nearly whole,
+and a client that needs better must filter the buffer's vdd.
+
+.. image:: psrr.png
+
+Load current
+------------
+
+The load bench draws a slowly ramped DC current from the shared net, then pushes one into
+it, and reports the largest current for which the net stays within 1 mV of its unloaded
+level (bench load, ``signoff sim signoff/kutvane.toml load --out build/sheet/load``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - current
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - drawn from the net
+     - 264 uA
+     - 185 uA
+     - 190 uA
+     - 304 uA
+     - 277 uA
+   * - pushed into the net
+     - 287 uA
+     - 270 uA
+     - 126 uA
+     - 509 uA
+     - 251 uA
+
+The net holds a DC client load of 125 uA either way at every corner. Drawn current ends
+suddenly where the push device M13 runs out of drive, while pushed current moves the net
+gradually through the closed-loop output resistance (about 3.5 Ohm at tt).
+
+Noise
+-----
+
+.. image:: noise.png
+
+The input-referred noise at 100 kHz is 26.9 nV/rtHz at tt and 34.0 nV/rtHz at ss_hot
+(row noise_100k). The model, with its input noise fitted to the transistors' .noise at each
+corner, integrates 21.6 to 32.3 uVrms at the output from 100 Hz to 1 MHz (row
+output_noise_model). The plot is from ``signoff sim signoff/kutvane.toml noise --corner
+tt,ss_hot``.
+
+Open loop and step
+------------------
+
+.. image:: bode.png
+
+.. image:: step.png
+
+The open loop into 100 pF and 500 pF at tt and ff_hot is from ``signoff sim
+signoff/kutvane.toml ac --corner tt,ff_hot --at rwire=100``, and the 100 mV steps at tt
+from ``signoff sim signoff/kutvane.toml ring --corner tt --at rwire=100``.
+
+Start-up
+--------
+
+From a supply ramp of 10 us the net is within 1 mV of the reference 24.1 us after the supply
+is full at ss_cold (-20 C), 19.5 us at ss_hot (105 C), 11.8 us at ff_cold and 9.5 us at
+ff_hot (row startup). On a 1 ms ramp the buffer regulates before the supply is full at every
+corner, so the figure is 0. The start-up branch then carries at most 4.1e-5 % of the bias
+branch current (ff_hot, row startup_off).
+
+Wire from out to the load
+-------------------------
+
+The wire between the out pin and the sensed load sits inside the loop, and with the load it
+adds a pole at 1 / (2 pi Rwire CL), 3.2 MHz for 100 Ohm and 500 pF. The rows are run at
+100 Ohm and at 1 Ohm. Run at larger wires, every stability row holds up to 175 Ohm, where the
+phase margin into 500 pF is 55.06 degrees at ff_hot and 55.40 degrees at ff_cold; at 180 Ohm
+it is 54.6 degrees at ff_hot (``signoff sim signoff/kutvane.toml ac --corner ff_hot,ff_cold
+--at rwire=150,175,180,200 --out build/sheet/wire``). The gain margins and both inner-loop
+margins keep more than 10 dB and 20 degrees of margin there, and the step row reads
+2.6e-5 % at 175 Ohm (``signoff sim signoff/kutvane.toml ring --corner ff_hot,ff_cold --at
+rwire=175``). The specification's limit of 100 Ohm therefore leaves 75 Ohm of margin, which
+covers the wire's own spread and the resistance of vias at the load.
+
+Verilog-A model
+---------------
+
+model/kutvane.va is the buffer as a behavioural model for system simulation, compiled by
+OpenVAF (``make osdi`` writes build/osdi/kutvane.osdi). It has the pins of the buffer and no
+events, so a 1 ms record with a thousand kicks runs in seconds. Its states follow the open
+loop as fitted:
+
+.. math::
+
+   y(s) = A_0 \frac{(1 + s/z_1)(1 + s/z_2)}{(1 + s/p_1)(1 + 2\zeta s/\omega_0 + s^2/\omega_0^2)} v_d,
+   \qquad v_d = v_{ref} - v_{sense} + V_{os} + v_n
+
+- The dominant pole is a state whose rate is limited by a tanh to sr_rise or sr_fall, as the
+  output edge requires.
+- The inner pole pair (w0, zeta) is two states, and the two left-half-plane zeros are read
+  from them, so y is exact for the transfer above.
+- out is driven from y through ro, so a charge kick moves the net and the loop pulls it
+  back. ro is fitted so that the impedance at the load with the loop closed matches the
+  transistors', and the wire and the load outside the model then give the output pole.
+- vn is a white plus flicker source at the input, and the supply draws idd.
+
+The model bench (``benches/model.py``, bench model) fits every parameter at the corner that
+signoff gives, from runs of the same netlist that it simulates: the open loop into 500 pF
+with 100 Ohm, the closed-loop impedance at the load, the .noise, a step of 200 mV each way
+for the slew rates, and the offset and idle current from the same transient. It then runs
+the model on the same benches and prints the rows above. The fit at tt from ``signoff sim
+signoff/kutvane.toml model --out build/sheet/model`` is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - parameter
+     - tt
+     - meaning
+   * - a0
+     - 24,660 (87.8 dB)
+     - DC gain
+   * - p1
+     - 302.5 rad/s (48.1 Hz)
+     - dominant pole
+   * - w0, zeta
+     - 2.071e8 rad/s (33.0 MHz), 0.785
+     - inner pole pair and its damping
+   * - z1
+     - 5.373e7 rad/s (8.55 MHz)
+     - first zero, the current buffer's (paper's z1)
+   * - z2
+     - 7.33e9 rad/s (1.17 GHz)
+     - second zero; the fit parks it at its bound, three decades above the UGF, because the
+       open loop below 21 MHz has no use for it (the paper's gm2 / C2 lies near 400 MHz)
+   * - ro
+     - 54.3 Ohm
+     - output resistance
+   * - sr_rise, sr_fall
+     - 0.554, 0.571 V/us
+     - slew limits of the internal state (the transistors' output slews at 0.511 and 0.523 V/us)
+   * - vos
+     - 16.8 uV
+     - input offset (systematic, no mismatch)
+   * - sn_white, sn_flicker
+     - 4.41e-16 V2/Hz, 2.65e-11 V2/Hz at 1 Hz
+     - input noise, 21.0 nV/rtHz white with a 60 kHz flicker corner
+   * - idd
+     - 248.0 uA
+     - supply current
+
+To use it, compile the model and load it before the circuit::
+
+    .control
+    pre_osdi build/osdi/kutvane.osdi
+    .endc
+    Nbuf vdd vss ref load out kutvane_fit
+    .model kutvane_fit kutvane a0=... (the card above)
+
+The model holds the open loop into 500 pF with the wire of the rows. Its output does not
+clip at the rails, and it has no supply rejection or start-up, so it serves the buffer in
+regulation only.
+
+Client kicks
+------------
+
+The kick bench draws 1 pC from the shared net in 12 ns (100 uA, 2 ns edges) once a
+microsecond, as a 12-bit ADC sampling at 1 MS/s draws it, with a fixed pattern that leaves a
+fifth of the slots empty. The net is read 2 ns before each kick. A 12-bit client on a
+0.6 V reference has an LSB of 146 uV, so half an LSB is 73 uV. We split that half LSB evenly:
+
+- kick_error holds the net before every kick of the 1 ms train, from the model, within
+  36 uV of its quiet level.
+- kick_match holds the model's net from the next sample on within half of the half LSB of
+  the transistors' net after one kick at the same corner, and its dip within 50 % of theirs.
+
+Together they keep the transistors' net within half an LSB at every sample. The static
+offset is not part of this budget because it is the offset row's. The worst figures are
+7.07 uV of kick error and 5.98 % of disagreement, both at ss_hot, and the model's net is
+back within half an LSB 585 ns after a kick there (467 ns at tt).
+
+.. image:: kick.png
+
+Changes from the published design
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 22 34
+
+   * - item
+     - published
+     - Kutvane
+     - why
+   * - supply
+     - 1.5 V, 0.18 um CMOS
+     - 1.08 to 1.32 V, SG13G2 sg13_lv
+     - the telemetry sits on the 1.2 V core rail. The folded cascode and the output pair then
+       have about 0.3 V less headroom, so every stack was sized for 50 mV over Vdsat at the
+       worst corner and v1 is held between 0.40 and 0.60 V.
+   * - gm1 and Cm
+     - gm1 101 uA/V, Cm 0.7 pF, GBW 27 MHz
+     - gm1 290 to 450 uA/V, Cm 50 pF, UGF 0.79 to 1.38 MHz
+     - the input pair is sized for noise, not for the smallest Cm. At gm1 near 100 uA/V the
+       fold sources and the mirror alone would give 35 to 42 nV/rtHz against the
+       40 nV/rtHz row, so Cm follows from gm1 and the UGF.
+   * - damping at v1
+     - none; v1 is taken as the resistance R1
+     - XR1 5 kOhm with XC1 5 pF at v1
+     - with 50 pF, Cm passes gmb above about 3.5 MHz, and the inner loop (v1, out, Cm,
+       cbuf) would cross over as two integrators near -180 degrees. The damping network
+       makes v1 resistive above 6.5 MHz. It is grounded, not a second Miller capacitor.
+   * - channel lengths
+     - 0.36 um throughout
+     - 1 um input pair, 3 um fold sources and mirror, 0.5 um cascodes and push device, 1 um
+       stage 2 and pull device
+     - long devices in stage 1 for flicker noise and matching (30-sample offset sigma 1.08 mV
+       against 4 mV), short cascodes for a low Vdsat, and short PMOS in the output mirror to
+       keep its pole far above the inner loop.
+   * - input polarity
+     - PMOS pair
+     - NMOS pair
+     - at ss, -20 C and 1.08 V a PMOS pair with ref at 0.63 V has 0.45 V for the magnitude of Vgs and the
+       tail, and a long sg13_lv PMOS needs about 0.46 V. An NMOS pair at 0.57 V has 0.57 V
+       for Vgs and the tail, and its threshold falls to 0.2 to 0.3 V at 1 um and more.
+   * - reference range
+     - rail-to-rail amplifier
+     - 0.57 to 0.63 V
+     - a fixed reference, so only this window (and the 0.55 to 0.65 V step) is held
+   * - load and sensing
+     - 500 pF at the output pin
+     - 100 to 500 pF at the end of up to 100 Ohm, sensed there
+     - the decoupling is shared across the die. 100 pF is the inner loop's hard load, so
+       every stability row runs at both loads.
+   * - gmb
+     - 205 uA/V, about 2 gm1
+     - about 3 gm1 (2.78 to 3.23)
+     - the buffer zero stays above the UGF at every corner and the inner loop is damped
+
+Area
+----
+
+The drawn core (kutvane_core.area_um2, from ``signoff run signoff/kutvane_core.toml``) is
+75,221 um2, of which the eight Miller plates hold 33,280 um2 of MIM. The bias generator is
+not drawn. We estimate it at about 65,000 um2: 40,000 um2 of MIM in its four 15 pF filter
+capacitors, 6.5 mm of rppd at 1 um width with its spacing (about 18,000 um2), and the
+devices and wiring. Each of those filter capacitors is a single 100 um by 100 um cap_cmim in
+the schematic, above the 5,625 um2 that the kit's rule MIM.g allows in one device, so each
+becomes two plates when the bias is drawn. The buffer is therefore about 140,000 um2, most of
+it capacitance that the noise and the Miller loop ask for.
+
+.. image:: kutvane_core_layout.png
+
+Against the published figures
+-----------------------------
+
+The published design's Table II gives its figures of merit into 500 pF as IFOM_S = GBW CL /
+Idd and IFOM_L = SR CL / Idd. With the same definitions and the same load:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - published (Table II)
+     - Kutvane, tt
+     - Kutvane, ss_hot
+   * - load
+     - 500 pF
+     - 500 pF, 100 Ohm
+     - 500 pF, 100 Ohm
+   * - GBW (UGF into the load)
+     - 27.27 MHz
+     - 1.048 MHz
+     - 0.789 MHz
+   * - SR, mean of both edges
+     - 0.845 V/us
+     - 0.517 V/us
+     - 0.381 V/us
+   * - Idd
+     - 160 uA
+     - 247.9 uA
+     - 256.1 uA
+   * - IFOM_S, MHz pF/mA
+     - 85,218
+     - 2,114
+     - 1,540
+   * - IFOM_L, V/us pF/mA
+     - 2,640
+     - 1,043
+     - 744
+
+The UGF is that of the ac bench, SR is the steepest slope of the net during the 200 mV steps
+of the model bench (``signoff sim signoff/kutvane.toml model --out build/sheet/model``), and
+Idd is the idle current of the supply rows, bias included (``signoff run
+signoff/kutvane.toml``).
+The published SR is from a 400 mV step. Ours is from a 200 mV step, in which the output
+may not reach its full slew rate, so it can read low.
+
+The published design trades 160 uA for 27 MHz by keeping Cm at 0.7 pF. Here Cm is 70 times
+larger for noise, so IFOM_S falls about 40 times, while IFOM_L, which slewing of Cm and the
+output pair sets, falls only about two times.
+
+Open items
+----------
+
+Two items stay open in the project's pending list, which CI prints:
+
+- With the resistor corner opposite to the process corner (ss with bcs, ff with wcs), which
+  no locked corner runs, the smallest saturation margin falls under 50 mV (8.1 mV on XM4A
+  at ss_hot with bcs and 1.08 V, 40.2 mV on XM5A at ff_hot with wcs, 47.8 mV on XM3A at
+  ss_cold with bcs and 1.08 V). The gain and margins
+  at those crossings were not run.
+- The specification asks for the kit's rules LU.b and the wide-metal spacing to be measured
+  by a script of the project's own as well. The layout script draws for both, and only the
+  kit's KLayout deck, run by signoff, checks them now.

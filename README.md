@@ -10,8 +10,11 @@ Raissi), moved from its published 1.5 V supply onto the 1.2 V rail.
 
 The circuit is on transistors, and the core (the amplifier without its bias) is drawn by one
 klayout.db script, DRC-clean and LVS-matched; every row runs on the extracted core with the
-bias generator as a schematic. The Verilog-A model, the design note and the datasheet are not
-built yet; the list of what is open is signoff/pending, which CI prints.
+bias generator as a schematic. A Verilog-A model fitted at each corner serves system
+simulation, a design note sets the RSAMC equations and a nodal model against the
+transistors, and the datasheet is doc/datasheet.rst. The design has no logic, so there is no
+RTL, Icarus bench or OpenROAD flow. What is open is listed in signoff/pending, which CI
+prints.
 
 ## Block diagram
 
@@ -65,38 +68,45 @@ Run: `signoff run signoff/kutvane.toml`, with the core extracted from its layout
 (capacitance only) and the bias generator as a schematic with estimated wire loads, at the
 five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_cold
 (1.32 V, -20 C) and ff_hot (1.32 V, 105 C), with 100 Ohm from out to the sensed load unless
-a row says 1 Ohm. Its verdict is SIGNOFF OPEN: only model_ugf is open, because the model
-is not built. signoff labels these rows "on the schematic", since the bias in the same
-netlist is not drawn.
+a row says 1 Ohm. Its verdict is SIGNOFF PASS. signoff labels these rows "on the schematic",
+since the bias in the same netlist is not drawn. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+gives typical figures beside these, PSRR, load current, the largest wire and the comparison
+with the published design.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| dc_gain | >= 80 dB | 82.44 dB (88.2 at tt) | ss_hot | met |
-| ugf_slow | >= 300 kHz | 789 kHz | ss_cold, 500 pF | met |
-| phase_margin | >= 55 deg | 63.3 deg | ff_hot, 500 pF | met |
-| gain_margin | >= 10 dB | 29.5 dB | ff_hot, 100 pF | met |
-| stability_step | <= 1 % | 3.8e-5 % | ss_hot, 100 pF | met |
-| noise_100k | <= 40 nV/rtHz | 34.04 nV/rtHz (26.9 at tt) | ss_hot | met |
-| offset_sigma | <= 4 mV | 1.08 mV | tt, 30 samples | met |
-| settling | <= 6 us (stretch 4 us) | 1.09 us | ss_hot | met |
-| function_tt | <= 1 mV | 0.013 mV | tt, ref 0.57 V | met |
-| function | <= 1 mV | 0.198 mV | ss_hot, ref 0.63 V | met |
-| startup | <= 50 us | 24.1 us | ss_cold, 10 us ramp | met |
-| startup_off | <= 1 % | 4.1e-5 % | ff_hot, 10 us ramp | met |
-| supply_current | <= 400 uA | 247.9 uA | tt | met |
-| model_ugf | <= 15 % | not measured | | no model yet, pending |
-| output_noise_model (stretch) | <= 50 uVrms | not measured | | no model yet |
-| inner_phase_margin (project) | >= 55 deg | 66.7 deg | ff_cold, 100 pF, 1 Ohm | met |
-| inner_gain_margin (project) | >= 10 dB | 21.0 dB | ff_cold, 100 pF, 1 Ohm | met |
-| short_wire_phase_margin (project) | >= 55 deg | 81.7 deg | ff_hot, 500 pF, 1 Ohm | met |
-| short_wire_gain_margin (project) | >= 10 dB | 20.7 dB | ff_cold, 100 pF, 1 Ohm | met |
-| short_wire_step (project) | <= 1 % | 3.8e-5 % | ss_hot, 100 pF, 1 Ohm | met |
-| short_wire_settling (project) | <= 6 us | 1.40 us | ss_cold, 1 Ohm | met |
-| supply_current_corners (project) | <= 400 uA | 389.2 uA | ff_hot | met |
-| v1_window (project) | 0.40 to 0.60 V | 0.438 to 0.544 V | ff_cold, ss_hot | met |
-| saturation (project) | >= 50 mV | 53.2 mV | ss_hot, ref 0.55 V | met |
-| saturation_supply (project) | >= 50 mV | 53.0 mV | ff_hot, 1.08 V, ref 0.55 V | met |
-| op_error (project) | <= 1 mV | 0.202 mV | ss_hot, ref 0.65 V | met |
+| row | limit | worst figure | where | source | status |
+|---|---|---|---|---|---|
+| dc_gain | >= 80 dB | 82.07 dB (87.8 at tt) | ss_hot | extracted core | met |
+| ugf_slow | >= 300 kHz | 788.6 kHz | ss_cold, 500 pF | extracted core | met |
+| phase_margin | >= 55 deg | 63.3 deg | ff_hot, 500 pF | extracted core | met |
+| gain_margin | >= 10 dB | 29.5 dB | ff_hot, 100 pF | extracted core | met |
+| stability_step | <= 1 % | 3.8e-5 % | ss_hot, 100 pF | extracted core | met |
+| noise_100k | <= 40 nV/rtHz | 34.04 nV/rtHz (26.9 at tt) | ss_hot | extracted core | met |
+| offset_sigma | <= 4 mV | 1.08 mV | tt, 30 samples | extracted core | met |
+| settling | <= 6 us (stretch 4 us) | 1.09 us | ss_hot | extracted core | met |
+| function_tt | <= 1 mV | 0.013 mV | tt, ref 0.57 V | extracted core | met |
+| function | <= 1 mV | 0.198 mV | ss_hot, ref 0.63 V | extracted core | met |
+| startup | <= 50 us | 24.1 us | ss_cold, 10 us ramp | extracted core | met |
+| startup_off | <= 1 % | 4.1e-5 % | ff_hot, 10 us ramp | extracted core | met |
+| supply_current | <= 400 uA | 247.9 uA | tt | extracted core | met |
+| model_ugf | <= 15 % | 1.95 % | ss_cold | model against extracted core | met |
+| output_noise_model (stretch) | <= 50 uVrms | 32.3 uVrms | ss_hot | model | met |
+| inner_phase_margin (project) | >= 55 deg | 66.7 deg | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| inner_gain_margin (project) | >= 10 dB | 21.0 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_phase_margin (project) | >= 55 deg | 81.7 deg | ff_hot, 500 pF, 1 Ohm | extracted core | met |
+| short_wire_gain_margin (project) | >= 10 dB | 20.7 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_step (project) | <= 1 % | 3.8e-5 % | ss_hot, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_settling (project) | <= 6 us | 1.40 us | ss_cold, 1 Ohm | extracted core | met |
+| supply_current_corners (project) | <= 400 uA | 389.2 uA | ff_hot | extracted core | met |
+| v1_window (project) | 0.40 to 0.60 V | 0.438 to 0.544 V | ff_cold, ss_hot | extracted core | met |
+| saturation (project) | >= 50 mV | 53.2 mV | ss_hot, ref 0.55 V | extracted core | met |
+| saturation_supply (project) | >= 50 mV | 53.0 mV | ff_hot, 1.08 V, ref 0.55 V | extracted core | met |
+| op_error (project) | <= 1 mV | 0.202 mV | ss_hot, ref 0.65 V | extracted core | met |
+| kick_error (project) | <= 36 uV | 7.07 uV | ss_hot | model | met |
+| kick_match (project) | <= 50 % | 5.98 % | ss_hot | model against extracted core | met |
+| note_stable (project) | 0 poles | 0 | every corner | design note | met |
+| note_buffer_ratio (project) | >= 2 | 2.78 | ff_cold | extracted core's operating point | met |
+| note_ugf (project) | 0.9 to 1.1 | 1.014 | ss_hot | design note against extracted core | met |
+| note_phase_margin (project) | -5 to 5 deg | 1.66 deg | ss_hot | design note against extracted core | met |
 
 The 300-sample offset run, `make offset300` (outside CI, about 8 minutes on 8 cores), gave a
 sigma of 1.07 mV at tt on the extracted core with the schematic bias.
@@ -128,67 +138,73 @@ degrees at ff_hot into 500 pF. Its verdict is SIGNOFF PASS. The core's area
 | fault | file | caught by |
 |---|---|---|
 | vbnc replica drawn at the cascode length (0.5 um instead of 0.18 um), so the mirror devices lose about 0.1 V of Vds | tests/faults/replica_length.patch | row saturation, signoff/kutvane.toml |
+| push device XM13 drawn as one M12 unit where four belong, in schematic and layout | tests/faults/single_push_unit.patch | row kick_error (the model's figure), signoff/kutvane.toml |
 | Miller capacitor turned over: bottom plates on cbuf, top plates on cmo | tests/faults/miller_turned_over.patch | LVS, signoff/kutvane_core.toml |
 
-## Small-signal model
+With one push unit the kick error at ss_hot rises from 7.07 to 65.5 uV, over the 36 uV limit,
+and three of the five corners fail (the faults check of `signoff run
+signoff/kutvane.toml`).
 
-The small-signal model of the core (design/smallsignal.py, `make model`) chose the
-compensation: gm1 300 uA/V, gmb 1 mA/V, mirror 400 uA/V, gm2 120 uA/V with 40 uA/V of
-stage-2 conductance, gm12 150 uA/V, gm3 600 uA/V, gmf 480 uA/V, Cm 50 pF, and R1 5 kOhm
-with C1 5 pF at v1. Over gm +/- 25 % and Cm +/- 20 % at both loads its worst figures are
-phase margin 67.0 deg, gain margin 20.3 dB, inner phase margin 57.1 deg, inner gain margin
-19.0 dB and UGF 599 kHz. Its predictions at tt beside the transistors' ac bench at tt on the
-extracted core (`signoff sim signoff/kutvane.toml ac --corner tt --at rwire=1,100`; the
-model has no wire, so 1 Ohm is the like case):
+## Verilog-A model
 
-| figure | model 100 pF | ac 100 pF, 1 Ohm | model 500 pF | ac 500 pF, 1 Ohm | ac 500 pF, 100 Ohm |
-|---|---|---|---|---|---|
-| DC gain, dB | 113.5 | 88.2 | 113.5 | 88.2 | 88.2 |
-| UGF, kHz | 970 | 1169 | 976 | 1166 | 1048 |
-| phase margin, deg | 94.7 | 94.9 | 86.7 | 85.3 | 69.1 |
-| gain margin, dB | 25.1 | 22.4 | 36.0 | 33.2 | 42.2 |
-| inner UGF, MHz | 14.6 | 16.3 | 4.07 | 4.35 | 14.4 |
-| inner phase margin, deg | 67.7 | 69.1 | 68.9 | 72.6 | 141.3 |
-| inner gain margin, dB | 27.5 | 22.3 | 40.9 | 42.7 | 33.7 |
+model/kutvane.va is the buffer for system simulation: the open loop as a dominant pole with
+rise and fall slew limits, an inner pole pair with its damping and two left-half-plane zeros,
+the offset, white and flicker input noise, the supply current, and an output resistance
+that the wire and the shared net load. `make osdi` compiles it with OpenVAF into
+build/osdi/kutvane.osdi. The model bench (benches/model.py, fitting code in model/fit.py)
+runs the transistor buffer at the corner that signoff gives, fits every parameter from those
+runs, runs the model on the same benches and prints ugf_error_pct, out_noise_uvrms and the
+kick figures. The kick train is 1 ms of 1 pC kicks at up to 1 MHz into 500 pF through
+100 Ohm. The datasheet gives the fitted card at tt and how to use it.
 
-The model's DC gain is high because its output conductances are first estimates, not
-taken from the operating point, and its UGF is low because gm1 is about 350 uA/V at tt
-rather than 300; the design note, when built, takes both from ngspice.
+## Design note
+
+design/note.py recomputes the paper's equations (4) to (9) and the gm3 that each load needs,
+and solves the nodal model of both loops (design/smallsignal.py, with C1 and R1 at v1, cbuf,
+the stage-2 and M12 poles, the mirror and the wire), all from ngspice operating-point values
+of the extracted core at each corner. Its bench (benches/note.py) finds each device by the
+nets on its terminals and sets the predictions against the .ac; doc/design_note.rst holds
+the equations, the reasons for the choices and the tables of prediction against .ac at the
+five corners. `make model` and `make sweep` still run the nodal model at its design point,
+as it sized the compensation ("Design failures", section "Inner loop unstable without a
+damped pole at v1").
 
 ## Tools
 
 - `signoff` judges the design: it runs the benches at every corner and holds each figure to
   the locked limits. It is a tool this project needs and does not carry. Only a last line
   of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
-- ngspice with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-  numpy and pytest, make, and KLayout's Python module (`$PYTHON_EXE`, or
-  /opt/eda/bin/python3) for the layout script. signoff runs KLayout's DRC deck, Magic and
-  netgen itself.
+- ngspice with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF for the
+  Verilog-A model, Python 3 with numpy and pytest, make, and KLayout's Python module
+  (`$PYTHON_EXE`, or /opt/eda/bin/python3) for the layout script. signoff runs KLayout's DRC
+  deck, Magic and netgen itself. The plots (`make plots`, outside CI) need matplotlib.
 
 ## Commands
 
 - `make sim`: the whole buffer at typical, the follower bench at tt, printing the output
   error against the reference.
 - `make gds`: the core's GDS from layout/kutvane_core.py; `make layout-png` draws it.
+- `make osdi`: the Verilog-A model compiled by OpenVAF.
+- `make note`: the design note at the five corners, and its tables in doc/design_note.rst.
+- `make plots`: the datasheet's plots, each from its own `signoff sim` run.
 - `make offset300`: 300 fixed-seed mismatch samples of the offset at tt, outside CI.
-- `make check`: everything CI runs: the tests of the small-signal model and of the bench
-  measurements, the model at its chosen point, the GDS, the pending list, and `signoff run`
-  of both configurations whole, signoff/kutvane.toml and signoff/kutvane_core.toml.
+- `make check`: everything CI runs: the tests, the nodal model at its chosen point, the GDS,
+  the compiled model, the pending list, and `signoff run` of both configurations whole,
+  signoff/kutvane.toml and signoff/kutvane_core.toml.
 
-`.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
-on 8 cores it took 4 min 27 s: about 4 min 10 s for signoff/kutvane.toml (spec 223 s, the
-planted fault 24 s) and 20 s for signoff/kutvane_core.toml (DRC 6 s, LVS 2 s, extraction
-2 s, spec 8 s, the planted fault 3 s).
+`.ci/run` installs what is needed and runs `make check`. CI_TIME
 
 ## Layout of the repository
 
 - spice/: one hand-written block a file, each size with its reason beside the device.
-- benches/: plain ngspice decks, one a bench, measure.py, which reads what the decks write
-  and prints the figures, and op.py, the operating-point bench, which finds the saturated
-  devices in whichever netlist signoff simulates.
+- benches/: plain ngspice decks, one a bench; measure.py and datasheet.py, which read what
+  the decks write and print the figures; and the command benches op.py (operating point),
+  model.py (model fit and kicks) and note.py (design note).
+- model/: the Verilog-A model and the code that fits it.
 - layout/: the layout script of the core and the script that draws its picture.
-- design/: the small-signal model of the core.
+- design/: the design note and its nodal model.
 - signoff/: both configurations, the locked limits (equal copies) and the pending list.
-- tests/: tests of the model and of the measurements; tests/cases holds the netlists they
-  read and tests/faults the planted faults.
-- doc/: design failures, the design review and the layout picture.
+- tests/: tests of the fit, the note, the nodal model and the measurements; tests/cases
+  holds the inputs they read and tests/faults the planted faults.
+- doc/: the datasheet, the design note, design failures, the design review, the plots and
+  the script that draws them.
