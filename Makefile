@@ -73,7 +73,7 @@ PSRR_RUN = signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 KICK_RUN = signoff sim $(CONFIG) model --corner tt,ss_hot
 PLOT_INPUTS := $(CORE_GDS) $(wildcard spice/*.spice) benches/measure.py doc/plots.py
 
-plots: doc/bode.png doc/noise.png doc/step.png doc/psrr.png doc/kick.png
+plots: doc/bode.png doc/noise.png doc/step.png doc/psrr.png doc/kick.png doc/output_noise.png
 
 doc/bode.png: $(PLOT_INPUTS) benches/ac.sp
 	$(BODE_RUN) --out $(PLOTS)/bode
@@ -94,3 +94,7 @@ doc/psrr.png: $(PLOT_INPUTS) benches/psrr.sp
 doc/kick.png: $(PLOT_INPUTS) $(OSDI) benches/model.py model/fit.py
 	$(KICK_RUN) --out $(PLOTS)/kick
 	$(PYTHON) doc/plots.py kick $(PLOTS)/kick $@ --run "$(KICK_RUN)"
+
+# the model bench's run of doc/kick.png also holds both output noise spectra
+doc/output_noise.png: doc/kick.png
+	$(PYTHON) doc/plots.py output_noise $(PLOTS)/kick $@ --run "$(KICK_RUN)"

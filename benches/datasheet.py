@@ -1,14 +1,13 @@
 """Datasheet figures of the Kutvane benches that the locked rows do not read."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, column, interpolate_log, mean_between, read_table  # noqa: E402
+from measure import MeasureError, column, interpolate_log, mean_between, read_table, run_post  # noqa: E402
 
 
 def read_point(path):
@@ -65,7 +64,7 @@ def largest_current(time, out, current, ramp, reference, band):
     if time[0] > ramp[0] or time[-1] < ramp[1] - 1e-12:
         raise MeasureError(f"ramp {ramp[0]:g} to {ramp[1]:g} s lies outside the run")
     inside = (time >= ramp[0]) & (time <= ramp[1])
-    t, v, i = time[inside], out[inside], current[inside]
+    v, i = out[inside], current[inside]
     error = np.abs(v - reference)
     if error[0] > band:
         raise MeasureError(f"output is {error[0] * 1e3:.3g} mV off at the start of the ramp at {ramp[0]:g} s")
@@ -93,22 +92,7 @@ BENCHES = {"psrr": bench_psrr, "load": bench_load}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print("usage: datasheet.py {" + ",".join(BENCHES) + "}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[0]](folder)
-    except (MeasureError, ValueError, KeyError) as error:
-        print(f"datasheet.py {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"datasheet.py {argv[0]}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post(BENCHES, "datasheet.py", argv)
 
 
 if __name__ == "__main__":

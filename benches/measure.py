@@ -2,6 +2,8 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +15,21 @@ from smallsignal import margins, tian  # noqa: E402
 
 class MeasureError(Exception):
     pass
+
+
+NGSPICE_FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector",
+                            re.I | re.M)
+
+
+def ngspice(folder, deck):
+    """Runs a deck in batch mode in its folder, logs it beside it, and returns what ngspice printed."""
+    folder = Path(folder)
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = Path(deck).with_suffix(".log").name
+    (folder / log).write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or NGSPICE_FAILED.search(run.stdout + run.stderr):
+        raise MeasureError(f"ngspice failed on {folder.name}/{deck}, see {log}")
+    return run.stdout
 
 
 def read_table(path):
@@ -243,23 +260,28 @@ BENCHES = {
 }
 
 
-def main(argv=None):
+def run_post(benches, program, argv=None):
+    """The post script of a deck bench: the figures of the bench named on the command line."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print("usage: measure.py {" + ",".join(BENCHES) + "}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: {program} {{" + ",".join(benches) + "}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[0]](folder)
+        figures = benches[argv[0]](folder)
     except (MeasureError, ValueError, KeyError) as error:
-        print(f"measure.py {argv[0]}: {error}", file=sys.stderr)
+        print(f"{program} {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"measure.py {argv[0]}: {name} is not finite", file=sys.stderr)
+            print(f"{program} {argv[0]}: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run_post(BENCHES, "measure.py", argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
-import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -174,13 +172,7 @@ def train_deck(head, vdd, times):
 def run(folder, name, lines):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(
-            r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", log, re.I | re.M):
-        raise BenchError(f"ngspice failed on {folder.name}/{name}.sp, see {name}.log")
-    return log
+    return measure.ngspice(folder, f"{name}.sp")
 
 
 def run_all(jobs):

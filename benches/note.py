@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -79,18 +78,10 @@ def number(text):
 
 def ports_and_capacitors(text):
     """Ports of each subcircuit, and its plain capacitors as (net, net, farads)."""
-    text = re.sub(r"\n\+", " ", text)
-    ports, capacitors, current = {}, defaultdict(list), None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
+    ports, capacitors = {}, defaultdict(list)
+    for current, keyword, words, line in op.statements(text):
         if keyword == ".subckt":
-            current = words[1].lower()
             ports[current] = [word.lower() for word in words[2:] if "=" not in word]
-        elif keyword == ".ends":
-            current = None
         elif current is not None and keyword[0] == "c":
             if len(words) < 4:
                 raise measure.MeasureError(f"unparsed capacitor in {current}: {line.strip()}")
@@ -380,13 +371,9 @@ def main():
         for label in cases(rwire):
             (folder / f"ac_{label}").mkdir(exist_ok=True)
         (folder / "note.sp").write_text(deck(header, netlist, found, vref, rwire))
-        run = subprocess.run(["ngspice", "-b", "note.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "note.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
-                                            run.stdout + run.stderr, re.I | re.M):
-            raise measure.MeasureError("ngspice failed, see note.log")
+        printed = measure.ngspice(folder, "note.sp")
         watched = {net: found["spice"].get(net, net) for net in WATCHED}
-        values = printed_values(run.stdout)
+        values = printed_values(printed)
         voltages = check_operating_point(folder, watched, values)
         wanted = [vector(name, polarity, key).lower() for name, polarity, *_ in found["mos"] for key in MOS_VALUES]
         wanted += [kit_vector(name, cell).lower() for name, cell, *_ in found["kit"]]

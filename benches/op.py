@@ -6,7 +6,6 @@ bench serves the schematic core and the extracted one, whose devices are renumbe
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -31,20 +30,27 @@ Cload load 0 500p
 """
 
 
-def subcircuits(text):
-    """Instances of each subcircuit: name -> [(instance, [nets], cell)]; continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    cells, current = {}, None
-    for line in text.splitlines():
+def statements(text):
+    """(subcircuit, keyword, words, line) for each netlist line, continuations joined, comments left out."""
+    current = None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1].lower()
-            cells[current] = []
-        elif keyword == ".ends":
+        yield current, keyword, words, line
+        if keyword == ".ends":
             current = None
+
+
+def subcircuits(text):
+    """Instances of each subcircuit: name -> [(instance, [nets], cell)]."""
+    cells = {}
+    for current, keyword, words, line in statements(text):
+        if keyword == ".subckt":
+            cells[current] = []
         elif current is not None and keyword[0] == "x":
             nodes = [word.lower() for word in words[1:] if "=" not in word]
             if len(nodes) < 2:
@@ -113,11 +119,7 @@ def main():
         cells = subcircuits(Path(netlist).read_text() + TOP.read_text())
         devices = saturated_devices(cells)
         (folder / "op.sp").write_text(deck(header, netlist, devices, cells))
-        run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "op.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
-                                            run.stdout + run.stderr, re.I | re.M):
-            raise measure.MeasureError("ngspice failed, see op.log")
+        measure.ngspice(folder, "op.sp")
         figures, weakest = measure.op_figures(folder)
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"op.py: {error}", file=sys.stderr)

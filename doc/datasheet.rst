@@ -390,8 +390,13 @@ Noise
 The input-referred noise at 100 kHz is 26.9 nV/rtHz at tt and 34.0 nV/rtHz at ss_hot
 (row noise_100k). The model, with its input noise fitted to the transistors' .noise at each
 corner, integrates 21.6 to 32.3 uVrms at the output from 100 Hz to 1 MHz (row
-output_noise_model). The plot is from ``signoff sim signoff/kutvane.toml noise --corner
-tt,ss_hot``.
+output_noise_model). The first plot is from ``signoff sim signoff/kutvane.toml noise --corner
+tt,ss_hot``. The second sets the noise at the sensed load of the transistors (to 10 MHz)
+against the model's (to 1 MHz, the end of the integration), from the model bench's runs
+(``signoff sim signoff/kutvane.toml model --corner tt,ss_hot``). Flicker noise dominates
+below about 60 kHz, the corner of the model's noise fit at tt.
+
+.. image:: output_noise.png
 
 Open loop and step
 ------------------
@@ -570,7 +575,7 @@ Changes from the published design
        tail, and a long sg13_lv PMOS needs about 0.46 V. An NMOS pair at 0.57 V has 0.57 V
        for Vgs and the tail, and its threshold falls to 0.2 to 0.3 V at 1 um and more.
    * - reference range
-     - rail-to-rail amplifier
+     - a general-purpose amplifier, shown with 400 mV steps
      - 0.57 to 0.63 V
      - a fixed reference, so only this window (and the 0.55 to 0.65 V step) is held
    * - load and sensing

@@ -129,6 +129,9 @@ def plot_psrr(folder, out, run):
     finish(figure, out, run)
 
 
+KINDS = {"transistor": "transistors", "model": "model"}
+
+
 # CLIENT KICKS
 def plot_kick(folder, out, run):
     figure, (kick_axes, train_axes) = plt.subplots(1, 2, figsize=SIZE)
@@ -138,7 +141,7 @@ def plot_kick(folder, out, run):
         for kind, style in (("transistor", "-"), ("model", "--")):
             time, load = model.table(case / f"{kind}_tran", "tran.dat", "time", "v(load)")
             grid, trace = model.kick_trace(time.real, load.real)
-            kick_axes.plot((grid - model.KICK_AT) * 1e6, trace * 1e3, style, label=f"{name}, {kind}s")
+            kick_axes.plot((grid - model.KICK_AT) * 1e6, trace * 1e3, style, label=f"{name}, {KINDS[kind]}")
         time, load = model.table(case / "model_train", "train.dat", "time", "v(load)")
         quiet = np.interp(np.linspace(model.TRAIN_START - 4e-6, model.TRAIN_START - 0.1e-6, 200),
                           time.real, load.real).mean()
@@ -159,7 +162,26 @@ def plot_kick(folder, out, run):
     finish(figure, out, run)
 
 
-PLOTS = {"bode": plot_bode, "noise": plot_noise, "step": plot_step, "psrr": plot_psrr, "kick": plot_kick}
+# OUTPUT NOISE
+def plot_output_noise(folder, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for case in sorted((Path(folder) / "spec" / "model").iterdir()):
+        for kind, style in (("transistor", "-"), ("model", "--")):
+            path = case / f"{kind}_closed" / "noise.dat"
+            table = read_table(path)
+            freqs = column(table, "frequency", path).real
+            density = column(table, "onoise_spectrum", path).real
+            axes.loglog(freqs, density * 1e9, style, label=f"{label(case.name)}, {KINDS[kind]}")
+    axes.yaxis.set_major_formatter(StrMethodFormatter("{x:g}"))
+    axes.set_xlabel("frequency, Hz")
+    axes.set_ylabel("noise at the sensed load, nV/rtHz")
+    axes.set_title("Output noise in unity gain, 500 pF, 100 Ohm, 1 kOhm source")
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    finish(figure, out, run)
+
+
+PLOTS = {"bode": plot_bode, "output_noise": plot_output_noise, "noise": plot_noise, "step": plot_step, "psrr": plot_psrr, "kick": plot_kick}
 
 
 def main(argv=None):
