@@ -429,7 +429,11 @@ it is 54.6 degrees at ff_hot (``signoff sim signoff/kutvane.toml ac --corner ff_
 --at rwire=150,175,180,200 --out build/sheet/wire``). The gain margins and both inner-loop
 margins keep more than 10 dB and 20 degrees of margin there, and the step row reads
 2.6e-5 % at 175 Ohm (``signoff sim signoff/kutvane.toml ring --corner ff_hot,ff_cold --at
-rwire=175``). The specification's limit of 100 Ohm therefore leaves 75 Ohm of margin, which
+rwire=175``). The step row cannot set this limit: it reads 2.2e-5 to 3.8e-5 % for every wire
+from 100 to 400 Ohm at every corner (``signoff sim signoff/kutvane.toml ring --at
+rwire=100,150,175,200,300,400``), even where the phase margin has fallen to 41.4 degrees
+(ff_cold, 400 Ohm), because the ringing of a stable loop has died before the last 2 us of
+its 20 us hold. The specification's limit of 100 Ohm therefore leaves 75 Ohm of margin, which
 covers the wire's own spread and the resistance of vias at the load.
 
 Verilog-A model
@@ -655,7 +659,7 @@ output pair sets, falls only about two times.
 Open items
 ----------
 
-Two items stay open in the project's pending list, which CI prints:
+Three items stand in the project's pending list, which CI prints:
 
 - With the resistor corner opposite to the process corner (ss with bcs, ff with wcs), which
   no locked corner runs, the smallest saturation margin falls under 50 mV (8.1 mV on XM4A
@@ -665,3 +669,5 @@ Two items stay open in the project's pending list, which CI prints:
 - The specification asks for the kit's rules LU.b and the wide-metal spacing to be measured
   by a script of the project's own as well. The layout script draws for both, and only the
   kit's KLayout deck, run by signoff, checks them now.
+- The step row stability_step shows only an unstable loop, not a shrinking margin (see
+  "Wire from out to the load"). The ac rows carry the margin.

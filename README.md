@@ -192,7 +192,11 @@ damped pole at v1").
   the compiled model, the pending list, and `signoff run` of both configurations whole,
   signoff/kutvane.toml and signoff/kutvane_core.toml.
 
-`.ci/run` installs what is needed and runs `make check`. CI_TIME
+`.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
+on 8 cores it took 6 min 52 s: the tests, the nodal model, the GDS and the compiled model in
+about 25 s, signoff/kutvane.toml in about 6 min (spec 279 s, both planted faults 102 s) and
+signoff/kutvane_core.toml in about 25 s (DRC 7 s, LVS 2 s, extraction 2 s, spec 9 s, the
+planted fault 3 s).
 
 ## Layout of the repository
 
