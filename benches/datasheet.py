@@ -12,20 +12,10 @@ from measure import MeasureError, column, interpolate_log, mean_between, read_ta
 
 def read_point(path):
     """The one row that wrdata writes from an operating point, by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such table")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise MeasureError(f"{path}: expected a name line and one row, found {len(lines)} lines")
-    names = lines[0].split()
-    try:
-        values = [float(x) for x in lines[1].split()]
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed line ({error})") from None
-    if len(values) != len(names) or not all(math.isfinite(v) for v in values):
-        raise MeasureError(f"{path}: row does not match its names")
-    return {name.lower(): value for name, value in zip(names, values)}
+    table = read_table(path, least_rows=1)
+    if any(len(values) != 1 for values in table.values()):
+        raise MeasureError(f"{path}: expected a name line and one row")
+    return {name: float(values[0].real) for name, values in table.items()}
 
 
 # PSRR

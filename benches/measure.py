@@ -32,16 +32,17 @@ def ngspice(folder, deck):
     return run.stdout
 
 
-def read_table(path):
+def read_table(path, least_rows=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    A vector that appears in two columns is complex (real, imaginary).
+    A vector that appears in two columns is complex (real, imaginary). An operating point
+    writes a single row, so its readers ask for least_rows=1.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
     lines = path.read_text().splitlines()
-    if len(lines) < 3:
+    if len(lines) < 1 + least_rows:
         raise MeasureError(f"{path}: too few lines")
     names = lines[0].split()
     try:

@@ -237,10 +237,14 @@ def kick_match(transistor, model):
     return 100 * mismatch, dip_t, dip_m, recovery
 
 
-def kick_error(time, load, times):
+def kick_residuals(time, load, times):
+    """The net just before each kick of the train, from its quiet level before the train."""
     quiet = np.interp(np.linspace(TRAIN_START - 4e-6, TRAIN_START - 0.1e-6, 200), time, load).mean()
-    before = np.interp(times - BEFORE_KICK, time, load)
-    return float(np.abs(before - quiet).max())
+    return np.interp(times - BEFORE_KICK, time, load) - quiet
+
+
+def kick_error(time, load, times):
+    return float(np.abs(kick_residuals(time, load, times)).max())
 
 
 # FIT
@@ -249,7 +253,7 @@ def card(params):
     return " ".join(f"{key}={value:.6g}" for key, value in params.items())
 
 
-def fit_model(folder, temperature):
+def fit_model(folder, temperature, transient):
     freq, loop = response(folder / "transistor_open")
     zfreq, zclosed = table(folder / "transistor_closed", "zout.dat", "frequency", "v(load)")
     zfreq = zfreq.real
@@ -263,7 +267,7 @@ def fit_model(folder, temperature):
     nfreq, density = spectrum(folder / "transistor_closed")
     white, flicker = fit.fit_noise(nfreq, density, NOISE_BAND, fit.resistor_density(RSOURCE, temperature))
 
-    time, load, ref, idd = steps(folder / "transistor_tran")
+    time, load, ref, idd = transient
     hold = (time >= HOLD_END - 2e-6) & (time <= HOLD_END - 0.1e-6)
     offset = float((load[hold] - ref[hold]).mean())
     sr_rise, sr_fall = fit.slew_rates(time, load, RISE_WINDOW, FALL_WINDOW)
@@ -294,8 +298,9 @@ def main():
                  (folder / "transistor_tran", "tran", transient_deck("transistor", head, vdd))])
 
         # FIT
-        params, ugf, rms = fit_model(folder, temperature)
-        time, load, _, _ = steps(folder / "transistor_tran")
+        transient = steps(folder / "transistor_tran")
+        time, load = transient[:2]
+        params, ugf, rms = fit_model(folder, temperature, transient)
         target = (params["sr_rise"], params["sr_fall"])
 
         # Slew of the model's output settles a little under its internal limit because of the

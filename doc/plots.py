@@ -143,9 +143,7 @@ def plot_kick(folder, out, run):
             grid, trace = model.kick_trace(time.real, load.real)
             kick_axes.plot((grid - model.KICK_AT) * 1e6, trace * 1e3, style, label=f"{name}, {KINDS[kind]}")
         time, load = model.table(case / "model_train", "train.dat", "time", "v(load)")
-        quiet = np.interp(np.linspace(model.TRAIN_START - 4e-6, model.TRAIN_START - 0.1e-6, 200),
-                          time.real, load.real).mean()
-        before = np.interp(times - model.BEFORE_KICK, time.real, load.real) - quiet
+        before = model.kick_residuals(time.real, load.real, times)
         train_axes.plot(times * 1e3, before * 1e6, ".", markersize=2, label=name)
     for level in (-model.HALF_LSB, model.HALF_LSB):
         train_axes.axhline(level * 1e6, color="0.5", linewidth=0.8, linestyle="--")
