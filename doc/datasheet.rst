@@ -532,7 +532,9 @@ fifth of the slots empty. The net is read 2 ns before each kick. A 12-bit client
 Together they keep the transistors' net within half an LSB at every sample. The static
 offset is not part of this budget because it is the offset row's. The worst figures are
 7.07 uV of kick error and 5.98 % of disagreement, both at ss_hot, and the model's net is
-back within half an LSB 585 ns after a kick there (467 ns at tt).
+back within half an LSB 585 ns after a kick there (467 ns at tt), all from the model bench
+in ``signoff run signoff/kutvane.toml``. The plot is from ``signoff sim
+signoff/kutvane.toml model --corner tt,ss_hot``.
 
 .. image:: kick.png
 
@@ -555,7 +557,8 @@ Changes from the published design
        worst corner and v1 is held between 0.40 and 0.60 V.
    * - gm1 and Cm
      - gm1 101 uA/V, Cm 0.7 pF, GBW 27 MHz
-     - gm1 290 to 450 uA/V, Cm 50 pF, UGF 0.79 to 1.38 MHz
+     - gm1 290 to 450 uA/V (design note, ``make note``), Cm 50 pF, UGF 0.79 to 1.38 MHz
+       (``signoff run signoff/kutvane.toml``)
      - the input pair is sized for noise, not for the smallest Cm. At gm1 near 100 uA/V the
        fold sources and the mirror alone would give 35 to 42 nV/rtHz against the
        40 nV/rtHz row, so Cm follows from gm1 and the UGF.
@@ -589,7 +592,7 @@ Changes from the published design
        every stability row runs at both loads.
    * - gmb
      - 205 uA/V, about 2 gm1
-     - about 3 gm1 (2.78 to 3.23)
+     - about 3 gm1 (2.78 to 3.23, row note_buffer_ratio)
      - the buffer zero stays above the UGF at every corner and the inner loop is damped
 
 Area
@@ -659,7 +662,7 @@ output pair sets, falls only about two times.
 Open items
 ----------
 
-Three items stand in the project's pending list, which CI prints:
+Two items stand in the project's pending list, which CI prints:
 
 - With the resistor corner opposite to the process corner (ss with bcs, ff with wcs), which
   no locked corner runs, the smallest saturation margin falls under 50 mV (8.1 mV on XM4A
@@ -669,5 +672,7 @@ Three items stand in the project's pending list, which CI prints:
 - The specification asks for the kit's rules LU.b and the wide-metal spacing to be measured
   by a script of the project's own as well. The layout script draws for both, and only the
   kit's KLayout deck, run by signoff, checks them now.
-- The step row stability_step shows only an unstable loop, not a shrinking margin (see
-  "Wire from out to the load"). The ac rows carry the margin.
+
+Note also that the step row stability_step shows only an unstable loop, not a shrinking
+margin (see "Wire from out to the load"). Nothing fails under it, so it is not on the
+pending list, and the ac rows carry the margin.
