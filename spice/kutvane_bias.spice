@@ -4,23 +4,24 @@
 xmref bn_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} ; one UN, diode for vbn
 xmwide bp_raw bn_raw degen vss sg13_lv_nmos w=16u l=1u ng=4 as={(2*0.34u+0.38u)*4u} ad={2*0.38u*4u} ps={4*(4u+0.34u)+2*(4u+0.38u)} pd={4*(4u+0.38u)} ; four UN fingers, K = 4
 xrdegen degen vss vss rppd w=1u l=54.85u ; 14.3 kOhm, sets 5 uA at tt
-xmmirror bn_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP
-xmpdiode bp_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP, diode for vbp
+xmmirror bn_raw bp_raw vdd vdd sg13_lv_pmos w=13.8u l=2u ng=2 as={2*6.9u*0.34u} ad={6.9u*0.34u} ps={4*(6.9u+0.34u)} pd={2*(6.9u+0.34u)} ; one UP
+xmpdiode bp_raw bp_raw vdd vdd sg13_lv_pmos w=13.8u l=2u ng=2 as={2*6.9u*0.34u} ad={6.9u*0.34u} ps={4*(6.9u+0.34u)} pd={2*(6.9u+0.34u)} ; one UP, diode for vbp
 
 * PMOS CASCODE BIAS
-* The drop across xrshift is copied onto the fold sources as their Vsd, because the
-* replica and the stage cascodes run at the same density with the same source-bulk voltage.
-xrshift vdd shift vss rppd w=1u l=225u ; 58.5 kOhm, fold source Vsd
-xmpcrep bpc_raw bpc_raw shift vdd sg13_lv_pmos w=12.5u l=0.5u ng=1 as={12.5u*0.34u} ad={12.5u*0.34u} ps={2*(12.5u+0.34u)} pd={2*(12.5u+0.34u)} ; one UPC, replica of the cascodes
+* The fold sources get the xrshift drop plus the Vsg of xmpcrep less that of the stage cascodes as
+* their Vsd. The drop follows the bias current, the short replica adds a part that falls less with
+* temperature, so the fold sources keep their margin cold while the cascodes keep theirs at 105 C.
+xrshift vdd shift vss rppd w=1u l=185u ; 48 kOhm
+xmpcrep bpc_raw bpc_raw shift vdd sg13_lv_pmos w=16u l=0.13u ng=2 as={2*8u*0.34u} ad={8u*0.34u} ps={4*(8u+0.34u)} pd={2*(8u+0.34u)} ; short, for a higher threshold than the cascodes
 xmpcsink bpc_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} ; one UN sink
 
 * NMOS CASCODE BIAS
 * The mirror devices of stage 1 see vbnc less the Vgs of their cascodes as Vds. xmncrep runs at the
 * cascode density with a short channel, so its Vgs sits 0.10 to 0.11 V above the cascodes' at every
 * corner; the xrncbias drop adds a part that grows with the bias current, as the mirror's Vdsat does.
-xmncsource bnc_raw bp_raw vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)} ; one UP source
+xmncsource bnc_raw bp_raw vdd vdd sg13_lv_pmos w=13.8u l=2u ng=2 as={2*6.9u*0.34u} ad={6.9u*0.34u} ps={4*(6.9u+0.34u)} pd={2*(6.9u+0.34u)} ; one UP source
 xmncrep bnc_raw bnc_raw ncbias vss sg13_lv_nmos w=1.8u l=0.18u ng=1 as={1.8u*0.34u} ad={1.8u*0.34u} ps={2*(1.8u+0.34u)} pd={2*(1.8u+0.34u)} ; W/L of one UNC, short for a higher threshold
-xrncbias ncbias vss vss rppd w=1u l=88.5u ; 23 kOhm
+xrncbias ncbias vss vss rppd w=1u l=77u ; 20 kOhm
 
 * START-UP
 * xmstart has its source on bn_raw, so once the core runs its Vgs is about -0.3 V
@@ -31,15 +32,20 @@ xmstart bp_raw start_gate bn_raw vss sg13_lv_nmos w=0.5u l=4u ng=1 as={0.5u*0.34
 
 * OUTPUT FILTERS
 * 400 kOhm with 15 pF, corner near 26 kHz. The bias lines carried most of the noise left at 100 kHz
-* on the extracted core; start-up still ends within 25 us.
+* on the extracted core; start-up still ends within 25 us. Each 15 pF is two plates, because one
+* cap_cmim may hold at most 5625 um2 (rule MIM.g).
 xrfiltern bn_raw vbn vss rppd w=1u l=1540u
-xcfiltern vbn vss cap_cmim w=100u l=100u
+xcfilterna vbn vss cap_cmim w=70.7u l=70.7u
+xcfilternb vbn vss cap_cmim w=70.7u l=70.7u
 xrfilterp bp_raw vbp vss rppd w=1u l=1540u
-xcfilterp vbp vdd cap_cmim w=100u l=100u
+xcfilterpa vbp vdd cap_cmim w=70.7u l=70.7u
+xcfilterpb vbp vdd cap_cmim w=70.7u l=70.7u
 xrfilterpc bpc_raw vbpc vss rppd w=1u l=1540u
-xcfilterpc vbpc vdd cap_cmim w=100u l=100u
+xcfilterpca vbpc vdd cap_cmim w=70.7u l=70.7u
+xcfilterpcb vbpc vdd cap_cmim w=70.7u l=70.7u
 xrfilternc bnc_raw vbnc vss rppd w=1u l=1540u
-xcfilternc vbnc vss cap_cmim w=100u l=100u
+xcfilternca vbnc vss cap_cmim w=70.7u l=70.7u
+xcfilterncb vbnc vss cap_cmim w=70.7u l=70.7u
 
 * WIRE LOADS
 Cw_bn_raw bn_raw vss 5f ; wire estimate
