@@ -299,11 +299,65 @@ project's own, beside the specification's.
      - design note against extracted core
      - met
 
-With 300 mismatch samples (``make offset300``, outside CI) the offset sigma at tt is 1.07 mV.
-Outside CI, with the resistor corner set opposite to the process corner (ss with bcs, ff
-with wcs), the smallest saturation margin falls under 50 mV (8.1 mV on XM4A at ss_hot with
-bcs and 1.08 V). That case stays open in the project's pending list, and "Design failures",
-section "Mirror margins at both resistor ends", gives the analysis.
+With 300 mismatch samples (``make offset300``, outside CI, on the design before the
+crossings work) the offset sigma at tt was 1.07 mV.
+
+Crossings
+---------
+
+Stage 1 keeps 50 mV over Vdsat on every saturated device and the DC gain stays above 80 dB
+at every crossing that the specification's ranges allow, not only at the five corners:
+process tt, ss, ff, sf and fs, resistors and capacitors wcs or bcs with any process, 1.08
+and 1.32 V, -20 and 105 C, forty points, with the reference at 0.55 and 0.65 V. The
+crossings bench sweeps them on the extracted core with the schematic bias (``signoff run
+signoff/kutvane.toml``, rows saturation_crossings and dc_gain_crossings):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 40
+
+   * - figure
+     - limit
+     - worst
+     - where
+   * - smallest Vds - Vdsat
+     - >= 50 mV
+     - @SAT@ mV
+     - @SATWHERE@
+   * - lowest DC gain, 500 pF
+     - >= 80 dB
+     - @GAIN@ dB
+     - @GAINWHERE@
+
+The thin points are all at 105 C and 1.08 V: ss and fs with bcs on the mirror devices, and ff
+with wcs on the output-side NMOS cascode, each near 52 mV.
+
+Kit rules measured by the project
+---------------------------------
+
+Beside the kit's KLayout deck, which signoff runs on the core, the project measures two of
+the kit's rules as the specification states them, with its own script (layout/rules.py, run
+by the rules bench on a GDS that it builds): every part of an N+ area outside NWell within
+20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and
+TopMetal2, same net or not and inside one polygon too. The tie reach is bisected to 0.05 um
+and reads high, never low; spaces are exact to the 1 nm database unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 16 34
+
+   * - figure
+     - limit
+     - drawn core
+     - where
+   * - farthest N+ from a substrate tie
+     - <= 20 um
+     - @LUB@ um
+     - between two tap rails of an NMOS band
+   * - smallest space beside a wide line, less the rule
+     - >= 0 um
+     - @WIDE@ um
+     - Metal3, 0.350 um against 0.24 um
 
 Supply rejection
 ----------------
@@ -599,12 +653,10 @@ Area
 ----
 
 The drawn core (kutvane_core.area_um2, from ``signoff run signoff/kutvane_core.toml``) is
-75,221 um2, of which the eight Miller plates hold 33,280 um2 of MIM. The bias generator is
+75,664 um2, of which the eight Miller plates hold 33,280 um2 of MIM. The bias generator is
 not drawn. We estimate it at about 65,000 um2: 40,000 um2 of MIM in its four 15 pF filter
-capacitors, 6.5 mm of rppd at 1 um width with its spacing (about 18,000 um2), and the
-devices and wiring. Each of those filter capacitors is a single 100 um by 100 um cap_cmim in
-the schematic, above the 5,625 um2 that the kit's rule MIM.g allows in one device, so each
-becomes two plates when the bias is drawn. The buffer is therefore about 140,000 um2, most of
+capacitors, each two 70.7 um plates (rule MIM.g allows 5,625 um2 in one device), 6.5 mm of
+rppd at 1 um width with its spacing (about 18,000 um2), and the devices and wiring. The buffer is therefore about 140,000 um2, most of
 it capacitance that the noise and the Miller loop ask for.
 
 .. image:: kutvane_core_layout.png
@@ -662,16 +714,9 @@ output pair sets, falls only about two times.
 Open items
 ----------
 
-Two items stand in the project's pending list, which CI prints:
-
-- With the resistor corner opposite to the process corner (ss with bcs, ff with wcs), which
-  no locked corner runs, the smallest saturation margin falls under 50 mV (8.1 mV on XM4A
-  at ss_hot with bcs and 1.08 V, 40.2 mV on XM5A at ff_hot with wcs, 47.8 mV on XM3A at
-  ss_cold with bcs and 1.08 V). The gain and margins
-  at those crossings were not run.
-- The specification asks for the kit's rules LU.b and the wide-metal spacing to be measured
-  by a script of the project's own as well. The layout script draws for both, and only the
-  kit's KLayout deck, run by signoff, checks them now.
+The project's pending list, which CI prints, holds the second drive setting for loads up
+to 2 nF, which is not built, and the four locked rows of that setting (phase_margin_high_drive,
+gain_margin_high_drive, function_high_drive, supply_current_high_drive).
 
 Note also that the step row stability_step shows only an unstable loop, not a shrinking
 margin (see "Wire from out to the load"). Nothing fails under it, so it is not on the

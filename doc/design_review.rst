@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it; each finding
 came with a failing case. This table keeps the findings and says what covers each one here.
-Figures come from ``signoff run signoff/kutvane.toml`` with the extracted core and the
-schematic bias at every corner, unless a row says otherwise. Parts named "not built" are on the pending list
+Figures in the first three tables come from ``signoff run signoff/kutvane.toml`` with the
+extracted core and the schematic bias at every corner, on the design before the stage-1
+change for the crossings (commit 065dcf6), unless a row says otherwise; they were not rerun.
+The fourth table's figures are from the run named in its text. Parts named "not built" are on the pending list
 (signoff/pending) and are printed by CI.
 
 First review
@@ -200,3 +202,63 @@ extracted core and the schematic bias, unless a row says otherwise.
      - Two whole configurations in CI.
      - Both run in ``make check``; the README gives their times.
      - CI's own log.
+
+Review of the drawn core
+------------------------
+
+A reading of the landed core, its layout script and both configurations, with the crossing
+cases run on the extracted core, raised five cases, and the review of the plan's revision
+added V2. Figures are from ``signoff run signoff/kutvane.toml`` and ``signoff run
+signoff/kutvane_core.toml`` on the design of this table, with the extracted core and the
+schematic bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered here by
+   * - U1
+     - ss MOS with bcs resistors and capacitors, 105 C, 1.08 V: DC gain 79.6 dB against
+       80 dB and 8.05 mV over Vdsat on XM4A; sf with bcs read -3.0 mV and 79.43 dB.
+     - serious
+     - Fold sources at a third of their density, a short replica in each cascode bias,
+       a short shift diode and the stage-2 unit at 0.42 um ("Design failures", section
+       "Mirror margins at both resistor ends", attempts 1 to 3).
+     - Project rows saturation_crossings (52.12 mV) and dc_gain_crossings (81.55 dB) from
+       the crossings bench, forty points, on the extracted core.
+   * - U2
+     - The kit's LU.b and M1.e checks are weaker than the specification's rules: a 60 um N+
+       strip with one tie at an end passes the kit's deck with its far end 62 um away, and
+       a 0.21 um notch inside one Metal1 polygon passes M1.e.
+     - serious
+     - The project's own script, layout/rules.py, measures both rules as the specification
+       states them on the GDS that the layout script writes.
+     - Rows own_lu_b (7.76 um against 20 um) and own_wide_space (0.110 um) from the rules
+       bench; tests/test_rules.py (the strip reads 62.0 um, the notch -0.01 um); the
+       planted fault tests/faults/missing_substrate_tie.patch, which the kit's deck passes
+       and own_lu_b fails (29.59 um).
+   * - U3
+     - The pending list left out the second drive setting, a part of the specification not
+       built.
+     - minor
+     - Listed as second_drive_setting, with the four locked rows of that setting, until it
+       is built.
+     - signoff/pending, which CI prints.
+   * - V2
+     - ff MOS at 105 C and 1.08 V, which the specification names, is no locked corner, so a
+       bench that only swaps sections at each locked corner never runs it.
+     - serious
+     - The crossings bench writes every one of the forty points itself (five MOS corners,
+       wcs or bcs, 1.08 and 1.32 V, -20 and 105 C).
+     - saturation_crossings and dc_gain_crossings; the bench's log names the point of each
+       worst figure (ff with wcs, 1.08 V, 105 C reads 52.13 mV).
+   * - U4
+     - The bias generator's four filter capacitors are each one 100 um by 100 um cap_cmim,
+       over the 5,625 um2 that rule MIM.g allows in one device.
+     - minor
+     - Each is two 70.7 um plates (5,000 um2 each) in the schematic.
+     - Rows startup and startup_off, and noise_100k, at every corner.

@@ -251,42 +251,68 @@ Run
 Mirror margins at both resistor ends
 ------------------------------------
 Symptom
-  The mirror's bias comes from kit resistors: XRS sets the shift of the diode side and
-  xrncbias the Vds of the mirror devices, and the bias current itself follows the
-  resistor corner. The locked corners pair ss with wcs and ff with bcs only.
+  With the resistor and capacitor corner opposite to the process corner, which no locked
+  corner runs, stage 1 ran out of room at 105 C and 1.08 V. The crossings bench (below) on
+  the extracted core of the earlier design read 79.43 dB of DC gain at sf with bcs, and a
+  smallest Vds - Vdsat of -3.0 mV on XM4A there, 8.05 mV on XM4A at ss with bcs, 40.2 mV on
+  XM5A at ff with wcs and 47.8 mV on XM3A at ss with bcs and -20 C.
 Run
-  The op bench (benches/op.py) on the extracted core, outside CI, with the header of a
-  signoff run edited to the other resistor corner. Smallest Vds - Vdsat, ref 0.55 V:
-
-  ======= ======== ====== ============ ===========================
-  process resistor supply smallest, mV device
-  ======= ======== ====== ============ ===========================
-  tt      typ      1.2 V  73.1         XM6B
-  tt      wcs      1.2 V  73.7         XM6B
-  tt      bcs      1.2 V  72.3         XM6B
-  ff_hot  wcs      1.08 V 40.2         XM5A
-  ff_hot  wcs      1.32 V 41.6         XM5A
-  ss_hot  bcs      1.08 V 8.1          XM4A
-  ss_hot  bcs      1.32 V 70.2         XM6B
-  ss_cold bcs      1.08 V 47.8         XM3A
-  ff_cold wcs      1.08 V 71.0         XM6B
-  ff_cold wcs      1.32 V 80.3         XM6B
-  ======= ======== ====== ============ ===========================
-
-  At typical process the mirror keeps 72 mV at both resistor ends.
+  ``signoff sim signoff/kutvane.toml crossings --corner tt`` (extracted core, forty points,
+  both ends of the settling step), and while sizing a scratch sweep of the same op circuit
+  over the forty points on the schematic that printed Vds, Vdsat and the current of every
+  stage-1 device (not kept).
 Cause
-  The crossings move the bias current against the devices, and v1, the Vgs of M10, moves
-  with both the threshold and the current. At ss_hot with bcs and 1.08 V, v1 is highest
-  and the PMOS devices need the most Vdsat, so XM3A and XM4A together keep 85 mV over
-  their Vdsat (76.8 and 8.1 mV), against 147 mV with wcs. No split of the fold-source drop
-  (xrshift) gives both 50 mV there. At ff_hot with wcs the NMOS pair XM5A and XM6A keeps
-  103 mV together (40.2 and 62.6 mV), so a better split of the xrncbias drop alone would
-  just hold that case.
+  v1 sits at the Vgs of M10, which follows the NMOS threshold and the bias current, while the
+  PMOS stack above it (XM3, XM4) and the NMOS stack below it (XM5, XM6) need their Vdsat,
+  which follows the current only. At 105 C and 1.08 V the two stacks left v1 a window of
+  0.45 to 0.57 V at bcs, and v1 ran from 0.44 V (ff, wcs) to 0.58 V (ss, bcs). Within the
+  PMOS stack the split was also off: the fold-source Vsd was the drop of a bias current on
+  xrshift, which grows with temperature as the current does, while the fold sources need
+  their Vdsat plus a fixed margin. At sf (slow NMOS sets the bias current, fast PMOS needs
+  less) the fold sources got 109 mV of margin and the cascode XM4A none.
+Attempts
+  1. Fold sources at a lower density. XM3 at twice, then three times its width with the bias
+     PMOS devices and M9 widened alike, so the currents stay and Vdsat of XM3 falls from
+     0.254 to 0.189 V at ss, bcs, 105 C. The stack window widened by 65 mV and noise at
+     ss_hot did not move (34.03 to 34.38 nV/rtHz). The first try at three times drew 30 %
+     too little current: fingers wider than about 16 um fall in another threshold bin of the
+     PMOS model (entry below). With 15 um fingers (XM3 at 255u, 17 fingers) the splits were
+     still off: -27 mV on XM4A at sf, bcs, 105 C.
+  2. PMOS split. Scaling xrshift alone trades XM3 at ss, bcs, -20 C against XM4A at sf, bcs,
+     105 C with about 80 mV between them, and a wider or narrower replica (a density offset,
+     which grows with temperature) did not change that sum. A replica of 0.13 um length,
+     whose higher threshold adds a part that falls less with temperature, raised the sum to
+     117 mV: xrshift of 48 kOhm with xmpcrep at 16u/0.13u gives 60 mV on XM3A cold and 57 mV
+     on XM4A hot.
+  3. NMOS side. At ff, wcs, 105 C the NMOS stack had 108 mV together and the shift diode
+     XMSG only 46 to 50 mV, since its Vds is the lowest Vgs of XM6. XMSG and XMSA became
+     1.2u/1u, a higher threshold at the same Vgs, so XMSG runs in weaker inversion with a
+     lower Vdsat (56 mV), with XRS at 178 kOhm for the same shift. The stage-2 unit (M10,
+     M11, M14, Md) went from 0.45u to 0.42u fingers, which raises v1 by about 9 mV for the
+     NMOS stack, xrncbias went to 20 kOhm to balance XM5A and XM6A, and M9 to 52u so the
+     idle current at ff_hot stays at 380 uA on the schematic.
 Status
-  Open, listed in signoff/pending (process_resistor_crossings). The ss_hot case is a
-  headroom limit of the present split at 1.08 V, not a bias setting: it needs v1 to follow
-  the two stacks' Vdsat instead of the threshold of M10, or less current in the fold at
-  the bcs end.
+  Closed. On the extracted core the crossings bench reads a smallest margin of 52.12 mV
+  (XM6B, ss, bcs, 1.08 V, 105 C, ref 0.55 V) and a lowest DC gain of 81.55 dB (ss, bcs,
+  1.08 V, 105 C). Rows saturation_crossings and dc_gain_crossings hold them in CI. The
+  margins are thin at four points near 52 mV, all at 105 C and 1.08 V: ss and fs with bcs on
+  the mirror, ff with wcs on XM5A.
+
+Wide PMOS fingers in another threshold bin
+------------------------------------------
+Symptom
+  XM3 at three times its width with 27 um fingers drew 57.7 uA where 86 uA was meant (ss,
+  bcs, 105 C), and with 13.5 um fingers and 18 um bias fingers 6 % too much.
+Cause
+  The sg13_lv PMOS model gives a threshold about 45 mV higher above a finger width of about
+  16 um (0.346 V at 9 um and 15 um, 0.391 V at 27 um, ss, 105 C, L of 3 um; 0.353 V at 18 um
+  for L of 2 um), so a mirror between narrow and wide fingers is off.
+Fix
+  PMOS fingers stay at 15 um or less: XM3 in 15 um fingers, the bias PMOS devices in two
+  fingers of 6.9 um, M9 in 6.5 um fingers.
+Run
+  A scratch deck of single PMOS devices of 1 to 27 um width at ss and 105 C, printing the
+  model's vth (not kept).
 
 DC path of the ac bench lifted its operating point
 --------------------------------------------------

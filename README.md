@@ -48,19 +48,39 @@ margin (`signoff sim signoff/kutvane.toml ac --at rwire=100,150`, extracted core
 wire from the pin to the sensed load"). cmo, the output-side plate of Cm, is tied to out
 inside kutvane; it is a core port only so the ac bench can break the inner loop.
 
-## Stage-1 mirror
+## Stage 1 at every crossing
 
 The NMOS cascode mirror under v1 is a level-shifted wide-swing mirror. The drain of the
-diode-side cascode (node mirror) sits a resistor drop (XRS, 137 kOhm) above the mirror gates
+diode-side cascode (node mirror) sits a resistor drop (XRS, 178 kOhm) above the mirror gates
 (node gate), so both diode-side devices keep their saturation margin where Vgs of XM6 is
-smaller than their two saturation voltages, hot and fast. The drop is drawn by XMSG, half a
-finger of XM6 wired as a diode, and XMSA copies it beside XM6A, so both sides of the mirror
-match by geometry. XCS (4 pF) bypasses XRS: without it the mirror's own loop peaks, and the
-outer gain margin at tt into 100 pF with 1 Ohm falls from 24.3 to 14.8 dB (`signoff sim
-signoff/kutvane.toml ac --corner tt --schematic`, with and without XCS). The
-cascode bias vbnc comes from a short-channel replica of the cascode on 23 kOhm of rppd in
-the bias generator. Why the plain and the resistor-biased (Sooch) wide-swing mirrors could
-not do this is in "Design failures", section "Mirror headroom at the hot and fast corners".
+smaller than their two saturation voltages, hot and fast. The drop is drawn by XMSG, a
+1.2u/1u diode on gate, and XMSA copies it beside XM6A, so both sides of the mirror match.
+XMSG is shorter than XM6, so at the same Vgs it runs in weaker inversion and keeps its own
+margin where Vgs of XM6 is lowest (ff, wcs, 105 C). XCS (4 pF) bypasses XRS: without it the
+mirror's own loop peaks, and the outer gain margin at tt into 100 pF with 1 Ohm falls from
+24.3 to 14.8 dB (`signoff sim signoff/kutvane.toml ac --corner tt --schematic`, with and
+without XCS, on the design before the crossings work). The cascode bias vbnc comes from a
+short-channel replica of the cascode on 20 kOhm of rppd in the bias generator.
+
+v1 sits at the Vgs of M10, which follows the NMOS threshold and the bias current, while the
+PMOS stack above it and the NMOS stack below it need only their saturation voltages. At
+105 C and 1.08 V, with the resistor corner opposite to the process corner, that left too
+little room. The fold sources XM3 therefore run at a third of their first density (255u/3u
+in 15 um fingers), which takes 65 mV off their Vdsat at ss and 105 C at the same current and
+noise, the PMOS cascode bias adds the Vsg of a 0.13 um replica to the xrshift drop so the
+fold sources keep their margin cold and the cascodes theirs hot, and the stage-2 unit (M10,
+M11, M14, Md) uses 0.42 um fingers to set v1 between the two stacks. Why earlier forms of
+the mirror failed is in "Design failures", sections "Mirror headroom at the hot and fast
+corners" and "Mirror margins at both resistor ends".
+
+The crossings bench (benches/crossings.py) checks this at the forty crossings that the
+specification's ranges allow: process tt, ss, ff, sf and fs, resistors and capacitors wcs or
+bcs with any process, 1.08 and 1.32 V, -20 and 105 C. signoff runs it once, on the typical
+header. For each point it writes a header with the kit's library sections swapped and the
+supply and temperature set, runs the op bench's circuit at both ends of the settling step
+and the ac bench's circuit into 500 pF, spreads the 120 simulations over eight workers, and
+prints the smallest saturation margin and the lowest DC gain, with where each occurred in
+its log.
 
 ## Results
 
@@ -68,54 +88,59 @@ Run: `signoff run signoff/kutvane.toml`, with the core extracted from its layout
 (capacitance only) and the bias generator as a schematic with estimated wire loads, at the
 five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_cold
 (1.32 V, -20 C) and ff_hot (1.32 V, 105 C), with 100 Ohm from out to the sensed load unless
-a row says 1 Ohm. Its verdict is SIGNOFF PASS. signoff labels these rows "on the schematic",
-since the bias in the same netlist is not drawn. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+a row says 1 Ohm. Its verdict is SIGNOFF OPEN: every row of the specification that is
+built is met, and what fails is the four rows of the second drive setting, which is not built
+and stands in signoff/pending. signoff labels these rows "on the schematic", since the bias
+in the same netlist is not drawn. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
 gives typical figures beside these, PSRR, load current, the largest wire and the comparison
 with the published design.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| dc_gain | >= 80 dB | 82.07 dB (87.8 at tt) | ss_hot | extracted core | met |
-| ugf_slow | >= 300 kHz | 788.6 kHz | ss_cold, 500 pF | extracted core | met |
-| phase_margin | >= 55 deg | 63.3 deg | ff_hot, 500 pF | extracted core | met |
-| gain_margin | >= 10 dB | 29.5 dB | ff_hot, 100 pF | extracted core | met |
-| stability_step | <= 1 % | 3.8e-5 % | ss_hot, 100 pF | extracted core | met |
-| noise_100k | <= 40 nV/rtHz | 34.04 nV/rtHz (26.9 at tt) | ss_hot | extracted core | met |
-| offset_sigma | <= 4 mV | 1.08 mV | tt, 30 samples | extracted core | met |
-| settling | <= 6 us (stretch 4 us) | 1.09 us | ss_hot | extracted core | met |
-| function_tt | <= 1 mV | 0.013 mV | tt, ref 0.57 V | extracted core | met |
-| function | <= 1 mV | 0.198 mV | ss_hot, ref 0.63 V | extracted core | met |
-| startup | <= 50 us | 24.1 us | ss_cold, 10 us ramp | extracted core | met |
-| startup_off | <= 1 % | 4.1e-5 % | ff_hot, 10 us ramp | extracted core | met |
-| supply_current | <= 400 uA | 247.9 uA | tt | extracted core | met |
-| model_ugf | <= 15 % | 1.95 % | ss_cold | model against extracted core | met |
-| output_noise_model (stretch) | <= 50 uVrms | 32.3 uVrms | ss_hot | model | met |
-| inner_phase_margin (project) | >= 55 deg | 66.7 deg | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| inner_gain_margin (project) | >= 10 dB | 21.0 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_phase_margin (project) | >= 55 deg | 81.7 deg | ff_hot, 500 pF, 1 Ohm | extracted core | met |
-| short_wire_gain_margin (project) | >= 10 dB | 20.7 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_step (project) | <= 1 % | 3.8e-5 % | ss_hot, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_settling (project) | <= 6 us | 1.40 us | ss_cold, 1 Ohm | extracted core | met |
-| supply_current_corners (project) | <= 400 uA | 389.2 uA | ff_hot | extracted core | met |
-| v1_window (project) | 0.40 to 0.60 V | 0.438 to 0.544 V | ff_cold, ss_hot | extracted core | met |
-| saturation (project) | >= 50 mV | 53.2 mV | ss_hot, ref 0.55 V | extracted core | met |
-| saturation_supply (project) | >= 50 mV | 53.0 mV | ff_hot, 1.08 V, ref 0.55 V | extracted core | met |
-| op_error (project) | <= 1 mV | 0.202 mV | ss_hot, ref 0.65 V | extracted core | met |
-| kick_error (project) | <= 36 uV | 7.07 uV | ss_hot | model | met |
-| kick_match (project) | <= 50 % | 5.98 % | ss_hot | model against extracted core | met |
+| dc_gain | >= 80 dB | 83.03 dB (88.43 at tt) | ss_hot, 100 pF | extracted core | met |
+| ugf_slow | >= 300 kHz | 813.8 kHz | ss_cold, 500 pF | extracted core | met |
+| phase_margin | >= 55 deg | 62.54 deg | ff_hot, 500 pF | extracted core | met |
+| gain_margin | >= 10 dB | 28.19 dB | ff_hot, 100 pF | extracted core | met |
+| stability_step | <= 1 % | 3.5e-05 % | ss_hot, 100 pF | extracted core | met |
+| noise_100k | <= 40 nV/rtHz | 33.72 nV/rtHz (26.60 at tt) | ss_hot | extracted core | met |
+| offset_sigma | <= 4 mV | 1.23 mV | tt, 30 samples | extracted core | met |
+| settling | <= 6 us (stretch 4 us) | 1.07 us | ss_cold | extracted core | met |
+| function_tt | <= 1 mV | 0.0829 mV | tt, ref 0.63 V | extracted core | met |
+| function | <= 1 mV | 0.288 mV | ss_hot, ref 0.63 V | extracted core | met |
+| startup | <= 50 us | 21.17 us | ss_cold, 10 us ramp | extracted core | met |
+| startup_off | <= 1 % | 3.6e-05 % | ff_hot, 10 us ramp | extracted core | met |
+| supply_current | <= 400 uA | 242.7 uA | tt | extracted core | met |
+| model_ugf | <= 15 % | 2.19 % | ss_cold | model against extracted core | met |
+| output_noise_model (stretch) | <= 50 uVrms | 32.24 uVrms | ss_hot | model | met |
+| phase_margin_high_drive | >= 55 deg | not built | | | pending |
+| gain_margin_high_drive | >= 10 dB | not built | | | pending |
+| function_high_drive | <= 1 mV | not built | | | pending |
+| supply_current_high_drive | <= 400 uA | not built | | | pending |
+| own_lu_b | <= 20 um | 7.76 um | drawn layout | drawn core, own script | met |
+| own_wide_space | >= 0 um | 0.110 um | drawn layout, Metal3 | drawn core, own script | met |
+| inner_phase_margin (project) | >= 55 deg | 65.01 deg | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| inner_gain_margin (project) | >= 10 dB | 21.41 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_phase_margin (project) | >= 55 deg | 80.94 deg | ff_hot, 500 pF, 1 Ohm | extracted core | met |
+| short_wire_gain_margin (project) | >= 10 dB | 19.61 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_step (project) | <= 1 % | 3.5e-05 % | ss_hot, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_settling (project) | <= 6 us | 1.33 us | ss_cold, 1 Ohm | extracted core | met |
+| supply_current_corners (project) | <= 400 uA | 381.4 uA | ff_hot | extracted core | met |
+| v1_window (project) | 0.4 to 0.6 V | 0.442 to 0.554 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted core | met |
+| saturation (project) | >= 50 mV | 54.83 mV | ss_hot, ref 0.55 V | extracted core | met |
+| saturation_supply (project) | >= 50 mV | 54.83 mV | ss_hot, 1.08 V, ref 0.55 V | extracted core | met |
+| saturation_crossings (project) | >= 50 mV | 52.12 mV | ss, bcs, 1.08 V, 105 C, ref 0.55 V (of forty crossings) | extracted core | met |
+| dc_gain_crossings (project) | >= 80 dB | 81.55 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted core | met |
+| op_error (project) | <= 1 mV | 0.293 mV | ss_hot, ref 0.65 V | extracted core | met |
+| kick_error (project) | <= 36 uV | 7.37 uV | ss_hot | model | met |
+| kick_match (project) | <= 50 % | 6.12 % | ss_hot | model against extracted core | met |
 | note_stable (project) | 0 poles | 0 | every corner | design note | met |
-| note_buffer_ratio (project) | >= 2 | 2.78 | ff_cold | extracted core's operating point | met |
-| note_ugf (project) | 0.9 to 1.1 | 1.014 | ss_hot | design note against extracted core | met |
-| note_phase_margin (project) | -5 to 5 deg | 1.66 deg | ss_hot | design note against extracted core | met |
+| note_buffer_ratio (project) | >= 2 | 2.59 | ff_cold | extracted core's operating point | met |
+| note_ugf (project) | 0.9 to 1.1 | 1.013 | ss_hot | design note against extracted core | met |
+| note_phase_margin (project) | -5 to 5 deg | 1.46 deg | ss_hot | design note against extracted core | met |
 
 The 300-sample offset run, `make offset300` (outside CI, about 8 minutes on 8 cores), gave a
-sigma of 1.07 mV at tt on the extracted core with the schematic bias.
-
-Outside CI we also ran the op bench with the resistor corner opposite to the process corner
-(ss with bcs, ff with wcs). There the smallest margin falls under 50 mV: 8.1 mV on XM4A at
-ss_hot with bcs and 1.08 V, 40.2 mV on XM5A at ff_hot with wcs, and 47.8 mV on XM3A at
-ss_cold with bcs and 1.08 V. That case is open in signoff/pending; the figures and their
-run are in "Design failures", section "Mirror margins at both resistor ends".
+sigma of 1.07 mV at tt on the extracted core with the schematic bias, on the design before
+the crossings work (commit 065dcf6); it was not rerun on the present design.
 
 ## Layout
 
@@ -128,10 +153,18 @@ their bottom plates on one Metal5 sheet (cmo). `make gds` writes
 build/gds/kutvane_core.gds, and `make layout-png` draws the picture above from it.
 
 `signoff run signoff/kutvane_core.toml` (kind analog) judges the drawn core: zero DRC
-errors in the kit's KLayout deck, LVS matched (32 devices after merging), capacitance
-extraction, and phase_margin on the extracted core with the schematic bias, worst 63.3
-degrees at ff_hot into 500 pF. Its verdict is SIGNOFF PASS. The core's area
-(kutvane_core.area_um2) is 75,221 um2; the eight Miller plates hold 4,160 um2 of MIM each.
+errors in the kit's KLayout deck, LVS matched, capacitance extraction, and phase_margin on
+the extracted core with the schematic bias, worst @COREPM@ degrees at ff_hot into 500 pF.
+Its verdict is SIGNOFF PASS.
+
+The kit's deck checks LU.b and the wide-metal spacing more weakly than the specification
+states them: it flags an N+ area only where the whole polygon misses the sized tie, and it
+passed a 0.21 um notch inside one Metal1 polygon. layout/rules.py therefore measures both
+rules on the drawn GDS as stated, and the rules bench (benches/rules.py, which builds the GDS
+itself) prints the figures for rows own_lu_b and own_wide_space. On the drawn core the
+farthest N+ lies 7.76 um from a tie, midway between two tap rails of an NMOS band, and the
+smallest space beside a wide line is 0.350 um of Metal3 against 0.24 um. The core's area
+(kutvane_core.area_um2) is 75,664 um2; the eight Miller plates hold 4,160 um2 of MIM each.
 
 ## Planted faults
 
@@ -140,6 +173,7 @@ degrees at ff_hot into 500 pF. Its verdict is SIGNOFF PASS. The core's area
 | vbnc replica drawn at the cascode length (0.5 um instead of 0.18 um), so the mirror devices lose about 0.1 V of Vds | tests/faults/replica_length.patch | row saturation, signoff/kutvane.toml |
 | push device XM13 drawn as one M12 unit where four belong, in schematic and layout | tests/faults/single_push_unit.patch | row kick_error (the model's figure), signoff/kutvane.toml |
 | Miller capacitor turned over: bottom plates on cbuf, top plates on cmo | tests/faults/miller_turned_over.patch | LVS, signoff/kutvane_core.toml |
+| the ptap1 under the upper rail of the two upper NMOS bands left out, so part of the top band's N+ lies 29.6 um from a tie | tests/faults/missing_substrate_tie.patch | row own_lu_b, signoff/kutvane.toml; the kit's deck passes this layout (`signoff run signoff/kutvane_core.toml --only drc` on a patched copy) |
 
 With one push unit the kick error at ss_hot rises from 7.07 to 65.5 uV, over the 36 uV limit,
 and three of the five corners fail (the faults check of `signoff run
@@ -203,12 +237,17 @@ planted fault 3 s).
 - spice/: one hand-written block a file, each size with its reason beside the device.
 - benches/: plain ngspice decks, one a bench; measure.py and datasheet.py, which read what
   the decks write and print the figures; and the command benches op.py (operating point),
+  crossings.py (the forty crossings), rules.py (the project's own rule measurement),
   model.py (model fit and kicks) and note.py (design note).
 - model/: the Verilog-A model and the code that fits it.
-- layout/: the layout script of the core and the script that draws its picture.
+- layout/: the layout script of the core, the script that draws its picture, and rules.py,
+  which measures LU.b and the wide-metal spacing on a GDS.
 - design/: the design note and its nodal model.
 - signoff/: both configurations, the locked limits (equal copies) and the pending list.
-- tests/: tests of the fit, the note, the nodal model and the measurements; tests/cases
-  holds the inputs they read and tests/faults the planted faults.
+- tests/: tests of the fit, the note, the nodal model, the measurements, the crossings
+  header swap and the rule script; tests/cases holds the inputs they read and tests/faults
+  the planted faults. One case is a listed miss (an expected failure that does not fail
+  CI): as first stated, a 60 um N+ strip with a tie at each end was to read under 20 um, but
+  its middle lies 32 um from both ties, which the script reads and another case holds.
 - doc/: the datasheet, the design note, design failures, the design review, the plots and
   the script that draws them.
