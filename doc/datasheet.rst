@@ -87,7 +87,8 @@ Operating conditions
 Results
 -------
 
-Every row was run by ``signoff run signoff/kutvane.toml`` (verdict SIGNOFF PASS) on the
+Every row was run by ``signoff run signoff/kutvane.toml`` (verdict SIGNOFF OPEN, with only the
+rows of the second drive setting, not built, failing) on the
 netlist with the core extracted from its layout (Magic, capacitance only) and the bias
 generator as a schematic, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
 ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 105 C), with 100 Ohm
@@ -108,134 +109,134 @@ project's own, beside the specification's.
      - status
    * - dc_gain
      - >= 80 dB
-     - 82.07 dB (ss_hot)
-     - 87.84 dB
+     - 83.03 dB (ss_hot, 100 pF)
+     - 88.43 dB
      - extracted core
      - met
    * - ugf_slow
      - >= 300 kHz
-     - 788.6 kHz (ss_cold, 500 pF)
+     - 813.8 kHz (ss_cold, 500 pF)
      - 1048 kHz
      - extracted core
      - met
    * - phase_margin
      - >= 55 deg
-     - 63.35 deg (ff_hot, 500 pF)
-     - 69.10 deg
+     - 62.54 deg (ff_hot, 500 pF)
+     - 68.24 deg
      - extracted core
      - met
    * - gain_margin
      - >= 10 dB
-     - 29.47 dB (ff_hot, 100 pF)
-     - 30.01 dB
+     - 28.19 dB (ff_hot, 100 pF)
+     - 28.64 dB
      - extracted core
      - met
    * - stability_step
      - <= 1 %
-     - 3.8e-5 % (ss_hot, 100 pF)
-     - 3.3e-5 %
+     - 3.5e-05 % (ss_hot, 100 pF)
+     - 2.9e-05 %
      - extracted core
      - met
    * - noise_100k
      - <= 40 nV/rtHz
-     - 34.04 nV/rtHz (ss_hot)
-     - 26.90 nV/rtHz
+     - 33.72 nV/rtHz (ss_hot)
+     - 26.60 nV/rtHz
      - extracted core
      - met
    * - offset_sigma
      - <= 4 mV
-     - 1.08 mV (30 samples)
+     - 1.23 mV (30 samples)
      - 1.08 mV
      - extracted core
      - met
    * - settling (stretch 4 us)
      - <= 6 us
-     - 1.09 us (ss_hot)
-     - 1.05 us
+     - 1.07 us (ss_cold)
+     - 1.06 us
      - extracted core
      - met
    * - function_tt
      - <= 1 mV
-     - 0.013 mV (ref 0.57 V)
-     - 0.013 mV
+     - 0.0829 mV (tt, ref 0.63 V)
+     - 0.0829 mV
      - extracted core
      - met
    * - function
      - <= 1 mV
-     - 0.198 mV (ss_hot, ref 0.63 V)
-     - 0.013 mV
+     - 0.288 mV (ss_hot, ref 0.63 V)
+     - 0.0829 mV
      - extracted core
      - met
    * - startup
      - <= 50 us
-     - 24.06 us (ss_cold, 10 us ramp)
-     - 16.20 us
+     - 21.17 us (ss_cold, 10 us ramp)
+     - 13.54 us
      - extracted core
      - met
    * - startup_off
      - <= 1 %
-     - 4.1e-5 % (ff_hot)
-     - 2.3e-8 %
+     - 3.6e-05 % (ff_hot, 10 us ramp)
+     - 2.1e-08 %
      - extracted core
      - met
    * - supply_current
      - <= 400 uA
-     - 247.9 uA (tt only)
-     - 247.9 uA
+     - 242.7 uA (tt only)
+     - 242.7 uA
      - extracted core
      - met
    * - model_ugf
      - <= 15 %
-     - 1.95 % (ss_cold)
-     - 1.43 %
+     - 2.19 % (ss_cold)
+     - 1.67 %
      - model and extracted core
      - met
    * - output_noise_model (stretch)
      - <= 50 uVrms
-     - 32.27 uVrms (ss_hot)
-     - 26.19 uVrms
+     - 32.24 uVrms (ss_hot)
+     - 26.12 uVrms
      - model
      - met
    * - inner_phase_margin (project)
      - >= 55 deg
-     - 66.71 deg (ff_cold, 100 pF, 1 Ohm)
-     - 69.08 deg
+     - 65.01 deg (ff_cold, 100 pF, 1 Ohm)
+     - 67.30 deg
      - extracted core
      - met
    * - inner_gain_margin (project)
      - >= 10 dB
-     - 20.97 dB (ff_cold, 100 pF, 1 Ohm)
-     - 22.32 dB
+     - 21.41 dB (ff_cold, 100 pF, 1 Ohm)
+     - 22.77 dB
      - extracted core
      - met
    * - short_wire_phase_margin (project)
      - >= 55 deg
-     - 81.71 deg (ff_hot, 500 pF)
-     - 85.33 deg
+     - 80.94 deg (ff_hot, 500 pF, 1 Ohm)
+     - 84.67 deg
      - extracted core
      - met
    * - short_wire_gain_margin (project)
      - >= 10 dB
-     - 20.65 dB (ff_cold, 100 pF)
-     - 22.36 dB
+     - 19.61 dB (ff_cold, 100 pF, 1 Ohm)
+     - 21.29 dB
      - extracted core
      - met
    * - short_wire_step (project)
      - <= 1 %
-     - 3.8e-5 % (ss_hot, 100 pF)
-     - 3.3e-5 %
+     - 3.5e-05 % (ss_hot, 100 pF, 1 Ohm)
+     - 2.9e-05 %
      - extracted core
      - met
    * - short_wire_settling (project)
      - <= 6 us
-     - 1.40 us (ss_cold)
-     - 0.95 us
+     - 1.33 us (ss_cold, 1 Ohm)
+     - 0.923 us
      - extracted core
      - met
    * - supply_current_corners (project)
      - <= 400 uA
-     - 389.2 uA (ff_hot)
-     - 247.9 uA
+     - 381.4 uA (ff_hot)
+     - 242.7 uA
      - extracted core
      - met
    * - v1_window (project)
@@ -246,44 +247,44 @@ project's own, beside the specification's.
      - met
    * - saturation (project)
      - >= 50 mV
-     - 53.2 mV (ss_hot, ref 0.55 V)
-     - 73.1 mV
+     - 54.83 mV (ss_hot, ref 0.55 V)
+     - 67.01 mV
      - extracted core
      - met
    * - saturation_supply (project)
      - >= 50 mV
-     - 53.0 mV (ff_hot, 1.08 V)
-     - 67.3 mV
+     - 54.83 mV (ss_hot, 1.08 V, ref 0.55 V)
+     - 61.95 mV
      - extracted core
      - met
    * - op_error (project)
      - <= 1 mV
-     - 0.20 mV (ss_hot)
-     - 0.017 mV
+     - 0.293 mV (ss_hot, ref 0.65 V)
+     - 0.0864 mV
      - extracted core
      - met
    * - kick_error (project)
      - <= 36 uV
-     - 7.07 uV (ss_hot)
-     - 0.56 uV
+     - 7.37 uV (ss_hot)
+     - 0.0888 uV
      - model
      - met
    * - kick_match (project)
      - <= 50 %
-     - 5.98 % (ss_hot)
-     - 2.56 %
+     - 6.12 % (ss_hot)
+     - 2.81 %
      - model and extracted core
      - met
    * - note_stable (project)
      - 0 poles
-     - 0
+     - 0 (every corner)
      - 0
      - design note on the extracted core's operating point
      - met
    * - note_buffer_ratio (project)
      - >= 2
-     - 2.78 (ff_cold)
-     - 2.99
+     - 2.59 (ff_cold)
+     - 2.81
      - extracted core's operating point
      - met
    * - note_ugf (project)
@@ -322,12 +323,12 @@ signoff/kutvane.toml``, rows saturation_crossings and dc_gain_crossings):
      - where
    * - smallest Vds - Vdsat
      - >= 50 mV
-     - @SAT@ mV
-     - @SATWHERE@
+     - 52.12 mV
+     - XM6B, ss MOS, bcs, 1.08 V, 105 C, ref 0.55 V
    * - lowest DC gain, 500 pF
      - >= 80 dB
-     - @GAIN@ dB
-     - @GAINWHERE@
+     - 81.55 dB
+     - ss MOS, bcs, 1.08 V, 105 C
 
 The thin points are all at 105 C and 1.08 V: ss and fs with bcs on the mirror devices, and ff
 with wcs on the output-side NMOS cascode, each near 52 mV.
@@ -352,15 +353,22 @@ and reads high, never low; spaces are exact to the 1 nm database unit.
      - where
    * - farthest N+ from a substrate tie
      - <= 20 um
-     - @LUB@ um
+     - 7.76 um
      - between two tap rails of an NMOS band
    * - smallest space beside a wide line, less the rule
      - >= 0 um
-     - @WIDE@ um
+     - 0.110 um
      - Metal3, 0.350 um against 0.24 um
 
 Supply rejection
 ----------------
+
+The figures and plots from here to the comparison with the published design (PSRR, load
+current, noise, open loop and step, start-up, wire, the fitted model card, kicks and the
+figures of merit) were measured on the design before the crossings work (commit 065dcf6),
+by the runs that each names; they were not rerun on the present design, whose stage-1 and
+stage-2 sizes moved (see "Crossings"). The rows above are from the present design.
+
 
 PSRR is the ratio of a ripple on vdd to the ripple it leaves on the sensed net, in unity
 gain into 500 pF through 100 Ohm (bench psrr, ``signoff sim signoff/kutvane.toml psrr --out

@@ -12,6 +12,11 @@ paper's equations with them, adds what the paper leaves out, and holds the nodal
 both loops against the transistors' .ac at each corner. Every figure here comes from the run
 named under "Prediction against the .ac" unless its sentence names another.
 
+The figures and tables of this note are from its runs on the design before the crossings
+work (commit 065dcf6) and were not regenerated after stage 1 and stage 2 were resized; the
+note's rows (note_stable, note_buffer_ratio, note_ugf, note_phase_margin) run in CI on the
+present design, and the README gives their figures.
+
 The paper in this circuit
 -------------------------
 

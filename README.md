@@ -154,7 +154,7 @@ build/gds/kutvane_core.gds, and `make layout-png` draws the picture above from i
 
 `signoff run signoff/kutvane_core.toml` (kind analog) judges the drawn core: zero DRC
 errors in the kit's KLayout deck, LVS matched, capacitance extraction, and phase_margin on
-the extracted core with the schematic bias, worst @COREPM@ degrees at ff_hot into 500 pF.
+the extracted core with the schematic bias, worst 62.54 degrees at ff_hot into 500 pF (the same ac deck and extracted core as the phase_margin row of signoff/kutvane.toml).
 Its verdict is SIGNOFF PASS.
 
 The kit's deck checks LU.b and the wide-metal spacing more weakly than the specification
