@@ -227,10 +227,11 @@ damped pole at v1").
   signoff/kutvane.toml and signoff/kutvane_core.toml.
 
 `.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
-on 8 cores it took 6 min 52 s: the tests, the nodal model, the GDS and the compiled model in
-about 25 s, signoff/kutvane.toml in about 6 min (spec 279 s, both planted faults 102 s) and
-signoff/kutvane_core.toml in about 25 s (DRC 7 s, LVS 2 s, extraction 2 s, spec 9 s, the
-planted fault 3 s).
+on 8 cores it took 10 min 44 s: the tests, the nodal model, the GDS and the compiled model in
+about 30 s, signoff/kutvane.toml in about 10 min (spec 461 s, of which the crossings bench
+about 2.5 min; the three planted faults 150 s; verdict SIGNOFF OPEN, with only the rows of the
+unbuilt second drive setting open) and signoff/kutvane_core.toml in about 25 s (DRC 7 s, LVS
+2 s, extraction 2 s, spec 9 s, the planted fault 3 s; SIGNOFF PASS).
 
 ## Layout of the repository
 
