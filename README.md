@@ -175,9 +175,11 @@ smallest space beside a wide line is 0.350 um of Metal3 against 0.24 um. The cor
 | Miller capacitor turned over: bottom plates on cbuf, top plates on cmo | tests/faults/miller_turned_over.patch | LVS, signoff/kutvane_core.toml |
 | the ptap1 under the upper rail of the two upper NMOS bands left out, so part of the top band's N+ lies 29.6 um from a tie | tests/faults/missing_substrate_tie.patch | row own_lu_b, signoff/kutvane.toml; the kit's deck passes this layout (`signoff run signoff/kutvane_core.toml --only drc` on a patched copy) |
 
-With one push unit the kick error at ss_hot rises from 7.07 to 65.5 uV, over the 36 uV limit,
-and three of the five corners fail (the faults check of `signoff run
-signoff/kutvane.toml`).
+With one push unit the kick error at ss_hot rose from 7.07 to 65.5 uV, over the 36 uV limit,
+and three of the five corners failed (the faults check of `signoff run
+signoff/kutvane.toml` on the design of commit 065dcf6). On the present design the same check
+catches all three faults of that configuration (clean-clone CI run); their figures were not
+copied out.
 
 ## Verilog-A model
 
