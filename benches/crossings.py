@@ -80,21 +80,18 @@ def ac_body():
 
 
 def run_op(folder, header, netlist, devices, cells):
-    (folder / "op.sp").write_text(op.deck(header, netlist, devices, cells))
-    measure.ngspice(folder, "op.sp")
-    figures, weakest = measure.op_figures(folder)
-    name, _, (drain, gate, source) = devices[int(weakest)]
-    return figures["sat_min_mv"], f"{name} (drain {drain}, gate {gate}, source {source})", figures["error_mv"]
+    figures, weakest = op.simulate(folder, header, netlist, devices, cells)
+    return figures["sat_min_mv"], weakest, figures["error_mv"]
 
 
-def run_ac(folder, header, netlist):
-    deck = ["Kutvane open loop at a crossing", f".include {header}", f".include {netlist}", ac_body(), ".end"]
+def run_ac(folder, header, netlist, body):
+    deck = ["Kutvane open loop at a crossing", f".include {header}", f".include {netlist}", body, ".end"]
     (folder / "ac.sp").write_text("\n".join(deck) + "\n")
     measure.ngspice(folder, "ac.sp")
     return measure.bench_ac(folder)["gain_db"]
 
 
-def job(folder, header_text, netlist, devices, cells, point, kind):
+def job(folder, header_text, netlist, devices, cells, body, point, kind):
     """One simulation at one point: ('op', vref) or ('ac', None)."""
     what, vref = kind
     folder = folder / label(point) / (f"op_{vref:g}" if what == "op" else "ac")
@@ -104,7 +101,7 @@ def job(folder, header_text, netlist, devices, cells, point, kind):
     header.write_text(swap_header(header_text, *point, params))
     if what == "op":
         return run_op(folder, header, netlist, devices, cells)
-    return run_ac(folder, header, netlist)
+    return run_ac(folder, header, netlist, body)
 
 
 def main():
@@ -119,6 +116,7 @@ def main():
         header_text = header.read_text()
         cells = op.subcircuits(netlist.read_text() + op.TOP.read_text())
         devices = op.saturated_devices(cells)
+        body = ac_body()
         swap_header(header_text, "tt", "typ", 1.2, 27)
     except (measure.MeasureError, HeaderError, OSError) as error:
         print(f"crossings.py: {error}", file=sys.stderr)
@@ -128,7 +126,7 @@ def main():
     jobs = [(point, kind) for point in points() for kind in kinds]
     workers = min(8, os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(job, folder, header_text, netlist, devices, cells, point, kind)
+        futures = [pool.submit(job, folder, header_text, netlist, devices, cells, body, point, kind)
                    for point, kind in jobs]
     failed = 0
     saturation, gain = [], []

@@ -107,6 +107,15 @@ def deck(header, netlist, devices, cells):
     return "\n".join(lines) + "\n"
 
 
+def simulate(folder, header, netlist, devices, cells):
+    """Runs the op deck in folder. Returns its figures and the weakest device with its nets."""
+    (Path(folder) / "op.sp").write_text(deck(header, netlist, devices, cells))
+    measure.ngspice(folder, "op.sp")
+    figures, weakest = measure.op_figures(folder)
+    name, _, (drain, gate, source) = devices[int(weakest)]
+    return figures, f"{name} (drain {drain}, gate {gate}, source {source})"
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -118,14 +127,11 @@ def main():
     try:
         cells = subcircuits(Path(netlist).read_text() + TOP.read_text())
         devices = saturated_devices(cells)
-        (folder / "op.sp").write_text(deck(header, netlist, devices, cells))
-        measure.ngspice(folder, "op.sp")
-        figures, weakest = measure.op_figures(folder)
+        figures, weakest = simulate(folder, header, netlist, devices, cells)
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"op.py: {error}", file=sys.stderr)
         return 1
-    name, _, nets = devices[int(weakest)]
-    print(f"weakest device: {name} (drain {nets[0]}, gate {nets[1]}, source {nets[2]})", file=sys.stderr)
+    print(f"weakest device: {weakest}", file=sys.stderr)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0
