@@ -229,9 +229,9 @@ damped pole at v1").
   signoff/kutvane.toml and signoff/kutvane_core.toml.
 
 `.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
-on 8 cores it took 10 min 44 s: the tests, the nodal model, the GDS and the compiled model in
-about 30 s, signoff/kutvane.toml in about 10 min (spec 461 s, of which the crossings bench
-about 2.5 min; the three planted faults 150 s; verdict SIGNOFF OPEN, with only the rows of the
+on 8 cores it took 9 min 27 s: the tests, the nodal model, the GDS and the compiled model in
+about 30 s, signoff/kutvane.toml in about 9 min (spec 387 s, of which the crossings bench
+about 2.5 min; the three planted faults 147 s; verdict SIGNOFF OPEN, with only the rows of the
 unbuilt second drive setting open) and signoff/kutvane_core.toml in about 25 s (DRC 7 s, LVS
 2 s, extraction 2 s, spec 9 s, the planted fault 3 s; SIGNOFF PASS).
 
