@@ -13,18 +13,18 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 # name, kind, w and l in um (w over all fingers), ng, nets: drain gate source for MOS (bodies on vdd or vss),
 # top plate then bottom plate for cap_cmim, the two ends for rppd (body on vss). Keep in step with the schematic.
 DEVICES = [
-    ("XM1A", "nmos", 40, 1, 4, "cbuf inp tail"),
+    ("XM1A", "nmos", 40, 1, 4, "fold_a inp tail"),
     ("XM1B", "nmos", 40, 1, 4, "fold inn tail"),
     ("XM2", "nmos", 24, 1, 6, "tail vbn vss"),
-    ("XM3A", "pmos", 255, 3, 17, "cbuf vbp vdd"),
+    ("XM3A", "pmos", 255, 3, 17, "fold_a vbp vdd"),
     ("XM3B", "pmos", 255, 3, 17, "fold vbp vdd"),
-    ("XM4A", "pmos", 125, 0.5, 10, "v1 vbpc cbuf"),
+    ("XM4A", "pmos", 125, 0.5, 10, "v1 vbpc fold_a"),
     ("XM4B", "pmos", 125, 0.5, 10, "mirror vbpc fold"),
-    ("XM5A", "nmos", 45, 0.5, 9, "v1 vbnc lower_a"),
+    ("XM5A", "nmos", 45, 0.5, 9, "v1 vbnc cbuf"),
     ("XM5B", "nmos", 43.65, 0.5, 9, "mirror vbnc lower_b"),
-    ("XM6A", "nmos", 80, 3, 16, "lower_a gate vss"),
+    ("XM6A", "nmos", 80, 3, 16, "cbuf gate vss"),
     ("XM6B", "nmos", 80, 3, 16, "lower_b gate vss"),
-    ("XMSA", "nmos", 1.2, 1, 1, "lower_a gate vss"),
+    ("XMSA", "nmos", 1.2, 1, 1, "cbuf gate vss"),
     ("XMSG", "nmos", 1.2, 1, 1, "gate gate vss"),
     ("XRS", "rppd", 0.5, 343, 1, "mirror gate"),
     ("XCS", "cmim", 51.6, 51.6, 1, "mirror gate"),
@@ -35,7 +35,7 @@ DEVICES = [
     ("XM12", "pmos", 6, 0.5, 2, "m12 m12 vdd"),
     ("XM13", "pmos", 24, 0.5, 8, "out m12 vdd"),
     ("XM14", "nmos", 6.72, 1, 16, "out v1 vss"),
-    ("XCm", "cmim", 64.5, 64.5, 8, "cbuf cmo"),  # eight plates, ng counts them
+    ("XCm", "cmim", 70.7, 70.7, 8, "cbuf cmo"),  # eight plates, ng counts them
     ("XR1", "rppd", 1, 19, 1, "v1 v1r"),
     ("XC1", "cmim", 57.7, 57.7, 1, "v1r vss"),
 ]
@@ -409,13 +409,13 @@ def rows(core):
     assert SIZE["XM1A"][3] == SIZE["XM1B"][3] == 4
     pair_a = ["dummy:XM1A", "XM1A", "XM1B", "XM1B", "XM1A", "dummy:XM1A"]
     pair_b = ["dummy:XM1A", "XM1B", "XM1A", "XM1A", "XM1B", "dummy:XM1A"]
-    pair_wires = dict(top=["cbuf", "fold"], bottom=["tail", "g:inp", "g:inn"])
+    pair_wires = dict(top=["fold_a", "fold"], bottom=["tail", "g:inp", "g:inn"])
     fold, cascode = interleave("XM3A", "XM3B"), interleave("XM4A", "XM4B")
     mirror_cascode, mirror, shift = interleave("XM5A", "XM5B"), interleave("XM6A", "XM6B"), interleave("XMSG", "XMSA")
     return {
         "pmos": [
-            Row(core, "pmos", fold, ["cbuf", "fold"], ["vdd", "g:vbp"]),
-            Row(core, "pmos", cascode, ["v1", "mirror"], ["cbuf", "fold", "g:vbpc"]),
+            Row(core, "pmos", fold, ["fold_a", "fold"], ["vdd", "g:vbp"]),
+            Row(core, "pmos", cascode, ["v1", "mirror"], ["fold_a", "fold", "g:vbpc"]),
             Row(core, "pmos", ["XM9*"], ["v2"], ["vdd", "g:vbp"]),
             Row(core, "pmos", ["XM12*", "XM13*"], ["out", "m12"], ["vdd", "g:m12"], {"out": POWER, "vdd": POWER}),
         ],
@@ -427,11 +427,11 @@ def rows(core):
         ],
         "n2": [
             Row(core, "nmos", pair_b, **pair_wires),
-            Row(core, "nmos", mirror_cascode, ["v1", "mirror"], ["lower_a", "lower_b", "g:vbnc"]),
-            Row(core, "nmos", shift, ["gate", "lower_a"], ["vss", "g:gate"]),
+            Row(core, "nmos", mirror_cascode, ["v1", "mirror"], ["cbuf", "lower_b", "g:vbnc"]),
+            Row(core, "nmos", shift, ["gate", "cbuf"], ["vss", "g:gate"]),
         ],
         "n3": [
-            Row(core, "nmos", mirror, ["lower_a", "lower_b"], ["vss", "g:gate"]),
+            Row(core, "nmos", mirror, ["cbuf", "lower_b"], ["vss", "g:gate"]),
         ],
     }
 

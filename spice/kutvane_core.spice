@@ -7,20 +7,22 @@ xstage2 vdd vss v1 v2 vbp kutvane_stage2
 xstage3 vdd vss v1 v2 out kutvane_stage3
 
 * MILLER CAPACITOR
-* Cm = 50 pF as eight 6.25 pF plates, because one cap_cmim may hold at most 5625 um2 (rule MIM.g).
+* Cm = 60 pF as eight 7.5 pF plates of 5,000 um2, because one cap_cmim may hold at most 5625 um2
+* (rule MIM.g). 60 pF rather than 50 pF buys back the 3 degrees that the move of the current buffer
+* to the NMOS cascode costs at ff_hot, and leaves the second drive setting room for its 2 nF.
 * The bottom plates face cmo, the low-impedance side, so their substrate capacitance stays off cbuf.
 * cmo is a port of its own so that the inner loop can be broken there on the extracted core.
-XCm1 cbuf cmo cap_cmim w=64.5u l=64.5u
-XCm2 cbuf cmo cap_cmim w=64.5u l=64.5u
-XCm3 cbuf cmo cap_cmim w=64.5u l=64.5u
-XCm4 cbuf cmo cap_cmim w=64.5u l=64.5u
-XCm5 cbuf cmo cap_cmim w=64.5u l=64.5u
-XCm6 cbuf cmo cap_cmim w=64.5u l=64.5u
-XCm7 cbuf cmo cap_cmim w=64.5u l=64.5u
-XCm8 cbuf cmo cap_cmim w=64.5u l=64.5u
+XCm1 cbuf cmo cap_cmim w=70.7u l=70.7u
+XCm2 cbuf cmo cap_cmim w=70.7u l=70.7u
+XCm3 cbuf cmo cap_cmim w=70.7u l=70.7u
+XCm4 cbuf cmo cap_cmim w=70.7u l=70.7u
+XCm5 cbuf cmo cap_cmim w=70.7u l=70.7u
+XCm6 cbuf cmo cap_cmim w=70.7u l=70.7u
+XCm7 cbuf cmo cap_cmim w=70.7u l=70.7u
+XCm8 cbuf cmo cap_cmim w=70.7u l=70.7u
 
 * V1 DAMPING
-* Makes v1 resistive above 6 MHz, so the inner loop (v1, out, Cm, cbuf) crosses over with one
+* 5 kOhm with 5 pF: makes v1 resistive above 6 MHz, so the inner loop (v1, out, Cm, cbuf) crosses over with one
 * integrator instead of two; a grounded capacitor alone leaves that loop unstable at 50 pF.
 XR1 v1 v1r vss rppd w=1u l=19u
 XC1 v1r vss cap_cmim w=57.7u l=57.7u
