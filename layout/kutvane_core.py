@@ -440,6 +440,7 @@ def build(layout):
     core = Core(layout)
     trunks = Trunks(core)
     plate, plate_space = SIZE["XCm"][1], 0.6
+    buffer = SIZE["XCm"][4][0]  # net of the top plates, the current buffer's source
     pitch = plate + PLATE_GAP
     width = 4 * plate + 3 * PLATE_GAP + 2 * plate_space
     middle = width / 2
@@ -459,7 +460,7 @@ def build(layout):
         core.cuts("TM1", x, y, 2)
     for row in range(2):
         y = centres[row * 4][1]
-        core.metal("TM2", centres[0][0] - 2, y - 2, centres[3][0] + 2, y + 2, "cbuf")
+        core.metal("TM2", centres[0][0] - 2, y - 2, centres[3][0] + 2, y + 2, buffer)
 
     # DAMPING AND SHIFT PLATES
     row3 = 2 * plate + PLATE_GAP + 2 * plate_space + 2.0
@@ -479,10 +480,10 @@ def build(layout):
     # Top plates are joined on TopMetal2 through TopVia2, so no TopMetal1 crosses a MIM edge (rule MIM.e).
     # Each comes down beside the plates onto its Metal4 trunk.
     landing = row3 + damping + 1.2 + 3.0
-    trunk_y = {"cbuf": landing, "v1r": landing + 3.0, "mirror": landing + 6.0, "gate": landing + 9.0}
-    core.metal("TM2", middle - 2, centres[0][1] - 2, middle + 2, trunk_y["cbuf"] + 1, "cbuf")
-    core.stack(middle, trunk_y["cbuf"], "M4", "TM2", "cbuf")
-    trunks.pin("cbuf", "M4", db.Box(nm(middle), nm(trunk_y["cbuf"]), nm(middle), nm(trunk_y["cbuf"])))
+    trunk_y = {buffer: landing, "v1r": landing + 3.0, "mirror": landing + 6.0, "gate": landing + 9.0}
+    core.metal("TM2", middle - 2, centres[0][1] - 2, middle + 2, trunk_y[buffer] + 1, buffer)
+    core.stack(middle, trunk_y[buffer], "M4", "TM2", buffer)
+    trunks.pin(buffer, "M4", db.Box(nm(middle), nm(trunk_y[buffer]), nm(middle), nm(trunk_y[buffer])))
     x, y = damping_centre
     core.metal("TM2", x - 2, y - 2, x + 2, trunk_y["v1r"] + 1, "v1r")
     core.stack(x, trunk_y["v1r"], "M4", "TM2", "v1r")
