@@ -4,9 +4,9 @@ PYTHON ?= python3
 
 .PHONY: sim test model sweep offset300 signoff check clean gds layout-png osdi note plots
 
-# whole buffer at typical: follower bench, error against the reference
+# whole buffer at typical: offset bench, out - ref at 0.6 V
 sim:
-	signoff sim $(CONFIG) follower --corner tt
+	signoff sim $(CONFIG) offset --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -65,8 +65,11 @@ note: gds
 
 # DATASHEET PLOTS
 # signoff sim empties its --out folder first, so each plot keeps its own run under build/plots.
+# The open loop comes from the core's configuration, which runs the same ac deck on the same extracted
+# core: signoff sim refuses the models configuration's ac bench while the rows of the unbuilt second
+# drive setting set {high_drive}.
 PLOTS := build/plots
-BODE_RUN = signoff sim $(CONFIG) ac --corner tt,ff_hot --at rwire=100
+BODE_RUN = signoff sim $(CORE_CONFIG) ac --corner tt,ff_hot --at rwire=100
 NOISE_RUN = signoff sim $(CONFIG) noise --corner tt,ss_hot
 STEP_RUN = signoff sim $(CONFIG) ring --corner tt --at rwire=100
 PSRR_RUN = signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot

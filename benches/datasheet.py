@@ -1,42 +1,12 @@
 """Datasheet figures of the Kutvane benches that the locked rows do not read."""
 
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, column, interpolate_log, mean_between, read_table, run_post  # noqa: E402
-
-
-def read_point(path):
-    """The one row that wrdata writes from an operating point, by vector name."""
-    table = read_table(path, least_rows=1)
-    if any(len(values) != 1 for values in table.values()):
-        raise MeasureError(f"{path}: expected a name line and one row")
-    return {name: float(values[0].real) for name, values in table.items()}
-
-
-# PSRR
-PSRR_FREQUENCIES = {"psrr_1k_db": 1e3, "psrr_100k_db": 100e3, "psrr_1m_db": 1e6}
-
-
-def bench_psrr(folder, op_band=5e-3):
-    # an operating point off the follower's would give a rejection of some other circuit
-    point = read_point(folder / "psrr_op.dat")
-    error = abs(point.get("v(load)", math.nan) - point.get("v(ref)", math.nan))
-    if not error <= op_band:
-        raise MeasureError(f"operating point: load is {error * 1e3:.3g} mV from ref")
-
-    table = read_table(folder / "psrr.dat")
-    freqs = column(table, "frequency").real
-    load = np.abs(column(table, "v(load)"))
-    supply = np.abs(column(table, "v(vdd)"))
-    if np.any(load <= 0) or np.any(supply <= 0):
-        raise MeasureError("psrr.dat: a zero ripple")
-    rejection = supply / load
-    return {name: 20 * math.log10(interpolate_log(freqs, rejection, f)) for name, f in PSRR_FREQUENCIES.items()}
+from measure import MeasureError, column, mean_between, read_table, run_post  # noqa: E402
 
 
 # LOAD CURRENT
@@ -78,7 +48,7 @@ def bench_load(folder, band=1e-3):
     }
 
 
-BENCHES = {"psrr": bench_psrr, "load": bench_load}
+BENCHES = {"load": bench_load}
 
 
 def main(argv=None):

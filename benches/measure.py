@@ -66,6 +66,14 @@ def read_table(path, least_rows=2):
     return columns
 
 
+def read_point(path):
+    """The one row that wrdata writes from an operating point, by vector name."""
+    table = read_table(path, least_rows=1)
+    if any(len(values) != 1 for values in table.values()):
+        raise MeasureError(f"{path}: expected a name line and one row")
+    return {name: float(values[0].real) for name, values in table.items()}
+
+
 def column(table, name, path="table"):
     try:
         return table[name.lower()]
@@ -122,7 +130,7 @@ def ready_time(time, error, start, band):
     t = time[after]
     e = np.abs(error[after])
     if e[-1] > band:
-        raise MeasureError("output is outside the band at the end of the run")
+        raise MeasureError("still outside the band at the end of the run")
     outside = np.nonzero(e > band)[0]
     if len(outside) == 0:
         return 0.0
@@ -216,18 +224,86 @@ def bench_supply(folder, window=5e-6):
     return {"idd_ua": mean_between(time, current, time[-1] - window, time[-1]) * 1e6}
 
 
-def bench_startup(folder, band=1e-3, window=5e-6):
+def bench_startup(folder, band=1e-3, window=5e-6, bias_band=0.01):
     table = read_table(folder / "tran.dat")
     time = column(table, "time").real
-    error = column(table, "v(load)").real - column(table, "v(ref)").real
+    load = column(table, "v(load)").real
+    error = load - column(table, "v(ref)").real
     if "SIGNOFF_RAMP" not in os.environ:
         raise MeasureError("SIGNOFF_RAMP is not set")
     ramp = float(os.environ["SIGNOFF_RAMP"])
     leak = mean_between(time, np.abs(column(table, "startup").real), time[-1] - window, time[-1])
-    branch = mean_between(time, np.abs(column(table, "branch").real), time[-1] - window, time[-1])
+    bias = np.abs(column(table, "branch").real)
+    branch = mean_between(time, bias, time[-1] - window, time[-1])
     if branch <= 0:
         raise MeasureError("bias branch carries no current")
-    return {"ready_us": ready_time(time, error, ramp, band) * 1e6, "leak_pct": 100 * leak / branch}
+    return {
+        "ready_us": ready_time(time, error, ramp, band) * 1e6,
+        "leak_pct": 100 * leak / branch,
+        "net_peak_v": float(load.max()),
+        "bias_ready_us": ready_time(time, bias - branch, ramp, bias_band * branch) * 1e6,
+    }
+
+
+# SUPPLY REJECTION
+PSRR_SPAN = (10.0, 100e6)
+PSRR_FREQUENCIES = {"psrr_1k_db": 1e3, "psrr_100k_db": 100e3, "psrr_1m_db": 1e6}
+
+
+def read_rejection(path, ripple_name, span=PSRR_SPAN, tolerance=1e-6):
+    """Frequencies and the ratio of the unit ripple on a pin to the ripple it leaves on the load."""
+    table = read_table(path)
+    freqs = column(table, "frequency", path).real
+    ripple = np.abs(column(table, ripple_name, path))
+    load = np.abs(column(table, "v(load)", path))
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError(f"{path}: frequencies do not rise")
+    if freqs[0] > span[0] * (1 + 1e-9) or freqs[-1] < span[1] * (1 - 1e-9):
+        raise MeasureError(f"{path}: sweep {freqs[0]:g} to {freqs[-1]:g} Hz does not cover "
+                           f"{span[0]:g} to {span[1]:g} Hz")
+    worst = int(np.argmax(np.abs(ripple - 1)))
+    if abs(ripple[worst] - 1) > tolerance:
+        raise MeasureError(f"{path}: {ripple_name} is {ripple[worst]:.6g} at {freqs[worst]:g} Hz, not a unit ripple")
+    if np.any(load <= 0):
+        raise MeasureError(f"{path}: no ripple on the load")
+    return freqs, ripple / load
+
+
+def least_rejection(freqs, ratio, span=PSRR_SPAN):
+    """Least rejection in dB over the sampled points inside span, and its frequency.
+
+    The least sample is taken as it stands; a dip between two points is not interpolated.
+    """
+    inside = (freqs >= span[0] * (1 - 1e-9)) & (freqs <= span[1] * (1 + 1e-9))
+    k = int(np.argmin(ratio[inside]))
+    return 20 * math.log10(ratio[inside][k]), float(freqs[inside][k])
+
+
+def hertz(frequency):
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+        if frequency >= scale:
+            return f"{frequency / scale:.3g} {prefix}Hz"
+    return f"{frequency:.3g} Hz"
+
+
+def bench_psrr(folder, op_band=5e-3):
+    # an operating point off the follower's would give a rejection of some other circuit
+    point = read_point(folder / "psrr_op.dat")
+    error = abs(point.get("v(load)", math.nan) - point.get("v(ref)", math.nan))
+    if not error <= op_band:
+        raise MeasureError(f"operating point: load is {error * 1e3:.3g} mV from ref")
+
+    freqs, vdd = read_rejection(folder / "psrr.dat", "v(vdd)")
+    vss_freqs, vss = read_rejection(folder / "psrr_vss.dat", "v(vssb)")
+    figures = {name: 20 * math.log10(interpolate_log(freqs, vdd, f)) for name, f in PSRR_FREQUENCIES.items()}
+    figures["psrr_min_db"], vdd_where = least_rejection(freqs, vdd)
+    figures["vss_psrr_100k_db"] = 20 * math.log10(interpolate_log(vss_freqs, vss, 100e3))
+    figures["vss_psrr_min_db"], vss_where = least_rejection(vss_freqs, vss)
+
+    # where each least falls goes to the log as plain text, so that it is not read as a figure
+    print(f"least vdd rejection {figures['psrr_min_db']:.2f} dB at {hertz(vdd_where)}", file=sys.stderr)
+    print(f"least vss rejection {figures['vss_psrr_min_db']:.2f} dB at {hertz(vss_where)}", file=sys.stderr)
+    return figures
 
 
 def op_figures(folder, window=5e-6):
@@ -258,6 +334,7 @@ def op_figures(folder, window=5e-6):
 BENCHES = {
     "ac": bench_ac, "noise": bench_noise, "ring": bench_ring, "settle": bench_settle,
     "follower": bench_follower, "offset": bench_offset, "supply": bench_supply, "startup": bench_startup,
+    "psrr": bench_psrr,
 }
 
 

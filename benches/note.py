@@ -25,16 +25,16 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 
 # Each device of the core by polarity, gate net and the two channel nets.
 ROLES = {
-    "m1a": ("n", "inp", ("cbuf", "xstage1_tail")),
+    "m1a": ("n", "inp", ("xstage1_fold_a", "xstage1_tail")),
     "m1b": ("n", "inn", ("xstage1_fold", "xstage1_tail")),
     "m2": ("n", "vbn", ("xstage1_tail", "vss")),
-    "m3a": ("p", "vbp", ("cbuf", "vdd")),
+    "m3a": ("p", "vbp", ("xstage1_fold_a", "vdd")),
     "m3b": ("p", "vbp", ("xstage1_fold", "vdd")),
-    "m4a": ("p", "vbpc", ("v1", "cbuf")),
+    "m4a": ("p", "vbpc", ("v1", "xstage1_fold_a")),
     "m4b": ("p", "vbpc", ("xstage1_mirror", "xstage1_fold")),
-    "m5a": ("n", "vbnc", ("v1", "xstage1_lower_a")),
+    "m5a": ("n", "vbnc", ("v1", "cbuf")),
     "m5b": ("n", "vbnc", ("xstage1_mirror", "xstage1_lower_b")),
-    "m6a": ("n", "xstage1_gate", ("xstage1_lower_a", "vss")),    # XM6A with XMSA
+    "m6a": ("n", "xstage1_gate", ("cbuf", "vss")),    # XM6A with XMSA
     "m6b": ("n", "xstage1_gate", ("xstage1_lower_b", "vss")),
     "msg": ("n", "xstage1_gate", ("xstage1_gate", "vss")),
     "m9": ("p", "vbp", ("v2", "vdd")),
@@ -47,7 +47,7 @@ ROLES = {
 }
 
 # Nets compared between the end of the transient and the operating point.
-WATCHED = ("v1", "v2", "sense", "cbuf", "xstage1_fold", "xstage1_mirror", "xstage1_gate", "xstage3_m12")
+WATCHED = ("v1", "v2", "sense", "cbuf", "xstage1_fold_a", "xstage1_fold", "xstage1_mirror", "xstage1_gate", "xstage3_m12")
 OP_AGREEMENT = 2e-3   # V
 
 # Rdc and Cdc close the loop for the power-up transient. The deck then sets them to the ac bench's
@@ -271,10 +271,10 @@ def small_signal(found, roles, values):
     cgd14 = groups["m14"]["cgd"] + between("v1", "out")
     fold_a = gds("m3a") + gds("m1a")
     cascode_p = gds("m4a") * fold_a / (gm("m4a") + groups["m4a"]["gmb"] + gds("m4a") + fold_a)
-    cascode_n = gds("m5a") * gds("m6a") / (gm("m5a") + groups["m5a"]["gmb"] + gds("m5a") + gds("m6a"))
     point = {
         "gm1": (gm("m1a") + gm("m1b")) / 2,
-        "gmb": (gm("m4a") + groups["m4a"]["gmb"] + gm("m4b") + groups["m4b"]["gmb"]) / 2,
+        "gmb": gm("m5a") + groups["m5a"]["gmb"],
+        "gmc": (gm("m4a") + groups["m4a"]["gmb"] + gm("m4b") + groups["m4b"]["gmb"]) / 2,
         "gmm": gm("m6a"),
         "gmi": gm("m6b"),
         "gms": gm("msg") + gds("msg"),
@@ -283,12 +283,15 @@ def small_signal(found, roles, values):
         "gm12": gm("m12"),
         "gm3": gm("m13"),
         "gmf": gm("m14"),
-        "g1": cascode_p + cascode_n,
+        "g1": cascode_p,
+        "gdsb": gds("m5a"),
         "g2": gds("m10") + gds("m9") + gm("md") + gds("md"),
         "g12": gds("m12") + gds("m11"),
         "g3": gds("m13") + gds("m14"),
         "gfold": (fold_a + gds("m3b") + gds("m1b")) / 2,
+        "gbuf": gds("m6a"),
         "ccb": node["cbuf"] - cm,
+        "cfa": node["xstage1_fold_a"],
         "cfn": node["xstage1_fold"],
         "cnm": node["xstage1_mirror"] - cs,
         "cgate": node["xstage1_gate"] - cs,

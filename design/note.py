@@ -83,7 +83,7 @@ def paper_terms(point):
     return {
         "gm1": point.gm1, "gmb": point.gmb, "gm2": point.gm2, "gmf": point.gmf,
         "gm3": point.gm11 * point.gm3 / point.gm12,
-        "r1": 1 / point.g1, "r2": 1 / point.g2, "r3": 1 / point.g3,
+        "r1": 1 / ss.v1_conductance(point), "r2": 1 / point.g2, "r3": 1 / point.g3,
         "c2": point.c2 + point.cgd10, "cl": point.cload + point.cout, "cm": point.cm,
     }
 
@@ -228,7 +228,8 @@ def describe_poles(poles):
 def dropped_poles(point):
     """Corners that the paper's block model has no place for, in rad/s, each taken on its own."""
     corners = {
-        "cbuf_pole": (point.gmb + point.gfold) / point.ccb,
+        "cbuf_pole": (point.gmb + point.gbuf) / point.ccb,
+        "fold_pole": (point.gmc + point.gfold) / point.cfa,
         "stage2_pole": point.g2 / (point.c2 + point.cgd10),
         "m12_pole": (point.gm12 + point.g12) / point.cm12,
         "mirror_pole": (point.gmi + point.gms) / (point.cnm + point.cgate),
@@ -317,10 +318,10 @@ def report(args):
     if "dc_path_drop_mv" in data:
         emit("dc_path_drop_mv", float(data["dc_path_drop_mv"]))
     emit("gmb_gm1", point.gmb / point.gm1)
-    for key in ("gm1", "gmb", "gm2", "gm11", "gm12", "gm3", "gmf", "gmm"):
+    for key in ("gm1", "gmb", "gmc", "gm2", "gm11", "gm12", "gm3", "gmf", "gmm"):
         emit(f"{key}_us", getattr(point, key) * 1e6)
-    emit("r_v1_mohm", 1e-6 / point.g1)
-    for key in ("c1", "c2", "ccb", "cm12", "cnm", "cgate", "cout", "cm", "c1r", "cs"):
+    emit("r_v1_mohm", 1e-6 / ss.v1_conductance(point))
+    for key in ("c1", "c2", "ccb", "cfa", "cm12", "cnm", "cgate", "cout", "cm", "c1r", "cs"):
         emit(f"{key}_pf", getattr(point, key) * 1e12)
     emit("r1_kohm", point.r1 / 1e3)
     emit("rs_kohm", point.rs / 1e3)

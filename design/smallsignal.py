@@ -10,7 +10,8 @@ from dataclasses import asdict, dataclass, replace
 import numpy as np
 
 # NODES
-# cb   fold node on the output side, source of the gmb cascode
+# cb   source of the NMOS cascode XM5A (the current buffer gmb), where Cm returns
+# fa   fold node on the output side, source of the PMOS cascode XM4A
 # fn   fold node on the sense side
 # nm   NMOS mirror input (diode through its cascode)
 # v1   first-stage output, gates of M10 and M14
@@ -22,23 +23,25 @@ import numpy as np
 # v1r  node between the damping resistor at v1 and its capacitor, only when r1 > 0
 # ng   gates of the NMOS mirror, only when the level-shift resistor rs > 0 (else part of nm)
 # load sensed end of the wire from out, only when rwire > 0 (else out itself)
-NODES = ("cb", "fn", "nm", "ng", "v1", "v2", "m12", "out", "load", "cmo", "cz", "v1r")
+NODES = ("cb", "fa", "fn", "nm", "ng", "v1", "v2", "m12", "out", "load", "cmo", "cz", "v1r")
 
 REQUIRED = (
-    "gm1", "gmb", "gmm", "gmi", "gms", "gm2", "gm11", "gm12", "gm3", "gmf", "g1", "g2", "g12", "g3",
-    "gfold", "ccb", "cfn", "cnm", "cgate", "c1", "c2", "cm12", "cout", "ccmo", "cgd10", "cgd14", "cm",
-    "cs", "rz", "rs", "r1", "c1r", "rwire", "cload",
+    "gm1", "gmb", "gmc", "gmm", "gmi", "gms", "gm2", "gm11", "gm12", "gm3", "gmf", "g1", "gdsb", "g2", "g12",
+    "g3", "gfold", "gbuf", "ccb", "cfa", "cfn", "cnm", "cgate", "c1", "c2", "cm12", "cout", "ccmo", "cgd10",
+    "cgd14", "cm", "cs", "rz", "rs", "r1", "c1r", "rwire", "cload",
 )
 
 # inputs that may be zero: the parts that a first-cut point leaves out
-MAY_BE_ZERO = ("rz", "rs", "r1", "c1r", "cs", "cgate", "gms", "g12", "cgd10", "cgd14", "cout", "ccmo", "rwire")
+MAY_BE_ZERO = ("gdsb", "rz", "rs", "r1", "c1r", "cs", "cgate", "gms", "g12", "cgd10", "cgd14", "cout", "ccmo",
+               "rwire")
 
 
 @dataclass(frozen=True)
 class Point:
     gm1: float = 300e-6      # input device, each
-    gmb: float = 1.0e-3      # PMOS cascode, each side
-    gmm: float = 400e-6      # NMOS mirror, output side (into v1)
+    gmb: float = 1.06e-3     # NMOS cascode XM5A, the current buffer, gm + gmbs at tt
+    gmc: float = 1.0e-3      # PMOS cascode, each side
+    gmm: float = 400e-6      # NMOS mirror, output side (into cb)
     gmi: float = 400e-6      # NMOS mirror, diode side
     gms: float = 0.0         # level-shift diode of the mirror (XMSG)
     gm2: float = 120e-6      # M10
@@ -46,12 +49,15 @@ class Point:
     gm12: float = 150e-6     # PMOS diode M12
     gm3: float = 600e-6      # M13
     gmf: float = 480e-6      # M14
-    g1: float = 50e-9        # conductance at v1
+    g1: float = 50e-9        # conductance at v1 besides the buffer (the PMOS cascode)
+    gdsb: float = 54e-6      # drain conductance of the buffer, at tt
     g2: float = 40e-6        # conductance at v2: Md diode for a stage-2 gain of 3
     g12: float = 0.0         # conductance at m12 besides the diode
     g3: float = 24e-6        # conductance at out
     gfold: float = 20e-6     # fold source and input drain at each fold node
-    ccb: float = 0.5e-12
+    gbuf: float = 24e-6      # XM6A with XMSA under the buffer, at tt
+    ccb: float = 0.25e-12    # buffer node less Cm, at tt
+    cfa: float = 0.5e-12
     cfn: float = 0.5e-12
     cnm: float = 1.8e-12
     cgate: float = 0.0       # mirror gates, only apart from cnm when rs > 0
@@ -62,7 +68,7 @@ class Point:
     ccmo: float = 0.0        # Cm bottom plates to substrate
     cgd10: float = 5e-15
     cgd14: float = 20e-15
-    cm: float = 50e-12
+    cm: float = 60e-12
     cs: float = 0.0          # bypass of rs (XCS)
     rz: float = 0.0          # series resistor with Cm
     rs: float = 0.0          # level shift from the mirror drain to its gates (XRS)
@@ -132,7 +138,7 @@ def build(point, outer="closed", inner="closed"):
     outer: "closed" (sense tied at the load) or "open" (sense held at AC ground).
     inner: "closed" (cmo = out) or "broken" (cmo is its own node for the probe).
     """
-    nodes = ["cb", "fn", "nm", "v1", "v2", "m12", "out"]
+    nodes = ["cb", "fa", "fn", "nm", "v1", "v2", "m12", "out"]
     if point.rs > 0:
         nodes.append("ng")
     if point.rwire > 0:
@@ -149,15 +155,22 @@ def build(point, outer="closed", inner="closed"):
     sense = load if outer == "closed" else None
 
     # STAGE 1
-    circuit.conductance("cb", None, point.gfold + point.gmb)
-    circuit.conductance("fn", None, point.gfold + point.gmb)
-    circuit.capacitor("cb", None, point.ccb)
+    circuit.conductance("fa", None, point.gfold + point.gmc)
+    circuit.conductance("fn", None, point.gfold + point.gmc)
+    circuit.capacitor("fa", None, point.cfa)
     circuit.capacitor("fn", None, point.cfn)
-    # ref side pulls gm1/2 vd out of cb, sense side the opposite out of fn
-    circuit.vccs("cb", sense, None, point.gm1 / 2)
+    # ref side pulls gm1/2 vd out of fa, sense side the opposite out of fn
+    circuit.vccs("fa", sense, None, point.gm1 / 2)
     circuit.vccs("fn", sense, None, -point.gm1 / 2)
+    circuit.vccs("v1", "fa", None, point.gmc)
+    circuit.vccs("nm", "fn", None, point.gmc)
+
+    # a current into cb takes as much less from v1 through XM5A
+    circuit.conductance("cb", None, point.gbuf + point.gmb)
+    circuit.capacitor("cb", None, point.ccb)
     circuit.vccs("v1", "cb", None, point.gmb)
-    circuit.vccs("nm", "fn", None, point.gmb)
+    # Cm takes away the cascode's gain above gbuf / Cm, so the drain conductance stays a branch to v1
+    circuit.conductance("v1", "cb", point.gdsb)
     circuit.capacitor("nm", None, point.cnm)
     # the diode side draws gmi from nm through its cascode
     gate = "ng" if point.rs > 0 else "nm"
@@ -169,7 +182,7 @@ def build(point, outer="closed", inner="closed"):
         circuit.conductance("nm", None, point.gmi)
     circuit.conductance(gate, None, point.gms)
     circuit.capacitor(gate, None, point.cgate)
-    circuit.vccs("v1", gate, None, -point.gmm)
+    circuit.vccs("cb", gate, None, -point.gmm)
     circuit.conductance("v1", None, point.g1)
     circuit.capacitor("v1", None, point.c1)
     if point.r1 > 0:
@@ -210,6 +223,11 @@ def build(point, outer="closed", inner="closed"):
     return circuit
 
 
+def v1_conductance(point):
+    """Conductance at v1 at DC, both cascodes."""
+    return point.g1 + point.gdsb * point.gbuf / (point.gmb + point.gbuf + point.gdsb)
+
+
 def sense_node(point):
     """The node where sense is tied: the far end of the wire."""
     return "load" if point.rwire > 0 else "out"
@@ -224,7 +242,7 @@ def poles(point, outer="closed"):
 def _ref_input(circuit, point):
     """Right-hand side for a unit AC ref: the input pair sees vd = ref."""
     rhs = np.zeros(len(circuit.index), dtype=complex)
-    rhs[circuit.index["cb"]] = -point.gm1 / 2
+    rhs[circuit.index["fa"]] = -point.gm1 / 2
     rhs[circuit.index["fn"]] = point.gm1 / 2
     return rhs
 
@@ -347,12 +365,12 @@ def stable(result):
     return result["closed_max_real_hz"] < 0 and result["open_max_real_hz"] < 0
 
 
-SPREAD_GM = ("gm1", "gmb", "gmm", "gmi", "gms", "gm2", "gm11", "gm12", "gm3", "gmf")
+SPREAD_GM = ("gm1", "gmb", "gmc", "gmm", "gmi", "gms", "gm2", "gm11", "gm12", "gm3", "gmf")
 
 
 def spread(point, loads=(100e-12, 500e-12), gm_factors=(0.75, 1.25), cm_factors=(0.8, 1.2)):
     """Every load, every split of the gm into input, cascode and later-stage groups, and Cm."""
-    groups = (("gm1",), ("gmb", "gmm", "gmi", "gms"), ("gm2", "gm11", "gm12", "gm3", "gmf"))
+    groups = (("gm1",), ("gmb", "gmc", "gmm", "gmi", "gms"), ("gm2", "gm11", "gm12", "gm3", "gmf"))
     for load in loads:
         for factors in itertools.product(gm_factors, repeat=len(groups)):
             for cm_factor in cm_factors:

@@ -6,16 +6,11 @@ The core is a three-stage reversed single active Miller compensated (RSAMC) ampl
 Yavari, Raissi). A folded cascode with an NMOS input pair drives v1, the common-source M10
 drives v2, and the third stage is M11 into the PMOS mirror M12/M13 with M14 as the
 feedforward device. One Miller capacitor Cm returns out into cbuf, the source of the
-output-side PMOS cascode XM4A, which acts as the current buffer gmb. The note takes every
+output-side NMOS cascode XM5A, which acts as the current buffer gmb. The note takes every
 small-signal value from ngspice at the operating point of the extracted core, evaluates the
 paper's equations with them, adds what the paper leaves out, and holds the nodal model of
 both loops against the transistors' .ac at each corner. Every figure here comes from the run
 named under "Prediction against the .ac" unless its sentence names another.
-
-The figures and tables of this note are from its runs on the design before the crossings
-work (commit 065dcf6) and were not regenerated after stage 1 and stage 2 were resized; the
-note's rows (note_stable, note_buffer_ratio, note_ugf, note_phase_margin) run in CI on the
-present design, and the README gives their figures.
 
 The paper in this circuit
 -------------------------
@@ -34,7 +29,7 @@ operating point.
      - gm of one input device (XM1A, XM1B)
      - the mean of both sides
    * - gmb
-     - gm + gmbs of the cascode XM4A
+     - gm + gmbs of the cascode XM5A
      - its source moves with cbuf, so the body transconductance counts
    * - gm2, C2
      - gm of M10, capacitance at v2
@@ -84,15 +79,15 @@ The note also builds the third-order characteristic polynomial of (1) in unity g
 array. Solved for gm3, (8) gives the gm3 that a load needs for the Butterworth placement and
 (9) the least gm3 that the paper allows.
 
-At tt these give GBW 1.73 MHz, z1 5.2 MHz, z2 400 MHz, a pair at 232 MHz with a damping of
-0.29 into 500 pF, 78 times the GBW as the bound of (9), no Routh sign change, and a
-Butterworth Cm of 0.43 pF. None of this describes the core:
+At tt these give GBW 1.49 MHz, z1 4.2 MHz, z2 285 MHz, a pair at 194 MHz with a damping of
+0.34 into 500 pF, 89 times the GBW as the bound of (9), no Routh sign change, and a
+Butterworth Cm of 0.63 pF. None of this describes the core:
 
 - The UGF follows gm1 / (2 pi Cm), not 3 gm1 / (2 Cm). The folded cascode passes the Cm
   current into v1 with a gain of one, so the paper's factor of 3/2 (from its buffer model
-  with gmb near 2 / Rb) is absent, and eq. (2) reads 1.5 to 1.7 times the .ac UGF at
+  with gmb near 2 / Rb) is absent, and eq. (2) reads 1.57 to 1.72 times the .ac UGF at
   every corner.
-- R1 is 0.55 to 1.0 MOhm at the corners, but above about 6.5 MHz the damping network holds
+- R1 is 0.59 to 1.07 MOhm at the corners, but above about 6.5 MHz the damping network holds
   v1 near 5 kOhm, and the pair and the bound of (6) and (9) rest on R1 alone. Both say
   the loop is safe with a wide margin, for this core and for the plan's first cut, which had
   right-half-plane poles ("Design review", R8 and R10).
@@ -100,8 +95,8 @@ Butterworth Cm of 0.43 pF. None of this describes the core:
 What the paper leaves out
 -------------------------
 
-The nodal model (design/smallsignal.py) keeps every node of both loops: cbuf and the
-sense-side fold node, the NMOS mirror with its level shift (XRS with its bypass XCS and the
+The nodal model (design/smallsignal.py) keeps every node of both loops: cbuf, both fold
+nodes, the NMOS mirror with its level shift (XRS with its bypass XCS and the
 diode XMSG), v1 with the damping network XR1 and XC1, v2, the M12 node, out, the wire from
 out to the sensed load, and the Cm plate cmo. The outer loop is broken at sense and the
 inner loop at cmo, as the ac bench breaks them. Taken one at a time, its corners are:
@@ -127,64 +122,77 @@ tt values are from the run named under "Prediction against the .ac".
      - tt
    * - Miller integrator, UGF
      - gm1 / (2 pi Cm)
-     - 1151 kHz
+     - 991 kHz
    * - buffer zero
      - gmb / (2 pi Cm)
-     - 3.45 MHz
+     - 2.81 MHz
    * - damping zero (XR1, XC1)
      - 1 / (2 pi Rd Cd)
      - 6.49 MHz
    * - damping pole, v1 parasitics
      - 1 / (2 pi Rd C1)
-     - 129 MHz
+     - 131 MHz
    * - cbuf
-     - (gmb + gfold) / (2 pi Ccb)
-     - 346 MHz
+     - (gmb + gbuf) / (2 pi Ccb)
+     - 687 MHz
+   * - output-side fold node
+     - (gmc + gfold) / (2 pi Cfa)
+     - 303 MHz
    * - stage-2 output
      - g2 / (2 pi C2)
-     - 118 MHz
+     - 84 MHz
    * - M12 mirror
      - (gm12 + g12) / (2 pi Cm12)
-     - 181 MHz
+     - 175 MHz
    * - NMOS mirror
      - (gmi + gms) / (2 pi (Cnm + Cgate))
-     - 34.5 MHz
+     - 34.4 MHz
    * - level-shift zero (XRS, XCS)
      - 1 / (2 pi Rs Cs)
-     - 0.30 MHz
+     - 0.23 MHz
    * - wire, 100 Ohm
      - 1 / (2 pi Rwire CL)
      - 3.18 MHz (500 pF), 15.9 MHz (100 pF)
    * - inner crossover, short wire
      - gmb Rd Gout / (2 pi CL)
-     - 3.73 MHz (500 pF), 18.7 MHz (100 pF)
+     - 3.51 MHz (500 pF), 17.5 MHz (100 pF)
 
-The inner-loop estimate sits within 15 % of the .ac with 1 Ohm of wire (4.35 and 16.3 MHz
-at tt). With 100 Ohm the load leaves the loop above the wire pole, and the inner crossover
-moves to 5 to 57 MHz over the corners and loads.
+The inner-loop estimate reads 8 % low into 500 pF and 25 % high into 100 pF against the .ac
+with 1 Ohm of wire (3.80 and 14.1 MHz at tt). With 100 Ohm the load leaves the loop above the
+wire pole, and the inner crossover moves to 4 to 38 MHz over the corners and loads.
 
 Choices
 -------
 
-- gm1 is sized for noise, not for the smallest Cm. Eq. (7) would allow a Cm of 0.43 pF at
+- gm1 is sized for noise, not for the smallest Cm. Eq. (7) would allow a Cm of 0.63 pF at
   tt, but the input pair, the fold sources and the mirror share the 40 nV/rtHz at 100 kHz,
   and a gm1 near 100 uA/V would leave the fold and mirror terms alone at 35 to 42 nV/rtHz
-  ("Design review of the architecture plan", the note after R10). At 290 to 450 uA/V over
+  ("Design review of the architecture plan", the note after R10). At 300 to 465 uA/V over
   the corners, gm1 sets Cm for the UGF instead.
-- Cm is 50 pF as built, eight plates of 6.25 pF. The plan had 40 pF, which the model's Cm
-  sweep had chosen; the phase margin into 500 pF with 100 Ohm of wire was then 57 to 58
-  degrees at the fast corners, and 50 pF raised it above 60 ("Design failures", section
-  "Phase margin under 60 degrees at the fast corners"). The corner models move Cm from 45
-  to 55 pF.
+- Cm is 60 pF as built, eight plates of 7.5 pF (70.7 um square). The plan had 40 pF, which
+  the model's Cm sweep had chosen. With the buffer on the PMOS cascode the phase margin into
+  500 pF with 100 Ohm of wire was then 57 to 58 degrees at the fast corners, and 50 pF
+  raised it above 60 ("Design failures", section "Phase margin under 60 degrees at the fast
+  corners"). The move of the buffer to the NMOS cascode cost margin at ff_hot again, and
+  60 pF buys it back (65.0 degrees in the .ac at ff_hot) and leaves the second drive setting
+  room for its 2 nF. The corner models move Cm from 54 to 66 pF.
+- The current buffer is the NMOS cascode XM5A, not the PMOS cascode XM4A, for the supply
+  rejection. The source of the PMOS cascode sits a Vsg below vbpc and follows vdd, so with Cm
+  there a supply ripple drove j w Cm dVdd into v1, the same path as the Miller current of the
+  signal, and the rejection came out no better than the loop gain, UGF / f. The source of
+  XM5A sits a Vgs below vbnc, which the bias holds to vss, so cbuf follows vss and Cm no
+  longer couples the supply into v1. The loop is unchanged in sign, because a current pushed
+  into the source of XM5A takes as much less from v1 as one pushed into the source of XM4A
+  gave to it.
 - The damping network at v1 (XR1 5 kOhm, XC1 5 pF) makes v1 resistive above about
   6.5 MHz. Without it v1 and out are both integrators where Cm passes gmb, and the inner
   loop crosses over near -180 degrees ("Design failures", section "Inner loop unstable
   without a damped pole at v1").
-- gmb is about three times gm1 (2.8 to 3.2 over the corners), so the buffer zero stays at
-  three times the UGF.
+- gmb is about three times gm1 (2.65 to 3.08 over the corners), so the buffer zero stays
+  near three times the UGF.
 - gmf = gm3 makes the output a class-AB pair. M14 is four M10 units and M13 four M12 units,
-  so the paper's gm3 and gmf stay within 2 % of each other at every corner (519 and
-  516 uA/V at tt).
+  so the paper's gm3 and gmf stay within 2 % of each other at every corner (497 and
+  495 uA/V at tt).
 
 Gm3 against load
 ----------------
@@ -193,7 +201,7 @@ The note prints the gm3 that each load needs, from the paper and from the model.
 figure is the least gm3 (M13 and M14 scaled together, with their output conductance) that
 holds the limits of the stability rows, 55 degrees and 10 dB for both loops, with every
 closed-loop pole in the left half-plane. Their capacitances are left as they are. At tt, in
-uA/V, with 519 uA/V built:
+uA/V, with 497 uA/V built:
 
 .. list-table::
    :header-rows: 1
@@ -206,33 +214,33 @@ uA/V, with 519 uA/V built:
      - 1 nF
      - 2 nF
    * - eq. (8), Butterworth
-     - 616
-     - 1231
-     - 3077
-     - 6154
-     - 12310
+     - 427
+     - 854
+     - 2134
+     - 4268
+     - 8536
    * - eq. (9), least
-     - 1.3
-     - 2.7
-     - 6.7
-     - 13
-     - 27
+     - 1.1
+     - 2.2
+     - 5.6
+     - 11
+     - 22
    * - model, 1 Ohm
-     - 27
-     - 46
-     - 109
-     - 218
-     - 436
+     - 37
+     - 62
+     - 124
+     - 209
+     - 418
    * - model, 100 Ohm
-     - 32
-     - 55
-     - 154
-     - 617
+     - 37
+     - 62
+     - 176
+     - 497
      - none up to 8 times
 
 With 100 Ohm of wire the need grows faster than the load, and at 2 nF the wire pole
 (0.8 MHz) sits under the UGF, so no gm3 holds the phase margin. At ff_cold and ff_hot the
-model asks 1.6 to 1.8 mA/V for 1 nF with 100 Ohm, nearly three times what is built.
+model asks 1.0 to 1.1 mA/V for 1 nF with 100 Ohm, about twice what is built.
 
 Operating point and values
 --------------------------
@@ -247,11 +255,11 @@ The buffer powers up in a transient with sense tied to the load, as the op bench
 deck then opens the DC path to the ac bench's 1 MOhm and 1 kF and runs ``op``. We take the
 device values from that op because it is the one that the .ac in the same deck is
 linearised about, and we check it against the end of the transient, within 2 mV at v1, v2,
-sense, cbuf, the fold node, the mirror nodes and m12, because a failed op would otherwise
-pass on silently. The DC path was 1 GOhm and 1 F at first, and the input gate leakage
-through it lifted out and the load above sense by up to 15.7 mV (ff_hot), so the op was not
-the closed-loop one. At 1 MOhm the leakage drops a few uV, and the 1 kF keeps the loop open
-above 0.2 uHz.
+sense, cbuf, both fold nodes, the mirror nodes and m12, because a failed op would otherwise
+pass on silently. The DC path was 1 GOhm and 1 F at first, and on an earlier sizing the
+input gate leakage through it lifted out and the load above sense by up to 15.7 mV (ff_hot),
+so the op was not the closed-loop one. At 1 MOhm the leakage drops at most 12 uV (ff_hot),
+and the 1 kF keeps the loop open above 0.2 uHz.
 
 The values are taken as follows:
 
@@ -266,7 +274,13 @@ The values are taken as follows:
   and taken off both nodes' own.
 - XR1 and XRS come from the rppd model's resistance at the corner, XRS as the network of
   its extracted pieces.
-- The output conductance at v1 is that of both cascodes.
+- gmb is gm + gmbs of XM5A alone, and gmc, the transconductance of the fold nodes, is the
+  mean over XM4A and XM4B. cbuf is loaded by gmb and by the drains of XM6A and XMSA (gbuf).
+- The PMOS cascode's output conductance goes from v1 to ground. The drain conductance of
+  XM5A (gdsb, 54 uA/V at tt) is stamped from v1 to cbuf instead, because above
+  gbuf / (2 pi Cm), near 60 kHz, Cm holds cbuf and XM5A loses its cascode gain. Folded into
+  a conductance to ground, as for the PMOS cascode, it read the inner-loop gain about 45 %
+  high at tt and the outer phase margin 3 to 4 degrees high.
 
 Prediction against the .ac
 --------------------------
@@ -525,16 +539,16 @@ The tables are generated by design/note_table.py from the note bench's five runs
 
 .. note_table end
 
-The model holds the UGF within 1.5 %, the outer phase margin within 2.3 degrees and the
-inner phase margin within 5 degrees at every corner and case. It reads the inner UGF 5 to
-11 % high with 1 Ohm of wire and 10 to 48 % high with 100 Ohm, where the wire flattens the
-inner loop gain, so a small error in gain moves the crossover far. Its outer gain margin reads
-0.9 to 2.7 dB high, which points at phase lag that it leaves out above the UGF. The inner gain
-margin compares only at 100 pF with 1 Ohm (within 1.4 dB). With 500 pF and 1 Ohm the .ac
-crosses -180 degrees near 150 MHz at about 43 dB while the model does not cross at all,
-and with 100 Ohm both cross above 1 GHz.
+The model reads the UGF 0.7 to 1.0 % low and holds the outer phase margin within
+0.3 degrees and the inner phase margin within 1 degree at every corner and case. It holds
+the inner UGF within 0.5 % with 1 Ohm of wire and within 5 % with 100 Ohm, where the wire
+flattens the inner loop gain, so a small error in gain moves the crossover far. Its outer
+gain margin reads 1.7 to 2.0 dB high, which points at phase lag that it leaves out above the
+UGF. The inner gain margin compares only at 100 pF with 1 Ohm (2.4 to 3.3 dB high). With
+500 pF and 1 Ohm the .ac crosses -180 degrees between 4.9 and 6.3 GHz at 76 to 80 dB while
+the model does not cross at all, and with 100 Ohm both cross above 2 GHz.
 
-The model still leaves out the cascode source nodes (lower_a, lower_b) and the tail, gate
+The model still leaves out the source node of the mirror cascode (lower_b) and the tail, gate
 resistance, the non-reciprocal part of the intrinsic capacitances (cdg against cgd) and the
 body capacitance of the rppd resistors.
 
@@ -556,7 +570,7 @@ Files and commands
        the right half-plane
    * - design/smallsignal.py
      - the nodal model of both loops; ``make model`` and ``make sweep`` run it at the
-       first-cut point
+       first-cut point, with Cm, the buffer and its node as built at tt
    * - design/note_table.py
      - the tables above from the five runs
    * - tests/test_note.py

@@ -113,18 +113,27 @@ def plot_step(folder, out, run, bench="ring", before=0.5e-6, after=6e-6):
 
 
 # SUPPLY REJECTION
+# table, ripple column, pin and line style of each ripple run of benches/psrr.sp
+PSRR_RUNS = (("psrr.dat", "v(vdd)", "vdd", "-"), ("psrr_vss.dat", "v(vssb)", "vss", "--"))
+
+
 def plot_psrr(folder, out, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for name, path in cases(folder, "psrr", "psrr.dat"):
-        table = read_table(path)
-        freqs = column(table, "frequency", path).real
-        rejection = np.abs(column(table, "v(vdd)", path)) / np.abs(column(table, "v(load)", path))
-        axes.semilogx(freqs, 20 * np.log10(rejection), label=name)
-    axes.axhline(0, color="0.5", linewidth=0.8, linestyle="--")
+        colour = None
+        for table_name, ripple, pin, style in PSRR_RUNS:
+            table_path = path.parent / table_name
+            table = read_table(table_path)
+            freqs = column(table, "frequency", table_path).real
+            rejection = np.abs(column(table, ripple, table_path)) / np.abs(column(table, "v(load)", table_path))
+            line, = axes.semilogx(freqs, 20 * np.log10(rejection), linestyle=style, color=colour,
+                                  label=f"{name}, {pin}")
+            colour = line.get_color()
+    axes.axhline(0, color="0.5", linewidth=0.8, linestyle=":")
     axes.set_xlabel("frequency, Hz")
-    axes.set_ylabel("PSRR, dB")
-    axes.set_title("Supply rejection at the load, vdd ripple / load ripple")
-    axes.legend(fontsize=8)
+    axes.set_ylabel("rejection, dB")
+    axes.set_title("Supply rejection at the load, pin ripple / load ripple: vdd solid, vss dashed")
+    axes.legend(fontsize=7, ncol=2)
     axes.grid(True, which="both", linewidth=0.3)
     finish(figure, out, run)
 

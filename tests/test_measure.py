@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -7,6 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write_table(path, columns):
@@ -108,6 +111,70 @@ def test_ready_time_counts_from_full_supply(tmp_path, monkeypatch):
         measure.bench_startup(tmp_path)
 
 
+def startup_run(path, time, load, branch):
+    write_table(path / "tran.dat", {"time": time, "v(load)": load, "v(ref)": np.full_like(time, 0.6),
+                                    "startup": np.full_like(time, 1e-9), "branch": branch})
+
+
+def test_bias_ready_of_an_exponential_settling(tmp_path, monkeypatch):
+    time = np.linspace(0, 160e-6, 16001)
+    # the branch starts at 5 us and settles with 8 us: within 1 % at 5 + 8 ln(100) = 41.84 us
+    branch = np.where(time > 5e-6, 5e-6 * (1 - np.exp(-(time - 5e-6) / 8e-6)), 0.0)
+    startup_run(tmp_path, time, np.full_like(time, 0.6), -branch)
+    monkeypatch.setenv("SIGNOFF_RAMP", "10e-6")
+    figures = measure.bench_startup(tmp_path)
+    assert figures["bias_ready_us"] == pytest.approx(5 + 8 * math.log(100) - 10, abs=0.02)
+    monkeypatch.setenv("SIGNOFF_RAMP", "50e-6")
+    assert measure.bench_startup(tmp_path)["bias_ready_us"] == 0.0
+
+
+def test_bias_ready_is_the_last_entry_in_either_order(tmp_path, monkeypatch):
+    time = np.linspace(0, 160e-6, 16001)
+    monkeypatch.setenv("SIGNOFF_RAMP", "10e-6")
+    # two excursions out of the 1 % band, the larger one first and then last
+    for early, late in ((0.05, 0.02), (0.02, 0.05)):
+        branch = np.full_like(time, 5e-6)
+        branch[(time >= 30e-6) & (time < 35e-6)] *= 1 + early
+        branch[(time >= 70e-6) & (time < 75e-6)] *= 1 - late
+        startup_run(tmp_path, time, np.full_like(time, 0.6), branch)
+        assert measure.bench_startup(tmp_path)["bias_ready_us"] == pytest.approx(65.0, abs=0.02)
+
+
+def test_bias_still_moving_at_the_end_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 160e-6, 16001)
+    # 2 uA over 5 us at the end: the last point lies 1.6 % above the mean of the last 5 us
+    branch = np.where(time > 155e-6, 5e-6 + 0.4 * (time - 155e-6), 5e-6)
+    startup_run(tmp_path, time, np.full_like(time, 0.6), branch)
+    monkeypatch.setenv("SIGNOFF_RAMP", "10e-6")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+def test_net_peak_in_either_order(tmp_path, monkeypatch):
+    time = np.linspace(0, 160e-6, 16001)
+    monkeypatch.setenv("SIGNOFF_RAMP", "10e-6")
+
+    def bump(centre, height):
+        return height * np.exp(-(((time - centre) / 2e-6) ** 2))
+
+    # bumps centred on samples, so the peak is their height over 0.6 V
+    for first, second in ((0.19, 0.05), (0.05, 0.19)):
+        load = 0.6 + bump(20e-6, first) + bump(120e-6, second)
+        startup_run(tmp_path, time, load, np.full_like(time, 5e-6))
+        assert measure.bench_startup(tmp_path)["net_peak_v"] == pytest.approx(0.79, abs=1e-6)
+
+
+def test_startup_without_a_column_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 160e-6, 16001)
+    monkeypatch.setenv("SIGNOFF_RAMP", "10e-6")
+    full = {"time": time, "v(load)": np.full_like(time, 0.6), "v(ref)": np.full_like(time, 0.6),
+            "startup": np.full_like(time, 1e-9), "branch": np.full_like(time, 5e-6)}
+    for missing in ("v(load)", "v(ref)", "startup", "branch"):
+        write_table(tmp_path / "tran.dat", {name: values for name, values in full.items() if name != missing})
+        with pytest.raises(measure.MeasureError):
+            measure.bench_startup(tmp_path)
+
+
 def test_offset_keeps_its_sign_and_follower_takes_the_magnitude(tmp_path):
     time = np.linspace(0, 100e-6, 1001)
     write_table(tmp_path / "tran.dat", {"time": time, "v(load)": np.full_like(time, 0.5988),
@@ -138,6 +205,157 @@ def test_ac_figures_of_a_known_loop(tmp_path):
     assert figures["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(f / 1.2e6)), abs=0.3)
     assert figures["inner_ugf_mhz"] == pytest.approx(1e7 / (2 * np.pi) / 1e6, rel=0.01)
     assert figures["inner_pm_deg"] == pytest.approx(90.0, abs=0.5)
+
+
+# SUPPLY REJECTION
+# the deck's sweep: 20 points a decade from 10 Hz to 100 MHz
+SWEEP = np.logspace(1, 8, 141)
+
+
+def flat_with_dips(dips, floor_db=80.0, freqs=SWEEP):
+    """Load ripple for a unit supply ripple: floor_db of rejection with dips (frequency, dB) centred on samples."""
+    rejection_db = np.full_like(freqs, floor_db)
+    for frequency, depth_db in dips:
+        shape = np.exp(-(((np.log10(freqs) - np.log10(frequency)) / 0.1) ** 2))
+        rejection_db = np.minimum(rejection_db, floor_db - (floor_db - depth_db) * shape)
+    return 10 ** (-rejection_db / 20) * np.exp(0.3j)
+
+
+def psrr_run(path, vdd_load, vss_load, vdd_freqs=SWEEP, vss_freqs=SWEEP, vdd_ripple=1.0, vss_ripple=1.0):
+    shutil.copy(CASES / "sheet_psrr_tt" / "psrr_op.dat", path)
+    write_table(path / "psrr.dat", {"frequency": vdd_freqs, "v(load)": np.asarray(vdd_load, dtype=complex),
+                                    "v(vdd)": np.ones(len(vdd_freqs)) * vdd_ripple + 0j})
+    write_table(path / "psrr_vss.dat", {"frequency": vss_freqs, "v(load)": np.asarray(vss_load, dtype=complex),
+                                        "v(vssb)": np.ones(len(vss_freqs)) * vss_ripple + 0j})
+
+
+def test_psrr_of_the_stored_tt_run(tmp_path, capsys):
+    # figures of the stored run: tt, extracted core, the deck of benches/psrr.sp
+    for name in ("psrr.dat", "psrr_vss.dat", "psrr_op.dat"):
+        shutil.copy(CASES / "sheet_psrr_tt" / name, tmp_path)
+    figures = measure.bench_psrr(tmp_path)
+    assert figures["psrr_1k_db"] == pytest.approx(74.90, abs=0.01)
+    assert figures["psrr_100k_db"] == pytest.approx(57.95, abs=0.01)
+    assert figures["psrr_1m_db"] == pytest.approx(61.27, abs=0.01)
+    assert figures["psrr_min_db"] == pytest.approx(57.83, abs=0.01)
+    assert figures["vss_psrr_100k_db"] == pytest.approx(20.01, abs=0.01)
+    assert figures["vss_psrr_min_db"] == pytest.approx(0.71, abs=0.01)
+    log = capsys.readouterr()
+    assert "least vdd rejection 57.83 dB at 200 kHz" in log.err
+    assert "least vss rejection 0.71 dB at 1.41 MHz" in log.err
+    assert "=" not in log.err
+
+
+def test_psrr_of_a_single_pole(tmp_path):
+    # 80 dB at DC, falling 20 dB a decade from 100 Hz, on vdd; 70 dB flat on vss
+    psrr_run(tmp_path, 1e-4 * (1 + 1j * SWEEP / 100), flat_with_dips([], 70.0))
+    figures = measure.bench_psrr(tmp_path)
+    assert figures["psrr_1k_db"] == pytest.approx(80 - 10 * math.log10(101), abs=0.02)
+    assert figures["psrr_100k_db"] == pytest.approx(20.0, abs=0.02)
+    assert figures["psrr_1m_db"] == pytest.approx(0.0, abs=0.02)
+    assert figures["psrr_min_db"] == pytest.approx(-40.0, abs=0.02)
+    assert figures["vss_psrr_100k_db"] == pytest.approx(70.0, abs=0.02)
+    assert figures["vss_psrr_min_db"] == pytest.approx(70.0, abs=0.02)
+
+
+def test_least_rejection_in_either_order(tmp_path, capsys):
+    early, late = 10 ** 3.0, 10 ** 6.3
+    # the deeper dip first, then last; vss holds the other order, so crossed tables would show
+    psrr_run(tmp_path, flat_with_dips([(early, 30.0), (late, 45.0)]), flat_with_dips([(early, 50.0), (late, 35.0)]))
+    figures = measure.bench_psrr(tmp_path)
+    assert figures["psrr_min_db"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["vss_psrr_min_db"] == pytest.approx(35.0, abs=1e-3)
+    log = capsys.readouterr().err
+    assert "least vdd rejection 30.00 dB at 1 kHz" in log
+    assert "least vss rejection 35.00 dB at 2 MHz" in log
+
+    psrr_run(tmp_path, flat_with_dips([(early, 45.0), (late, 30.0)]), flat_with_dips([(early, 35.0), (late, 50.0)]))
+    figures = measure.bench_psrr(tmp_path)
+    assert figures["psrr_min_db"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["vss_psrr_min_db"] == pytest.approx(35.0, abs=1e-3)
+    log = capsys.readouterr().err
+    assert "least vdd rejection 30.00 dB at 2 MHz" in log
+    assert "least vss rejection 35.00 dB at 1 kHz" in log
+
+
+def test_least_rejection_at_the_ends_of_the_sweep(tmp_path):
+    # the least may fall on the first or the last point
+    psrr_run(tmp_path, flat_with_dips([(10.0, 40.0)]), flat_with_dips([(1e8, 20.0)]))
+    figures = measure.bench_psrr(tmp_path)
+    assert figures["psrr_min_db"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["vss_psrr_min_db"] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("table", ["vdd", "vss"])
+@pytest.mark.parametrize("freqs", [np.logspace(1, math.log10(50e6), 135), np.logspace(2, 8, 121)],
+                         ids=["to 50 MHz", "from 100 Hz"])
+def test_psrr_of_a_short_sweep_fails(tmp_path, table, freqs):
+    load = flat_with_dips([], freqs=freqs)
+    if table == "vdd":
+        psrr_run(tmp_path, load, flat_with_dips([]), vdd_freqs=freqs)
+    else:
+        psrr_run(tmp_path, flat_with_dips([]), load, vss_freqs=freqs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(tmp_path)
+
+
+@pytest.mark.parametrize("table", ["vdd", "vss"])
+@pytest.mark.parametrize("ripple", [0.5, 2.0, 1 + 1e-5])
+def test_psrr_of_a_ripple_other_than_one_fails(tmp_path, table, ripple):
+    flat = flat_with_dips([])
+    psrr_run(tmp_path, flat, flat, **{f"{table}_ripple": ripple})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(tmp_path)
+
+
+def test_psrr_ripple_off_at_one_point_fails(tmp_path):
+    flat = flat_with_dips([])
+    psrr_run(tmp_path, flat, flat)
+    lines = (tmp_path / "psrr_vss.dat").read_text().splitlines()
+    # the real part of the vss ripple at 10 kHz
+    fields = lines[61].split()
+    fields[3] = "5.0000000000e-01"
+    lines[61] = " ".join(fields)
+    (tmp_path / "psrr_vss.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["psrr.dat", "psrr_vss.dat", "psrr_op.dat"])
+def test_psrr_without_a_table_fails(tmp_path, name):
+    flat = flat_with_dips([])
+    psrr_run(tmp_path, flat, flat)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(tmp_path)
+
+
+def test_psrr_of_a_truncated_table_fails(tmp_path):
+    flat = flat_with_dips([])
+    psrr_run(tmp_path, flat, flat)
+    text = (tmp_path / "psrr.dat").read_text()
+    (tmp_path / "psrr.dat").write_text(text[: len(text) // 2])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(tmp_path)
+
+
+def test_psrr_refuses_a_wrong_operating_point(tmp_path):
+    flat = flat_with_dips([])
+    psrr_run(tmp_path, flat, flat)
+    (tmp_path / "psrr_op.dat").write_text(" vdd v(load) v(ref)\n 1.2 0.45 0.6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(tmp_path)
+
+
+def test_operating_point_table_must_hold_one_row(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_point(tmp_path / "absent.dat")
+    (tmp_path / "two.dat").write_text(" v(load) v(ref)\n 0.6 0.6\n 0.6 0.6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_point(tmp_path / "two.dat")
+    (tmp_path / "nan.dat").write_text(" v(load) v(ref)\n nan 0.6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_point(tmp_path / "nan.dat")
 
 
 def test_main_fails_without_tables(tmp_path, monkeypatch, capsys):

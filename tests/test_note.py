@@ -24,9 +24,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 ROUND = CASES / "note_round.json"
 
 # HAND-WORKED CASE (tests/cases/note_round.json)
-# gm1 300 uA/V, gmb 1 mA/V, gm2 = gm11 = gm12 = 100 uA/V, gm13 = gmf = 500 uA/V, so the paper's
-# gm3 = gm11 gm13 / gm12 = 500 uA/V. R1 = 1 / g1 = 1 MOhm, C2 = 95 + 5 fF = 100 fF, Cm 50 pF,
-# CL 500 pF (no wire, no pin capacitance).
+# gm1 300 uA/V, gmb = gmc = 1 mA/V with 20 uA/V beside each (gbuf, gfold) and no drain conductance of
+# the buffer, gm2 = gm11 = gm12 = 100 uA/V, gm13 = gmf = 500 uA/V, so the paper's gm3 = gm11 gm13 / gm12
+# = 500 uA/V. R1 = 1 / g1 = 1 MOhm, C2 = 95 + 5 fF = 100 fF, Cm 50 pF, CL 500 pF (no wire, no pin
+# capacitance). Each half of gm1 reaches v1 through 1m / 1.02m, one by the PMOS cascode, the other by
+# the mirror and the buffer.
 #
 # | figure            | hand working                                     | value        |
 # |-------------------|--------------------------------------------------|--------------|
@@ -197,6 +199,10 @@ def test_schematic_and_extracted_core_give_the_same_nets():
     assert ("n", "v1", ("v2", "xstage2_mid")) in mos
     assert canonical(extracted)[0] == sorted(mos + [("n", "vss", ("vss", "vss"))])
     assert ("cap_cmim", ("cbuf", "cmo")) in kit
+    assert ("p", "vbpc", ("v1", "xstage1_fold_a")) in mos
+    assert ("n", "vbnc", ("cbuf", "v1")) in mos
+    assert schematic["spice"]["xstage1_fold_a"] == "xcore.xstage1.fold_a"
+    assert extracted["spice"]["cbuf"] == schematic["spice"]["cbuf"] == "xcore.cbuf"
     assert schematic["wires"] == [("xstage2_mid", "vss", 2e-15)]
     assert ("xstage2_mid", "vss", 2e-15) in extracted["wires"]
     assert schematic["spice"]["xstage2_mid"] == "xcore.xstage2.mid"
@@ -255,3 +261,19 @@ def test_a_device_that_runs_source_for_drain_keeps_its_drain_capacitance_on_v2(r
     assert point["r1"] == pytest.approx(5e3)
     assert point["rs"] == pytest.approx(137e3)
     assert point["gm2"] == pytest.approx(1e-4)
+
+
+def test_buffer_is_the_nmos_cascode():
+    # gmb and the drain conductance come from XM5A alone, the PMOS cascodes go to gmc
+    found, values = one_device_a_role(False)
+    roles = bench.assign_roles(found["mos"])
+    for name, polarity, *_ in found["mos"]:
+        if roles[name] == "m5a":
+            values[bench.vector(name, polarity, "gm").lower()] = 8e-4
+            values[bench.vector(name, polarity, "gmb").lower()] = 2e-4
+            values[bench.vector(name, polarity, "gds").lower()] = 5e-5
+    point, _ = bench.small_signal(found, roles, values)
+    assert point["gmb"] == pytest.approx(1e-3)
+    assert point["gdsb"] == pytest.approx(5e-5)
+    assert point["gmc"] == pytest.approx(1e-4)
+    assert point["gbuf"] == pytest.approx(1e-6)

@@ -15,9 +15,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_schematic_devices_found_through_the_hierarchy():
     cells = op.subcircuits((CASES / "op_schematic.spice").read_text())
     names = [name for name, _, _ in op.saturated_devices(cells)]
-    assert names == ["xbias.xmref", "xcore.xstage1.xm5a", "xcore.xstage1.xm4b", "xcore.xm14"]
-    vectors = {name: vector for name, vector, _ in op.saturated_devices(cells)}
-    assert vectors["xcore.xstage1.xm4b"] == "@n.xdut.xcore.xstage1.xm4b.nsg13_lv_pmos[vsat]"
+    assert names == ["xbias.xmref", "xcore.xstage1.xm5a", "xcore.xstage1.xm4a", "xcore.xm14"]
+    devices = {name: (vector, nets) for name, vector, nets in op.saturated_devices(cells)}
+    assert devices["xcore.xstage1.xm4a"] == ("@n.xdut.xcore.xstage1.xm4a.nsg13_lv_pmos[vsat]", ("v1", "vbpc", "fold_a"))
+    assert devices["xcore.xstage1.xm5a"][1] == ("v1", "vbnc", "cbuf")
     assert op.core_net(cells, "xstage1.fold") == "v(xdut.xcore.xstage1.fold)"
 
 
@@ -25,7 +26,7 @@ def test_extracted_devices_found_and_dummies_left_out():
     cells = op.subcircuits((CASES / "op_extracted.spice").read_text())
     devices = op.saturated_devices(cells)
     assert [name for name, _, _ in devices] == ["xbias.xmref", "xcore.x0", "xcore.x1", "xcore.x2"]
-    assert devices[1][2] == ("v1", "vbnc", "xstage1_lower_a")
+    assert devices[1][2] == ("v1", "vbnc", "cbuf")
     assert op.core_net(cells, "xstage1.fold") == "v(xdut.xcore.xstage1_fold)"
     assert op.core_net(cells, "v1") == "v(xdut.xcore.v1)"
 

@@ -15,29 +15,33 @@ CHOSEN = ss.Point()
 
 
 def dc_gain_by_hand(p):
-    stage1 = p.gm1 * p.gmb / (p.gmb + p.gfold) / p.g1
+    # half of gm1 through the PMOS cascode, the other half through the mirror and the buffer as well
+    fold = p.gmc / (p.gmc + p.gfold)
+    buffer = (p.gmb + p.gdsb) / (p.gmb + p.gbuf + p.gdsb)
+    stage1 = p.gm1 / 2 * fold * (1 + p.gmm / p.gmi * buffer) / ss.v1_conductance(p)
     later = (p.gmf + p.gm2 * p.gm11 * p.gm3 / (p.g2 * (p.gm12 + p.g12))) / p.g3
     return stage1 * later
 
 
 def test_dc_gain_matches_hand_value():
-    # 300u * 1m / 1.02m / 50n = 5882; (480u + 120u^2 * 600u / (40u * 150u)) / 24u = 80
+    # v1 sees 50n + 54u 24u / 1.138m = 1.189 uA/V, so stage 1 gives 150u * 1m / 1.02m * (1 + 1.114m / 1.138m)
+    # / 1.189u = 244.8, and the later stages (480u + 120u^2 * 600u / (40u * 150u)) / 24u = 80
     result = ss.evaluate(replace(CHOSEN, cload=500e-12))
-    assert result["gain_db"] == pytest.approx(20 * math.log10(5882.35 * 80.0), abs=0.01)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(244.79 * 80.0), abs=0.01)
     assert result["gain_db"] == pytest.approx(20 * math.log10(dc_gain_by_hand(CHOSEN)), abs=0.01)
 
 
 def test_unity_gain_frequency_is_the_miller_integrator():
-    # above the dominant pole the output follows gm1 vd / (s Cm): 300u / (2 pi 50p) = 954.9 kHz
+    # above the dominant pole the output follows gm1 vd / (s Cm): 300u / (2 pi 60p) = 795.8 kHz
     result = ss.evaluate(replace(CHOSEN, cload=500e-12))
-    assert result["ugf_khz"] == pytest.approx(954.9, rel=0.03)
+    assert result["ugf_khz"] == pytest.approx(795.8, rel=0.03)
 
 
 def test_factor_of_two_in_cm_halves_the_unity_gain_frequency():
     single = ss.evaluate(replace(CHOSEN, cload=500e-12))["ugf_khz"]
-    double = ss.evaluate(replace(CHOSEN, cm=100e-12, cload=500e-12))["ugf_khz"]
+    double = ss.evaluate(replace(CHOSEN, cm=2 * CHOSEN.cm, cload=500e-12))["ugf_khz"]
     assert double == pytest.approx(single / 2, rel=0.05)
-    assert double != pytest.approx(954.9, rel=0.2)
+    assert double != pytest.approx(795.8, rel=0.2)
 
 
 def test_gm2_and_gm3_swapped_moves_the_gain():
@@ -80,8 +84,10 @@ def test_chosen_point_is_stable_over_the_spread():
 
 
 def test_first_cut_without_damping_is_unstable():
-    # the plain first cut of the plan: a grounded capacitor at v1 and a high stage-2 gain
-    first_cut = replace(ss.Point(), cm=10e-12, r1=0.0, c1r=0.0, g2=6e-6)
+    # the plain first cut of the plan: a grounded capacitor at v1 and a high stage-2 gain. The plan took the
+    # buffer as an ideal cascode, so its drain conductance is left out here, because at 54 uA/V it would
+    # damp v1 enough to move the 500 pF poles back into the left half-plane.
+    first_cut = replace(ss.Point(), cm=10e-12, r1=0.0, c1r=0.0, g2=6e-6, gdsb=0.0)
     for load in (100e-12, 500e-12):
         result = ss.evaluate(replace(first_cut, cload=load))
         assert result["open_max_real_hz"] > 0
