@@ -22,7 +22,7 @@ Block diagram
                                               |  +-- XR1 5 kOhm -- XC1 5 pF -- vss                        |
                                               +---------- v1 ------------------------[ M14, gmf = gm3 ]---+
                                               ^                                                           |
-                       cbuf (source of the output-side PMOS cascode, gmb) <------- Cm 50 pF -------------+
+                       cbuf (source of the output-side NMOS cascode, gmb) <------- Cm 60 pF -------------+
                                                                                                           |
                        sense <------------- tied at the load ---- shared decoupling <--- wire <= 100 Ohm -+
 
@@ -79,7 +79,7 @@ Operating conditions
      - the shared decoupling, kit MIM or MOS capacitors
    * - wire from out to the sensed load
      - at most 100 Ohm
-     - the rows hold to 175 Ohm, see below
+     - the ac figures hold to 200 Ohm, see below
    * - client kicks
      - 1 pC at up to 1 MHz
      - a 12-bit ADC sampling the net
@@ -415,7 +415,8 @@ Load current
 
 The load bench draws a slowly ramped DC current from the shared net, then pushes one into
 it, and reports the largest current for which the net stays within 1 mV of its unloaded
-level (bench load, ``signoff sim signoff/kutvane.toml load --out build/sheet/load``).
+level (bench load, ``signoff sim signoff/kutvane.toml load``, extracted core with the
+schematic bias, all five corners).
 
 .. list-table::
    :header-rows: 1
@@ -428,21 +429,22 @@ level (bench load, ``signoff sim signoff/kutvane.toml load --out build/sheet/loa
      - ff_cold
      - ff_hot
    * - drawn from the net
-     - 264 uA
-     - 185 uA
-     - 190 uA
-     - 304 uA
-     - 277 uA
-   * - pushed into the net
+     - 262 uA
+     - 181 uA
+     - 192 uA
+     - 299 uA
      - 287 uA
-     - 270 uA
-     - 126 uA
-     - 509 uA
-     - 251 uA
+   * - pushed into the net
+     - 310 uA
+     - 281 uA
+     - 143 uA
+     - 545 uA
+     - 280 uA
 
-The net holds a DC client load of 125 uA either way at every corner. Drawn current ends
-suddenly where the push device M13 runs out of drive, while pushed current moves the net
-gradually through the closed-loop output resistance (about 3.5 Ohm at tt).
+The net holds a DC client load of 140 uA either way at every corner. Drawn current ends
+abruptly where the push device M13 runs out of drive (at ss_cold the net falls by 0.48 V at
+200 uA). Pushed current moves the net gradually through the closed-loop output resistance,
+about 3.4 Ohm at tt over the first 180 uA.
 
 Noise
 -----
@@ -485,18 +487,25 @@ Wire from out to the load
 
 The wire between the out pin and the sensed load sits inside the loop, and with the load it
 adds a pole at 1 / (2 pi Rwire CL), 3.2 MHz for 100 Ohm and 500 pF. The rows are run at
-100 Ohm and at 1 Ohm. Run at larger wires, every stability row holds up to 175 Ohm, where the
-phase margin into 500 pF is 55.06 degrees at ff_hot and 55.40 degrees at ff_cold; at 180 Ohm
-it is 54.6 degrees at ff_hot (``signoff sim signoff/kutvane.toml ac --corner ff_hot,ff_cold
---at rwire=150,175,180,200 --out build/sheet/wire``). The gain margins and both inner-loop
-margins keep more than 10 dB and 20 degrees of margin there, and the step row reads
-2.6e-5 % at 175 Ohm (``signoff sim signoff/kutvane.toml ring --corner ff_hot,ff_cold --at
-rwire=175``). The step row cannot set this limit: it reads 2.2e-5 to 3.8e-5 % for every wire
-from 100 to 400 Ohm at every corner (``signoff sim signoff/kutvane.toml ring --at
-rwire=100,150,175,200,300,400``), even where the phase margin has fallen to 41.4 degrees
-(ff_cold, 400 Ohm), because the ringing of a stable loop has died before the last 2 us of
-its 20 us hold. The specification's limit of 100 Ohm therefore leaves 75 Ohm of margin, which
-covers the wire's own spread and the resistance of vias at the load.
+100 Ohm and at 1 Ohm. Run at larger wires on the extracted core with the schematic bias,
+every ac figure holds up to 200 Ohm, where the phase margin into 500 pF is 55.13 degrees at
+ff_hot and 55.64 degrees at ff_cold. At 205 Ohm it is 54.74 degrees at ff_hot. These are
+from the core's configuration, which runs the same ac deck on the same netlist (``signoff sim
+signoff/kutvane_core.toml ac --corner ff_hot,ff_cold --at rwire=150,175,180,200``, and the
+same with ``--at rwire=205,210,250``). At 200 Ohm the outer gain margin is at least
+43.2 dB, and the inner loop keeps at least 87.9 degrees and 32.9 dB, so the outer phase
+margin into 500 pF alone sets the limit. At tt, ss_cold and ss_hot that margin is 61.1 to
+67.2 degrees at 200 Ohm (``signoff sim signoff/kutvane_core.toml ac --corner
+tt,ss_cold,ss_hot --at rwire=200``).
+
+The step row reads 3.3e-6 % at 200 Ohm (``signoff sim signoff/kutvane.toml ring --corner
+ff_hot,ff_cold --at rwire=200``), and it cannot set this limit. It reads 3.9e-7 to 1.3e-5 %
+for every wire from 100 to 400 Ohm at every corner (``signoff sim signoff/kutvane.toml ring
+--at rwire=100,150,175,200,300,400``), even where the phase margin has fallen to 43.8 degrees
+(ff_cold, 400 Ohm, ``signoff sim signoff/kutvane_core.toml ac --at rwire=300,400``), because
+the ringing of a stable loop has died before the last 2 us of its 20 us hold. The
+specification's limit of 100 Ohm therefore leaves 100 Ohm of margin, which covers the wire's
+own spread and the resistance of vias at the load.
 
 Verilog-A model
 ---------------
@@ -525,7 +534,7 @@ signoff gives, from runs of the same netlist that it simulates: the open loop in
 with 100 Ohm, the closed-loop impedance at the load, the .noise, a step of 200 mV each way
 for the slew rates, and the offset and idle current from the same transient. It then runs
 the model on the same benches and prints the rows above. The fit at tt from ``signoff sim
-signoff/kutvane.toml model --out build/sheet/model`` is:
+signoff/kutvane.toml model`` (extracted core with the schematic bias) is:
 
 .. list-table::
    :header-rows: 1
@@ -535,36 +544,41 @@ signoff/kutvane.toml model --out build/sheet/model`` is:
      - tt
      - meaning
    * - a0
-     - 24,660 (87.8 dB)
+     - 26,380 (88.4 dB)
      - DC gain
    * - p1
-     - 302.5 rad/s (48.1 Hz)
+     - 233.9 rad/s (37.2 Hz)
      - dominant pole
    * - w0, zeta
-     - 2.071e8 rad/s (33.0 MHz), 0.785
-     - inner pole pair and its damping
+     - 5.759e7 rad/s (9.17 MHz), 4.38
+     - inner pole pair and its damping. With zeta above 1 the pair is two real poles, at
+       1.06 MHz and 79.2 MHz.
    * - z1
-     - 5.373e7 rad/s (8.55 MHz)
-     - first zero, the current buffer's (paper's z1)
+     - 6.188e6 rad/s (0.985 MHz)
+     - lower zero. It lies beside the lower pole of the pair, so the two nearly cancel near
+       the UGF.
    * - z2
-     - 7.33e9 rad/s (1.17 GHz)
-     - second zero; the fit parks it at its bound, three decades above the UGF, because the
-       open loop below 21 MHz has no use for it (the paper's gm2 / C2 lies near 400 MHz)
+     - 6.857e7 rad/s (10.9 MHz)
+     - upper zero
    * - ro
-     - 54.3 Ohm
+     - 65.6 Ohm
      - output resistance
    * - sr_rise, sr_fall
-     - 0.554, 0.571 V/us
-     - slew limits of the internal state (the transistors' output slews at 0.511 and 0.523 V/us)
+     - 0.496, 0.498 V/us
+     - slew limits of the internal state (the transistors' output slews at 0.460 and 0.462 V/us)
    * - vos
-     - 16.8 uV
+     - 100.6 uV
      - input offset (systematic, no mismatch)
    * - sn_white, sn_flicker
-     - 4.41e-16 V2/Hz, 2.65e-11 V2/Hz at 1 Hz
-     - input noise, 21.0 nV/rtHz white with a 60 kHz flicker corner
+     - 4.57e-16 V2/Hz, 2.24e-11 V2/Hz at 1 Hz
+     - input noise, 21.4 nV/rtHz white with a 49 kHz flicker corner
    * - idd
-     - 248.0 uA
+     - 243.1 uA
      - supply current
+
+The poles and zeros describe the open loop below 18 MHz, twenty times the UGF, where the rms
+error of the fit's complex logarithm is 0.019. They need not be single poles and zeros of the
+circuit.
 
 To use it, compile the model and load it before the circuit::
 
@@ -592,11 +606,14 @@ fifth of the slots empty. The net is read 2 ns before each kick. A 12-bit client
   the transistors' net after one kick at the same corner, and its dip within 50 % of theirs.
 
 Together they keep the transistors' net within half an LSB at every sample. The static
-offset is not part of this budget because it is the offset row's. The worst figures are
-7.07 uV of kick error and 5.98 % of disagreement, both at ss_hot, and the model's net is
-back within half an LSB 585 ns after a kick there (467 ns at tt), all from the model bench
-in ``signoff run signoff/kutvane.toml``. The plot is from ``signoff sim
-signoff/kutvane.toml model --corner tt,ss_hot``.
+offset is not part of this budget because it is the offset row's. At the five corners the
+worst figures are 4.21 uV of kick error and 2.84 % of disagreement, both at ss_cold. The
+model's net is back within half an LSB 648 ns after a kick at ss_hot, the slowest corner, and
+522 ns after it at tt. These are from ``signoff sim signoff/kutvane.toml model``, with the
+transistor runs on the extracted core with the schematic bias and the model fitted at each
+corner. The transistors' net dips by 1.90 mV at tt and 1.92 mV at ss_hot, and the model's by
+1.85 and 1.87 mV. The plot is from ``signoff sim signoff/kutvane.toml model --corner
+tt,ss_hot``.
 
 .. image:: kick.png
 
@@ -619,24 +636,25 @@ Changes from the published design
        worst corner and v1 is held between 0.40 and 0.60 V.
    * - gm1 and Cm
      - gm1 101 uA/V, Cm 0.7 pF, GBW 27 MHz
-     - gm1 290 to 450 uA/V (design note, ``make note``), Cm 50 pF, UGF 0.79 to 1.38 MHz
-       (``signoff run signoff/kutvane.toml``)
+     - gm1 298 to 465 uA/V (``signoff sim signoff/kutvane.toml note``), Cm 60 pF, UGF 0.69
+       to 1.38 MHz (``signoff sim signoff/kutvane_core.toml ac``, extracted core with the
+       schematic bias, 100 pF and 500 pF)
      - the input pair is sized for noise, not for the smallest Cm. At gm1 near 100 uA/V the
        fold sources and the mirror alone would give 35 to 42 nV/rtHz against the
        40 nV/rtHz row, so Cm follows from gm1 and the UGF.
    * - damping at v1
      - none; v1 is taken as the resistance R1
      - XR1 5 kOhm with XC1 5 pF at v1
-     - with 50 pF, Cm passes gmb above about 3.5 MHz, and the inner loop (v1, out, Cm,
+     - with 60 pF, Cm passes gmb above about 2.8 MHz at tt, and the inner loop (v1, out, Cm,
        cbuf) would cross over as two integrators near -180 degrees. The damping network
        makes v1 resistive above 6.5 MHz. It is grounded, not a second Miller capacitor.
    * - channel lengths
      - 0.36 um throughout
      - 1 um input pair, 3 um fold sources and mirror, 0.5 um cascodes and push device, 1 um
        stage 2 and pull device
-     - long devices in stage 1 for flicker noise and matching (30-sample offset sigma 1.08 mV
-       against 4 mV), short cascodes for a low Vdsat, and short PMOS in the output mirror to
-       keep its pole far above the inner loop.
+     - long devices in stage 1 for flicker noise and matching (row offset_sigma), short
+       cascodes for a low Vdsat, and short PMOS in the output mirror to keep its pole far
+       above the inner loop.
    * - input polarity
      - PMOS pair
      - NMOS pair
@@ -652,20 +670,29 @@ Changes from the published design
      - 100 to 500 pF at the end of up to 100 Ohm, sensed there
      - the decoupling is shared across the die. 100 pF is the inner loop's hard load, so
        every stability row runs at both loads.
+   * - current buffer
+     - cascode current buffer
+     - the output-side NMOS cascode XM5A, with Cm returned into its source (cbuf)
+     - cbuf follows vss, so a ripple on vdd does not drive a current j w Cm dVdd into v1.
+       On the source of the output-side PMOS cascode, which follows vdd, the supply
+       rejection equalled the loop gain and fell to about 1 dB near the UGF (design of
+       commit 065dcf6).
    * - gmb
      - 205 uA/V, about 2 gm1
-     - about 3 gm1 (2.78 to 3.23, row note_buffer_ratio)
+     - gm + gmbs of XM5A, 0.91 to 1.23 mA/V, 2.65 to 3.08 gm1 (row note_buffer_ratio,
+       ``signoff sim signoff/kutvane.toml note``)
      - the buffer zero stays above the UGF at every corner and the inner loop is damped
 
 Area
 ----
 
-The drawn core (kutvane_core.area_um2, from ``signoff run signoff/kutvane_core.toml``) is
-75,664 um2, of which the eight Miller plates hold 33,280 um2 of MIM. The bias generator is
-not drawn. We estimate it at about 65,000 um2: 40,000 um2 of MIM in its four 15 pF filter
-capacitors, each two 70.7 um plates (rule MIM.g allows 5,625 um2 in one device), 6.5 mm of
-rppd at 1 um width with its spacing (about 18,000 um2), and the devices and wiring. The buffer is therefore about 140,000 um2, most of
-it capacitance that the noise and the Miller loop ask for.
+The drawn core is 86,221 um2 (kutvane_core.area_um2, from ``signoff run
+signoff/kutvane_core.toml --only drc,lvs``), of which the eight Miller plates hold
+40,000 um2 of MIM. The bias generator is not drawn, so its area is an estimate of about
+65,000 um2: 40,000 um2 of MIM in its four 15 pF filter capacitors, each two 70.7 um plates
+(rule MIM.g allows 5,625 um2 in one device), 6.5 mm of rppd at 1 um width with its spacing
+(about 18,000 um2), and the devices and wiring. The buffer is therefore about 150,000 um2,
+most of it capacitance that the noise and the Miller loop ask for.
 
 .. image:: kutvane_core_layout.png
 
@@ -689,35 +716,37 @@ Idd and IFOM_L = SR CL / Idd. With the same definitions and the same load:
      - 500 pF, 100 Ohm
    * - GBW (UGF into the load)
      - 27.27 MHz
-     - 1.048 MHz
-     - 0.789 MHz
+     - 0.912 MHz
+     - 0.689 MHz
    * - SR, mean of both edges
      - 0.845 V/us
-     - 0.517 V/us
-     - 0.381 V/us
+     - 0.461 V/us
+     - 0.387 V/us
    * - Idd
      - 160 uA
-     - 247.9 uA
-     - 256.1 uA
+     - 243.1 uA
+     - 255.0 uA
    * - IFOM_S, MHz pF/mA
      - 85,218
-     - 2,114
-     - 1,540
+     - 1,877
+     - 1,351
    * - IFOM_L, V/us pF/mA
      - 2,640
-     - 1,043
-     - 744
+     - 948
+     - 758
 
-The UGF is that of the ac bench, SR is the steepest slope of the net during the 200 mV steps
-of the model bench (``signoff sim signoff/kutvane.toml model --out build/sheet/model``), and
-Idd is the idle current of the supply rows, bias included (``signoff run
-signoff/kutvane.toml``).
+The UGF is that of the ac bench on the extracted core with the schematic bias (``signoff sim
+signoff/kutvane_core.toml ac --corner tt,ss_hot``). SR is the steepest slope of the net
+during the 200 mV steps of the model bench, and Idd is the idle current of the same
+transistor run, bias included (``signoff sim signoff/kutvane.toml model --corner
+tt,ss_hot``). The supply bench was not run for this table, because ``signoff sim`` refuses it
+while rows of the unbuilt second drive setting set {high_drive}, which its deck does not use.
 The published SR is from a 400 mV step. Ours is from a 200 mV step, in which the output
 may not reach its full slew rate, so it can read low.
 
-The published design trades 160 uA for 27 MHz by keeping Cm at 0.7 pF. Here Cm is 70 times
-larger for noise, so IFOM_S falls about 40 times, while IFOM_L, which slewing of Cm and the
-output pair sets, falls only about two times.
+The published design trades 160 uA for 27 MHz by keeping Cm at 0.7 pF. Here Cm is about 85
+times larger for noise, so IFOM_S falls about 45 times, while IFOM_L, which slewing of Cm and
+the output pair sets, falls only about three times.
 
 Open items
 ----------

@@ -6,7 +6,7 @@ came with a failing case. This table keeps the findings and says what covers eac
 Figures in the first three tables come from ``signoff run signoff/kutvane.toml`` with the
 extracted core and the schematic bias at every corner, on the design before the stage-1
 change for the crossings (commit 065dcf6), unless a row says otherwise; they were not rerun.
-The fourth table's figures are from the run named in its text. Parts named "not built" are on the pending list
+The fourth and fifth tables' figures are from the runs named in their text. Parts named "not built" are on the pending list
 (signoff/pending) and are printed by CI.
 
 First review
@@ -262,3 +262,52 @@ schematic bias.
      - minor
      - Each is two 70.7 um plates (5,000 um2 each) in the schematic.
      - Rows startup and startup_off, and noise_100k, at every corner.
+
+Review of the supply-rejection change
+-------------------------------------
+
+The change that moves the current buffer to the NMOS cascode was read against the
+specification and the plan with the landed netlists beside it, and W1 and W2 were then run
+on the schematic. The other findings of that reading (a drive setting used outside its
+load range, the inner loop on a flat extraction of the whole macro, the rule measurement
+over the bias and the macro, the density of MOS filter capacitors) belong to the second
+drive setting and the drawn bias and macro, which are not built yet and stand in
+signoff/pending. Figures marked extracted are from ``signoff run signoff/kutvane.toml`` on
+the design of this table, with the extracted core and the schematic bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered here by
+   * - W1
+     - With Cm on the NMOS cascode at 50 pF, ff_hot into 2 nF through 25 Ohm reads
+       57.4 degrees with the eight-unit second pair always on, and 60.5 degrees needs twelve
+       units, 445 uA at tt against the 400 uA row. The 400 uA row allows nine units (about
+       58 degrees).
+     - serious
+     - Cm is 60 pF (eight 5,000 um2 plates), which reads 63.0 degrees with eight units on the
+       schematic and 65.2 degrees at ff_hot into 500 pF in the base setting. The v1 damping
+       stays at 5 kOhm and 5 pF, the best balance of outer and inner margins found over
+       R1 of 3.4 to 7 kOhm and C1 of 3.8 to 6.2 pF ("Design failures", section "Supply
+       rejection lost through the current-buffer node").
+     - phase_margin in the base setting (extracted, see the README). The high-drive rows
+       phase_margin_high_drive and supply_current_high_drive are pending until that
+       setting is built.
+   * - W2
+     - The node under Cm now follows vss, so a ripple between the buffer's vss and the
+       ground of the reference and the load is injected as the vdd ripple was: 21.6 dB at
+       100 kHz and 0.7 dB at its least near 1.6 MHz on the schematic at tt.
+     - serious, stated
+     - None that keeps one Cm. The change buys rejection of the rail against a ground that
+       the buffer, the reference and the clients' decoupling share, which is the droop of
+       a core rail. The datasheet states the vss figure and the condition of use: one
+       ground for the buffer's vss, the reference and the return of the decoupling, with no
+       current-carrying return between them. A ground-sense pin for the stage-1 mirror and
+       the vbn and vbnc filters is a later option.
+     - The psrr bench's vss figures (vss_psrr_min_db, vss_psrr_100k_db), printed at every
+       corner and given in the datasheet's section "Supply rejection". No row holds them.

@@ -11,7 +11,8 @@ Symptom
   The plan's first cut (Cm 10 pF, a grounded capacitor at v1, stage-2 output conductance
   6 uA/V) has right-half-plane open-loop poles at 100 pF and 500 pF while the outer loop
   still reads a phase margin above 55 degrees. Test ``test_first_cut_without_damping_is_unstable``
-  in the small-signal model's tests holds this case.
+  in the small-signal model's tests holds this case, with the current buffer taken as an
+  ideal cascode (no drain conductance from v1 to the buffer node) as the plan's model had it.
 Cause
   Above gmb / (2 pi Cm) the cascode feeds the output back into v1; v1 and out are both
   integrators there, so the inner loop (v1, out, Cm, cbuf) crosses over near -180 degrees.
@@ -349,3 +350,57 @@ Fix
 Run
   ``signoff sim signoff/kutvane.toml model`` on the project and on a copy with
   tests/faults/single_push_unit.patch applied.
+
+Supply rejection lost through the current-buffer node
+-----------------------------------------------------
+Symptom
+  The datasheet's supply rejection was 18.6 dB at 100 kHz at ss_cold and fell to 0.8 to
+  1 dB between 1.3 and 2 MHz at every corner, so a core-rail ripple in that band reached
+  the net nearly whole (bench psrr, extracted core, design of commit 065dcf6). The same
+  run on a copy with Cm returned to the PMOS cascode (the planted fault below) reads 20.1 dB
+  at 100 kHz and 2.0 dB at 1 MHz at tt, and 17.3 dB and 1.1 dB at ss_cold.
+Cause
+  Cm returned into the source of the PMOS cascode XM4A, which sits at vbpc plus a Vsg and
+  so follows vdd. A ripple on vdd then drives j w Cm dVdd through Cm, and the cascode passes
+  it into v1. Referred to the input that is j w Cm dVdd / gm1, so the rejection equals the
+  loop gain, UGF / f, whatever the rejection of each stage. Ideal bias lines that track vdd
+  left it where it was, and ripple on the supply of stage 2 or 3 alone was 80 dB down on
+  the net, so stage 1 carried it all.
+Fix
+  The current buffer moved to the output-side NMOS cascode XM5A. Cm returns into its source
+  (cbuf), which sits at vbnc less a Vgs and follows vss. The loop's polarity does not
+  change, because a current pushed into the source of XM5A takes as much less from v1 as
+  one pushed into the PMOS cascode's source gave to it. The move costs 3 degrees at ff_hot
+  into 500 pF, so Cm went from 50 to 60 pF, which the second drive setting needs too.
+  The v1 damping was swept around its 5 kOhm and 5 pF on the schematic with Cm at 60 pF:
+
+  ======= ======= =========== ============ ============ ===============
+  XR1     XC1     PM, ff_hot  inner PM,    inner GM,    settling,
+                  500 pF,     ff_cold      ff_cold      ss_hot, us
+                  100 Ohm     100 pF 1 Ohm 100 pF 1 Ohm
+  ======= ======= =========== ============ ============ ===============
+  13 um   3.8 pF  66.6        60.1         32.0         1.07
+  13 um   5.0 pF  65.0        66.8         32.4         1.14
+  13 um   6.2 pF  63.5        71.8         32.7         1.17
+  19 um   3.8 pF  66.7        67.0         26.9         1.09
+  19 um   5.0 pF  65.2        72.4         27.1         1.16
+  19 um   6.2 pF  64.0        75.9         27.2         1.20
+  27 um   3.8 pF  66.9        69.1         22.9         1.11
+  27 um   5.0 pF  65.6        72.3         23.0         1.19
+  27 um   6.2 pF  64.5        74.3         23.1         1.24
+  ======= ======= =========== ============ ============ ===============
+
+  XR1 is rppd of 1 um width (19 um is 5 kOhm) and XC1 a square cap_cmim of 50, 57.7 or
+  64.5 um. A smaller C1 buys a degree of outer margin for up to 12 degrees of inner margin,
+  and a longer R1 trades inner gain margin for nothing. Noise at 100 kHz read 33.45 to
+  33.47 nV/rtHz at ss_hot over the whole table. XR1 and XC1 stay at 5 kOhm and 5 pF.
+Run
+  ``signoff sim ... psrr --out build/sheet/psrr`` on the design of commit 065dcf6 (the
+  datasheet of that design). The damping table is from ``signoff sim CONFIG ac --schematic``
+  at ff_hot (500 pF, 100 Ohm) and ff_cold (100 pF, 1 Ohm), ``noise`` and ``settle`` at
+  ss_hot, on scratch copies of the project with XR1 and XC1 changed (not kept). CONFIG
+  there is a scratch configuration with the corners and benches of signoff/kutvane.toml
+  but without the locked rows, because ``signoff sim signoff/kutvane.toml ac`` refuses to
+  run while the rows of the unbuilt second drive setting set {high_drive}. The fault's
+  figures are from ``signoff sim signoff/kutvane.toml psrr`` on a copy with
+  tests/faults/miller_on_pmos_cascode.patch applied and the GDS rebuilt.

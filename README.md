@@ -27,7 +27,7 @@ prints.
                                            |   +-- R1 5k -- C1 5p -- vss (damping of v1)                                      |
                                            +------ v1 -------------------------------------------[ stage 3: M14, gmf = gm3 ]-+
                                            ^                                                                                 |
-                    cbuf (source of the output-side PMOS cascode, gmb) <---- Cm 50 pF (cap_cmim) ---- cmo (core port) ------+
+                    cbuf (source of the output-side NMOS cascode, gmb) <---- Cm 60 pF (cap_cmim) ---- cmo (core port) ------+
                                                                                                                              |
                          sense <--------------- tied at the load ----- load (shared decoupling) <--- wire, at most 100 Ohm ----+
 ```
