@@ -115,44 +115,44 @@ project's own, beside the specification's.
      - met
    * - ugf_slow
      - >= 300 kHz
-     - 813.8 kHz (ss_cold, 500 pF)
-     - 1048 kHz
+     - 686.7 kHz (ss_cold, 500 pF)
+     - 912.5 kHz
      - extracted core
      - met
    * - phase_margin
      - >= 55 deg
-     - 62.54 deg (ff_hot, 500 pF)
-     - 68.24 deg
+     - 64.98 deg (ff_hot, 500 pF)
+     - 70.83 deg
      - extracted core
      - met
    * - gain_margin
      - >= 10 dB
-     - 28.19 dB (ff_hot, 100 pF)
-     - 28.64 dB
+     - 39.05 dB (ff_cold, 100 pF)
+     - 39.95 dB
      - extracted core
      - met
    * - stability_step
      - <= 1 %
-     - 3.5e-05 % (ss_hot, 100 pF)
-     - 2.9e-05 %
+     - 1.3e-05 % (ss_cold, 500 pF)
+     - 5.0e-06 %
      - extracted core
      - met
    * - noise_100k
      - <= 40 nV/rtHz
-     - 33.72 nV/rtHz (ss_hot)
-     - 26.60 nV/rtHz
+     - 33.46 nV/rtHz (ss_hot)
+     - 26.31 nV/rtHz
      - extracted core
      - met
    * - offset_sigma
      - <= 4 mV
-     - 1.23 mV (30 samples)
-     - 1.08 mV
+     - 1.21 mV (30 samples)
+     - 1.21 mV
      - extracted core
      - met
    * - settling (stretch 4 us)
      - <= 6 us
-     - 1.07 us (ss_cold)
-     - 1.06 us
+     - 1.21 us (ss_cold)
+     - 1.14 us
      - extracted core
      - met
    * - function_tt
@@ -169,8 +169,8 @@ project's own, beside the specification's.
      - met
    * - startup
      - <= 50 us
-     - 21.17 us (ss_cold, 10 us ramp)
-     - 13.54 us
+     - 24.81 us (ss_hot, 10 us ramp)
+     - 14.07 us
      - extracted core
      - met
    * - startup_off
@@ -187,50 +187,56 @@ project's own, beside the specification's.
      - met
    * - model_ugf
      - <= 15 %
-     - 2.19 % (ss_cold)
-     - 1.67 %
-     - model and extracted core
+     - 0.81 % (ss_hot)
+     - 0.74 %
+     - model against extracted core
      - met
    * - output_noise_model (stretch)
      - <= 50 uVrms
-     - 32.24 uVrms (ss_hot)
-     - 26.12 uVrms
+     - 30.58 uVrms (ss_hot)
+     - 25.11 uVrms
      - model
+     - met
+   * - psrr_min (project)
+     - >= 40 dB
+     - 55.07 dB (ss_hot)
+     - 57.83 dB
+     - extracted core
      - met
    * - inner_phase_margin (project)
      - >= 55 deg
-     - 65.01 deg (ff_cold, 100 pF, 1 Ohm)
-     - 67.30 deg
+     - 68.27 deg (ff_cold, 100 pF, 1 Ohm)
+     - 70.38 deg
      - extracted core
      - met
    * - inner_gain_margin (project)
      - >= 10 dB
-     - 21.41 dB (ff_cold, 100 pF, 1 Ohm)
-     - 22.77 dB
+     - 24.06 dB (ff_cold, 100 pF, 1 Ohm)
+     - 25.75 dB
      - extracted core
      - met
    * - short_wire_phase_margin (project)
      - >= 55 deg
-     - 80.94 deg (ff_hot, 500 pF, 1 Ohm)
-     - 84.67 deg
+     - 81.05 deg (ff_hot, 500 pF, 1 Ohm)
+     - 85.11 deg
      - extracted core
      - met
    * - short_wire_gain_margin (project)
      - >= 10 dB
-     - 19.61 dB (ff_cold, 100 pF, 1 Ohm)
-     - 21.29 dB
+     - 31.29 dB (ff_cold, 100 pF, 1 Ohm)
+     - 33.53 dB
      - extracted core
      - met
    * - short_wire_step (project)
      - <= 1 %
-     - 3.5e-05 % (ss_hot, 100 pF, 1 Ohm)
-     - 2.9e-05 %
+     - 1.3e-05 % (ss_cold, 500 pF, 1 Ohm)
+     - 4.7e-06 %
      - extracted core
      - met
    * - short_wire_settling (project)
      - <= 6 us
-     - 1.33 us (ss_cold, 1 Ohm)
-     - 0.923 us
+     - 1.56 us (ss_cold, 1 Ohm)
+     - 1.08 us
      - extracted core
      - met
    * - supply_current_corners (project)
@@ -241,8 +247,8 @@ project's own, beside the specification's.
      - met
    * - v1_window (project)
      - 0.40 to 0.60 V
-     - 0.438 to 0.544 V
-     - 0.485 V
+     - 0.442 to 0.554 V
+     - 0.491 V
      - extracted core
      - met
    * - saturation (project)
@@ -259,21 +265,21 @@ project's own, beside the specification's.
      - met
    * - op_error (project)
      - <= 1 mV
-     - 0.293 mV (ss_hot, ref 0.65 V)
-     - 0.0864 mV
+     - 0.292 mV (ss_hot, ref 0.65 V)
+     - 0.0863 mV
      - extracted core
      - met
    * - kick_error (project)
      - <= 36 uV
-     - 7.37 uV (ss_hot)
-     - 0.0888 uV
+     - 4.21 uV (ss_cold)
+     - 1.54 uV
      - model
      - met
    * - kick_match (project)
      - <= 50 %
-     - 6.12 % (ss_hot)
-     - 2.81 %
-     - model and extracted core
+     - 2.84 % (ss_cold)
+     - 2.51 %
+     - model against extracted core
      - met
    * - note_stable (project)
      - 0 poles
@@ -283,25 +289,26 @@ project's own, beside the specification's.
      - met
    * - note_buffer_ratio (project)
      - >= 2
-     - 2.59 (ff_cold)
-     - 2.81
+     - 2.65 (ff_cold)
+     - 2.84
      - extracted core's operating point
      - met
    * - note_ugf (project)
      - 0.9 to 1.1
-     - 1.014 (ss_hot)
-     - 1.008
+     - 0.9915 (ss_cold)
+     - 0.9922
      - design note against extracted core
      - met
    * - note_phase_margin (project)
      - -5 to 5 deg
-     - 1.66 deg (ss_hot)
-     - 0.76 deg
+     - 0.05 deg (ff_cold)
+     - 0.01 deg
      - design note against extracted core
      - met
 
-With 300 mismatch samples (``make offset300``, outside CI, on the design before the
-crossings work) the offset sigma at tt was 1.07 mV.
+With 300 mismatch samples (``make offset300``, outside CI, extracted core with the schematic
+bias, about 20 minutes beside other runs on 8 cores) the offset sigma at tt is 1.15 mV, from
+-3.02 to 3.41 mV.
 
 Crossings
 ---------
@@ -341,7 +348,9 @@ the kit's rules as the specification states them, with its own script (layout/ru
 by the rules bench on a GDS that it builds): every part of an N+ area outside NWell within
 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and
 TopMetal2, same net or not and inside one polygon too. The tie reach is bisected to 0.05 um
-and reads high, never low; spaces are exact to the 1 nm database unit.
+and reads high, never low; spaces are exact to the 1 nm database unit. The figures are from
+``signoff run signoff/kutvane.toml`` (bench rules, on the GDS that the present layout script
+draws).
 
 .. list-table::
    :header-rows: 1
@@ -353,62 +362,93 @@ and reads high, never low; spaces are exact to the 1 nm database unit.
      - where
    * - farthest N+ from a substrate tie
      - <= 20 um
-     - 7.76 um
+     - 7.77 um
      - between two tap rails of an NMOS band
    * - smallest space beside a wide line, less the rule
      - >= 0 um
-     - 0.110 um
-     - Metal3, 0.350 um against 0.24 um
+     - 0.070 um
+     - Metal3, 0.310 um against 0.24 um
 
 Supply rejection
 ----------------
 
-The figures and plots from here to the comparison with the published design (PSRR, load
-current, noise, open loop and step, start-up, wire, the fitted model card, kicks and the
-figures of merit) were measured on the design before the crossings work (commit 065dcf6),
-by the runs that each names; they were not rerun on the present design, whose stage-1 and
-stage-2 sizes moved (see "Crossings"). The rows above are from the present design.
-
-
 PSRR is the ratio of a ripple on vdd to the ripple it leaves on the sensed net, in unity
-gain into 500 pF through 100 Ohm (bench psrr, ``signoff sim signoff/kutvane.toml psrr --out
-build/sheet/psrr``, extracted core, all five corners).
+gain into 500 pF through 100 Ohm, with the reference source and the load on a quiet ground.
+The psrr bench also ripples the buffer's vss pin alone, with vdd, the reference and the load
+on that quiet ground, and gives the same ratio for it. Both come from ``signoff run
+signoff/kutvane.toml`` (bench psrr, extracted core with the schematic bias, row psrr_min on
+the vdd figure), and ``signoff sim signoff/kutvane.toml psrr`` gives the same. The least
+rejection is taken over the swept points from 10 Hz to 100 MHz, 20 a decade, and its
+frequency is written to the bench's log.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 15 15 15 15 15
+   :widths: 30 14 14 14 14 14
 
-   * - frequency
+   * - figure
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - 1 kHz
-     - 63.6 dB
-     - 60.7 dB
-     - 60.0 dB
-     - 66.3 dB
-     - 66.0 dB
-   * - 100 kHz
-     - 21.4 dB
-     - 18.6 dB
-     - 18.8 dB
-     - 24.3 dB
-     - 23.8 dB
-   * - 1 MHz
-     - 2.4 dB
-     - 1.3 dB
-     - 1.3 dB
-     - 4.3 dB
-     - 3.8 dB
+   * - vdd, 1 kHz
+     - 74.9 dB
+     - 73.0 dB
+     - 65.2 dB
+     - 82.3 dB
+     - 78.0 dB
+   * - vdd, 100 kHz
+     - 58.0 dB
+     - 56.6 dB
+     - 55.1 dB
+     - 61.1 dB
+     - 57.8 dB
+   * - vdd, 1 MHz
+     - 61.3 dB
+     - 63.5 dB
+     - 57.5 dB
+     - 61.7 dB
+     - 58.6 dB
+   * - vdd, least (row psrr_min, >= 40 dB)
+     - 57.8 dB at 200 kHz
+     - 56.5 dB at 126 kHz
+     - 55.1 dB at 178 kHz
+     - 60.8 dB at 316 kHz
+     - 57.4 dB at 355 kHz
+   * - vss, 100 kHz
+     - 20.0 dB
+     - 17.2 dB
+     - 17.4 dB
+     - 22.8 dB
+     - 22.3 dB
+   * - vss, least
+     - 0.71 dB at 1.41 MHz
+     - 0.63 dB at 1.26 MHz
+     - 0.64 dB at 1.12 MHz
+     - 0.79 dB at 1.78 MHz
+     - 0.70 dB at 1.58 MHz
 
-The rejection falls by 20 dB a decade above 1 kHz with the loop gain, reaches its least,
-0.8 to 1 dB, between 1.3 and 2 MHz near the UGF, and rises again as the decoupling takes
-over. Supply ripple between 100 kHz and a few MHz therefore reaches the net nearly whole,
-and a client that needs better must filter the buffer's vdd.
+Cm returns into the source of the NMOS cascode XM5A, which sits at vbnc less a Vgs and so
+follows vss. A ripple on vdd therefore drives no current through Cm, and the rejection stays
+above 55 dB from 10 Hz to 100 MHz at every corner, flat to within a few dB above 100 kHz.
+Before the current buffer moved, Cm returned into the source of the PMOS cascode, which
+follows vdd, and the rejection equalled the loop gain: 18.6 dB at 100 kHz at ss_cold and 0.8
+to 1 dB near the UGF (design of commit 065dcf6, "Design failures", section "Supply rejection
+lost through the current-buffer node").
+
+The move does not remove that path, it moves it to vss. A ripple between the buffer's vss and
+the ground of the reference and the load is injected through Cm as the vdd ripple was, and
+is rejected only by the loop gain, 17 to 23 dB at 100 kHz and under 1 dB near the UGF. The
+buffer is therefore specified for one condition of use: its vss, the ground of the reference
+and the return of the net's decoupling are one ground, with no current-carrying return
+between them. The ripple that matters to the clients, the droop of the core rail against
+that common ground, is then the vdd figure above. No row holds the vss figure.
 
 .. image:: psrr.png
+
+The plot is from ``signoff sim signoff/kutvane.toml psrr --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` (``make plots``), vdd solid and vss dashed.
+ss_hot is the worst corner for vdd.
 
 Load current
 ------------
@@ -451,14 +491,15 @@ Noise
 
 .. image:: noise.png
 
-The input-referred noise at 100 kHz is 26.9 nV/rtHz at tt and 34.0 nV/rtHz at ss_hot
-(row noise_100k). The model, with its input noise fitted to the transistors' .noise at each
-corner, integrates 21.6 to 32.3 uVrms at the output from 100 Hz to 1 MHz (row
-output_noise_model). The first plot is from ``signoff sim signoff/kutvane.toml noise --corner
+The input-referred noise at 100 kHz is 26.3 nV/rtHz at tt and 33.5 nV/rtHz at ss_hot
+(row noise_100k, ``signoff run signoff/kutvane.toml``, extracted core with the schematic
+bias). The model, with its input noise fitted to the transistors' .noise at each corner,
+integrates 21.0 to 30.6 uVrms at the output from 100 Hz to 1 MHz (row output_noise_model,
+same run). The first plot is from ``signoff sim signoff/kutvane.toml noise --corner
 tt,ss_hot``. The second sets the noise at the sensed load of the transistors (to 10 MHz)
 against the model's (to 1 MHz, the end of the integration), from the model bench's runs
 (``signoff sim signoff/kutvane.toml model --corner tt,ss_hot``). Flicker noise dominates
-below about 60 kHz, the corner of the model's noise fit at tt.
+below about 49 kHz, the corner of the model's noise fit at tt.
 
 .. image:: output_noise.png
 
@@ -470,17 +511,55 @@ Open loop and step
 .. image:: step.png
 
 The open loop into 100 pF and 500 pF at tt and ff_hot is from ``signoff sim
-signoff/kutvane.toml ac --corner tt,ff_hot --at rwire=100``, and the 100 mV steps at tt
-from ``signoff sim signoff/kutvane.toml ring --corner tt --at rwire=100``.
+signoff/kutvane_core.toml ac --corner tt,ff_hot --at rwire=100``, the core's configuration,
+which runs the same ac deck on the same extracted core with the schematic bias. The models
+configuration's ac bench cannot be run alone by ``signoff sim`` while the rows of the
+unbuilt second drive setting set {high_drive}. The 100 mV steps at tt are from ``signoff
+sim signoff/kutvane.toml ring --corner tt --at rwire=100``.
 
 Start-up
 --------
 
-From a supply ramp of 10 us the net is within 1 mV of the reference 24.1 us after the supply
-is full at ss_cold (-20 C), 19.5 us at ss_hot (105 C), 11.8 us at ff_cold and 9.5 us at
-ff_hot (row startup). On a 1 ms ramp the buffer regulates before the supply is full at every
-corner, so the figure is 0. The start-up branch then carries at most 4.1e-5 % of the bias
-branch current (ff_hot, row startup_off).
+The startup bench ramps the supply from 0 in 10 us or 1 ms with the reference at 0.6 V and
+500 pF through 100 Ohm on the net. From the 10 us ramp the bias loop settles after the net
+does, and the net overshoots by about 80 mV while the bias lines are still filtered up to
+their final level:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - figure, 10 us ramp
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - net within 1 mV of the reference (row startup, <= 50 us)
+     - 14.1 us
+     - 22.2 us
+     - 24.8 us
+     - 9.5 us
+     - 11.5 us
+   * - peak of the net
+     - 0.683 V
+     - 0.679 V
+     - 0.686 V
+     - 0.680 V
+     - 0.680 V
+   * - bias branch current within 1 % of its final value
+     - 34.5 us
+     - 46.2 us
+     - 41.7 us
+     - 27.4 us
+     - 23.7 us
+
+Times run from the moment the supply is full. On a 1 ms ramp the buffer regulates before the
+supply is full at every corner, so both times are 0 and the net peaks at 0.600 to 0.604 V.
+The start-up branch then carries at most 3.6e-5 % of the bias branch current (ff_hot, row
+startup_off). All figures are from ``signoff run signoff/kutvane.toml`` (bench startup,
+extracted core with the schematic bias, which prints the peak and the bias time beside the
+rows' figures).
 
 Wire from out to the load
 -------------------------
@@ -753,7 +832,13 @@ Open items
 
 The project's pending list, which CI prints, holds the second drive setting for loads up
 to 2 nF, which is not built, and the four locked rows of that setting (phase_margin_high_drive,
-gain_margin_high_drive, function_high_drive, supply_current_high_drive).
+gain_margin_high_drive, function_high_drive, supply_current_high_drive). It also holds the
+drawn bias generator and the whole drawn macro with its LEF, which are not built either, so
+every row here runs with the bias as a schematic with estimated wire loads.
+
+A ripple on the buffer's vss against the ground of the reference and the load is rejected
+only by the loop gain (see "Supply rejection"). No row holds it, and the condition of use
+given there is what the buffer relies on.
 
 Note also that the step row stability_step shows only an unstable loop, not a shrinking
 margin (see "Wire from out to the load"). Nothing fails under it, so it is not on the

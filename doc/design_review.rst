@@ -295,7 +295,8 @@ the design of this table, with the extracted core and the schematic bias.
        stays at 5 kOhm and 5 pF, the best balance of outer and inner margins found over
        R1 of 3.4 to 7 kOhm and C1 of 3.8 to 6.2 pF ("Design failures", section "Supply
        rejection lost through the current-buffer node").
-     - phase_margin in the base setting (extracted, see the README). The high-drive rows
+     - phase_margin in the base setting, 64.98 degrees at ff_hot into 500 pF on the
+       extracted core (62.54 degrees with 50 pF on the PMOS cascode). The high-drive rows
        phase_margin_high_drive and supply_current_high_drive are pending until that
        setting is built.
    * - W2
@@ -310,4 +311,7 @@ the design of this table, with the extracted core and the schematic bias.
        current-carrying return between them. A ground-sense pin for the stage-1 mirror and
        the vbn and vbnc filters is a later option.
      - The psrr bench's vss figures (vss_psrr_min_db, vss_psrr_100k_db), printed at every
-       corner and given in the datasheet's section "Supply rejection". No row holds them.
+       corner and given in the datasheet's section "Supply rejection": 17.2 to 22.8 dB at
+       100 kHz and 0.63 to 0.79 dB at the least on the extracted core. No row holds them.
+       The vdd rejection that the change buys is held by the project row psrr_min (55.07 dB
+       at its worst, ss_hot).

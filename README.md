@@ -42,11 +42,49 @@ prints.
 | kutvane_stage3 | spice/kutvane_stage3.spice | vdd vss v1 v2 out |
 
 Use: tie sense to out at the load, so the drop along the shared net is inside the loop,
-through no more than 100 Ohm of wire from the out pin to that point. With 150 Ohm the phase
-margin into 500 pF falls to 57.5 degrees at ff_hot, under the 60 degrees that we keep as
-margin (`signoff sim signoff/kutvane.toml ac --at rwire=100,150`, extracted core; "Design failures", section "Phase margin lost to the
-wire from the pin to the sensed load"). cmo, the output-side plate of Cm, is tied to out
-inside kutvane; it is a core port only so the ac bench can break the inner loop.
+through no more than 100 Ohm of wire from the out pin to that point. Every ac figure holds to
+200 Ohm, where the phase margin into 500 pF is 55.13 degrees at ff_hot, so the limit leaves
+100 Ohm for the wire's spread and the vias at the load (`signoff sim
+signoff/kutvane_core.toml ac --corner ff_hot,ff_cold --at rwire=150,175,180,200`, extracted
+core; the datasheet, section "Wire from out to the load"). The buffer's vss, the ground of
+the reference and the return of the net's decoupling must be one ground, with no
+current-carrying return between them. Cm returns into a node that follows vss, so a ripple
+between the buffer's vss and that ground reaches the net as a vdd ripple did before the
+current buffer moved (section "Supply rejection" below). cmo, the output-side plate of Cm, is
+tied to out inside kutvane; it is a core port only so the ac bench can break the inner loop.
+
+## Supply rejection
+
+The clients are ADCs on a processor's core rail, whose ripple is largest between 10 kHz and
+a few MHz. The current buffer of the compensation is therefore the output-side NMOS cascode
+XM5A, and Cm returns into its source (cbuf), which sits at vbnc less a Vgs and follows vss.
+A ripple on vdd drives no current through Cm, and the least rejection from 10 Hz to 100 MHz
+is 55.07 dB (ss_hot, at 178 kHz) against the project's 40 dB row. On the source of the
+PMOS cascode, where Cm returned before, the node followed vdd, every ripple drove
+j w Cm dVdd into v1, and the rejection equalled the loop gain: 18.6 dB at 100 kHz and about
+1 dB near the UGF ("Design failures", section "Supply rejection lost through the
+current-buffer node"). The loop's polarity is the same either way, because a current pushed
+into the source of XM5A takes as much less from v1 as one pushed into the PMOS cascode's
+source gave to it.
+
+The move puts that path on vss. A ripple on the buffer's vss alone, with vdd, the reference
+and the load on a quiet ground, is rejected by 17.2 to 22.8 dB at 100 kHz and by 0.63 to
+0.79 dB at its least near 1.1 to 1.8 MHz. No row holds it, and the buffer relies on the
+condition of use above.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vdd, 100 kHz | 58.0 dB | 56.6 dB | 55.1 dB | 61.1 dB | 57.8 dB |
+| vdd, least (row psrr_min) | 57.8 dB | 56.5 dB | 55.1 dB | 60.8 dB | 57.4 dB |
+| vss, 100 kHz | 20.0 dB | 17.2 dB | 17.4 dB | 22.8 dB | 22.3 dB |
+| vss, least | 0.71 dB | 0.63 dB | 0.64 dB | 0.79 dB | 0.70 dB |
+
+Figures from `signoff run signoff/kutvane.toml` (bench psrr, extracted core with the
+schematic bias, unity gain into 500 pF through 100 Ohm). The plot, vdd solid and vss dashed
+at the five corners, is from `signoff sim signoff/kutvane.toml psrr --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` (`make plots`); ss_hot is the worst corner for vdd.
+
+![supply rejection](doc/psrr.png)
 
 ## Stage 1 at every crossing
 
@@ -98,49 +136,56 @@ with the published design.
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
 | dc_gain | >= 80 dB | 83.03 dB (88.43 at tt) | ss_hot, 100 pF | extracted core | met |
-| ugf_slow | >= 300 kHz | 813.8 kHz | ss_cold, 500 pF | extracted core | met |
-| phase_margin | >= 55 deg | 62.54 deg | ff_hot, 500 pF | extracted core | met |
-| gain_margin | >= 10 dB | 28.19 dB | ff_hot, 100 pF | extracted core | met |
-| stability_step | <= 1 % | 3.5e-05 % | ss_hot, 100 pF | extracted core | met |
-| noise_100k | <= 40 nV/rtHz | 33.72 nV/rtHz (26.60 at tt) | ss_hot | extracted core | met |
-| offset_sigma | <= 4 mV | 1.23 mV | tt, 30 samples | extracted core | met |
-| settling | <= 6 us (stretch 4 us) | 1.07 us | ss_cold | extracted core | met |
+| ugf_slow | >= 300 kHz | 686.7 kHz | ss_cold, 500 pF | extracted core | met |
+| phase_margin | >= 55 deg | 64.98 deg | ff_hot, 500 pF | extracted core | met |
+| gain_margin | >= 10 dB | 39.05 dB | ff_cold, 100 pF | extracted core | met |
+| stability_step | <= 1 % | 1.3e-05 % | ss_cold, 500 pF | extracted core | met |
+| noise_100k | <= 40 nV/rtHz | 33.46 nV/rtHz (26.31 at tt) | ss_hot | extracted core | met |
+| offset_sigma | <= 4 mV | 1.21 mV | tt, 30 samples | extracted core | met |
+| settling | <= 6 us (stretch 4 us) | 1.21 us | ss_cold | extracted core | met |
 | function_tt | <= 1 mV | 0.0829 mV | tt, ref 0.63 V | extracted core | met |
 | function | <= 1 mV | 0.288 mV | ss_hot, ref 0.63 V | extracted core | met |
-| startup | <= 50 us | 21.17 us | ss_cold, 10 us ramp | extracted core | met |
+| startup | <= 50 us | 24.81 us | ss_hot, 10 us ramp | extracted core | met |
 | startup_off | <= 1 % | 3.6e-05 % | ff_hot, 10 us ramp | extracted core | met |
 | supply_current | <= 400 uA | 242.7 uA | tt | extracted core | met |
-| model_ugf | <= 15 % | 2.19 % | ss_cold | model against extracted core | met |
-| output_noise_model (stretch) | <= 50 uVrms | 32.24 uVrms | ss_hot | model | met |
-| phase_margin_high_drive | >= 55 deg | not built | | | pending |
-| gain_margin_high_drive | >= 10 dB | not built | | | pending |
-| function_high_drive | <= 1 mV | not built | | | pending |
-| supply_current_high_drive | <= 400 uA | not built | | | pending |
-| own_lu_b | <= 20 um | 7.76 um | drawn layout | drawn core, own script | met |
-| own_wide_space | >= 0 um | 0.110 um | drawn layout, Metal3 | drawn core, own script | met |
-| inner_phase_margin (project) | >= 55 deg | 65.01 deg | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| inner_gain_margin (project) | >= 10 dB | 21.41 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_phase_margin (project) | >= 55 deg | 80.94 deg | ff_hot, 500 pF, 1 Ohm | extracted core | met |
-| short_wire_gain_margin (project) | >= 10 dB | 19.61 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_step (project) | <= 1 % | 3.5e-05 % | ss_hot, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_settling (project) | <= 6 us | 1.33 us | ss_cold, 1 Ohm | extracted core | met |
+| model_ugf | <= 15 % | 0.81 % | ss_hot | model against extracted core | met |
+| output_noise_model (stretch) | <= 50 uVrms | 30.58 uVrms | ss_hot | model | met |
+| phase_margin_high_drive | >= 55 deg | not built |  |  | pending |
+| gain_margin_high_drive | >= 10 dB | not built |  |  | pending |
+| function_high_drive | <= 1 mV | not built |  |  | pending |
+| supply_current_high_drive | <= 400 uA | not built |  |  | pending |
+| own_lu_b | <= 20 um | 7.77 um | drawn layout | drawn core, own script | met |
+| own_wide_space | >= 0 um | 0.070 um | drawn layout, Metal3 | drawn core, own script | met |
+| psrr_min (project) | >= 40 dB | 55.07 dB (57.83 at tt) | ss_hot, at 178 kHz | extracted core | met |
+| inner_phase_margin (project) | >= 55 deg | 68.27 deg | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| inner_gain_margin (project) | >= 10 dB | 24.06 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_phase_margin (project) | >= 55 deg | 81.05 deg | ff_hot, 500 pF, 1 Ohm | extracted core | met |
+| short_wire_gain_margin (project) | >= 10 dB | 31.29 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_step (project) | <= 1 % | 1.3e-05 % | ss_cold, 500 pF, 1 Ohm | extracted core | met |
+| short_wire_settling (project) | <= 6 us | 1.56 us | ss_cold, 1 Ohm | extracted core | met |
 | supply_current_corners (project) | <= 400 uA | 381.4 uA | ff_hot | extracted core | met |
 | v1_window (project) | 0.4 to 0.6 V | 0.442 to 0.554 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted core | met |
 | saturation (project) | >= 50 mV | 54.83 mV | ss_hot, ref 0.55 V | extracted core | met |
 | saturation_supply (project) | >= 50 mV | 54.83 mV | ss_hot, 1.08 V, ref 0.55 V | extracted core | met |
 | saturation_crossings (project) | >= 50 mV | 52.12 mV | ss, bcs, 1.08 V, 105 C, ref 0.55 V (of forty crossings) | extracted core | met |
 | dc_gain_crossings (project) | >= 80 dB | 81.55 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted core | met |
-| op_error (project) | <= 1 mV | 0.293 mV | ss_hot, ref 0.65 V | extracted core | met |
-| kick_error (project) | <= 36 uV | 7.37 uV | ss_hot | model | met |
-| kick_match (project) | <= 50 % | 6.12 % | ss_hot | model against extracted core | met |
+| op_error (project) | <= 1 mV | 0.292 mV | ss_hot, ref 0.65 V | extracted core | met |
+| kick_error (project) | <= 36 uV | 4.21 uV | ss_cold | model | met |
+| kick_match (project) | <= 50 % | 2.84 % | ss_cold | model against extracted core | met |
 | note_stable (project) | 0 poles | 0 | every corner | design note | met |
-| note_buffer_ratio (project) | >= 2 | 2.59 | ff_cold | extracted core's operating point | met |
-| note_ugf (project) | 0.9 to 1.1 | 1.013 | ss_hot | design note against extracted core | met |
-| note_phase_margin (project) | -5 to 5 deg | 1.46 deg | ss_hot | design note against extracted core | met |
+| note_buffer_ratio (project) | >= 2 | 2.65 | ff_cold | extracted core's operating point | met |
+| note_ugf (project) | 0.9 to 1.1 | 0.9915 | ss_cold | design note against extracted core | met |
+| note_phase_margin (project) | -5 to 5 deg | 0.05 deg | ff_cold | design note against extracted core | met |
 
-The 300-sample offset run, `make offset300` (outside CI, about 8 minutes on 8 cores), gave a
-sigma of 1.07 mV at tt on the extracted core with the schematic bias, on the design before
-the crossings work (commit 065dcf6); it was not rerun on the present design.
+The 300-sample offset run, `make offset300` (outside CI, about 20 minutes on 8 cores beside
+other runs), gives a sigma of 1.15 mV at tt on the extracted core with the schematic bias.
+
+Supply rejection, DC and the crossings were checked against the design before the current
+buffer moved: the crossing rows read 52.12 mV and 81.55 dB as before, the idle current
+242.7 uA at tt and 381.4 uA at ff_hot as before, and the 30-sample offset sigma 1.21 mV
+against 1.23 mV. The inner loop of the base setting, broken at the Cm plate, reads 68.27
+degrees and 24.06 dB at its worst (ff_cold, 100 pF, 1 Ohm) against 65.01 degrees and
+21.41 dB before.
 
 ## Layout
 
@@ -149,12 +194,15 @@ the crossings work (commit 065dcf6); it was not rerun on the present design.
 `layout/kutvane_core.py` places the kit's PCells and draws every wire. The input pair is
 ABBA over BAAB with dummies at the row ends, the fold sources, cascodes and mirror devices
 are interdigitated with end dummies, and the eight Cm plates sit in two rows of four with
-their bottom plates on one Metal5 sheet (cmo). `make gds` writes
+their bottom plates on one Metal5 sheet (cmo). Their top plates are joined on TopMetal2 and
+come down onto the Metal4 trunk of cbuf, the net of XM5A's source that the device list gives
+for them. `make gds` writes
 build/gds/kutvane_core.gds, and `make layout-png` draws the picture above from it.
 
 `signoff run signoff/kutvane_core.toml` (kind analog) judges the drawn core: zero DRC
 errors in the kit's KLayout deck, LVS matched, capacitance extraction, and phase_margin on
-the extracted core with the schematic bias, worst 62.54 degrees at ff_hot into 500 pF (the same ac deck and extracted core as the phase_margin row of signoff/kutvane.toml).
+the extracted core with the schematic bias, worst 64.98 degrees at ff_hot into 500 pF (the
+same ac deck and extracted core as the phase_margin row of signoff/kutvane.toml).
 Its verdict is SIGNOFF PASS.
 
 The kit's deck checks LU.b and the wide-metal spacing more weakly than the specification
@@ -162,9 +210,11 @@ states them: it flags an N+ area only where the whole polygon misses the sized t
 passed a 0.21 um notch inside one Metal1 polygon. layout/rules.py therefore measures both
 rules on the drawn GDS as stated, and the rules bench (benches/rules.py, which builds the GDS
 itself) prints the figures for rows own_lu_b and own_wide_space. On the drawn core the
-farthest N+ lies 7.76 um from a tie, midway between two tap rails of an NMOS band, and the
-smallest space beside a wide line is 0.350 um of Metal3 against 0.24 um. The core's area
-(kutvane_core.area_um2) is 75,664 um2; the eight Miller plates hold 4,160 um2 of MIM each.
+farthest N+ lies 7.77 um from a tie, midway between two tap rails of an NMOS band, and the
+smallest space beside a wide line is 0.310 um of Metal3 against 0.24 um. The core's area
+(kutvane_core.area_um2) is 86,221 um2, and the eight Miller plates hold 5,000 um2 of MIM
+each. These figures are from `signoff run signoff/kutvane.toml` and `signoff run
+signoff/kutvane_core.toml` on the present layout.
 
 ## Planted faults
 
@@ -173,13 +223,16 @@ smallest space beside a wide line is 0.350 um of Metal3 against 0.24 um. The cor
 | vbnc replica drawn at the cascode length (0.5 um instead of 0.18 um), so the mirror devices lose about 0.1 V of Vds | tests/faults/replica_length.patch | row saturation, signoff/kutvane.toml |
 | push device XM13 drawn as one M12 unit where four belong, in schematic and layout | tests/faults/single_push_unit.patch | row kick_error (the model's figure), signoff/kutvane.toml |
 | Miller capacitor turned over: bottom plates on cbuf, top plates on cmo | tests/faults/miller_turned_over.patch | LVS, signoff/kutvane_core.toml |
+| Cm returned into the source of the PMOS cascode XM4A (fold_a) instead of the NMOS cascode XM5A, in schematic and layout | tests/faults/miller_on_pmos_cascode.patch | row psrr_min, signoff/kutvane.toml |
 | the ptap1 under the upper rail of the two upper NMOS bands left out, so part of the top band's N+ lies 29.6 um from a tie | tests/faults/missing_substrate_tie.patch | row own_lu_b, signoff/kutvane.toml; the kit's deck passes this layout (`signoff run signoff/kutvane_core.toml --only drc` on a patched copy) |
 
-With one push unit the kick error at ss_hot rose from 7.07 to 65.5 uV, over the 36 uV limit,
-and three of the five corners failed (the faults check of `signoff run
-signoff/kutvane.toml` on the design of commit 065dcf6). On the present design the same check
-catches all three faults of that configuration (clean-clone CI run); their figures were not
-copied out.
+On the present design the faults check of `signoff run signoff/kutvane.toml` reads
+-58.4 mV of saturation margin at ss_hot with the long replica, 100.9 uV of kick error at
+ff_hot with one push unit (two of the five corners over 36 uV), 29.61 um of tie reach with
+the tie left out, and 0.79 dB of least supply rejection at ss_cold with Cm on the PMOS
+cascode (every corner under 1.04 dB). The turned-over capacitor fails LVS in `signoff run
+signoff/kutvane_core.toml`, and a patched copy with Cm on the PMOS cascode passes DRC and
+LVS, so only the psrr row sees that slip.
 
 ## Verilog-A model
 
@@ -217,8 +270,10 @@ damped pole at v1").
 
 ## Commands
 
-- `make sim`: the whole buffer at typical, the follower bench at tt, printing the output
-  error against the reference.
+- `make sim`: the whole buffer at typical, the offset bench at tt, printing out less ref at
+  0.6 V. `signoff sim` refuses the follower, supply and ac benches of signoff/kutvane.toml
+  while the rows of the unbuilt second drive setting set {cload} and {high_drive} on them;
+  the ac bench runs alone from signoff/kutvane_core.toml.
 - `make gds`: the core's GDS from layout/kutvane_core.py; `make layout-png` draws it.
 - `make osdi`: the Verilog-A model compiled by OpenVAF.
 - `make note`: the design note at the five corners, and its tables in doc/design_note.rst.
@@ -246,8 +301,10 @@ unbuilt second drive setting open) and signoff/kutvane_core.toml in about 25 s (
 - layout/: the layout script of the core, the script that draws its picture, and rules.py,
   which measures LU.b and the wide-metal spacing on a GDS.
 - design/: the design note and its nodal model.
-- signoff/: both configurations, the locked limits (equal copies) and the pending list.
-- tests/: tests of the fit, the note, the nodal model, the measurements, the crossings
+- signoff/: both configurations, the locked limits (equal copies, two of them for the drawn
+  bias and macro, which no configuration includes yet) and the pending list.
+- tests/: tests of the fit, the note, the nodal model, the measurements (supply rejection
+  and start-up among them), the crossings
   header swap and the rule script; tests/cases holds the inputs they read and tests/faults
   the planted faults. One case is a listed miss (an expected failure that does not fail
   CI): as first stated, a 60 um N+ strip with a tie at each end was to read under 20 um, but
