@@ -284,11 +284,12 @@ damped pole at v1").
   signoff/kutvane.toml and signoff/kutvane_core.toml.
 
 `.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
-on 8 cores it took 9 min 27 s: the tests, the nodal model, the GDS and the compiled model in
-about 30 s, signoff/kutvane.toml in about 9 min (spec 387 s, of which the crossings bench
-about 2.5 min; the three planted faults 147 s; verdict SIGNOFF OPEN, with only the rows of the
-unbuilt second drive setting open) and signoff/kutvane_core.toml in about 25 s (DRC 7 s, LVS
-2 s, extraction 2 s, spec 9 s, the planted fault 3 s; SIGNOFF PASS).
+and the shared lock beside it, on 8 cores, it took 11 min 39 s: the tests, the nodal model,
+the GDS and the compiled model in about 40 s, signoff/kutvane.toml in about 10.5 min (spec
+468 s, of which the crossings bench about 2.5 min; the four planted faults 185 s; verdict
+SIGNOFF OPEN, with only the rows of the unbuilt second drive setting open) and
+signoff/kutvane_core.toml in about 35 s (DRC 10 s, LVS 3 s, extraction 3 s, spec 12 s, the
+planted fault 4 s; SIGNOFF PASS). CI is held under 15 minutes on 8 cores.
 
 ## Layout of the repository
 
