@@ -11,7 +11,7 @@ from matplotlib.ticker import LogLocator, StrMethodFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import STEP_EDGES, MeasureError, column, read_table  # noqa: E402
+from measure import STEP_EDGES, MeasureError, column, read_rejection, read_table  # noqa: E402
 import model  # noqa: E402
 
 SIZE = (8, 5)  # inches at 100 dpi: 800 x 500 px
@@ -122,10 +122,7 @@ def plot_psrr(folder, out, run):
     for name, path in cases(folder, "psrr", "psrr.dat"):
         colour = None
         for table_name, ripple, pin, style in PSRR_RUNS:
-            table_path = path.parent / table_name
-            table = read_table(table_path)
-            freqs = column(table, "frequency", table_path).real
-            rejection = np.abs(column(table, ripple, table_path)) / np.abs(column(table, "v(load)", table_path))
+            freqs, rejection = read_rejection(path.parent / table_name, ripple)
             line, = axes.semilogx(freqs, 20 * np.log10(rejection), linestyle=style, color=colour,
                                   label=f"{name}, {pin}")
             colour = line.get_color()
