@@ -404,3 +404,24 @@ Run
   run while the rows of the unbuilt second drive setting set {high_drive}. The fault's
   figures are from ``signoff sim signoff/kutvane.toml psrr`` on a copy with
   tests/faults/miller_on_pmos_cascode.patch applied and the GDS rebuilt.
+
+Design note missed the drain conductance of the NMOS current buffer
+-------------------------------------------------------------------
+Symptom
+  With the current buffer moved to XM5A and only the note's nets and roles brought along,
+  the note's phase margin into 500 pF with 100 Ohm differed from the .ac by 3.5 degrees at
+  tt and 4.25 degrees at ff_hot, against the 5 degree row note_phase_margin, and its
+  inner-loop gain read about 45 % high.
+Cause
+  The nodal model folded the drain conductance of XM5A (about 54 uA/V at tt) into the
+  conductance from v1 to ground. Once Cm holds cbuf, above about 60 kHz, XM5A no longer has
+  its cascode gain, so that conductance runs from v1 to cbuf and not to ground. The PMOS
+  cascode's source sat on a fold node that Cm did not hold, so the old folding was right
+  there.
+Fix
+  The nodal model carries XM5A's drain conductance as a branch from v1 to cbuf (gdsb), and
+  the conductance to ground at v1 keeps only the PMOS cascode's part. The DC resistance at
+  v1 does not change. The note now agrees with the .ac within 0.05 degrees at every corner.
+Run
+  ``signoff sim signoff/kutvane.toml note`` at the five corners, before and after the branch
+  was added (extracted core with the schematic bias).
