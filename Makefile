@@ -58,29 +58,35 @@ $(OSDI): model/kutvane.va
 	openvaf $< -o $@
 
 # DESIGN NOTE
-# the note at the five corners, and its tables in doc/design_note.rst
+# the note at the five corners, and its tables in doc/design_note.rst; the note rows of both drive
+# settings are in one configuration, so one run holds both
 note: gds
 	signoff sim $(CONFIG) note --out build/signoff/note
 	$(PYTHON) design/note_table.py build/signoff/note --rst doc/design_note.rst
 
 # DATASHEET PLOTS
 # signoff sim empties its --out folder first, so each plot keeps its own run under build/plots.
-# The open loop comes from the core's configuration, which runs the same ac deck on the same extracted
-# core: signoff sim refuses the models configuration's ac bench while the rows of the unbuilt second
-# drive setting set {high_drive}.
+# The open loops come from the core's configuration, which runs the same ac deck on the same extracted
+# core with only the base rows: from the models configuration, --at rwire=100 would also run the
+# high-drive rows through 100 Ohm, which that setting does not allow, and the run would exit non-zero.
 PLOTS := build/plots
 BODE_RUN = signoff sim $(CORE_CONFIG) ac --corner tt,ff_hot --at rwire=100
+BODE_HIGH_RUN = signoff sim $(CORE_CONFIG) ac --corner tt,ff_hot --at high_drive=1 --at cload=2n --at rwire=25
 NOISE_RUN = signoff sim $(CONFIG) noise --corner tt,ss_hot
-STEP_RUN = signoff sim $(CONFIG) ring --corner tt --at rwire=100
+STEP_RUN = signoff sim $(CONFIG) ring --corner tt --at high_drive=0 --at cload=100p,500p --at rwire=100
 PSRR_RUN = signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 KICK_RUN = signoff sim $(CONFIG) model --corner tt,ss_hot
 PLOT_INPUTS := $(CORE_GDS) $(wildcard spice/*.spice) benches/measure.py doc/plots.py
 
-plots: doc/bode.png doc/noise.png doc/step.png doc/psrr.png doc/kick.png doc/output_noise.png
+plots: doc/bode.png doc/bode_high_drive.png doc/noise.png doc/step.png doc/psrr.png doc/kick.png doc/output_noise.png
 
 doc/bode.png: $(PLOT_INPUTS) benches/ac.sp
 	$(BODE_RUN) --out $(PLOTS)/bode
 	$(PYTHON) doc/plots.py bode $(PLOTS)/bode $@ --run "$(BODE_RUN)"
+
+doc/bode_high_drive.png: $(PLOT_INPUTS) benches/ac.sp
+	$(BODE_HIGH_RUN) --out $(PLOTS)/bode_high_drive
+	$(PYTHON) doc/plots.py bode $(PLOTS)/bode_high_drive $@ --run "$(BODE_HIGH_RUN)"
 
 doc/noise.png: $(PLOT_INPUTS) benches/noise.sp
 	$(NOISE_RUN) --out $(PLOTS)/noise

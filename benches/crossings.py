@@ -23,7 +23,6 @@ PASSIVES = ("wcs", "bcs")
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-20, 105)
 REFERENCES = (0.55, 0.65)
-LOAD = "500p"
 
 # Library sections that a point swaps: file name in the header's .lib line, section prefix, and
 # which of the point's corners it takes.
@@ -79,29 +78,32 @@ def ac_body():
                      if not line.lower().startswith((".include", ".end ")) and line.strip().lower() != ".end")
 
 
-def run_op(folder, header, netlist, devices, cells):
-    figures, weakest = op.simulate(folder, header, netlist, devices, cells)
+def run_op(folder, header, netlist, devices, cells, high_drive):
+    figures, weakest = op.simulate(folder, header, netlist, devices, cells, high_drive)
     return figures["sat_min_mv"], weakest, figures["error_mv"]
 
 
-def run_ac(folder, header, netlist, body):
-    deck = ["Kutvane open loop at a crossing", f".include {header}", f".include {netlist}", body, ".end"]
+def run_ac(folder, header, netlist, body, high_drive):
+    # The deck's own .param defaults follow the header, so the setting is stated after the body.
+    load, wire = op.LOADS[high_drive]
+    setting = f".param high_drive={high_drive} cload={load} rwire={wire}"
+    deck = ["Kutvane open loop at a crossing", f".include {header}", f".include {netlist}", body, setting, ".end"]
     (folder / "ac.sp").write_text("\n".join(deck) + "\n")
     measure.ngspice(folder, "ac.sp")
     return measure.bench_ac(folder)["gain_db"]
 
 
-def job(folder, header_text, netlist, devices, cells, body, point, kind):
+def job(folder, header_text, netlist, devices, cells, body, point, kind, high_drive):
     """One simulation at one point: ('op', vref) or ('ac', None)."""
     what, vref = kind
     folder = folder / label(point) / (f"op_{vref:g}" if what == "op" else "ac")
     folder.mkdir(parents=True, exist_ok=True)
-    params = {"vref": vref} if what == "op" else {"cload": LOAD}
+    params = {"vref": vref} if what == "op" else {}
     header = folder / "header.spice"
     header.write_text(swap_header(header_text, *point, params))
     if what == "op":
-        return run_op(folder, header, netlist, devices, cells)
-    return run_ac(folder, header, netlist, body)
+        return run_op(folder, header, netlist, devices, cells, high_drive)
+    return run_ac(folder, header, netlist, body, high_drive)
 
 
 def main():
@@ -113,9 +115,10 @@ def main():
         print(f"crossings.py: {missing} is not set", file=sys.stderr)
         return 1
     try:
+        high_drive = op.drive_setting()
         header_text = header.read_text()
         cells = op.subcircuits(netlist.read_text() + op.TOP.read_text())
-        devices = op.saturated_devices(cells)
+        devices = op.saturated_devices(cells, high_drive=high_drive)
         body = ac_body()
         swap_header(header_text, "tt", "typ", 1.2, 27)
     except (measure.MeasureError, HeaderError, OSError) as error:
@@ -126,7 +129,7 @@ def main():
     jobs = [(point, kind) for point in points() for kind in kinds]
     workers = min(8, os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(job, folder, header_text, netlist, devices, cells, body, point, kind)
+        futures = [pool.submit(job, folder, header_text, netlist, devices, cells, body, point, kind, high_drive)
                    for point, kind in jobs]
     failed = 0
     saturation, gain = [], []
@@ -152,7 +155,9 @@ def main():
     margin, where, vref, device = min(saturation)
     print(f"smallest saturation margin: {margin:.2f} mV on {device} at {where}, vref {vref:g} V", file=sys.stderr)
     lowest, where_gain = min(gain)
-    print(f"lowest DC gain: {lowest:.2f} dB at {where_gain}, {LOAD}F", file=sys.stderr)
+    load, wire = op.LOADS[high_drive]
+    print(f"lowest DC gain: {lowest:.2f} dB at {where_gain}, {load}F through {wire} Ohm, high_drive {high_drive}",
+          file=sys.stderr)
     print(f"sat_min_mv = {margin:.6g}")
     print(f"gain_db = {lowest:.6g}")
     return 0

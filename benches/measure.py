@@ -245,6 +245,32 @@ def bench_startup(folder, band=1e-3, window=5e-6, bias_band=0.01):
     }
 
 
+# DRIVE-SETTING CHANGE
+MODE_EDGES = (10e-6, 30e-6)  # high_drive rises, then falls, as benches/mode.sp drives it
+
+
+def bench_mode(folder, edges=MODE_EDGES, before=1e-6, band=1e-3):
+    """Largest move of the sensed net from its level before each change of high_drive, and the time
+    from the change until the net is back within band (a share) of the reference for good."""
+    table = read_table(Path(folder) / "mode.dat")
+    time = column(table, "time").real
+    load = column(table, "v(load)").real
+    ref = column(table, "v(ref)").real
+    drive = column(table, "v(drive)").real
+    swing = drive.max() - drive.min()
+    deviation, back = 0.0, 0.0
+    for index, edge in enumerate(edges):
+        stop = edges[index + 1] if index + 1 < len(edges) else time[-1]
+        moved = mean_between(time, drive, edge + 0.5 * (stop - edge), stop) - mean_between(time, drive, edge - before, edge)
+        if swing <= 0 or abs(moved) < 0.5 * swing or (moved > 0) != (index % 2 == 0):
+            raise MeasureError(f"high_drive does not {'rise' if index % 2 == 0 else 'fall'} at {edge:g} s")
+        level = mean_between(time, load, edge - before, edge)
+        inside = (time >= edge) & ((time < stop) | (stop == time[-1]))
+        deviation = max(deviation, float(np.abs(load[inside] - level).max()))
+        back = max(back, ready_time(time[inside], load[inside] - ref[inside], edge, band * ref[inside].mean()))
+    return {"deviation_mv": deviation * 1e3, "back_us": back * 1e6}
+
+
 # SUPPLY REJECTION
 PSRR_SPAN = (10.0, 100e6)
 PSRR_FREQUENCIES = {"psrr_1k_db": 1e3, "psrr_100k_db": 100e3, "psrr_1m_db": 1e6}
@@ -334,7 +360,7 @@ def op_figures(folder, window=5e-6):
 BENCHES = {
     "ac": bench_ac, "noise": bench_noise, "ring": bench_ring, "settle": bench_settle,
     "follower": bench_follower, "offset": bench_offset, "supply": bench_supply, "startup": bench_startup,
-    "psrr": bench_psrr,
+    "psrr": bench_psrr, "mode": bench_mode,
 }
 
 

@@ -2,6 +2,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,9 +18,14 @@ OSDI = ROOT / "build" / "osdi" / "kutvane.osdi"
 
 VREF = 0.6
 RSOURCE = 1e3
-RWIRE = 100
-CLOAD = 500e-12
+RDRIVE = 1e3
 NOISE_BAND = (100, 1e6)
+
+# DRIVE SETTINGS
+# Largest load and longest wire of each setting (high_drive 0 and 1): a run's load and wire unless
+# its row names them.
+SETTINGS = {0: (500e-12, 100.0), 1: (2e-9, 25.0)}
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # CLIENT KICKS
 # A 12-bit telemetry ADC sampling the shared net draws about 1 pC per conversion at 1 MS/s. Each
@@ -51,6 +57,40 @@ class BenchError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Drive:
+    high_drive: int
+    cload: float
+    rwire: float
+
+    def label(self):
+        load = f"{self.cload * 1e12:g} pF" if self.cload < 1e-9 else f"{self.cload * 1e9:g} nF"
+        return f"{load} through {self.rwire:g} Ohm" + ", high drive" * self.high_drive
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*",
+                         str(text).lower())
+    if not match:
+        raise BenchError(f"unparsed value {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def drive_setting(environ):
+    """The drive setting, load and wire of a run from signoff's settings, the base setting if unset."""
+    high_drive = spice_number(environ.get("SIGNOFF_HIGH_DRIVE", "0"))
+    if high_drive not in (0.0, 1.0):
+        raise BenchError(f"high_drive = {environ['SIGNOFF_HIGH_DRIVE']}: the pin takes 0 or 1")
+    cload, rwire = SETTINGS[int(high_drive)]
+    if "SIGNOFF_CLOAD" in environ:
+        cload = spice_number(environ["SIGNOFF_CLOAD"])
+    if "SIGNOFF_RWIRE" in environ:
+        rwire = spice_number(environ["SIGNOFF_RWIRE"])
+    if not cload > 0 or not rwire > 0:
+        raise BenchError(f"load {cload:g} F and wire {rwire:g} Ohm: both must be above zero")
+    return Drive(int(high_drive), cload, rwire)
+
+
 # DECKS
 
 def kick_source(name, node, times):
@@ -80,10 +120,17 @@ def model_header(card):
     return [f".model kmodel kutvane {card}"]
 
 
-def buffer_line(kind):
-    if kind == "transistor":
-        return "xdut vdd 0 ref load out kutvane"
-    return "Ndut vdd 0 ref load out kmodel"
+def buffer_lines(kind, drive, vdd, sense="load"):
+    """The buffer between ref, sense and out; the transistors' high_drive pin is driven through RDRIVE."""
+    if kind != "transistor":
+        return [f"Ndut vdd 0 ref {sense} out kmodel"]
+    return [f"xdut vdd 0 ref {sense} out drive kutvane",
+            f"Vdrive drive_src 0 {drive.high_drive * vdd:g}",
+            f"Rdrive drive_src drive {RDRIVE:g}"]
+
+
+def load_lines(drive):
+    return [f"Rwire out load {drive.rwire:g}", f"Cload load 0 {drive.cload:g}"]
 
 
 def control(kind, body):
@@ -94,14 +141,13 @@ def control(kind, body):
     return lines
 
 
-def open_loop_deck(kind, head, vdd):
-    lines = [f"Kutvane open loop at 500 pF, {kind}"] + head + [
+def open_loop_deck(kind, head, vdd, drive):
+    lines = [f"Kutvane open loop into {drive.label()}, {kind}"] + head + [
         f"Vdd vdd 0 {vdd}",
         f"Vref src 0 dc {VREF} ac 1",
         f"Rsrc src ref {RSOURCE:g}",
-        buffer_line(kind).replace("ref load out", "ref sense out"),
-        f"Rwire out load {RWIRE}",
-        f"Cload load 0 {CLOAD:g}",
+        *buffer_lines(kind, drive, vdd, sense="sense"),
+        *load_lines(drive),
         "* outer loop closed at DC only",
         "Rdc load sense 1meg",
         "Cdc sense 0 1k",
@@ -110,14 +156,13 @@ def open_loop_deck(kind, head, vdd):
     return lines + control(kind, ["op", "ac dec 40 0.01 100meg", "wrdata open.dat v(load) v(ref)"])
 
 
-def closed_loop_deck(kind, head, vdd, noise_stop):
-    lines = [f"Kutvane closed loop at 500 pF: output impedance and noise, {kind}"] + head + [
+def closed_loop_deck(kind, head, vdd, drive, noise_stop):
+    lines = [f"Kutvane closed loop into {drive.label()}: output impedance and noise, {kind}"] + head + [
         f"Vdd vdd 0 {vdd}",
         f"Vref src 0 dc {VREF} ac 0",
         f"Rsrc src ref {RSOURCE:g}",
-        buffer_line(kind),
-        f"Rwire out load {RWIRE}",
-        f"Cload load 0 {CLOAD:g}",
+        *buffer_lines(kind, drive, vdd),
+        *load_lines(drive),
         "Iprobe 0 load dc 0 ac 1",
         ".option method=gear",
         ".nodeset v(load)=0.6 v(out)=0.6",
@@ -130,18 +175,17 @@ def closed_loop_deck(kind, head, vdd, noise_stop):
     return lines + control(kind, body)
 
 
-def transient_deck(kind, head, vdd):
-    lines = [f"Kutvane steps and one client kick, {kind}"] + head + [
+def transient_deck(kind, head, vdd, drive):
+    lines = [f"Kutvane steps and one client kick into {drive.label()}, {kind}"] + head + [
         f"Vdd vdd 0 {vdd}",
         step_source(),
         f"Rsrc src ref {RSOURCE:g}",
-        buffer_line(kind),
-        f"Rwire out load {RWIRE}",
-        f"Cload load 0 {CLOAD:g}",
+        *buffer_lines(kind, drive, vdd),
+        *load_lines(drive),
         kick_source("Ikick", "load", [KICK_AT]),
         ".option method=gear reltol=1e-5",
     ]
-    body = ["save v(load) v(ref) i(vdd)", f"tran 2n {TRAN_END:g}", "wrdata tran.dat v(load) v(ref) i(vdd)"]
+    body = ["save v(load) v(ref) i(vdd)", f"tran 10n {TRAN_END:g}", "wrdata tran.dat v(load) v(ref) i(vdd)"]
     return lines + control(kind, body)
 
 
@@ -151,15 +195,14 @@ def kick_times():
     return slots[rng.random(TRAIN_KICKS) >= PAUSE_SHARE]
 
 
-def train_deck(head, vdd, times):
+def train_deck(head, vdd, drive, times):
     end = TRAIN_START + KICK_PERIOD * TRAIN_KICKS
-    lines = ["Kutvane model: 1 ms of client kicks into the shared net"] + head + [
+    lines = [f"Kutvane model: 1 ms of client kicks into the shared net, {drive.label()}"] + head + [
         f"Vdd vdd 0 {vdd}",
         f"Vref src 0 dc {VREF}",
         f"Rsrc src ref {RSOURCE:g}",
-        buffer_line("model"),
-        f"Rwire out load {RWIRE}",
-        f"Cload load 0 {CLOAD:g}",
+        *buffer_lines("model", drive, vdd),
+        *load_lines(drive),
         kick_source("Ikick", "load", times),
         ".option method=gear reltol=1e-5",
     ]
@@ -253,14 +296,14 @@ def card(params):
     return " ".join(f"{key}={value:.6g}" for key, value in params.items())
 
 
-def fit_model(folder, temperature, transient):
+def fit_model(folder, temperature, transient, drive):
     freq, loop = response(folder / "transistor_open")
     zfreq, zclosed = table(folder / "transistor_closed", "zout.dat", "frequency", "v(load)")
     zfreq = zfreq.real
     ugf = fit.unity_gain_frequency(freq, loop)
     loop_at_z = np.interp(zfreq, freq, loop.real) + 1j * np.interp(zfreq, freq, loop.imag)
-    ro = fit.output_resistance(zfreq, zclosed, loop_at_z, RWIRE, CLOAD, (ugf / 10, 2 * ugf))
-    internal = loop / fit.output_network(freq, ro + RWIRE, CLOAD)
+    ro = fit.output_resistance(zfreq, zclosed, loop_at_z, drive.rwire, drive.cload, (ugf / 10, 2 * ugf))
+    internal = loop / fit.output_network(freq, ro + drive.rwire, drive.cload)
     params = fit.fit_pole_zero(freq, internal, fmax=20 * ugf)
     rms = params.pop("rms_log_error")
 
@@ -291,34 +334,37 @@ def main():
         print(f"model.py: {OSDI} is missing; run make osdi", file=sys.stderr)
         return 1
     try:
+        drive = drive_setting(os.environ)
+
         # TRANSISTOR RUNS
         head = transistor_header(header, netlist)
-        run_all([(folder / "transistor_open", "open", open_loop_deck("transistor", head, vdd)),
-                 (folder / "transistor_closed", "closed", closed_loop_deck("transistor", head, vdd, 10e6)),
-                 (folder / "transistor_tran", "tran", transient_deck("transistor", head, vdd))])
+        run_all([(folder / "transistor_open", "open", open_loop_deck("transistor", head, vdd, drive)),
+                 (folder / "transistor_closed", "closed", closed_loop_deck("transistor", head, vdd, drive, 10e6)),
+                 (folder / "transistor_tran", "tran", transient_deck("transistor", head, vdd, drive))])
 
         # FIT
         transient = steps(folder / "transistor_tran")
         time, load = transient[:2]
-        params, ugf, rms = fit_model(folder, temperature, transient)
+        params, ugf, rms = fit_model(folder, temperature, transient, drive)
         target = (params["sr_rise"], params["sr_fall"])
 
         # Slew of the model's output settles a little under its internal limit because of the
         # output pole, so the limits are scaled once by what a first step run shows.
-        run(folder / "model_slew", "tran", transient_deck("model", model_header(card(params)), vdd))
+        run(folder / "model_slew", "tran", transient_deck("model", model_header(card(params)), vdd, drive))
         mtime, mload, _, _ = steps(folder / "model_slew")
         seen = fit.slew_rates(mtime, mload, RISE_WINDOW, FALL_WINDOW)
         params["sr_rise"] *= target[0] / seen[0]
         params["sr_fall"] *= target[1] / seen[1]
-        (folder / "kutvane.model").write_text(f".model kutvane_fit kutvane {card(params)}\n")
+        (folder / "kutvane.model").write_text(f"* fitted into {drive.label()}\n"
+                                              f".model kutvane_fit kutvane {card(params)}\n")
 
         # MODEL RUNS
         head = model_header(card(params))
         times = kick_times()
-        logs = run_all([(folder / "model_open", "open", open_loop_deck("model", head, vdd)),
-                        (folder / "model_closed", "closed", closed_loop_deck("model", head, vdd, NOISE_BAND[1])),
-                        (folder / "model_tran", "tran", transient_deck("model", head, vdd)),
-                        (folder / "model_train", "train", train_deck(head, vdd, times))])
+        logs = run_all([(folder / "model_open", "open", open_loop_deck("model", head, vdd, drive)),
+                        (folder / "model_closed", "closed", closed_loop_deck("model", head, vdd, drive, NOISE_BAND[1])),
+                        (folder / "model_tran", "tran", transient_deck("model", head, vdd, drive)),
+                        (folder / "model_train", "train", train_deck(head, vdd, drive, times))])
 
         mfreq, mloop = response(folder / "model_open")
         model_ugf = fit.unity_gain_frequency(mfreq, mloop)
@@ -330,7 +376,7 @@ def main():
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"fitted: {card(params)}", file=sys.stderr)
+    print(f"fitted into {drive.label()}: {card(params)}", file=sys.stderr)
     print(f"open-loop fit: rms error of the complex log {rms:.4g} below {20 * ugf / 1e6:.3g} MHz", file=sys.stderr)
     print(f"kick: dip {dip_t * 1e3:.4g} mV (transistors), {dip_m * 1e3:.4g} mV (model)", file=sys.stderr)
     figures = {

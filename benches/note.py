@@ -18,8 +18,11 @@ sys.path.insert(0, str(ROOT / "design"))
 import note  # noqa: E402
 import smallsignal  # noqa: E402
 
-LOADS = (500e-12, 100e-12)
 SHORT_WIRE = 1.0   # Ohm, sense tied at the pin
+
+# longest wire that each drive setting allows (high_drive 0 and 1)
+WIRES = {0: 100.0, 1: 25.0}
+
 MOS_VALUES = ("gm", "gmb", "gds", "ids", "sdint", "cdd", "cgg", "css", "cgd", "cgsol", "cgdol", "cjs", "cjd")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -44,7 +47,16 @@ ROLES = {
     "m12": ("p", "xstage3_m12", ("xstage3_m12", "vdd")),
     "m13": ("p", "xstage3_m12", ("out", "vdd")),
     "m14": ("n", "v1", ("out", "vss")),
+    "m13x": ("p", "xstage3_m12", ("out", "xstage3_up_rail")),
+    "m14x": ("n", "v1", ("out", "xstage3_down_rail")),
+    "msu": ("p", "xstage3_drive_b", ("xstage3_up_rail", "vdd")),
+    "msd": ("n", "high_drive", ("xstage3_down_rail", "vss")),
+    "mip": ("p", "high_drive", ("xstage3_drive_b", "vdd")),
+    "min": ("n", "high_drive", ("xstage3_drive_b", "vss")),
 }
+
+# The second output pair reaches its rail through a source switch: its role and the switch's.
+SECOND_PAIR = {"m13x": "msu", "m14x": "msd"}
 
 # Nets compared between the end of the transient and the operating point.
 WATCHED = ("v1", "v2", "sense", "cbuf", "xstage1_fold_a", "xstage1_fold", "xstage1_mirror", "xstage1_gate", "xstage3_m12")
@@ -57,9 +69,11 @@ Vdd vdd 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
 Vref src 0 dc {vref} ac 1
 Rsrc src ref 1k
 xbias vdd 0 vbn vbp vbpc vbnc kutvane_bias
-xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc kutvane_core
+xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc drive kutvane_core
+Vdrive drive_src 0 dc {drive} pwl(0 0 10u {drive})
+Rdrive drive_src drive 1k
 Rwire out load {rwire}
-Cload load 0 500p
+Cload load 0 {cload}
 Rdc load sense 1
 Cdc sense 0 1e-18
 Vprobe cmo out dc 0 ac 0
@@ -158,26 +172,40 @@ def kit_vector(name, cell):
     return f"@n.{name}.nr1[r_ac]" if cell == "rppd" else f"@c.{name}.c1[capacitance]"
 
 
+# DRIVE SETTING
+def drive_setting(environ):
+    """high_drive (0 or 1), the loads of the .ac cases and the wire, from signoff's settings of a row."""
+    high_drive = op.drive_setting(environ)
+    loads = smallsignal.SETTING_LOADS[high_drive]
+    if "SIGNOFF_CLOAD" in environ:
+        loads = (number(environ["SIGNOFF_CLOAD"]),)
+    rwire = number(environ["SIGNOFF_RWIRE"]) if "SIGNOFF_RWIRE" in environ else WIRES[high_drive]
+    if not all(load > 0 for load in loads) or not rwire > 0:
+        raise measure.MeasureError(f"no usable load {loads} or wire {rwire}")
+    return high_drive, loads, rwire
+
+
 # DECK
-def cases(rwire):
-    """Each .ac case by its label: both loads at the run's wire and with sense tied at the pin."""
-    return {f"{load * 1e12:g}p_r{wire:g}": (load, wire) for wire in (rwire, SHORT_WIRE) for load in LOADS}
+def cases(loads, rwire):
+    """Each .ac case by its label: every load at the run's wire and with sense tied at the pin."""
+    return {f"{note.load_label(load)}_r{wire:g}": (load, wire) for wire in (rwire, SHORT_WIRE) for load in loads}
 
 
-def deck(header, netlist, found, vref, rwire):
+def deck(header, netlist, found, vref, rwire, loads, drive):
     watched = [found["spice"].get(net, net) for net in WATCHED]
     probes = " ".join(f"v({net})" for net in watched)
+    circuit = CIRCUIT.format(vref=vref, rwire=rwire, cload=f"{loads[0]:g}", drive=f"{drive:g}")
     lines = ["Kutvane design note: operating point and open loops", f".include {header}",
-             f".include {netlist}", CIRCUIT.format(vref=vref, rwire=rwire), ".control",
+             f".include {netlist}", circuit, ".control",
              f"save {probes} v(load) v(ref) v(cmo) i(vprobe)",
              "set wr_singlescale", "set wr_vecnames",
-             "tran 20n 120u 100u", f"wrdata tran.dat {probes}",
+             "tran 200n 120u 100u", f"wrdata tran.dat {probes}",
              "alter rdc = 1meg", "alter cdc = 1k", "op", f"print {probes} v(load)"]
     for name, polarity, *_ in found["mos"]:
         lines.append("print " + " ".join(vector(name, polarity, value) for value in MOS_VALUES))
     for name, cell, *_ in found["kit"]:
         lines.append(f"print {kit_vector(name, cell)}")
-    for label, (load, wire) in cases(rwire).items():
+    for label, (load, wire) in cases(loads, rwire).items():
         lines += [f"alter cload = {load:g}", f"alter rwire = {wire:g}",
                   "alter vref acmag=1", "alter vprobe acmag=0", "alter iprobe acmag=0",
                   "ac dec 40 0.01 1g", f"wrdata ac_{label}/outer.dat v(load) v(ref)",
@@ -265,10 +293,18 @@ def small_signal(found, roles, values):
     def between(a, b):
         return pair[frozenset((a, b))]
 
+    # The switch in its source degenerates each device of the second pair. Its rail node sits above
+    # 40 GHz, so the pair enters as a gm and gds seen through the switch, near 0 while the switch is off.
+    through = {}
+    for role, switch in SECOND_PAIR.items():
+        device = groups[role]
+        share = gds(switch) / (gds(switch) + device["gm"] + device["gmb"] + device["gds"])
+        through[role] = {"gm": device["gm"] * share, "gds": device["gds"] * share}
+
     cm = between("cbuf", "cmo")
     cs = between("xstage1_mirror", "xstage1_gate")
     cgd10 = groups["m10"]["cgd"] + between("v1", "v2")
-    cgd14 = groups["m14"]["cgd"] + between("v1", "out")
+    cgd14 = groups["m14"]["cgd"] + groups["m14x"]["cgd"] + between("v1", "out")
     fold_a = gds("m3a") + gds("m1a")
     cascode_p = gds("m4a") * fold_a / (gm("m4a") + groups["m4a"]["gmb"] + gds("m4a") + fold_a)
     point = {
@@ -281,13 +317,13 @@ def small_signal(found, roles, values):
         "gm2": gm("m10"),
         "gm11": gm("m11"),
         "gm12": gm("m12"),
-        "gm3": gm("m13"),
-        "gmf": gm("m14"),
+        "gm3": gm("m13") + through["m13x"]["gm"],
+        "gmf": gm("m14") + through["m14x"]["gm"],
         "g1": cascode_p,
         "gdsb": gds("m5a"),
         "g2": gds("m10") + gds("m9") + gm("md") + gds("md"),
         "g12": gds("m12") + gds("m11"),
-        "g3": gds("m13") + gds("m14"),
+        "g3": gds("m13") + gds("m14") + through["m13x"]["gds"] + through["m14x"]["gds"],
         "gfold": (fold_a + gds("m3b") + gds("m1b")) / 2,
         "gbuf": gds("m6a"),
         "ccb": node["cbuf"] - cm,
@@ -310,7 +346,9 @@ def small_signal(found, roles, values):
         "c1r": node["v1r"],
     }
     currents = {role: abs(groups[role]["ids"]) for role in ROLES}
-    return point, currents
+    second = {"gm13x": through["m13x"]["gm"], "gm14x": through["m14x"]["gm"],
+              "gsu": gds("msu"), "gsd": gds("msd"), "gm13": gm("m13"), "gm14": gm("m14")}
+    return point, currents, second
 
 
 def resistance(resistors, a, b):
@@ -367,13 +405,13 @@ def main():
         print(f"note.py: {missing} is not set", file=sys.stderr)
         return 1
     vref = float(os.environ.get("SIGNOFF_VREF", "0.6"))
-    rwire = float(os.environ.get("SIGNOFF_RWIRE", "100"))
     try:
+        high_drive, loads, rwire = drive_setting(os.environ)
         found = flatten(Path(netlist).read_text())
         roles = assign_roles(found["mos"])
-        for label in cases(rwire):
+        for label in cases(loads, rwire):
             (folder / f"ac_{label}").mkdir(exist_ok=True)
-        (folder / "note.sp").write_text(deck(header, netlist, found, vref, rwire))
+        (folder / "note.sp").write_text(deck(header, netlist, found, vref, rwire, loads, high_drive * vdd))
         printed = measure.ngspice(folder, "note.sp")
         watched = {net: found["spice"].get(net, net) for net in WATCHED}
         values = printed_values(printed)
@@ -383,17 +421,18 @@ def main():
         absent = [name for name in wanted if name not in values or not math.isfinite(values[name])]
         if absent:
             raise measure.MeasureError(f"{len(absent)} device values not printed, first {absent[0]}")
-        point, currents = small_signal(found, roles, values)
-        point.update(rwire=rwire, cload=LOADS[0])
+        point, currents, second = small_signal(found, roles, values)
+        point.update(rwire=rwire, cload=loads[0])
         operating = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "vref": vref,
-                     "temp": os.environ.get("SIGNOFF_TEMP"),
+                     "temp": os.environ.get("SIGNOFF_TEMP"), "high_drive": high_drive, "loads": list(loads),
                      "v1": voltages["v1"], "dc_path_drop_mv": (voltages["load"] - voltages["sense"]) * 1e3,
                      "currents_ua": {k: v * 1e6 for k, v in currents.items()},
+                     "second_pair": second,
                      "point": point}
         (folder / "note_op.json").write_text(json.dumps(operating, indent=1) + "\n")
         ac = {label: {"cload": load, "rwire": wire, **measure.bench_ac(folder / f"ac_{label}"),
                       **crossing_frequencies(folder / f"ac_{label}")}
-              for label, (load, wire) in cases(rwire).items()}
+              for label, (load, wire) in cases(loads, rwire).items()}
         (folder / "note_ac.json").write_text(json.dumps(ac, indent=1) + "\n")
     except (measure.MeasureError, OSError, ValueError, KeyError) as error:
         print(f"note.py: {error}", file=sys.stderr)

@@ -18,14 +18,23 @@ MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 # Start-up devices of the bias sit in triode or off once the bias runs, by design.
 NOT_SATURATED = {"xbias.xmpull", "xbias.xmsense", "xbias.xmstart"}
 
+# DRIVE SETTING
+# The source switches and the inverter are gated by the pin or its complement and sit in triode or off.
+# In the base setting the second output pair has floating sources and is off as well. Extraction
+# flattens x1/n to x1_n, so nets are matched by their ending.
+SWITCH_GATES = ("high_drive", "drive_b")
+SWITCHED_RAILS = ("up_rail", "down_rail")
+LOADS = {0: ("500p", 100), 1: ("2n", 25)}  # largest load and wire of each setting
+
 CIRCUIT = """\
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vref src 0 dc {vref}
 Rsrc src ref 1k
-xdut vdd 0 ref load out kutvane
-.param rwire=100
-Rwire out load {rwire}
-Cload load 0 500p
+xdut vdd 0 ref load out drive kutvane
+Vdrive drive_src 0 pwl(0 0 10u {LEVEL*vdd})
+Rdrive drive_src drive 1k
+Rwire out load WIRE
+Cload load 0 LOAD
 .option method=gear reltol=1e-5
 """
 
@@ -59,8 +68,34 @@ def subcircuits(text):
     return cells
 
 
-def saturated_devices(cells, top="kutvane"):
-    """Every MOS below top that must be saturated: (path, vector, nets), dummies and start-up left out."""
+def drive_setting(environ=os.environ):
+    """The setting that signoff asks for, 0 or 1; the base setting when the row names none."""
+    text = environ.get("SIGNOFF_HIGH_DRIVE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_HIGH_DRIVE is {text!r}, not 0 or 1") from None
+    if value not in (0, 1):
+        raise measure.MeasureError(f"SIGNOFF_HIGH_DRIVE is {text!r}, not 0 or 1")
+    return int(value)
+
+
+def circuit(high_drive=0):
+    load, wire = LOADS[high_drive]
+    return CIRCUIT.replace("LEVEL", str(high_drive)).replace("WIRE", str(wire)).replace("LOAD", load)
+
+
+def switched(nets, high_drive):
+    """Whether a device is a switch, the inverter, or (in the base setting) a device of the off pair."""
+    drain, gate, source = nets
+    if gate.endswith(SWITCH_GATES):
+        return True
+    return not high_drive and (drain.endswith(SWITCHED_RAILS) or source.endswith(SWITCHED_RAILS))
+
+
+def saturated_devices(cells, top="kutvane", high_drive=0):
+    """Every MOS below top that must be saturated: (path, vector, nets), dummies, start-up and
+    switched devices left out."""
     found = []
 
     def walk(cell, path):
@@ -70,7 +105,7 @@ def saturated_devices(cells, top="kutvane"):
             name = f"{path}.{instance}" if path else instance
             if child in MOS:
                 drain, gate, source = nets[:3]
-                if drain == source or name in NOT_SATURATED:
+                if drain == source or name in NOT_SATURATED or switched((drain, gate, source), high_drive):
                     continue
                 found.append((name, f"@n.xdut.{name}.{MOS[child]}[vsat]", (drain, gate, source)))
             elif child in cells or child.startswith("kutvane"):
@@ -92,12 +127,12 @@ def core_net(cells, name):
     return f"v(xdut.xcore.{name})"
 
 
-def deck(header, netlist, devices, cells):
+def deck(header, netlist, devices, cells, high_drive=0):
     probes = {"v1": core_net(cells, "v1"), "fold": core_net(cells, "xstage1.fold")}
     lines = ["Kutvane operating point from power-up", f".include {header}", f".include {netlist}",
-             f".include {TOP}", CIRCUIT, ".control"]
+             f".include {TOP}", circuit(high_drive), ".control"]
     lines.append("save v(load) v(ref) " + " ".join(probes.values()) + " " + " ".join(v for _, v, _ in devices))
-    lines.append("tran 20n 120u 100u")
+    lines.append("tran 200n 120u 100u")
     lines += [f"let {name} = {vector}" for name, vector in probes.items()]
     lines += [f"let sat_{index} = {vector}" for index, (_, vector, _) in enumerate(devices)]
     lines += ["set wr_singlescale", "set wr_vecnames"]
@@ -107,9 +142,9 @@ def deck(header, netlist, devices, cells):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, header, netlist, devices, cells):
+def simulate(folder, header, netlist, devices, cells, high_drive=0):
     """Runs the op deck in folder. Returns its figures and the weakest device with its nets."""
-    (Path(folder) / "op.sp").write_text(deck(header, netlist, devices, cells))
+    (Path(folder) / "op.sp").write_text(deck(header, netlist, devices, cells, high_drive))
     measure.ngspice(folder, "op.sp")
     figures, weakest = measure.op_figures(folder)
     name, _, (drain, gate, source) = devices[int(weakest)]
@@ -125,9 +160,10 @@ def main():
         print(f"op.py: {missing} is not set", file=sys.stderr)
         return 1
     try:
+        high_drive = drive_setting()
         cells = subcircuits(Path(netlist).read_text() + TOP.read_text())
-        devices = saturated_devices(cells)
-        figures, weakest = simulate(folder, header, netlist, devices, cells)
+        devices = saturated_devices(cells, high_drive=high_drive)
+        figures, weakest = simulate(folder, header, netlist, devices, cells, high_drive)
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"op.py: {error}", file=sys.stderr)
         return 1

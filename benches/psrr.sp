@@ -5,10 +5,17 @@ Vdd vdd 0 {vdd} ac 1
 Vss vssb 0 dc 0 ac 0
 Vref src 0 dc 0.6 ac 0
 Rsrc src ref 1k
-xdut vdd vssb ref load out kutvane
+xdut vdd vssb ref load out drive kutvane
+
+* drive setting: 0 for 100 to 500 pF, 1 for 500 pF to 2 nF, from a logic driver on vdd
+.param high_drive=0
+Vdrive drive_src 0 {high_drive*vdd}
+Rdrive drive_src drive 1k
+
 .param rwire=100  ; largest wire resistance from the pin to the sensed load that the datasheet allows
 Rwire out load {rwire}
-Cload load 0 500p
+.param cload=500p  ; largest load of the base setting
+Cload load 0 {cload}
 
 .option method=gear
 * same start as the noise bench, which found a non-physical operating point at ff_cold from zero

@@ -50,7 +50,32 @@ def load_operating_point(path):
         v1 = float(data["v1"])
     except (KeyError, ValueError, TypeError) as error:
         raise NoteError(f"{path}: {error}") from None
+    if data.get("high_drive", 0) not in ss.SETTING_LOADS:
+        raise NoteError(f"{path}: high_drive is {data['high_drive']!r}, not 0 or 1")
     return data, point, v1
+
+
+def setting_loads(data):
+    """The .ac loads of the operating point's run: its own, or its drive setting's."""
+    try:
+        loads = tuple(float(load) for load in data.get("loads", ss.SETTING_LOADS[data.get("high_drive", 0)]))
+    except (TypeError, ValueError):
+        raise NoteError(f"garbled loads {data.get('loads')!r} in the operating point") from None
+    if not loads or not all(math.isfinite(load) and load > 0 for load in loads):
+        raise NoteError(f"no usable load in {loads}")
+    return loads
+
+
+def output_pair(values):
+    """The second output pair as benches/note.py reads it: each device's gm through its switch, in A/V."""
+    wanted = ("gm13", "gm14", "gm13x", "gm14x", "gsu", "gsd")
+    try:
+        pair = {key: float(values[key]) for key in wanted}
+    except (KeyError, TypeError, ValueError) as error:
+        raise NoteError(f"second_pair of the operating point: no usable {error}") from None
+    if not all(math.isfinite(value) and value >= 0 for value in pair.values()) or pair["gm13"] <= 0:
+        raise NoteError(f"second_pair of the operating point is not usable: {pair}")
+    return pair
 
 
 def load_ac(path):
@@ -288,9 +313,9 @@ def load_label(load):
     return f"{load * 1e12:g}p" if load < 1e-9 else f"{load * 1e9:g}n"
 
 
-def default_cases(point):
+def default_cases(point, loads):
     return {f"{load_label(load)}_r{wire:g}": {"cload": load, "rwire": wire}
-            for wire in (point.rwire, 1.0) for load in (500e-12, 100e-12)}
+            for wire in (point.rwire, 1.0) for load in loads}
 
 
 def main(argv=None):
@@ -308,18 +333,27 @@ def main(argv=None):
 
 def report(args):
     data, point, v1 = load_operating_point(args.op)
+    loads = setting_loads(data)
     ac = load_ac(args.ac) if args.ac else None
-    cases = ac if ac is not None else default_cases(point)
+    cases = ac if ac is not None else default_cases(point, loads)
     hz = 1 / (2 * math.pi)
 
     # OPERATING POINT
-    print(f"corner {data.get('corner') or 'unnamed'}, {point.rwire:g} Ohm from out to the sensed load")
+    setting = "high drive" if data.get("high_drive") else "base setting"
+    print(f"corner {data.get('corner') or 'unnamed'}, {setting}, {point.rwire:g} Ohm from out to the sensed load")
     emit("v1_v", v1)
     if "dc_path_drop_mv" in data:
         emit("dc_path_drop_mv", float(data["dc_path_drop_mv"]))
     emit("gmb_gm1", point.gmb / point.gm1)
     for key in ("gm1", "gmb", "gmc", "gm2", "gm11", "gm12", "gm3", "gmf", "gmm"):
         emit(f"{key}_us", getattr(point, key) * 1e6)
+    if "second_pair" in data:
+        second = output_pair(data["second_pair"])
+        emit("pair_gm3_us", second["gm13x"] * 1e6)
+        emit("pair_gmf_us", second["gm14x"] * 1e6)
+        emit("output_gm_ratio", (second["gm13"] + second["gm13x"]) / second["gm13"])
+        emit("switch_up_ms", second["gsu"] * 1e3)
+        emit("switch_down_ms", second["gsd"] * 1e3)
     emit("r_v1_mohm", 1e-6 / ss.v1_conductance(point))
     for key in ("c1", "c2", "ccb", "cfa", "cm12", "cnm", "cgate", "cout", "cm", "c1r", "cs"):
         emit(f"{key}_pf", getattr(point, key) * 1e12)
@@ -328,10 +362,10 @@ def report(args):
 
     # PAPER
     emit("paper_gm3_us", paper_terms(point)["gm3"] * 1e6)
-    for load in (500e-12, 100e-12):
+    for load in loads:
         label = load_label(load)
         result = paper(replace(point, cload=load))
-        if load == 500e-12:
+        if load == loads[0]:
             emit("paper_gbw_khz", result["gbw"] * hz / 1e3)
             emit("paper_z1_mhz", result["z1"] * hz / 1e6)
             emit("paper_z2_mhz", result["z2"] * hz / 1e6)
@@ -347,7 +381,7 @@ def report(args):
     emit("z1_miller_mhz", point.gmb / point.cm * hz / 1e6)
     for name, value in dropped_poles(point).items():
         emit(f"{name}_mhz", value * hz / 1e6)
-    for load in (500e-12, 100e-12):
+    for load in loads:
         if point.rwire > 0:
             emit(f"wire_pole_mhz_{load_label(load)}", 1 / (point.rwire * load) * hz / 1e6)
         if point.r1 > 0:

@@ -36,6 +36,14 @@ MAY_BE_ZERO = ("gdsb", "rz", "rs", "r1", "c1r", "cs", "cgate", "gms", "g12", "cg
                "rwire")
 
 
+# DRIVE SETTINGS
+# The .ac loads of each setting (high_drive 0 and 1), largest first. In high drive a second pair of eight
+# M12 and eight M10 units joins M13 and M14 (four units each) on the same gates, so gm3, gmf and the
+# output conductance triple.
+SETTING_LOADS = {0: (500e-12, 100e-12), 1: (2e-9, 500e-12)}
+OUTPUT_FACTOR = {0: 1.0, 1: 3.0}
+
+
 @dataclass(frozen=True)
 class Point:
     gm1: float = 300e-6      # input device, each
@@ -361,6 +369,12 @@ def evaluate(point):
     }
 
 
+def in_setting(point, high_drive):
+    """A base-setting point with the output stage of the given drive setting; capacitances stay."""
+    factor = OUTPUT_FACTOR[high_drive]
+    return replace(point, gm3=point.gm3 * factor, gmf=point.gmf * factor, g3=point.g3 * factor)
+
+
 def stable(result):
     return result["closed_max_real_hz"] < 0 and result["open_max_real_hz"] < 0
 
@@ -381,9 +395,9 @@ def spread(point, loads=(100e-12, 500e-12), gm_factors=(0.75, 1.25), cm_factors=
                 yield replace(point, **changes)
 
 
-def worst(point):
+def worst(point, loads=(100e-12, 500e-12)):
     """Worst case of the spread: smallest margins, and whether every case is stable."""
-    results = [evaluate(case) for case in spread(point)]
+    results = [evaluate(case) for case in spread(point, loads=loads)]
     return {
         "stable": all(stable(r) for r in results),
         "pm_deg": min(r["pm_deg"] for r in results),
@@ -394,13 +408,13 @@ def worst(point):
     }
 
 
-def sweep_cm(base, cms):
+def sweep_cm(base, cms, loads=(100e-12, 500e-12)):
     """Worst-case margins over the spread for each Cm, with and without the damping network at v1."""
     rows = []
     for damped in (True, False):
         for cm in cms:
             point = replace(base, cm=cm) if damped else replace(base, cm=cm, r1=0.0)
-            summary = worst(point)
+            summary = worst(point, loads)
             rows.append({"damping": damped, "cm_pf": cm * 1e12, **summary})
     return rows
 
@@ -409,6 +423,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--point", help="JSON file of small-signal inputs (default: first-cut values)")
     parser.add_argument("--sweep", action="store_true", help="worst-case margins against Cm")
+    parser.add_argument("--high-drive", action="store_true",
+                        help="a base-setting point with the second output pair, at 500 pF and 2 nF")
     args = parser.parse_args(argv)
 
     if args.point:
@@ -416,19 +432,22 @@ def main(argv=None):
             point = Point.from_dict(json.load(handle))
     else:
         point = Point()
+    high_drive = int(args.high_drive)
+    point = in_setting(point, high_drive)
+    loads = tuple(sorted(SETTING_LOADS[high_drive]))
 
     if args.sweep:
         print("damping cm_pf stable pm_deg gm_db inner_pm_deg inner_gm_db ugf_khz_min")
-        for row in sweep_cm(point, cms=np.arange(10e-12, 61e-12, 10e-12)):
+        for row in sweep_cm(point, cms=np.arange(10e-12, 61e-12, 10e-12), loads=loads):
             print(f"{'yes' if row['damping'] else 'no':7s} {row['cm_pf']:5.0f} {str(row['stable']):6s} "
                   f"{row['pm_deg']:6.1f} {row['gm_db']:5.1f} {row['inner_pm_deg']:12.1f} "
                   f"{row['inner_gm_db']:11.1f} {row['ugf_khz_min']:11.0f}")
         return 0
 
-    for load in (100e-12, 500e-12):
+    for load in loads:
         result = evaluate(replace(point, cload=load))
         print(f"cload={load * 1e12:.0f}p " + " ".join(f"{k}={v:.4g}" for k, v in result.items()))
-    summary = worst(point)
+    summary = worst(point, loads)
     print("spread " + " ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in summary.items()))
     return 0 if summary["stable"] else 1
 

@@ -2,12 +2,16 @@ Kutvane datasheet
 =================
 
 Kutvane is a low-noise reference buffer for on-die telemetry on IHP SG13G2 (sg13_lv devices).
-In unity gain it copies a 0.57 to 0.63 V reference onto a shared net of 100 to 500 pF of
-decoupling, which the thermal and voltage-monitor ADCs across the die sample. The amplifier
-is a three-stage reversed single active Miller compensation (RSAMC) design with one Miller
-capacitor, after "A Novel Topology in RNMC Amplifiers with Single Miller Compensation
-Capacitor" (Jalalifar, Yavari, Raissi). The inverting input is sensed at the load, so the
-drop along the wire to the decoupling is inside the loop.
+In unity gain it copies a 0.57 to 0.63 V reference onto a shared net of decoupling, which the
+thermal and voltage-monitor ADCs across the die sample. The amplifier is a three-stage
+reversed single active Miller compensation (RSAMC) design with one Miller capacitor, after "A
+Novel Topology in RNMC Amplifiers with Single Miller Compensation Capacitor" (Jalalifar,
+Yavari, Raissi). The inverting input is sensed at the load, so the drop along the wire to the
+decoupling is inside the loop.
+
+The static pin high_drive selects one of two drive settings. The base setting drives 100 to
+500 pF. High drive adds a second output pair and drives 500 pF to 2 nF ("High-drive
+setting").
 
 Block diagram
 -------------
@@ -18,13 +22,16 @@ Block diagram
     kutvane_bias ----------------------+
                                        v
     ref ---[ stage 1: NMOS-input folded cascode ]-- v1 --[ stage 2: M10 ]-- v2 --[ stage 3: M11, M12/M13 ]--+-- out
-    sense -->                                 |  |                                                        |
-                                              |  +-- XR1 5 kOhm -- XC1 5 pF -- vss                        |
-                                              +---------- v1 ------------------------[ M14, gmf = gm3 ]---+
-                                              ^                                                           |
-                       cbuf (source of the output-side NMOS cascode, gmb) <------- Cm 60 pF -------------+
-                                                                                                          |
-                       sense <------------- tied at the load ---- shared decoupling <--- wire <= 100 Ohm -+
+    sense -->                                 |  |                                                          |
+                                              |  +-- XR1 5 kOhm -- XC1 5 pF -- vss                          |
+                                              +---------- v1 ------------------------[ M14, gmf = gm3 ]-----+
+                                              |                                                             |
+                                              |      m12, v1 ---[ second pair XM13X/XM14X, twice M13/M14 ]--+
+                                              |                  XMSU, XMSD on when high_drive is 1         |
+                                              ^                                                             |
+                       cbuf (source of the output-side NMOS cascode, gmb) <------- Cm 60 pF ----------------+
+                                                                                                            |
+                       sense <------------- tied at the load ---- shared decoupling <--- wire --------------+
 
 The bias generator is a constant-gm beta multiplier with a start-up branch that turns itself
 off. Its four lines are filtered with 400 kOhm and 15 pF inside the block.
@@ -53,7 +60,10 @@ Pins
      - inverting input; tie it to the shared net at the decoupling, not at the out pin
    * - out
      - output
-     - drives the shared net through at most 100 Ohm of wire
+     - drives the shared net through at most 100 Ohm of wire, 25 Ohm in high drive
+   * - high_drive
+     - input
+     - drive setting, a static CMOS level on vdd, 0 for the base setting and 1 for high drive
 
 Operating conditions
 --------------------
@@ -74,12 +84,21 @@ Operating conditions
    * - reference
      - 0.57 to 0.63 V
      - the benches step 0.55 to 0.65 V
-   * - load capacitance
+   * - load capacitance, base setting
      - 100 to 500 pF
      - the shared decoupling, kit MIM or MOS capacitors
-   * - wire from out to the sensed load
+   * - load capacitance, high drive
+     - 500 pF to 2 nF
+     - the same
+   * - wire from out to the sensed load, base setting
      - at most 100 Ohm
-     - the ac figures hold to 200 Ohm, see below
+     - the ac figures hold to 200 Ohm ("Wire from out to the load")
+   * - wire from out to the sensed load, high drive
+     - at most 25 Ohm
+     - at every load of the setting
+   * - high_drive
+     - 0 or vdd
+     - static, from logic on vdd
    * - client kicks
      - 1 pC at up to 1 MHz
      - a 12-bit ADC sampling the net
@@ -87,15 +106,16 @@ Operating conditions
 Results
 -------
 
-Every row was run by ``signoff run signoff/kutvane.toml`` (verdict SIGNOFF OPEN, with only the
-rows of the second drive setting, not built, failing) on the
-netlist with the core extracted from its layout (Magic, capacitance only) and the bias
-generator as a schematic, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
-ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 105 C), with 100 Ohm
-from out to the sensed load unless the row says 1 Ohm. signoff labels these rows "on the
-schematic" because the bias in the same netlist is not drawn. "Model" rows come from the
-Verilog-A model fitted at the same corner from the same netlist. Rows marked project are the
-project's own, beside the specification's.
+Every row was run by ``signoff run signoff/kutvane.toml``, whose verdict line reads "SIGNOFF
+PASS kutvane". All 58 rows and both stretch rows are met, and the run caught all five planted
+faults. The netlist has the core extracted from its layout (Magic, capacitance only) and the
+bias generator as a schematic. The five corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 105 C). The wire
+from out to the sensed load is 100 Ohm in the base setting and 25 Ohm in high drive, unless the
+row says 1 Ohm. signoff labels these rows "on the schematic" because the bias in the same
+netlist is not drawn. "Model" rows come from the Verilog-A model fitted at the same corner
+from the same netlist. Rows marked project are the project's own, beside the specification's.
+The project's rows of the high-drive setting are in "High-drive setting".
 
 .. list-table::
    :header-rows: 1
@@ -121,38 +141,38 @@ project's own, beside the specification's.
      - met
    * - phase_margin
      - >= 55 deg
-     - 64.98 deg (ff_hot, 500 pF)
-     - 70.83 deg
+     - 64.87 deg (ff_hot, 500 pF)
+     - 70.71 deg
      - extracted core
      - met
    * - gain_margin
      - >= 10 dB
-     - 39.05 dB (ff_cold, 100 pF)
-     - 39.95 dB
+     - 37.68 dB (ff_cold, 100 pF)
+     - 38.57 dB
      - extracted core
      - met
    * - stability_step
      - <= 1 %
      - 1.3e-05 % (ss_cold, 500 pF)
-     - 5.0e-06 %
+     - 5.3e-06 %
      - extracted core
      - met
    * - noise_100k
      - <= 40 nV/rtHz
-     - 33.46 nV/rtHz (ss_hot)
+     - 33.47 nV/rtHz (ss_hot)
      - 26.31 nV/rtHz
      - extracted core
      - met
    * - offset_sigma
      - <= 4 mV
-     - 1.21 mV (30 samples)
-     - 1.21 mV
+     - 1.08 mV (30 samples)
+     - 1.08 mV
      - extracted core
      - met
    * - settling (stretch 4 us)
      - <= 6 us
-     - 1.21 us (ss_cold)
-     - 1.14 us
+     - 1.22 us (ss_cold)
+     - 1.15 us
      - extracted core
      - met
    * - function_tt
@@ -170,7 +190,7 @@ project's own, beside the specification's.
    * - startup
      - <= 50 us
      - 24.81 us (ss_hot, 10 us ramp)
-     - 14.07 us
+     - 14.09 us
      - extracted core
      - met
    * - startup_off
@@ -187,68 +207,92 @@ project's own, beside the specification's.
      - met
    * - model_ugf
      - <= 15 %
-     - 0.81 % (ss_hot)
-     - 0.74 %
+     - 0.83 % (ss_hot)
+     - 0.78 %
      - model against extracted core
      - met
    * - output_noise_model (stretch)
      - <= 50 uVrms
-     - 30.58 uVrms (ss_hot)
-     - 25.11 uVrms
+     - 30.59 uVrms (ss_hot)
+     - 25.12 uVrms
      - model
+     - met
+   * - phase_margin_high_drive
+     - >= 55 deg
+     - 62.34 deg (ff_hot, 2 nF, 25 Ohm)
+     - 68.35 deg
+     - extracted core
+     - met
+   * - gain_margin_high_drive
+     - >= 10 dB
+     - 32.65 dB (ff_cold, 500 pF, 1 Ohm)
+     - 34.94 dB
+     - extracted core
+     - met
+   * - function_high_drive
+     - <= 1 mV
+     - 0.286 mV (ss_hot, 2 nF, ref 0.63 V)
+     - 0.0825 mV
+     - extracted core
+     - met
+   * - supply_current_high_drive
+     - <= 400 uA
+     - 368.5 uA (tt only)
+     - 368.5 uA
+     - extracted core
      - met
    * - psrr_min (project)
      - >= 40 dB
-     - 55.07 dB (ss_hot)
-     - 57.83 dB
+     - 55.09 dB (ss_hot)
+     - 57.84 dB
      - extracted core
      - met
    * - inner_phase_margin (project)
      - >= 55 deg
-     - 68.27 deg (ff_cold, 100 pF, 1 Ohm)
-     - 70.38 deg
+     - 65.11 deg (ff_cold, 100 pF, 1 Ohm)
+     - 67.58 deg
      - extracted core
      - met
    * - inner_gain_margin (project)
      - >= 10 dB
-     - 24.06 dB (ff_cold, 100 pF, 1 Ohm)
-     - 25.75 dB
+     - 22.08 dB (ff_cold, 100 pF, 1 Ohm)
+     - 23.66 dB
      - extracted core
      - met
    * - short_wire_phase_margin (project)
      - >= 55 deg
-     - 81.05 deg (ff_hot, 500 pF, 1 Ohm)
-     - 85.11 deg
+     - 80.89 deg (ff_hot, 500 pF, 1 Ohm)
+     - 84.97 deg
      - extracted core
      - met
    * - short_wire_gain_margin (project)
      - >= 10 dB
-     - 31.29 dB (ff_cold, 100 pF, 1 Ohm)
-     - 33.53 dB
+     - 29.83 dB (ff_cold, 100 pF, 1 Ohm)
+     - 32.08 dB
      - extracted core
      - met
    * - short_wire_step (project)
      - <= 1 %
      - 1.3e-05 % (ss_cold, 500 pF, 1 Ohm)
-     - 4.7e-06 %
+     - 5.1e-06 %
      - extracted core
      - met
    * - short_wire_settling (project)
      - <= 6 us
-     - 1.56 us (ss_cold, 1 Ohm)
+     - 1.55 us (ss_cold, 1 Ohm)
      - 1.08 us
      - extracted core
      - met
    * - supply_current_corners (project)
      - <= 400 uA
-     - 381.4 uA (ff_hot)
+     - 381.6 uA (ff_hot)
      - 242.7 uA
      - extracted core
      - met
    * - v1_window (project)
      - 0.40 to 0.60 V
      - 0.442 to 0.554 V
-     - 0.491 V
+     - 0.490 to 0.492 V
      - extracted core
      - met
    * - saturation (project)
@@ -271,14 +315,14 @@ project's own, beside the specification's.
      - met
    * - kick_error (project)
      - <= 36 uV
-     - 4.21 uV (ss_cold)
-     - 1.54 uV
+     - 4.19 uV (ss_cold)
+     - 1.53 uV
      - model
      - met
    * - kick_match (project)
      - <= 50 %
-     - 2.84 % (ss_cold)
-     - 2.51 %
+     - 3.07 % (ss_cold)
+     - 2.74 %
      - model against extracted core
      - met
    * - note_stable (project)
@@ -295,20 +339,333 @@ project's own, beside the specification's.
      - met
    * - note_ugf (project)
      - 0.9 to 1.1
-     - 0.9915 (ss_cold)
-     - 0.9922
+     - 0.9916 (ss_cold)
+     - 0.9923
      - design note against extracted core
      - met
    * - note_phase_margin (project)
      - -5 to 5 deg
-     - 0.05 deg (ff_cold)
-     - 0.01 deg
+     - 0.10 deg (ff_cold)
+     - 0.06 deg
      - design note against extracted core
      - met
 
 With 300 mismatch samples (``make offset300``, outside CI, extracted core with the schematic
 bias, about 20 minutes beside other runs on 8 cores) the offset sigma at tt is 1.15 mV, from
--3.02 to 3.41 mV.
+-3.02 to 3.41 mV. That run was made on the core before the second pair was drawn and has not
+been repeated.
+
+High-drive setting
+------------------
+
+With high_drive at 1 the source switches XMSU (PMOS to vdd) and XMSD (NMOS to vss) join a
+second output pair to the supplies. XM13X is eight M12 units on m12 and XM14X is eight M10
+units on v1, beside M13 and M14 with four units each on the same gates. In high drive the
+push transconductance is therefore three times that of M13 alone, and the feedforward side
+grows with it, so gmf equals gm3 in both settings. The output pole at 2 nF then sits where
+the base setting has it at 500 pF. The inverter XMIP/XMIN drives the gate of XMSU. Because
+the switches sit in the sources, the off pair floats only its own source nodes, never out,
+and its gates stay on m12 and v1 in both settings. These devices sit in space that was free
+in the drawn core, so the core's area is unchanged ("Area").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 18 34
+
+   * - high_drive
+     - setting
+     - load
+     - wire from out to the sensed load
+   * - 0 (vss)
+     - base setting, M13 and M14 drive out
+     - 100 to 500 pF
+     - at most 100 Ohm
+   * - 1 (vdd)
+     - high drive, the second pair joins them
+     - 500 pF to 2 nF
+     - at most 25 Ohm at every load
+
+The pin is a static CMOS input on vdd and is driven from logic on the same supply. It can
+be changed while the buffer holds the net ("Changing the setting" below).
+
+Each setting keeps its margins only over its own load range. In high drive the inner loop
+reads 34.2 degrees and 10.9 dB at ff_cold into 100 pF through 1 Ohm, and in the base setting
+the outer loop reads 47.5 degrees at ff_hot into 2 nF through 25 Ohm (``signoff sim
+signoff/kutvane.toml ac --corner ff_cold --at high_drive=1 --at cload=100p --at rwire=1`` and
+``signoff sim signoff/kutvane.toml ac --corner ff_hot --at high_drive=0 --at cload=2n --at
+rwire=25``). The wire limit of high drive puts the wire pole at 2 nF at 3.2 MHz, where
+100 Ohm and 500 pF put it in the base setting. With 100 Ohm into 2 nF the phase margin falls to
+43.4 degrees at ff_cold and ff_hot (``signoff sim signoff/kutvane.toml ac --at high_drive=1
+--at cload=500p,2n --at rwire=100``).
+
+Rows in both settings
+~~~~~~~~~~~~~~~~~~~~~
+
+Every figure in this table is from the whole run of "Results" (``signoff run
+signoff/kutvane.toml``), and every row in it is met. Rows of high drive run at 500 pF and
+2 nF with 1 and 25 Ohm unless the table says otherwise. Where a setting has no row, the
+table gives the figure that the same run prints, if there is one. Rows marked project are
+the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 20 22 16
+
+   * - base-setting row
+     - worst (where)
+     - high-drive row
+     - worst (where)
+     - limit
+   * - dc_gain
+     - 83.03 dB (ss_hot, 100 pF)
+     - no row
+     - 83.23 dB (ss_hot), from the ac runs of phase_margin_high_drive
+     - >= 80 dB
+   * - ugf_slow
+     - 686.7 kHz (ss_cold, 500 pF)
+     - no row
+     - 677.0 kHz (ss_hot, 2 nF, 25 Ohm), from the same ac runs
+     - >= 300 kHz
+   * - phase_margin
+     - 64.87 deg (ff_hot, 500 pF)
+     - phase_margin_high_drive
+     - 62.34 deg (ff_hot, 2 nF, 25 Ohm)
+     - >= 55 deg
+   * - gain_margin
+     - 37.68 dB (ff_cold, 100 pF)
+     - gain_margin_high_drive
+     - 32.65 dB (ff_cold, 500 pF, 1 Ohm)
+     - >= 10 dB
+   * - short_wire_phase_margin (project)
+     - 80.89 deg (ff_hot, 500 pF, 1 Ohm)
+     - phase_margin_high_drive
+     - 75.86 deg at 1 Ohm (ff_hot, 2 nF)
+     - >= 55 deg
+   * - short_wire_gain_margin (project)
+     - 29.83 dB (ff_cold, 100 pF, 1 Ohm)
+     - gain_margin_high_drive
+     - 32.65 dB at 1 Ohm (ff_cold, 500 pF)
+     - >= 10 dB
+   * - inner_phase_margin (project)
+     - 65.11 deg (ff_cold, 100 pF, 1 Ohm)
+     - inner_phase_margin_high_drive (project)
+     - 64.29 deg (ff_cold, 500 pF, 1 Ohm)
+     - >= 55 deg
+   * - inner_gain_margin (project)
+     - 22.08 dB (ff_cold, 100 pF, 1 Ohm)
+     - inner_gain_margin_high_drive (project)
+     - 33.94 dB (ss_cold, 500 pF, 1 Ohm)
+     - >= 10 dB
+   * - stability_step, short_wire_step (project)
+     - 1.3e-05 % (ss_cold, 500 pF, 100 and 1 Ohm)
+     - stability_step_high_drive (project)
+     - 1.5e-05 % (ss_cold, 2 nF, 1 Ohm)
+     - <= 1 %
+   * - settling, short_wire_settling (project)
+     - 1.22 us (ss_cold), 1.55 us with 1 Ohm (ss_cold)
+     - settling_high_drive (project)
+     - 1.52 us (ss_hot, 2 nF, 25 Ohm only)
+     - <= 6 us
+   * - function
+     - 0.288 mV (ss_hot, ref 0.63 V)
+     - function_high_drive
+     - 0.286 mV (ss_hot, 2 nF, 25 Ohm only, ref 0.63 V)
+     - <= 1 mV
+   * - startup
+     - 24.81 us (ss_hot, 10 us ramp)
+     - startup_high_drive (project)
+     - 24.80 us (ss_hot, 2 nF, 25 Ohm only, 10 us ramp)
+     - <= 50 us
+   * - startup_off
+     - 3.6e-05 % (ff_hot, 10 us ramp)
+     - startup_off_high_drive (project)
+     - 3.6e-05 % (ff_hot, 2 nF, 25 Ohm only, 10 us ramp)
+     - <= 1 %
+   * - saturation_supply (project)
+     - 54.83 mV (ss_hot, 1.08 V, ref 0.55 V)
+     - saturation_high_drive (project)
+     - 54.83 mV (ss_hot, 1.08 V, ref 0.55 V)
+     - >= 50 mV
+   * - saturation_crossings (project)
+     - 52.12 mV (ss, bcs, 1.08 V, 105 C, ref 0.55 V, XM6B)
+     - saturation_crossings_high_drive (project)
+     - 52.06 mV (ff, wcs, 1.08 V, 105 C, ref 0.65 V, XM5A)
+     - >= 50 mV
+   * - dc_gain_crossings (project)
+     - 81.55 dB (ss, bcs, 1.08 V, 105 C, 500 pF)
+     - dc_gain_crossings_high_drive (project)
+     - 81.71 dB (ss, bcs, 1.08 V, 105 C, 2 nF, 25 Ohm)
+     - >= 80 dB
+   * - supply_current
+     - 242.7 uA (tt only)
+     - supply_current_high_drive
+     - 368.5 uA (tt only)
+     - <= 400 uA
+   * - model_ugf
+     - 0.83 % (ss_hot)
+     - model_ugf_high_drive (project)
+     - 1.14 % (ss_cold, 2 nF, 25 Ohm only)
+     - <= 15 %
+   * - kick_error (project)
+     - 4.19 uV (ss_cold)
+     - kick_error_high_drive (project)
+     - 1.12 uV (tt, 2 nF, 25 Ohm only)
+     - <= 36 uV
+   * - kick_match (project)
+     - 3.07 % (ss_cold)
+     - kick_match_high_drive (project)
+     - 3.48 % (ss_cold, 2 nF, 25 Ohm only)
+     - <= 50 %
+   * - note_stable (project)
+     - 0 (every corner)
+     - note_stable_high_drive (project)
+     - 0 (every corner)
+     - 0 poles
+   * - note_ugf (project)
+     - 0.9916 (ss_cold)
+     - note_ugf_high_drive (project)
+     - 0.9918 (ss_cold, 2 nF, 25 Ohm)
+     - 0.9 to 1.1
+   * - note_phase_margin (project)
+     - 0.10 deg (ff_cold)
+     - note_phase_margin_high_drive (project)
+     - 0.12 deg (ff_cold, 2 nF, 25 Ohm)
+     - -5 to 5 deg
+   * - no row
+     - 1, M13 alone, as the note bench prints it
+     - note_output_gm_high_drive (project)
+     - 2.90 (ss_hot), 2.94 at most (ff_cold)
+     - 2.7 to 3.3
+
+The rows of the base setting that are not in this table (noise_100k, offset_sigma,
+function_tt, output_noise_model, psrr_min, supply_current_corners, v1_window, saturation,
+op_error and note_buffer_ratio) have no high-drive row. Noise, supply rejection, the idle
+current and the operating point in high drive are given below, from runs of their own.
+
+Changing the setting
+~~~~~~~~~~~~~~~~~~~~
+
+The mode bench holds the net at 0.6 V through 25 Ohm into 500 pF and into 2 nF, raises
+high_drive at 10 us and lowers it at 30 us, each with a 10 ns edge, and measures the net
+against its level before each change (``signoff run signoff/kutvane.toml``, bench mode,
+all five corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 24
+
+   * - figure
+     - limit
+     - 500 pF (where)
+     - 2 nF (where)
+   * - largest move of the net (mode_change_deviation, project)
+     - <= 1 mV
+     - 0.730 mV (ff_hot)
+     - 0.335 mV (ff_hot)
+   * - time back within 0.1 % for good (mode_change_recovery, project)
+     - <= 6 us
+     - 0.105 us (ss_hot)
+     - 0 (within 0.1 % throughout)
+   * - time back within 73 uV, half a 12-bit LSB (no row)
+     - none
+     - 0.37 us (ss_hot)
+     - 0.60 us (ss_hot)
+
+At 500 pF the largest move is a dip within 10 ns of the rising edge. Once settled, the net
+sits within 1.5 uV of its level in the other setting (ss_hot). The time back within 73 uV
+was read from the records that the mode bench wrote in the same run. At 2 nF the parts of
+the record before 10 us and after 30 us run the base setting outside its load range.
+
+Open loop
+~~~~~~~~~
+
+.. image:: bode_high_drive.png
+
+The open loop into 2 nF through 25 Ohm at tt and ff_hot, where phase_margin_high_drive has
+its worst figure, is from ``signoff sim signoff/kutvane_core.toml ac --corner tt,ff_hot --at
+high_drive=1 --at cload=2n --at rwire=25`` (the core's configuration, the same ac deck and
+extracted core). The UGF is 895.8 kHz at tt and 1.095 MHz at
+ff_hot, and the phase margin 68.35 and 62.34 degrees.
+
+Idle supply current
+~~~~~~~~~~~~~~~~~~~
+
+The specification sets the supply current at typical only, so only tt is a row in high
+drive (supply_current_high_drive, at most 400 uA). At the other corners the current is
+given here and held by no row. In the base setting the project's row supply_current_corners
+holds it at every corner. The figures are from ``signoff sim signoff/kutvane.toml supply
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_drive=0,1`` (extracted core with the
+schematic bias, 500 pF through 100 Ohm on the net, the bench's default).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - setting
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - base setting
+     - 242.7 uA
+     - 160.3 uA
+     - 254.1 uA
+     - 252.8 uA
+     - 381.6 uA
+   * - high drive
+     - 368.5 uA
+     - 242.5 uA
+     - 382.1 uA
+     - 386.9 uA
+     - 578.7 uA
+
+The second pair adds 125.7 uA at tt and 197.2 uA at ff_hot. At ff_hot the buffer draws
+578.7 uA in high drive, above the 400 uA that the typical row allows. No row covers that
+case.
+
+Noise and supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No row holds noise or supply rejection in high drive. They were run into 2 nF through
+25 Ohm at tt and ss_hot, the corner where both are worst in the base setting (``signoff sim
+signoff/kutvane.toml noise --corner tt,ss_hot --at high_drive=1 --at cload=2n --at
+rwire=25``, and the same for psrr). The other three corners were not run in high drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure, high drive
+     - tt
+     - ss_hot
+   * - input-referred noise at 100 kHz
+     - 26.31 nV/rtHz
+     - 33.46 nV/rtHz
+   * - vdd rejection, 100 kHz
+     - 57.9 dB
+     - 55.1 dB
+   * - vdd rejection, least from 10 Hz to 100 MHz
+     - 57.8 dB at 200 kHz
+     - 55.0 dB at 200 kHz
+   * - vss rejection, least
+     - 0.70 dB at 1.41 MHz
+     - 0.63 dB at 1.12 MHz
+
+At both corners the noise equals the base setting's to 0.01 nV/rtHz, and the least vdd
+rejection lies at most 0.13 dB below it (ss_hot).
+
+Off pair and operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the base setting the off pair leaks at most 0.37 uA through XMSU and 0.11 uA through
+XMSD, both at ff_hot, against 1.9 and 0.9 nA at tt. Seen through its off switch it adds under
+0.3 uA/V to the 743 uA/V of M13 at ff_hot. Between the settings v1 moves by at most 0.31 mV,
+v2 by 1.01 mV and m12 by 0.69 mV, all at ss_hot, and the sensed net by under 2 uV. These
+figures come from the operating point that the note bench prints in the whole run, at all
+five corners in both settings. The op bench agrees on v1, 0.5137 V in the base setting and
+0.5135 V in high drive at ss_cold, and 0.5020 and 0.5018 V at ff_hot (``signoff sim
+signoff/kutvane.toml op --corner ss_cold,ff_hot --at high_drive=0,1 --at vref=0.6``).
 
 Crossings
 ---------
@@ -338,7 +695,8 @@ signoff/kutvane.toml``, rows saturation_crossings and dc_gain_crossings):
      - ss MOS, bcs, 1.08 V, 105 C
 
 The thin points are all at 105 C and 1.08 V: ss and fs with bcs on the mirror devices, and ff
-with wcs on the output-side NMOS cascode, each near 52 mV.
+with wcs on the output-side NMOS cascode, each near 52 mV. The same sweep in high drive is
+in "High-drive setting".
 
 Kit rules measured by the project
 ---------------------------------
@@ -372,14 +730,13 @@ draws).
 Supply rejection
 ----------------
 
-PSRR is the ratio of a ripple on vdd to the ripple it leaves on the sensed net, in unity
-gain into 500 pF through 100 Ohm, with the reference source and the load on a quiet ground.
-The psrr bench also ripples the buffer's vss pin alone, with vdd, the reference and the load
-on that quiet ground, and gives the same ratio for it. Both come from ``signoff run
+PSRR is the ratio of a ripple on vdd to the ripple it leaves on the sensed net, in unity gain
+into 500 pF through 100 Ohm, with the reference source and the load on a quiet ground. The
+psrr bench also ripples the buffer's vss pin alone, with vdd, the reference and the load on
+that quiet ground, and gives the same ratio for it. Both come from ``signoff run
 signoff/kutvane.toml`` (bench psrr, extracted core with the schematic bias, row psrr_min on
-the vdd figure), and ``signoff sim signoff/kutvane.toml psrr`` gives the same. The least
-rejection is taken over the swept points from 10 Hz to 100 MHz, 20 a decade, and its
-frequency is written to the bench's log.
+the vdd figure). The least rejection is taken over the swept points from 10 Hz to 100 MHz, 20
+a decade, and its frequency is written to the bench's log.
 
 .. list-table::
    :header-rows: 1
@@ -404,17 +761,17 @@ frequency is written to the bench's log.
      - 61.1 dB
      - 57.8 dB
    * - vdd, 1 MHz
-     - 61.3 dB
-     - 63.5 dB
-     - 57.5 dB
-     - 61.7 dB
-     - 58.6 dB
+     - 61.4 dB
+     - 63.7 dB
+     - 58.0 dB
+     - 61.5 dB
+     - 58.8 dB
    * - vdd, least (row psrr_min, >= 40 dB)
-     - 57.8 dB at 200 kHz
+     - 57.8 dB at 178 kHz
      - 56.5 dB at 126 kHz
-     - 55.1 dB at 178 kHz
-     - 60.8 dB at 316 kHz
-     - 57.4 dB at 355 kHz
+     - 55.1 dB at 158 kHz
+     - 60.8 dB at 355 kHz
+     - 57.5 dB at 316 kHz
    * - vss, 100 kHz
      - 20.0 dB
      - 17.2 dB
@@ -422,11 +779,11 @@ frequency is written to the bench's log.
      - 22.8 dB
      - 22.3 dB
    * - vss, least
-     - 0.71 dB at 1.41 MHz
-     - 0.63 dB at 1.26 MHz
-     - 0.64 dB at 1.12 MHz
-     - 0.79 dB at 1.78 MHz
-     - 0.70 dB at 1.58 MHz
+     - 0.69 dB at 1.41 MHz
+     - 0.61 dB at 1.26 MHz
+     - 0.62 dB at 1.12 MHz
+     - 0.77 dB at 1.78 MHz
+     - 0.68 dB at 1.58 MHz
 
 Cm returns into the source of the NMOS cascode XM5A, which sits at vbnc less a Vgs and so
 follows vss. A ripple on vdd therefore drives no current through Cm, and the rejection stays
@@ -448,15 +805,17 @@ that common ground, is then the vdd figure above. No row holds the vss figure.
 
 The plot is from ``signoff sim signoff/kutvane.toml psrr --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot`` (``make plots``), vdd solid and vss dashed.
-ss_hot is the worst corner for vdd.
+ss_hot is the worst corner for vdd. The rejection in high drive is in "High-drive setting".
 
 Load current
 ------------
 
-The load bench draws a slowly ramped DC current from the shared net, then pushes one into
-it, and reports the largest current for which the net stays within 1 mV of its unloaded
-level (bench load, ``signoff sim signoff/kutvane.toml load``, extracted core with the
-schematic bias, all five corners).
+The load bench draws a slowly ramped DC current from the shared net, up to 600 uA, then
+pushes one into it, up to 1 mA, and reports the largest current for which the net stays
+within 1 mV of its unloaded level. The base setting runs into 500 pF through 100 Ohm
+(``signoff sim signoff/kutvane.toml load``), and high drive into 2 nF through 25 Ohm (the
+same with ``--at high_drive=1 --at cload=2n --at rwire=25``), both on the extracted core with
+the schematic bias.
 
 .. list-table::
    :header-rows: 1
@@ -468,38 +827,55 @@ schematic bias, all five corners).
      - ss_hot
      - ff_cold
      - ff_hot
-   * - drawn from the net
+   * - drawn from the net, base setting
      - 262 uA
      - 181 uA
      - 192 uA
      - 299 uA
      - 287 uA
-   * - pushed into the net
+   * - pushed into the net, base setting
      - 310 uA
      - 281 uA
      - 143 uA
      - 545 uA
      - 280 uA
+   * - drawn from the net, high drive
+     - over 600 uA
+     - 525 uA
+     - 556 uA
+     - over 600 uA
+     - over 600 uA
+   * - pushed into the net, high drive
+     - 909 uA
+     - 818 uA
+     - 421 uA
+     - over 1 mA
+     - 822 uA
 
-The net holds a DC client load of 140 uA either way at every corner. Drawn current ends
-abruptly where the push device M13 runs out of drive (at ss_cold the net falls by 0.48 V at
-200 uA). Pushed current moves the net gradually through the closed-loop output resistance,
-about 3.4 Ohm at tt over the first 180 uA.
+In the base setting the net holds a DC client load of 140 uA either way at every corner.
+Drawn current ends abruptly where the push device M13 runs out of drive (at ss_cold the net
+falls by 0.48 V at 200 uA). Pushed current moves the net gradually through the closed-loop
+output resistance, about 3.3 Ohm at tt (the slope of a straight line fitted over the first
+180 uA). In high
+drive the net holds 420 uA either way. Where the net stays within 1 mV up to the end of a
+ramp, the bench's post script stops without figures, so the high-drive figures at tt,
+ff_cold and ff_hot were read from the same records with the script's own function. The
+ramps were not lengthened to find the limits marked "over".
 
 Noise
 -----
 
 .. image:: noise.png
 
-The input-referred noise at 100 kHz is 26.3 nV/rtHz at tt and 33.5 nV/rtHz at ss_hot
-(row noise_100k, ``signoff run signoff/kutvane.toml``, extracted core with the schematic
-bias). The model, with its input noise fitted to the transistors' .noise at each corner,
-integrates 21.0 to 30.6 uVrms at the output from 100 Hz to 1 MHz (row output_noise_model,
-same run). The first plot is from ``signoff sim signoff/kutvane.toml noise --corner
-tt,ss_hot``. The second sets the noise at the sensed load of the transistors (to 10 MHz)
-against the model's (to 1 MHz, the end of the integration), from the model bench's runs
-(``signoff sim signoff/kutvane.toml model --corner tt,ss_hot``). Flicker noise dominates
-below about 49 kHz, the corner of the model's noise fit at tt.
+In the base setting the input-referred noise at 100 kHz is 26.3 nV/rtHz at tt and
+33.5 nV/rtHz at ss_hot (row noise_100k, ``signoff run signoff/kutvane.toml``, extracted core with
+the schematic bias). The model, with its input noise fitted to the transistors' .noise at
+each corner, integrates 21.0 to 30.6 uVrms at the output from 100 Hz to 1 MHz (row
+output_noise_model, same run). The first plot is from ``signoff sim signoff/kutvane.toml
+noise --corner tt,ss_hot``. The second sets the noise at the sensed load of the transistors
+(to 10 MHz) against the model's (to 1 MHz, the end of the integration) in both settings,
+from the model bench's runs (``signoff sim signoff/kutvane.toml model --corner tt,ss_hot``). Flicker noise
+dominates below about 49 kHz, the corner of the model's noise fit at tt.
 
 .. image:: output_noise.png
 
@@ -510,20 +886,21 @@ Open loop and step
 
 .. image:: step.png
 
-The open loop into 100 pF and 500 pF at tt and ff_hot is from ``signoff sim
-signoff/kutvane_core.toml ac --corner tt,ff_hot --at rwire=100``, the core's configuration,
-which runs the same ac deck on the same extracted core with the schematic bias. The models
-configuration's ac bench cannot be run alone by ``signoff sim`` while the rows of the
-unbuilt second drive setting set {high_drive}. The 100 mV steps at tt are from ``signoff
-sim signoff/kutvane.toml ring --corner tt --at rwire=100``.
+The open loop into 100 pF and 500 pF at tt and ff_hot, in the base setting, is from
+``signoff sim signoff/kutvane_core.toml ac --corner tt,ff_hot --at rwire=100``, the core's
+configuration, which runs the same ac deck on the same extracted core with the schematic
+bias. The open loop in high drive is in "High-drive setting". The 100 mV steps at tt are
+from ``signoff sim signoff/kutvane.toml ring --corner tt --at high_drive=0 --at
+cload=100p,500p --at rwire=100``, which holds every case of the ring bench to the base
+setting at its largest wire.
 
 Start-up
 --------
 
 The startup bench ramps the supply from 0 in 10 us or 1 ms with the reference at 0.6 V and
-500 pF through 100 Ohm on the net. From the 10 us ramp the bias loop settles after the net
-does, and the net overshoots by about 80 mV while the bias lines are still filtered up to
-their final level:
+500 pF through 100 Ohm on the net, or in high drive 2 nF through 25 Ohm with high_drive held
+at 1. From the 10 us ramp the bias loop settles after the net does, and the net overshoots
+by about 80 mV while the bias lines are still filtered up to their final level:
 
 .. list-table::
    :header-rows: 1
@@ -537,62 +914,76 @@ their final level:
      - ff_hot
    * - net within 1 mV of the reference (row startup, <= 50 us)
      - 14.1 us
-     - 22.2 us
+     - 22.1 us
      - 24.8 us
      - 9.5 us
      - 11.5 us
    * - peak of the net
      - 0.683 V
      - 0.679 V
-     - 0.686 V
+     - 0.685 V
      - 0.680 V
-     - 0.680 V
+     - 0.679 V
    * - bias branch current within 1 % of its final value
      - 34.5 us
      - 46.2 us
      - 41.7 us
      - 27.4 us
-     - 23.7 us
+     - 23.6 us
+   * - net within 1 mV, high drive, 2 nF, 25 Ohm (row startup_high_drive)
+     - 14.1 us
+     - 23.3 us
+     - 24.8 us
+     - 10.4 us
+     - 11.5 us
+   * - peak of the net, high drive
+     - 0.677 V
+     - 0.674 V
+     - 0.681 V
+     - 0.673 V
+     - 0.677 V
 
 Times run from the moment the supply is full. On a 1 ms ramp the buffer regulates before the
-supply is full at every corner, so both times are 0 and the net peaks at 0.600 to 0.604 V.
-The start-up branch then carries at most 3.6e-5 % of the bias branch current (ff_hot, row
-startup_off). All figures are from ``signoff run signoff/kutvane.toml`` (bench startup,
-extracted core with the schematic bias, which prints the peak and the bias time beside the
-rows' figures).
+supply is full at every corner in both settings, so both times are 0 and the net peaks at
+0.600 to 0.604 V. The start-up branch then carries at most 3.6e-5 % of the bias branch
+current (ff_hot, rows startup_off and startup_off_high_drive). All figures are from
+``signoff run signoff/kutvane.toml`` (bench startup, extracted core with the schematic bias,
+which prints the peak and the bias time beside the rows' figures).
 
 Wire from out to the load
 -------------------------
 
 The wire between the out pin and the sensed load sits inside the loop, and with the load it
-adds a pole at 1 / (2 pi Rwire CL), 3.2 MHz for 100 Ohm and 500 pF. The rows are run at
-100 Ohm and at 1 Ohm. Run at larger wires on the extracted core with the schematic bias,
-every ac figure holds up to 200 Ohm, where the phase margin into 500 pF is 55.13 degrees at
-ff_hot and 55.64 degrees at ff_cold. At 205 Ohm it is 54.74 degrees at ff_hot. These are
-from the core's configuration, which runs the same ac deck on the same netlist (``signoff sim
-signoff/kutvane_core.toml ac --corner ff_hot,ff_cold --at rwire=150,175,180,200``, and the
-same with ``--at rwire=205,210,250``). At 200 Ohm the outer gain margin is at least
-43.2 dB, and the inner loop keeps at least 87.9 degrees and 32.9 dB, so the outer phase
-margin into 500 pF alone sets the limit. At tt, ss_cold and ss_hot that margin is 61.1 to
-67.2 degrees at 200 Ohm (``signoff sim signoff/kutvane_core.toml ac --corner
-tt,ss_cold,ss_hot --at rwire=200``).
+adds a pole at 1 / (2 pi Rwire CL), 3.2 MHz for 100 Ohm and 500 pF. The rows of the base
+setting are run at 100 Ohm and at 1 Ohm, those of high drive at 25 Ohm and at 1 Ohm. In the
+base setting every ac figure still holds at 200 Ohm, where the phase margin into 500 pF is
+55.04 degrees at ff_hot, 55.55 degrees at ff_cold and 61.0 to 67.1 degrees at the other
+three corners. At 205 Ohm it is 54.66 degrees at ff_hot. At 200 Ohm the outer gain margin
+is at least 41.79 dB, and the inner loop keeps at least 87.05 degrees and 31.77 dB, so the
+outer phase margin into 500 pF alone sets the limit. These figures are from ``signoff sim
+signoff/kutvane.toml ac --at rwire=200,205`` on the extracted core with the schematic bias,
+at all five corners. The finer sweeps between 150 and 250 Ohm that first placed the limit
+were run on the core before the second pair was drawn and were not repeated.
 
 The step row reads 3.3e-6 % at 200 Ohm (``signoff sim signoff/kutvane.toml ring --corner
 ff_hot,ff_cold --at rwire=200``), and it cannot set this limit. It reads 3.9e-7 to 1.3e-5 %
 for every wire from 100 to 400 Ohm at every corner (``signoff sim signoff/kutvane.toml ring
 --at rwire=100,150,175,200,300,400``), even where the phase margin has fallen to 43.8 degrees
 (ff_cold, 400 Ohm, ``signoff sim signoff/kutvane_core.toml ac --at rwire=300,400``), because
-the ringing of a stable loop has died before the last 2 us of its 20 us hold. The
-specification's limit of 100 Ohm therefore leaves 100 Ohm of margin, which covers the wire's
-own spread and the resistance of vias at the load.
+the ringing of a stable loop has died before the last 2 us of its 20 us hold. These ring
+runs and the ac run at 300 and 400 Ohm were made on the core before the second pair was drawn
+and were not repeated.
+
+The specification's limit of 100 Ohm in the base setting therefore leaves 100 Ohm of margin,
+which covers the wire's own spread and the resistance of vias at the load.
 
 Verilog-A model
 ---------------
 
 model/kutvane.va is the buffer as a behavioural model for system simulation, compiled by
-OpenVAF (``make osdi`` writes build/osdi/kutvane.osdi). It has the pins of the buffer and no
-events, so a 1 ms record with a thousand kicks runs in seconds. Its states follow the open
-loop as fitted:
+OpenVAF (``make osdi`` writes build/osdi/kutvane.osdi). It has the pins of the buffer except
+high_drive, because each drive setting has a card of its own, and it has no events, so a 1 ms
+record with a thousand kicks runs in seconds. Its states follow the open loop as fitted:
 
 .. math::
 
@@ -610,54 +1001,68 @@ loop as fitted:
 
 The model bench (``benches/model.py``, bench model) fits every parameter at the corner that
 signoff gives, from runs of the same netlist that it simulates: the open loop into 500 pF
-with 100 Ohm, the closed-loop impedance at the load, the .noise, a step of 200 mV each way
-for the slew rates, and the offset and idle current from the same transient. It then runs
-the model on the same benches and prints the rows above. The fit at tt from ``signoff sim
-signoff/kutvane.toml model`` (extracted core with the schematic bias) is:
+with 100 Ohm (2 nF with 25 Ohm in high drive), the closed-loop impedance at the load, the
+.noise, a step of 200 mV each way for the slew rates, and the offset and idle current from
+the same transient. It then runs the model on the same benches and prints the rows above. The
+fits at tt from the model bench of the whole run (``signoff run signoff/kutvane.toml``,
+extracted core with the schematic bias) are:
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 60
+   :widths: 14 22 22 42
 
    * - parameter
-     - tt
+     - tt, base setting
+     - tt, high drive
      - meaning
    * - a0
-     - 26,380 (88.4 dB)
+     - 26,383 (88.4 dB)
+     - 27,047 (88.6 dB)
      - DC gain
    * - p1
-     - 233.9 rad/s (37.2 Hz)
+     - 234.0 rad/s (37.2 Hz)
+     - 227.9 rad/s (36.3 Hz)
      - dominant pole
    * - w0, zeta
-     - 5.759e7 rad/s (9.17 MHz), 4.38
+     - 5.085e7 rad/s (8.09 MHz), 3.84
+     - 3.850e7 rad/s (6.13 MHz), 3.90
      - inner pole pair and its damping. With zeta above 1 the pair is two real poles, at
-       1.06 MHz and 79.2 MHz.
+       1.07 MHz and 61.1 MHz in the base setting and at 0.80 MHz and 47.0 MHz in high
+       drive.
    * - z1
-     - 6.188e6 rad/s (0.985 MHz)
+     - 6.230e6 rad/s (0.992 MHz)
+     - 4.649e6 rad/s (0.740 MHz)
      - lower zero. It lies beside the lower pole of the pair, so the two nearly cancel near
        the UGF.
    * - z2
-     - 6.857e7 rad/s (10.9 MHz)
+     - 6.713e7 rad/s (10.7 MHz)
+     - 5.984e7 rad/s (9.52 MHz)
      - upper zero
    * - ro
-     - 65.6 Ohm
+     - 66.2 Ohm
+     - 22.8 Ohm
      - output resistance
    * - sr_rise, sr_fall
-     - 0.496, 0.498 V/us
-     - slew limits of the internal state (the transistors' output slews at 0.460 and 0.462 V/us)
+     - 0.496, 0.497 V/us
+     - 0.402, 0.487 V/us
+     - slew limits of the internal state (the transistors' output slews at 0.460 and
+       0.461 V/us in the base setting, 0.386 and 0.451 V/us in high drive)
    * - vos
      - 100.6 uV
+     - 99.6 uV
      - input offset (systematic, no mismatch)
    * - sn_white, sn_flicker
      - 4.57e-16 V2/Hz, 2.24e-11 V2/Hz at 1 Hz
+     - the same
      - input noise, 21.4 nV/rtHz white with a 49 kHz flicker corner
    * - idd
      - 243.1 uA
+     - 369.0 uA
      - supply current
 
-The poles and zeros describe the open loop below 18 MHz, twenty times the UGF, where the rms
-error of the fit's complex logarithm is 0.019. They need not be single poles and zeros of the
-circuit.
+The poles and zeros describe the open loop below 18.2 MHz in the base setting and 17.9 MHz
+in high drive, twenty times the UGF, where the rms error of the fit's complex logarithm is
+0.021 and 0.031. They need not be single poles and zeros of the circuit.
 
 To use it, compile the model and load it before the circuit::
 
@@ -667,7 +1072,8 @@ To use it, compile the model and load it before the circuit::
     Nbuf vdd vss ref load out kutvane_fit
     .model kutvane_fit kutvane a0=... (the card above)
 
-The model holds the open loop into 500 pF with the wire of the rows. Its output does not
+Each card holds the open loop of its setting into the load and wire that it was fitted at,
+500 pF through 100 Ohm or 2 nF through 25 Ohm. Its output does not
 clip at the rails, and it has no supply rejection or start-up, so it serves the buffer in
 regulation only.
 
@@ -685,13 +1091,17 @@ fifth of the slots empty. The net is read 2 ns before each kick. A 12-bit client
   the transistors' net after one kick at the same corner, and its dip within 50 % of theirs.
 
 Together they keep the transistors' net within half an LSB at every sample. The static
-offset is not part of this budget because it is the offset row's. At the five corners the
-worst figures are 4.21 uV of kick error and 2.84 % of disagreement, both at ss_cold. The
-model's net is back within half an LSB 648 ns after a kick at ss_hot, the slowest corner, and
-522 ns after it at tt. These are from ``signoff sim signoff/kutvane.toml model``, with the
-transistor runs on the extracted core with the schematic bias and the model fitted at each
-corner. The transistors' net dips by 1.90 mV at tt and 1.92 mV at ss_hot, and the model's by
-1.85 and 1.87 mV. The plot is from ``signoff sim signoff/kutvane.toml model --corner
+offset is not part of this budget because it is the offset row's. In the base setting, into
+500 pF through 100 Ohm, the worst figures at the five corners are 4.19 uV of kick error and
+3.07 % of disagreement, both at ss_cold. The model's net is back within half an LSB 649 ns
+after a kick at ss_hot, the slowest corner, and 523 ns after it at tt. The transistors' net
+dips by 1.90 mV at tt and 1.93 mV at ss_hot, and the model's by 1.85 and 1.87 mV. In high
+drive, into 2 nF through 25 Ohm, the transistors' net dips by 0.48 to 0.49 mV, and the
+model's is back within half an LSB 469 ns after a kick at ss_hot and 393 ns after it at tt
+(rows kick_error_high_drive and kick_match_high_drive). These figures are from the model
+bench of ``signoff run signoff/kutvane.toml``, with the transistor runs on the extracted
+core with the schematic bias and the model fitted at each corner in each setting. The plot
+shows both settings and is from ``signoff sim signoff/kutvane.toml model --corner
 tt,ss_hot``.
 
 .. image:: kick.png
@@ -746,9 +1156,10 @@ Changes from the published design
      - a fixed reference, so only this window (and the 0.55 to 0.65 V step) is held
    * - load and sensing
      - 500 pF at the output pin
-     - 100 to 500 pF at the end of up to 100 Ohm, sensed there
-     - the decoupling is shared across the die. 100 pF is the inner loop's hard load, so
-       every stability row runs at both loads.
+     - 100 to 500 pF at the end of up to 100 Ohm, or in high drive 500 pF to 2 nF at the end
+       of up to 25 Ohm, sensed there
+     - the decoupling is shared across the die. The smallest load of each setting is the
+       inner loop's hard load, so every stability row runs at both ends of its range.
    * - current buffer
      - cascode current buffer
      - the output-side NMOS cascode XM5A, with Cm returned into its source (cbuf)
@@ -765,13 +1176,16 @@ Changes from the published design
 Area
 ----
 
-The drawn core is 86,221 um2 (kutvane_core.area_um2, from ``signoff run
-signoff/kutvane_core.toml --only drc,lvs``), of which the eight Miller plates hold
-40,000 um2 of MIM. The bias generator is not drawn, so its area is an estimate of about
-65,000 um2: 40,000 um2 of MIM in its four 15 pF filter capacitors, each two 70.7 um plates
-(rule MIM.g allows 5,625 um2 in one device), 6.5 mm of rppd at 1 um width with its spacing
-(about 18,000 um2), and the devices and wiring. The buffer is therefore about 150,000 um2,
-most of it capacitance that the noise and the Miller loop ask for.
+The drawn core is 86,221 um2, a bounding box of 298.53 by 288.82 um (kutvane_core.area_um2,
+from ``signoff run signoff/kutvane_core.toml``, verdict SIGNOFF PASS, with no DRC violation
+and LVS matching 38 devices and 11 ports). The devices of the second drive setting (XM13X,
+XM14X, XMSU, XMSD, XMIP and XMIN) were placed in space that was free, so the area did not
+change when they were added. The eight Miller plates hold 40,000 um2 of MIM. The bias
+generator is not drawn, so its area is an estimate of about 65,000 um2: 40,000 um2 of MIM in
+its four 15 pF filter capacitors, each two 70.7 um plates (rule MIM.g allows 5,625 um2 in one
+device), 6.5 mm of rppd at 1 um width with its spacing (about 18,000 um2), and the devices
+and wiring. The buffer is therefore about 150,000 um2, most of it capacitance that the noise
+and the Miller loop ask for.
 
 .. image:: kutvane_core_layout.png
 
@@ -779,7 +1193,8 @@ Against the published figures
 -----------------------------
 
 The published design's Table II gives its figures of merit into 500 pF as IFOM_S = GBW CL /
-Idd and IFOM_L = SR CL / Idd. With the same definitions and the same load:
+Idd and IFOM_L = SR CL / Idd. With the same definitions and the same load, in the base
+setting:
 
 .. list-table::
    :header-rows: 1
@@ -800,7 +1215,7 @@ Idd and IFOM_L = SR CL / Idd. With the same definitions and the same load:
    * - SR, mean of both edges
      - 0.845 V/us
      - 0.461 V/us
-     - 0.387 V/us
+     - 0.386 V/us
    * - Idd
      - 160 uA
      - 243.1 uA
@@ -808,20 +1223,19 @@ Idd and IFOM_L = SR CL / Idd. With the same definitions and the same load:
    * - IFOM_S, MHz pF/mA
      - 85,218
      - 1,877
-     - 1,351
+     - 1,352
    * - IFOM_L, V/us pF/mA
      - 2,640
      - 948
      - 758
 
-The UGF is that of the ac bench on the extracted core with the schematic bias (``signoff sim
-signoff/kutvane_core.toml ac --corner tt,ss_hot``). SR is the steepest slope of the net
-during the 200 mV steps of the model bench, and Idd is the idle current of the same
-transistor run, bias included (``signoff sim signoff/kutvane.toml model --corner
-tt,ss_hot``). The supply bench was not run for this table, because ``signoff sim`` refuses it
-while rows of the unbuilt second drive setting set {high_drive}, which its deck does not use.
-The published SR is from a 400 mV step. Ours is from a 200 mV step, in which the output
-may not reach its full slew rate, so it can read low.
+The UGF is that of the ac bench on the extracted core with the schematic bias. SR is the
+steepest slope of the net during the 200 mV steps of the model bench, and Idd is the idle
+current of the same transistor run, bias included. All three are from the whole run
+(``signoff run signoff/kutvane.toml``, benches ac and model). The supply bench reads 242.7 uA
+at tt and 254.1 uA at ss_hot ("Idle supply current" under "High-drive setting"), within 1 uA
+of the model bench's figures. The published SR is from a 400 mV step. Ours is from a 200 mV
+step, in which the output may not reach its full slew rate, so it can read low.
 
 The published design trades 160 uA for 27 MHz by keeping Cm at 0.7 pF. Here Cm is about 85
 times larger for noise, so IFOM_S falls about 45 times, while IFOM_L, which slewing of Cm and
@@ -830,11 +1244,17 @@ the output pair sets, falls only about three times.
 Open items
 ----------
 
-The project's pending list, which CI prints, holds the second drive setting for loads up
-to 2 nF, which is not built, and the four locked rows of that setting (phase_margin_high_drive,
-gain_margin_high_drive, function_high_drive, supply_current_high_drive). It also holds the
-drawn bias generator and the whole drawn macro with its LEF, which are not built either, so
-every row here runs with the bias as a schematic with estimated wire loads.
+The second drive setting is built, drawn in the core and met on every row. The project's
+pending list, which CI prints, holds the drawn bias generator and the whole drawn macro with
+its LEF, which are not built, so every row here runs with the bias as a schematic with
+estimated wire loads.
+
+In high drive the idle current at ff_hot is above 400 uA, and no row holds the current of
+that setting away from tt ("Idle supply current"). Noise and supply rejection in high drive
+were run at tt and ss_hot only, and no row holds them.
+
+The 300-sample offset comes from a run on the design before the second pair was drawn and
+has not been redone (``make offset300``).
 
 A ripple on the buffer's vss against the ground of the reference and the load is rejected
 only by the loop gain (see "Supply rejection"). No row holds it, and the condition of use

@@ -6,11 +6,13 @@ The core is a three-stage reversed single active Miller compensated (RSAMC) ampl
 Yavari, Raissi). A folded cascode with an NMOS input pair drives v1, the common-source M10
 drives v2, and the third stage is M11 into the PMOS mirror M12/M13 with M14 as the
 feedforward device. One Miller capacitor Cm returns out into cbuf, the source of the
-output-side NMOS cascode XM5A, which acts as the current buffer gmb. The note takes every
-small-signal value from ngspice at the operating point of the extracted core, evaluates the
-paper's equations with them, adds what the paper leaves out, and holds the nodal model of
-both loops against the transistors' .ac at each corner. Every figure here comes from the run
-named under "Prediction against the .ac" unless its sentence names another.
+output-side NMOS cascode XM5A, which acts as the current buffer gmb. The pin high_drive adds
+a second output pair beside M13 and M14 for loads up to 2 nF ("The second drive setting").
+The note takes every small-signal value from ngspice at the operating point of the core,
+evaluates the paper's equations with them, adds what the paper leaves out, and holds the
+nodal model of both loops against the transistors' .ac at each corner, in each setting.
+Every figure here comes from the run named under "Prediction against the .ac" unless its
+sentence names another.
 
 The paper in this circuit
 -------------------------
@@ -36,10 +38,11 @@ operating point.
      - C2 takes the gate-drain capacitance of M10 as well
    * - gm3
      - gm11 gm13 / gm12
-     - the paper's third stage is M11 into the M12/M13 mirror
+     - the paper's third stage is M11 into the M12/M13 mirror; in high drive gm13 takes XM13X
+       as well
    * - gmf
      - gm of M14
-     -
+     - in high drive with XM14X
    * - R1, R2, R3
      - 1 / g1, 1 / g2, 1 / g3 at v1, v2 and out
      - R1 is the output resistance of both cascodes at v1, not the damping resistor XR1
@@ -79,9 +82,9 @@ The note also builds the third-order characteristic polynomial of (1) in unity g
 array. Solved for gm3, (8) gives the gm3 that a load needs for the Butterworth placement and
 (9) the least gm3 that the paper allows.
 
-At tt these give GBW 1.49 MHz, z1 4.2 MHz, z2 285 MHz, a pair at 194 MHz with a damping of
+At tt these give GBW 1.49 MHz, z1 4.2 MHz, z2 279 MHz, a pair at 192 MHz with a damping of
 0.34 into 500 pF, 89 times the GBW as the bound of (9), no Routh sign change, and a
-Butterworth Cm of 0.63 pF. None of this describes the core:
+Butterworth Cm of 0.64 pF. None of this describes the core:
 
 - The UGF follows gm1 / (2 pi Cm), not 3 gm1 / (2 Cm). The folded cascode passes the Cm
   current into v1 with a gain of one, so the paper's factor of 3/2 (from its buffer model
@@ -131,19 +134,19 @@ tt values are from the run named under "Prediction against the .ac".
      - 6.49 MHz
    * - damping pole, v1 parasitics
      - 1 / (2 pi Rd C1)
-     - 131 MHz
+     - 115 MHz
    * - cbuf
      - (gmb + gbuf) / (2 pi Ccb)
      - 687 MHz
    * - output-side fold node
      - (gmc + gfold) / (2 pi Cfa)
-     - 303 MHz
+     - 304 MHz
    * - stage-2 output
      - g2 / (2 pi C2)
-     - 84 MHz
+     - 82.3 MHz
    * - M12 mirror
      - (gm12 + g12) / (2 pi Cm12)
-     - 175 MHz
+     - 113 MHz
    * - NMOS mirror
      - (gmi + gms) / (2 pi (Cnm + Cgate))
      - 34.4 MHz
@@ -157,14 +160,20 @@ tt values are from the run named under "Prediction against the .ac".
      - gmb Rd Gout / (2 pi CL)
      - 3.51 MHz (500 pF), 17.5 MHz (100 pF)
 
-The inner-loop estimate reads 8 % low into 500 pF and 25 % high into 100 pF against the .ac
-with 1 Ohm of wire (3.80 and 14.1 MHz at tt). With 100 Ohm the load leaves the loop above the
-wire pole, and the inner crossover moves to 4 to 38 MHz over the corners and loads.
+The inner-loop estimate reads 7 % low into 500 pF and 27 % high into 100 pF against the .ac
+with 1 Ohm of wire (3.76 and 13.8 MHz at tt). With 100 Ohm the load leaves the loop above the
+wire pole, and the inner crossover moves to 4 to 33 MHz over the corners and loads.
+
+The schematic core has no wiring capacitance, so its cbuf, fold, stage-2 and damping-pole
+corners sit higher. At tt they are 1390, 393, 122 and 177 MHz in the schematic run of the
+base setting (``signoff sim signoff/kutvane.toml note --schematic``). The M12 node also
+carries the gates of the second output pair (XM13X, sixteen fingers of 3 um) in both
+settings, which lowers its corner ("The second drive setting").
 
 Choices
 -------
 
-- gm1 is sized for noise, not for the smallest Cm. Eq. (7) would allow a Cm of 0.63 pF at
+- gm1 is sized for noise, not for the smallest Cm. Eq. (7) would allow a Cm of 0.64 pF at
   tt, but the input pair, the fold sources and the mirror share the 40 nV/rtHz at 100 kHz,
   and a gm1 near 100 uA/V would leave the fold and mirror terms alone at 35 to 42 nV/rtHz
   ("Design review of the architecture plan", the note after R10). At 300 to 465 uA/V over
@@ -174,7 +183,7 @@ Choices
   500 pF with 100 Ohm of wire was then 57 to 58 degrees at the fast corners, and 50 pF
   raised it above 60 ("Design failures", section "Phase margin under 60 degrees at the fast
   corners"). The move of the buffer to the NMOS cascode cost margin at ff_hot again, and
-  60 pF buys it back (65.0 degrees in the .ac at ff_hot) and leaves the second drive setting
+  60 pF buys it back (64.9 degrees in the .ac at ff_hot) and leaves the second drive setting
   room for its 2 nF. The corner models move Cm from 54 to 66 pF.
 - The current buffer is the NMOS cascode XM5A, not the PMOS cascode XM4A, for the supply
   rejection. The source of the PMOS cascode sits a Vsg below vbpc and follows vdd, so with Cm
@@ -214,11 +223,11 @@ uA/V, with 497 uA/V built:
      - 1 nF
      - 2 nF
    * - eq. (8), Butterworth
-     - 427
-     - 854
-     - 2134
-     - 4268
-     - 8536
+     - 418
+     - 836
+     - 2090
+     - 4180
+     - 8360
    * - eq. (9), least
      - 1.1
      - 2.2
@@ -229,7 +238,7 @@ uA/V, with 497 uA/V built:
      - 37
      - 62
      - 124
-     - 209
+     - 249
      - 418
    * - model, 100 Ohm
      - 37
@@ -242,14 +251,64 @@ With 100 Ohm of wire the need grows faster than the load, and at 2 nF the wire p
 (0.8 MHz) sits under the UGF, so no gm3 holds the phase margin. At ff_cold and ff_hot the
 model asks 1.0 to 1.1 mA/V for 1 nF with 100 Ohm, about twice what is built.
 
+The second drive setting
+------------------------
+
+With high_drive at 1 the switches XMSU and XMSD join the second pair XM13X/XM14X (eight M12
+and eight M10 units) to the supplies, beside M13/M14 (four units each) on the same gates. The
+output transconductance then triples while gmf stays equal to gm3, so the output pole at
+2 nF sits where the base setting has it at 500 pF. The specification allows at most 25 Ohm
+of wire at every load in this setting, which puts the wire pole at 2 nF (3.18 MHz) where
+100 Ohm and 500 pF put it in the base setting.
+
+The note runs high drive into 2 nF and 500 pF, each with 25 and 1 Ohm of wire, and names its
+figures by those cases (for example ugf_ratio_2n_r25 and pm_diff_deg_2n_r25). It also prints
+the pair's own gm as the model takes it (pair_gm3_us, pair_gmf_us), the output
+transconductance over that of M13 alone (output_gm_ratio) and the switch conductances
+(switch_up_ms, switch_down_ms). At tt, in the high-drive folders of the run named under
+"Prediction against the .ac":
+
+- The output transconductance is 2.92 times that of M13 (2.90 to 2.94 over the corners). The
+  switches, 59 and 64 mS, take 2.5 % of the gm of XM13X and 1.7 % of that of XM14X. The
+  pair draws 126 uA, so the output stage runs at 190 uA instead of 64 uA.
+- The paper's gm3 is 1456 uA/V against 497 in the base setting. The pair of (6) sits at
+  164 MHz with a damping of 0.30 into 2 nF and at 329 MHz, 0.59, into 500 pF. The bound of
+  (9) is 65 times the GBW into 2 nF (45 to 91 over the corners) and 261 times into 500 pF,
+  and the Routh array of the closed loop has no sign change.
+- The inner crossover of the damped estimate is 2.57 MHz into 2 nF and 10.3 MHz into
+  500 pF, 14 % low and 15 % high against the .ac with 1 Ohm (2.97 and 8.90 MHz).
+- The least gm3 that holds the stability rows is, in uA/V, 38, 64, 129, 257 and 612 from
+  100 pF to 2 nF with 25 Ohm, and 38, 54, 129, 216 and 433 with 1 Ohm. The built 1456 uA/V
+  is 2.4 times the need at 2 nF with 25 Ohm. At ff_hot the need is 924 uA/V against
+  1553 built, 1.7 times.
+
+The off pair stays on m12, v1 and out in the base setting. We measured its effect on the
+schematic, with the core of the previous commit run at tt and ff_hot (``signoff sim
+signoff/kutvane.toml note --corner tt,ff_hot --schematic`` on 7ac3966) against the present
+core in the schematic run named under "What the paper leaves out". The pair moves the M12
+node from 198 to 124 MHz at tt. The .ac phase margin into 500 pF with 100 Ohm moves by
+0.05 degrees, and the gain margin falls by 1.3 dB at tt and 1.4 dB at ff_hot. On the
+extracted core, through its switches at 2 nS or less when off, the pair adds less than
+0.01 uA/V to gm3.
+
+With the pair left out of gm3 and gmf, by hand from the tt operating point of the high-drive
+folder, the note reads the UGF into 2 nF with 25 Ohm 0.85 times the .ac's and the phase
+margin 15 degrees low, and the inner crossover at 0.26 times. The rows on these figures
+therefore show a note that has lost the pair. tests/test_note.py holds the same case on round
+numbers.
+
 Operating point and values
 --------------------------
 
 benches/note.py runs one ngspice deck on the netlist that signoff simulates, with the
-extracted core and the schematic bias. It finds each device of the core by the nets on its
-terminals (for example M14 has its gate on v1 and its channel between out and vss), since
-extraction renumbers devices and flattens names, and it fails on any device with no place
-in the core.
+extracted core (or its schematic under ``--schematic``) and the schematic bias. It finds each
+device of the core by the nets on its terminals (for example M14 has its gate on v1 and its
+channel between out and vss), since extraction renumbers devices and flattens names, and it
+fails on any device with no place in the core. The pin high_drive is driven as the decks
+drive it, through 1 kOhm from a source at high_drive times vdd. The setting, the load and
+the wire come from signoff's SIGNOFF_HIGH_DRIVE, SIGNOFF_CLOAD and SIGNOFF_RWIRE when a row
+names them. Without them the bench runs the base setting with 100 Ohm, and high drive
+with 25 Ohm, each at both of its loads.
 
 The buffer powers up in a transient with sense tied to the load, as the op bench does. The
 deck then opens the DC path to the ac bench's 1 MOhm and 1 kF and runs ``op``. We take the
@@ -278,9 +337,19 @@ The values are taken as follows:
   mean over XM4A and XM4B. cbuf is loaded by gmb and by the drains of XM6A and XMSA (gbuf).
 - The PMOS cascode's output conductance goes from v1 to ground. The drain conductance of
   XM5A (gdsb, 54 uA/V at tt) is stamped from v1 to cbuf instead, because above
-  gbuf / (2 pi Cm), near 60 kHz, Cm holds cbuf and XM5A loses its cascode gain. Folded into
-  a conductance to ground, as for the PMOS cascode, it read the inner-loop gain about 45 %
-  high at tt and the outer phase margin 3 to 4 degrees high.
+  gbuf / (2 pi Cm), 64 kHz at tt, Cm holds cbuf and XM5A loses its cascode gain. Folded
+  into a conductance to ground, as for the PMOS cascode, it read the inner-loop gain about
+  45 % high at tt and the outer phase margin 3 to 4 degrees high.
+- The second output pair is found by its nets like the rest: XM13X has its gate on m12 and
+  its channel between out and the stage's up_rail, XM14X its gate on v1 and its channel
+  between out and down_rail, and the switches XMSU and XMSD join the rails to vdd and vss
+  (xstage3_up_rail and xstage3_down_rail once extracted). Each device of the pair enters gm3,
+  gmf and g3 through its switch, as gm gs / (gs + gm + gmbs + gds) and
+  gds gs / (gs + gm + gmbs + gds), where gs is the switch's drain conductance. The rail
+  nodes sit at 30 GHz or more in high drive (43 GHz at tt), so they need no node of their
+  own in the model. The gate-drain capacitance of XM14X joins that of M14, and the other
+  capacitances of the pair, the switches and the inverter XMIP/XMIN go to their nets as for
+  any device.
 
 Prediction against the .ac
 --------------------------
@@ -293,9 +362,16 @@ operating point, eq. (2) against the .ac UGF into 500 pF with 100 Ohm, the ratio
 of eq. (9) to eq. (2) into 500 pF, and the model's closed-loop poles in the right half-plane
 over all four cases.
 
-The tables are generated by design/note_table.py from the note bench's five runs:
-``signoff sim signoff/kutvane.toml note --out build/signoff/note``, then
-``python3 design/note_table.py build/signoff/note --rst doc/design_note.rst``.
+The tables here, and every figure of this note that its sentence does not place elsewhere,
+come from the extracted core with the schematic bias, second output pair included. The note
+rows of both settings are in one configuration, so one run of the note bench at the five
+corners holds both, and design/note_table.py generated the tables from it:
+
+- ``signoff sim signoff/kutvane.toml note --out build/signoff/note``
+- ``python3 design/note_table.py build/signoff/note --rst doc/design_note.rst``
+
+``make note`` runs these two commands. The high-drive folders of the run carry the suffix
+_high_drive_1_rwire_25 after the corner.
 
 .. note_table begin
 
@@ -361,7 +437,7 @@ The tables are generated by design/note_table.py from the note bench's five runs
      - 1288
      - 1933
      - 1.72
-     - 62
+     - 61
      - 0
 
 .. list-table::
@@ -379,174 +455,428 @@ The tables are generated by design/note_table.py from the note bench's five runs
    * - tt
      - 500p, 100 Ohm
      - 905 / 912 (0.992)
-     - 70.8 / 70.8 (+0.0)
-     - 55.8 / 54.0 (+1.8)
-     - 8.11 / 8.13 (0.998)
-     - 135.1 / 135.3 (-0.2)
-     - 55.4 / 39.2 (n.c.)
+     - 70.8 / 70.7 (+0.1)
+     - 54.1 / 52.6 (+1.5)
+     - 7.91 / 7.87 (1.006)
+     - 133.0 / 133.0 (+0.0)
+     - 46.7 / 38.0 (n.c.)
    * -
      - 100p, 100 Ohm
      - 989 / 999 (0.991)
-     - 91.1 / 91.2 (-0.2)
-     - 41.8 / 40.0 (+1.8)
-     - 19.94 / 20.17 (0.989)
-     - 114.2 / 114.1 (+0.0)
-     - 55.4 / 39.2 (n.c.)
+     - 91.1 / 91.2 (-0.1)
+     - 40.1 / 38.6 (+1.6)
+     - 19.15 / 19.18 (0.998)
+     - 109.8 / 109.5 (+0.4)
+     - 46.7 / 38.0 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 987 / 996 (0.991)
-     - 85.0 / 85.1 (-0.1)
-     - 49.4 / 47.6 (+1.8)
-     - 3.80 / 3.79 (1.002)
-     - 73.7 / 73.8 (-0.1)
-     - 88.0 / 77.7 (n.c.)
+     - 988 / 997 (0.991)
+     - 85.0 / 85.0 (-0.0)
+     - 47.7 / 46.1 (+1.6)
+     - 3.78 / 3.76 (1.005)
+     - 72.9 / 73.1 (-0.1)
+     - 84.2 / 76.4 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 994 / 1003 (0.990)
+     - 994 / 1004 (0.990)
      - 94.6 / 94.8 (-0.2)
-     - 35.4 / 33.5 (+1.9)
-     - 14.03 / 14.08 (0.997)
-     - 70.4 / 70.4 (-0.0)
-     - 28.3 / 25.7 (+2.5)
+     - 33.7 / 32.1 (+1.6)
+     - 13.85 / 13.84 (1.000)
+     - 67.7 / 67.6 (+0.1)
+     - 25.4 / 23.7 (+1.8)
    * - ss_cold
      - 500p, 100 Ohm
      - 681 / 687 (0.992)
-     - 75.9 / 75.9 (-0.0)
-     - 56.2 / 54.5 (+1.7)
-     - 5.24 / 5.24 (0.999)
-     - 125.1 / 125.3 (-0.2)
-     - 56.9 / 41.2 (n.c.)
+     - 75.8 / 75.8 (+0.0)
+     - 54.6 / 53.1 (+1.5)
+     - 5.17 / 5.15 (1.004)
+     - 123.6 / 123.6 (-0.0)
+     - 48.0 / 39.8 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 718 / 725 (0.991)
-     - 92.3 / 92.4 (-0.2)
-     - 42.2 / 40.5 (+1.8)
-     - 14.66 / 14.78 (0.991)
-     - 108.4 / 108.5 (-0.1)
-     - 56.9 / 41.3 (n.c.)
+     - 718 / 725 (0.990)
+     - 92.3 / 92.4 (-0.1)
+     - 40.6 / 39.1 (+1.5)
+     - 14.28 / 14.31 (0.998)
+     - 104.7 / 104.5 (+0.2)
+     - 48.0 / 39.8 (n.c.)
    * -
      - 500p, 1 Ohm
      - 719 / 726 (0.990)
-     - 87.2 / 87.3 (-0.1)
-     - 50.6 / 48.8 (+1.8)
-     - 3.28 / 3.27 (1.001)
-     - 71.6 / 71.8 (-0.2)
-     - 90.3 / 79.9 (n.c.)
+     - 87.1 / 87.2 (-0.0)
+     - 48.8 / 47.3 (+1.5)
+     - 3.26 / 3.25 (1.004)
+     - 70.9 / 71.1 (-0.1)
+     - 85.9 / 78.4 (n.c.)
    * -
      - 100p, 1 Ohm
      - 720 / 727 (0.990)
-     - 94.9 / 95.0 (-0.2)
-     - 36.6 / 34.8 (+1.8)
-     - 11.85 / 11.90 (0.996)
-     - 70.4 / 70.5 (-0.0)
-     - 28.6 / 26.2 (+2.4)
+     - 94.8 / 95.0 (-0.2)
+     - 34.9 / 33.3 (+1.6)
+     - 11.71 / 11.71 (0.999)
+     - 67.9 / 67.8 (+0.1)
+     - 25.8 / 24.1 (+1.7)
    * - ss_hot
      - 500p, 100 Ohm
      - 684 / 689 (0.992)
-     - 73.7 / 73.7 (-0.0)
-     - 57.0 / 55.1 (+1.9)
-     - 4.01 / 4.00 (1.003)
-     - 120.9 / 120.9 (+0.0)
-     - 56.6 / 40.9 (n.c.)
+     - 73.6 / 73.6 (+0.0)
+     - 55.4 / 53.8 (+1.6)
+     - 3.97 / 3.95 (1.006)
+     - 119.7 / 119.6 (+0.1)
+     - 48.0 / 39.5 (n.c.)
    * -
      - 100p, 100 Ohm
      - 731 / 738 (0.990)
      - 91.4 / 91.6 (-0.2)
-     - 43.1 / 41.2 (+1.9)
-     - 11.94 / 11.97 (0.998)
-     - 105.9 / 105.8 (+0.1)
-     - 56.6 / 40.9 (n.c.)
+     - 41.4 / 39.8 (+1.6)
+     - 11.73 / 11.72 (1.001)
+     - 102.9 / 102.6 (+0.3)
+     - 48.0 / 39.5 (n.c.)
    * -
      - 500p, 1 Ohm
      - 726 / 733 (0.990)
-     - 84.6 / 84.7 (-0.1)
-     - 52.0 / 50.1 (+1.9)
-     - 2.84 / 2.83 (1.002)
-     - 74.6 / 74.6 (-0.1)
-     - 90.8 / 79.5 (n.c.)
+     - 84.5 / 84.6 (-0.1)
+     - 50.3 / 48.7 (+1.6)
+     - 2.82 / 2.81 (1.004)
+     - 74.0 / 74.0 (-0.1)
+     - 86.0 / 78.1 (n.c.)
    * -
      - 100p, 1 Ohm
      - 733 / 740 (0.990)
-     - 94.1 / 94.3 (-0.2)
-     - 38.1 / 36.1 (+2.0)
-     - 10.35 / 10.36 (0.999)
-     - 72.6 / 72.5 (+0.1)
-     - 31.5 / 28.2 (+3.3)
+     - 94.0 / 94.2 (-0.2)
+     - 36.4 / 34.7 (+1.7)
+     - 10.24 / 10.23 (1.001)
+     - 70.4 / 70.2 (+0.2)
+     - 28.2 / 25.9 (+2.2)
    * - ff_cold
      - 500p, 100 Ohm
      - 1202 / 1211 (0.993)
-     - 66.4 / 66.4 (+0.1)
-     - 54.9 / 53.1 (+1.8)
-     - 26.53 / 27.78 (0.955)
-     - 139.2 / 138.4 (+0.8)
-     - 54.2 / 37.5 (n.c.)
+     - 66.4 / 66.3 (+0.1)
+     - 53.2 / 51.7 (+1.5)
+     - 23.28 / 23.52 (0.990)
+     - 136.3 / 135.8 (+0.5)
+     - 45.5 / 36.4 (n.c.)
    * -
      - 100p, 100 Ohm
      - 1366 / 1379 (0.991)
      - 90.1 / 90.2 (-0.1)
-     - 40.9 / 39.1 (+1.8)
-     - 36.88 / 38.01 (0.970)
-     - 116.7 / 115.9 (+0.8)
-     - 54.2 / 37.5 (n.c.)
+     - 39.2 / 37.7 (+1.6)
+     - 33.24 / 33.48 (0.993)
+     - 111.6 / 110.8 (+0.8)
+     - 45.5 / 36.4 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1368 / 1380 (0.991)
-     - 84.5 / 84.5 (-0.0)
-     - 47.2 / 45.4 (+1.8)
-     - 4.87 / 4.85 (1.002)
-     - 73.3 / 73.5 (-0.2)
-     - 85.5 / 75.7 (n.c.)
+     - 1369 / 1381 (0.991)
+     - 84.4 / 84.3 (+0.0)
+     - 45.5 / 43.9 (+1.5)
+     - 4.84 / 4.81 (1.006)
+     - 72.4 / 72.6 (-0.2)
+     - 82.4 / 74.6 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 1376 / 1390 (0.991)
-     - 95.0 / 95.2 (-0.2)
-     - 33.2 / 31.3 (+1.9)
-     - 18.01 / 18.09 (0.996)
-     - 68.2 / 68.3 (-0.0)
-     - 26.4 / 24.1 (+2.4)
+     - 1377 / 1390 (0.990)
+     - 95.0 / 95.1 (-0.1)
+     - 31.4 / 29.8 (+1.6)
+     - 17.73 / 17.73 (1.000)
+     - 65.2 / 65.1 (+0.1)
+     - 23.7 / 22.1 (+1.6)
    * - ff_hot
      - 500p, 100 Ohm
      - 1117 / 1125 (0.993)
-     - 65.0 / 65.0 (+0.0)
-     - 56.5 / 54.5 (+1.9)
-     - 9.65 / 9.60 (1.005)
-     - 138.3 / 138.3 (-0.0)
-     - 53.8 / 37.4 (n.c.)
+     - 64.9 / 64.9 (+0.1)
+     - 54.8 / 53.0 (+1.7)
+     - 9.37 / 9.40 (0.997)
+     - 136.1 / 136.5 (-0.4)
+     - 45.5 / 36.3 (n.c.)
    * -
      - 100p, 100 Ohm
      - 1278 / 1290 (0.991)
-     - 89.0 / 89.1 (-0.1)
-     - 42.5 / 40.5 (+2.0)
-     - 21.59 / 21.72 (0.994)
-     - 116.4 / 116.3 (+0.2)
-     - 53.8 / 37.5 (n.c.)
+     - 88.9 / 89.0 (-0.1)
+     - 40.8 / 39.0 (+1.8)
+     - 20.69 / 21.07 (0.982)
+     - 112.1 / 112.1 (-0.0)
+     - 45.5 / 36.3 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1263 / 1274 (0.991)
-     - 81.1 / 81.0 (+0.0)
-     - 50.0 / 48.0 (+2.0)
-     - 3.95 / 3.93 (1.004)
-     - 76.1 / 76.2 (-0.1)
-     - 86.5 / 75.7 (n.c.)
+     - 1264 / 1275 (0.992)
+     - 80.9 / 80.9 (+0.0)
+     - 48.2 / 46.4 (+1.8)
+     - 3.92 / 3.90 (1.005)
+     - 75.4 / 75.7 (-0.3)
+     - 82.8 / 74.6 (n.c.)
    * -
      - 100p, 1 Ohm
      - 1288 / 1300 (0.991)
-     - 93.5 / 93.7 (-0.2)
-     - 36.1 / 34.0 (+2.0)
-     - 14.62 / 14.63 (1.000)
-     - 71.1 / 71.1 (+0.0)
-     - 30.2 / 26.9 (+3.3)
+     - 93.5 / 93.6 (-0.2)
+     - 34.2 / 32.4 (+1.8)
+     - 14.44 / 14.50 (0.995)
+     - 68.6 / 68.7 (-0.1)
+     - 26.9 / 24.4 (+2.4)
 
 .. note_table end
 
 The model reads the UGF 0.7 to 1.0 % low and holds the outer phase margin within
-0.3 degrees and the inner phase margin within 1 degree at every corner and case. It holds
-the inner UGF within 0.5 % with 1 Ohm of wire and within 5 % with 100 Ohm, where the wire
+0.2 degrees and the inner phase margin within 0.8 degrees at every corner and case. It holds
+the inner UGF within 0.6 % with 1 Ohm of wire and within 2 % with 100 Ohm, where the wire
 flattens the inner loop gain, so a small error in gain moves the crossover far. Its outer
-gain margin reads 1.7 to 2.0 dB high, which points at phase lag that it leaves out above the
-UGF. The inner gain margin compares only at 100 pF with 1 Ohm (2.4 to 3.3 dB high). With
-500 pF and 1 Ohm the .ac crosses -180 degrees between 4.9 and 6.3 GHz at 76 to 80 dB while
-the model does not cross at all, and with 100 Ohm both cross above 2 GHz.
+gain margin reads 1.5 to 1.8 dB high, which points at phase lag that it leaves out above the
+UGF. The inner gain margin compares only at 100 pF with 1 Ohm, where the model and the .ac
+both cross -180 degrees below 1 GHz (the .ac between 78 and 99 MHz) and the model reads it
+1.6 to 2.4 dB high. With 500 pF and 1 Ohm the .ac crosses between 4.1 and 5.3 GHz at 75 to
+78 dB while the model does not cross. With 100 Ohm the .ac crosses at 2.0 to 2.4 GHz and the
+model at 3.5 to 4.3 GHz.
+
+In high drive the model reads the UGF 0.7 to 1.0 % low, holds the outer and the inner phase
+margin within 0.2 degrees and the inner UGF within 1.3 % at every corner and case. Its outer
+gain margin reads 1.6 to 1.9 dB high, as in the base setting. The .ac crosses -180 degrees in
+the inner loop between 3.5 and 6.3 GHz, where the model does not cross, so no inner gain
+margin is compared. The one crossing below 1 GHz is into 500 pF with 1 Ohm at ss_cold, where
+the .ac phase just passes -180 degrees at 88 MHz, 34 dB down, and the model's stays above
+it. The .ac phase margin into 2 nF with 25 Ohm is 62.3 degrees at ff_hot, the least over the
+corners. The first table takes eq. (2) against the .ac UGF and the bound of eq. (9) into
+2 nF with 25 Ohm.
+
+.. note_table high_drive begin
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 6 7 7 6 9 8 9 8 6
+
+   * - corner
+     - v1, V
+     - gm1, uA/V
+     - gmb / gm1
+     - Cm, pF
+     - gm1 / 2 pi Cm, kHz
+     - eq. (2), kHz
+     - eq. (2) / .ac UGF
+     - eq. (9) margin
+     - RHP poles
+   * - tt
+     - 0.491
+     - 374
+     - 2.84
+     - 60.1
+     - 991
+     - 1486
+     - 1.66
+     - 65
+     - 0
+   * - ss_cold
+     - 0.514
+     - 298
+     - 3.08
+     - 66.1
+     - 717
+     - 1076
+     - 1.59
+     - 91
+     - 0
+   * - ss_hot
+     - 0.553
+     - 306
+     - 2.98
+     - 66.2
+     - 735
+     - 1103
+     - 1.63
+     - 52
+     - 0
+   * - ff_cold
+     - 0.442
+     - 465
+     - 2.65
+     - 54.1
+     - 1366
+     - 2049
+     - 1.73
+     - 68
+     - 0
+   * - ff_hot
+     - 0.502
+     - 439
+     - 2.74
+     - 54.2
+     - 1288
+     - 1933
+     - 1.76
+     - 45
+     - 0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 9 14 14 14 14 14 14
+
+   * - corner
+     - load, wire
+     - UGF, kHz
+     - PM, deg
+     - GM, dB
+     - inner UGF, MHz
+     - inner PM, deg
+     - inner GM, dB
+   * - tt
+     - 2n, 25 Ohm
+     - 889 / 896 (0.993)
+     - 68.4 / 68.4 (+0.1)
+     - 54.0 / 52.3 (+1.7)
+     - 4.66 / 4.62 (1.008)
+     - 122.5 / 122.5 (+0.0)
+     - 57.1 / 44.0 (n.c.)
+   * -
+     - 500p, 25 Ohm
+     - 988 / 998 (0.990)
+     - 89.4 / 89.5 (-0.1)
+     - 41.9 / 40.1 (+1.7)
+     - 11.06 / 11.05 (1.001)
+     - 102.4 / 102.4 (-0.0)
+     - 57.1 / 44.0 (n.c.)
+   * -
+     - 2n, 1 Ohm
+     - 978 / 987 (0.991)
+     - 81.0 / 80.9 (+0.0)
+     - 48.8 / 47.2 (+1.7)
+     - 2.98 / 2.97 (1.005)
+     - 74.3 / 74.4 (-0.1)
+     - 81.8 / 71.6 (n.c.)
+   * -
+     - 500p, 1 Ohm
+     - 997 / 1007 (0.990)
+     - 93.7 / 93.8 (-0.2)
+     - 36.6 / 34.9 (+1.7)
+     - 8.91 / 8.90 (1.001)
+     - 65.6 / 65.7 (-0.1)
+     - 81.8 / 71.5 (n.c.)
+   * - ss_cold
+     - 2n, 25 Ohm
+     - 673 / 678 (0.992)
+     - 73.7 / 73.6 (+0.1)
+     - 54.6 / 52.9 (+1.7)
+     - 3.49 / 3.47 (1.005)
+     - 113.8 / 113.9 (-0.0)
+     - 59.2 / 46.0 (n.c.)
+   * -
+     - 500p, 25 Ohm
+     - 718 / 725 (0.990)
+     - 91.1 / 91.2 (-0.1)
+     - 42.4 / 40.8 (+1.7)
+     - 8.70 / 8.71 (1.000)
+     - 96.3 / 96.4 (-0.1)
+     - 59.2 / 46.0 (n.c.)
+   * -
+     - 2n, 1 Ohm
+     - 716 / 723 (0.991)
+     - 83.9 / 83.9 (+0.0)
+     - 50.1 / 48.4 (+1.6)
+     - 2.59 / 2.58 (1.004)
+     - 71.7 / 71.9 (-0.2)
+     - 83.9 / 73.6 (n.c.)
+   * -
+     - 500p, 1 Ohm
+     - 722 / 729 (0.990)
+     - 94.2 / 94.3 (-0.2)
+     - 37.9 / 36.2 (+1.6)
+     - 7.55 / 7.55 (1.000)
+     - 64.8 / 64.9 (-0.1)
+     - 83.9 / 33.9 (n.c.)
+   * - ss_hot
+     - 2n, 25 Ohm
+     - 672 / 677 (0.992)
+     - 71.1 / 71.0 (+0.0)
+     - 55.5 / 53.7 (+1.9)
+     - 2.77 / 2.75 (1.006)
+     - 111.6 / 111.5 (+0.1)
+     - 59.7 / 45.6 (n.c.)
+   * -
+     - 500p, 25 Ohm
+     - 731 / 738 (0.990)
+     - 90.0 / 90.2 (-0.2)
+     - 43.4 / 41.5 (+1.9)
+     - 7.36 / 7.34 (1.002)
+     - 94.7 / 94.7 (+0.0)
+     - 59.7 / 45.6 (n.c.)
+   * -
+     - 2n, 1 Ohm
+     - 719 / 725 (0.991)
+     - 80.7 / 80.7 (+0.0)
+     - 51.5 / 49.7 (+1.8)
+     - 2.22 / 2.21 (1.005)
+     - 75.1 / 75.2 (-0.1)
+     - 84.3 / 73.3 (n.c.)
+   * -
+     - 500p, 1 Ohm
+     - 735 / 743 (0.990)
+     - 93.2 / 93.4 (-0.2)
+     - 39.4 / 37.6 (+1.8)
+     - 6.63 / 6.61 (1.002)
+     - 67.1 / 67.2 (-0.0)
+     - 84.3 / 73.2 (n.c.)
+   * - ff_cold
+     - 2n, 25 Ohm
+     - 1178 / 1186 (0.993)
+     - 64.2 / 64.1 (+0.1)
+     - 52.9 / 51.2 (+1.6)
+     - 8.87 / 8.80 (1.009)
+     - 132.7 / 132.8 (-0.1)
+     - 54.8 / 42.2 (n.c.)
+   * -
+     - 500p, 25 Ohm
+     - 1362 / 1375 (0.991)
+     - 87.9 / 88.0 (-0.1)
+     - 40.7 / 39.0 (+1.7)
+     - 17.14 / 17.17 (0.998)
+     - 109.4 / 109.3 (+0.0)
+     - 54.8 / 42.2 (n.c.)
+   * -
+     - 2n, 1 Ohm
+     - 1353 / 1365 (0.991)
+     - 79.9 / 79.8 (+0.1)
+     - 46.5 / 44.9 (+1.6)
+     - 3.81 / 3.79 (1.006)
+     - 74.2 / 74.4 (-0.2)
+     - 79.4 / 69.7 (n.c.)
+   * -
+     - 500p, 1 Ohm
+     - 1382 / 1395 (0.990)
+     - 93.8 / 93.9 (-0.1)
+     - 34.3 / 32.7 (+1.6)
+     - 11.41 / 11.39 (1.002)
+     - 64.1 / 64.3 (-0.2)
+     - 79.4 / 69.7 (n.c.)
+   * - ff_hot
+     - 2n, 25 Ohm
+     - 1088 / 1095 (0.994)
+     - 62.4 / 62.3 (+0.1)
+     - 54.6 / 52.7 (+1.9)
+     - 5.17 / 5.10 (1.013)
+     - 126.9 / 126.8 (+0.1)
+     - 55.8 / 42.2 (n.c.)
+   * -
+     - 500p, 25 Ohm
+     - 1274 / 1286 (0.991)
+     - 86.6 / 86.7 (-0.1)
+     - 42.5 / 40.6 (+1.9)
+     - 11.94 / 11.89 (1.004)
+     - 105.1 / 105.0 (+0.1)
+     - 55.8 / 42.2 (n.c.)
+   * -
+     - 2n, 1 Ohm
+     - 1239 / 1249 (0.992)
+     - 76.0 / 75.9 (+0.1)
+     - 49.3 / 47.5 (+1.8)
+     - 3.06 / 3.04 (1.007)
+     - 77.4 / 77.5 (-0.1)
+     - 80.4 / 69.7 (n.c.)
+   * -
+     - 500p, 1 Ohm
+     - 1293 / 1305 (0.991)
+     - 92.1 / 92.2 (-0.1)
+     - 37.1 / 35.3 (+1.8)
+     - 9.38 / 9.34 (1.004)
+     - 66.8 / 66.9 (-0.1)
+     - 80.4 / 69.7 (n.c.)
+
+.. note_table high_drive end
 
 The model still leaves out the source node of the mirror cascode (lower_b) and the tail, gate
 resistance, the non-reciprocal part of the intrinsic capacitances (cdg against cgd) and the
@@ -570,9 +900,12 @@ Files and commands
        the right half-plane
    * - design/smallsignal.py
      - the nodal model of both loops; ``make model`` and ``make sweep`` run it at the
-       first-cut point, with Cm, the buffer and its node as built at tt
+       first-cut point, with Cm, the buffer and its node as built at tt;
+       ``python3 design/smallsignal.py --high-drive`` adds the second pair and runs 500 pF
+       and 2 nF
    * - design/note_table.py
-     - the tables above from the five runs
+     - the tables above, from the note bench's run at the five corners in both settings
    * - tests/test_note.py
      - the hand-worked case (tests/cases/note_round.json), its variants with gm2 and gm3
-       swapped and with Cm doubled, failing inputs, and the bench's netlist reading
+       swapped and with Cm doubled, the same case in high drive with and without the second
+       pair, failing inputs, the bench's netlist reading and drive setting, and the tables' runs

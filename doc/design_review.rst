@@ -6,7 +6,7 @@ came with a failing case. This table keeps the findings and says what covers eac
 Figures in the first three tables come from ``signoff run signoff/kutvane.toml`` with the
 extracted core and the schematic bias at every corner, on the design before the stage-1
 change for the crossings (commit 065dcf6), unless a row says otherwise; they were not rerun.
-The fourth and fifth tables' figures are from the runs named in their text. Parts named "not built" are on the pending list
+The later tables' figures are from the runs named in their text. Parts named "not built" are on the pending list
 (signoff/pending) and are printed by CI.
 
 First review
@@ -246,8 +246,8 @@ schematic bias.
        built.
      - minor
      - Listed as second_drive_setting, with the four locked rows of that setting, until it
-       is built.
-     - signoff/pending, which CI prints.
+       was built. The setting is now built and the rows are met, so neither is listed.
+     - signoff/pending, which CI prints; the locked high-drive rows in signoff run.
    * - V2
      - ff MOS at 105 C and 1.08 V, which the specification names, is no locked corner, so a
        bench that only swaps sections at each locked corner never runs it.
@@ -296,9 +296,9 @@ the design of this table, with the extracted core and the schematic bias.
        R1 of 3.4 to 7 kOhm and C1 of 3.8 to 6.2 pF ("Design failures", section "Supply
        rejection lost through the current-buffer node").
      - phase_margin in the base setting, 64.98 degrees at ff_hot into 500 pF on the
-       extracted core (62.54 degrees with 50 pF on the PMOS cascode). The high-drive rows
-       phase_margin_high_drive and supply_current_high_drive are pending until that
-       setting is built.
+       extracted core (62.54 degrees with 50 pF on the PMOS cascode). With the setting built,
+       phase_margin_high_drive reads 62.34 degrees at ff_hot into 2 nF through 25 Ohm and
+       supply_current_high_drive 368.5 uA at tt (see V1 below).
    * - W2
      - The node under Cm now follows vss, so a ripple between the buffer's vss and the
        ground of the reference and the load is injected as the vdd ripple was: 21.6 dB at
@@ -315,3 +315,62 @@ the design of this table, with the extracted core and the schematic bias.
        100 kHz and 0.63 to 0.79 dB at the least on the extracted core. No row holds them.
        The vdd rejection that the change buys is held by the project row psrr_min (55.07 dB
        at its worst, ss_hot).
+
+Review of the second drive setting
+----------------------------------
+
+The plan's revision for loads up to 2 nF was read against the specification by a reader with
+no part in it, by hand analysis with a crossover, output-pole and wire-pole model fitted to
+two ac readings of the earlier core into 2 nF. V1 and V4 were then run on the schematic of
+that time with the pair added to a copy of stage 3. V2 belongs to the crossings work and
+sits in the table above. Figures marked extracted are from ``signoff run
+signoff/kutvane.toml`` on the design of this table (extracted core, schematic bias).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered here by
+   * - V1
+     - High drive at ff_hot into 2 nF through 25 Ohm. The wire limit keeps the wire pole
+       where the base setting has it, but a second pair of four units leaves gm_out / CL at
+       half of the base setting's at 500 pF: 57.0 degrees with four units against 63.7
+       degrees for the base setting on the schematic of that time.
+     - fatal
+     - The second pair is eight M12 units (XM13X) and eight M10 units (XM14X) on m12 and v1,
+       three times gm3 in all with gmf = gm3 kept. With Cm at 60 pF (W1 below) it reads
+       62.70 degrees on the schematic and 62.34 degrees extracted at that corner, and
+       draws 368.5 uA at tt against the 400 uA row.
+     - phase_margin_high_drive and gain_margin_high_drive at 500 pF and 2 nF with 1 and
+       25 Ohm, supply_current_high_drive, the inner-loop rows of the high-drive setting and
+       the design note's output_gm_ratio row (about 2.9 through the switches).
+   * - V3
+     - A limit of 50 ns on the product of wire and load allows 100 Ohm at 500 pF in high
+       drive. Above the wire's zero the output looks like the wire, so the inner loop's gain
+       there grows with gm_out times Rwire, 6 dB less inner gain margin than the base
+       setting, and no row runs that case.
+     - serious
+     - The wire from out to the sensed load is at most 25 Ohm at every load in high drive,
+       against 100 Ohm in the base setting. The datasheet and README state both limits.
+     - The locked high-drive rows and inner_phase_margin_high_drive and
+       inner_gain_margin_high_drive, all at 500 pF and 2 nF with 1 and 25 Ohm.
+   * - V4
+     - Base setting at 100 pF. The off pair's gates stay on m12 and v1, so their capacitance
+       loads the mirror node and the inner loop: 24.3 to 22.8 dB of inner gain margin at
+       ff_hot with 1 Ohm on the schematic of that time.
+     - minor
+     - None beyond counting the loss. A separate diode for XM13X bought 0.7 dB for 16 uA
+       more in high drive. Extracted, the base inner loop reads 65.11 degrees and 22.08 dB
+       at its worst (ff_cold, 100 pF, 1 Ohm), against 68.27 degrees and 24.06 dB before
+       the pair joined.
+     - inner_phase_margin and inner_gain_margin in the base setting; the README gives the
+       base inner margins before and after the pair.
+   * - V5
+     - The plan gave Cm as 40 pF in one revision and 50 pF in the next.
+     - minor
+     - The plan states Cm as built. It is now 60 pF, eight plates of 70.7 um.
+     - spice/kutvane_core.spice and the layout's device list, which LVS holds together.

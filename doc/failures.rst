@@ -425,3 +425,43 @@ Fix
 Run
   ``signoff sim signoff/kutvane.toml note`` at the five corners, before and after the branch
   was added (extracted core with the schematic bias).
+
+Output trunk beside v2 in the drawn core
+----------------------------------------
+Symptom
+  With the second pair, its switches and the inverter first drawn into the core, the
+  extracted inner loop read about a degree less than the same netlist with the out trunk
+  placed elsewhere.
+Cause
+  The Metal4 trunk of out had landed 1.5 um from the trunk of v2, the gate of M11, and
+  coupled 9.4 fF between the output and the mirror's input. That capacitance feeds the
+  output back into stage 3 ahead of the mirror pole.
+Fix
+  The out trunk keeps 3 um from every other trunk. The rest of the loss against the
+  schematic is the gate poly and wiring of the 32 XM14X fingers on v1 and of XM13X on m12
+  (about 15 fF on v1, 10 fF on m12 and 15 fF on out), and taking all of that wiring away
+  together would buy back only about 3 degrees.
+Run
+  ``signoff sim signoff/kutvane_core.toml ac --corner ff_hot,ff_cold,tt,ss_hot,ss_cold
+  --at high_drive=1 --at cload=500p,2n --at rwire=1,25`` and the same in the base setting
+  (100 pF and 500 pF, 1 and 100 Ohm), extracted core, before and after the trunk spacing
+  changed.
+
+Planted-fault builds broke each other
+-------------------------------------
+Symptom
+  In the whole run, the build of tests/faults/single_push_unit.patch failed with
+  ``FileNotFoundError: /tmp/via_stack_code_pre.py`` inside the kit's PCell library, so
+  the fault counted as not caught.
+Cause
+  signoff builds the patched copies of the faults at the same time, and four of them now
+  rebuild the core's GDS. The kit's PCell library preprocesses some of its modules into one
+  fixed file name under the temporary folder and deletes it after loading, so one build
+  deleted the file that another was about to load.
+Fix
+  layout/kutvane_core.py gives each build a temporary folder of its own before it loads the
+  kit's library, and removes it at exit. The kit's file is not edited.
+Run
+  ``signoff run signoff/kutvane.toml``, faults group, with the new fault
+  push_switch_gate.patch added (4 of 5 caught, the miss being the failed build), and the
+  same run after the fix.

@@ -16,7 +16,7 @@ import model  # noqa: E402
 
 SIZE = (8, 5)  # inches at 100 dpi: 800 x 500 px
 DPI = 100
-PARAMETER = re.compile(r"_(cload|rwire|vref|vdd|temp|ramp)_([^_]+)")
+PARAMETER = re.compile(r"_(cload|high_drive|rwire|vref|vdd|temp|ramp)_([^_]+)")
 UNITS = {"cload": "F", "rwire": "Ohm", "vref": "V", "vdd": "V", "temp": "C", "ramp": "s"}
 
 
@@ -36,6 +36,9 @@ def label(case):
     words = [corner]
     for name, value in PARAMETER.findall(case):
         value = value.removesuffix(".0")
+        if name == "high_drive":
+            words.append("high drive" if value == "1" else "base setting")
+            continue
         unit = UNITS[name]
         if value[-1].isalpha():
             words.append(f"{value[:-1]} {value[-1]}{unit}")
@@ -139,11 +142,17 @@ KINDS = {"transistor": "transistors", "model": "model"}
 
 
 # CLIENT KICKS
+def model_label(case):
+    """A model run's case as a legend label; the base run's folder names no load or wire."""
+    name = label(case)
+    return name if "cload" in case else f"{name}, 500 pF, 100 Ohm"
+
+
 def plot_kick(folder, out, run):
     figure, (kick_axes, train_axes) = plt.subplots(1, 2, figsize=SIZE)
     times = model.kick_times()
     for case in sorted((Path(folder) / "spec" / "model").iterdir()):
-        name = label(case.name)
+        name = model_label(case.name)
         for kind, style in (("transistor", "-"), ("model", "--")):
             time, load = model.table(case / f"{kind}_tran", "tran.dat", "time", "v(load)")
             grid, trace = model.kick_trace(time.real, load.real)
@@ -153,7 +162,7 @@ def plot_kick(folder, out, run):
         train_axes.plot(times * 1e3, before * 1e6, ".", markersize=2, label=name)
     for level in (-model.HALF_LSB, model.HALF_LSB):
         train_axes.axhline(level * 1e6, color="0.5", linewidth=0.8, linestyle="--")
-    kick_axes.set_title("One 1 pC kick into 500 pF")
+    kick_axes.set_title("One 1 pC kick")
     kick_axes.set_xlabel("time from the kick, us")
     kick_axes.set_ylabel("v(load) from its quiet level, mV")
     kick_axes.legend(fontsize=7)
@@ -175,11 +184,11 @@ def plot_output_noise(folder, out, run):
             table = read_table(path)
             freqs = column(table, "frequency", path).real
             density = column(table, "onoise_spectrum", path).real
-            axes.loglog(freqs, density * 1e9, style, label=f"{label(case.name)}, {KINDS[kind]}")
+            axes.loglog(freqs, density * 1e9, style, label=f"{model_label(case.name)}, {KINDS[kind]}")
     axes.yaxis.set_major_formatter(StrMethodFormatter("{x:g}"))
     axes.set_xlabel("frequency, Hz")
     axes.set_ylabel("noise at the sensed load, nV/rtHz")
-    axes.set_title("Output noise in unity gain, 500 pF, 100 Ohm, 1 kOhm source")
+    axes.set_title("Output noise in unity gain, 1 kOhm source")
     axes.legend(fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     finish(figure, out, run)

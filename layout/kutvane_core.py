@@ -1,12 +1,22 @@
+import collections
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", KIT)
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes its preprocessed modules under one fixed name in the temporary folder
+# and deletes them again, so two builds at once (planted-fault copies) break each other. Each build
+# gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="kutvane_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 # DEVICES
@@ -35,6 +45,12 @@ DEVICES = [
     ("XM12", "pmos", 6, 0.5, 2, "m12 m12 vdd"),
     ("XM13", "pmos", 24, 0.5, 8, "out m12 vdd"),
     ("XM14", "nmos", 6.72, 1, 16, "out v1 vss"),
+    ("XM13X", "pmos", 48, 0.5, 16, "out m12 up_rail"),
+    ("XM14X", "nmos", 13.44, 1, 32, "out v1 down_rail"),
+    ("XMSU", "pmos", 120, 0.13, 24, "up_rail drive_b vdd"),
+    ("XMSD", "nmos", 40, 0.13, 8, "down_rail high_drive vss"),
+    ("XMIP", "pmos", 2, 0.13, 1, "drive_b high_drive vdd"),
+    ("XMIN", "nmos", 1, 0.13, 1, "drive_b high_drive vss"),
     ("XCm", "cmim", 70.7, 70.7, 8, "cbuf cmo"),  # eight plates, ng counts them
     ("XR1", "rppd", 1, 19, 1, "v1 v1r"),
     ("XC1", "cmim", 57.7, 57.7, 1, "v1r vss"),
@@ -46,9 +62,11 @@ SEGMENT = 50.0  # longest straight piece of a resistor; longer ones are pieces i
 # The output slews 500 pF at about 1 V/us, 0.5 mA, so supply and output wires are sized for 1 mA against the
 # maximum current densities of the SG13G2 Process Specification, section 2.15. A drain or source stripe of
 # XM13 or XM14 (0.16 um of Metal1) carries at most a quarter of it, under the 0.36 mA allowed for such a line.
+# The second pair's switched sources, up_rail and down_rail, get the same 1 mA; the fewest stripes on them are
+# the four drains of XMSD, a quarter each again.
 RAIL = 1.2  # Metal1 supply rails, 1 mA/um: 1.2 mA
 TIE = 1.2  # Metal1 tie columns from rail to rail, two to a row: 1.2 mA each
-POWER = 1.2  # Metal1 wires of XM13 and XM14 on out, vdd and vss: 1.2 mA
+POWER = 1.2  # row wires of the output pairs and switches, Metal1 or Metal2: 1.2 mA at least
 SPINE = 2.0  # Metal2 supply spines, 2 mA/um: 4 mA
 OUT = 1.0  # Metal3 drops and Metal4 trunk of out, 2 mA/um: 2 mA, with four vias of 0.4 mA at each step
 
@@ -181,13 +199,15 @@ class Core:
 class Row:
     """A row of MOS PCells between two tie columns. Stripes run to horizontal wires above (top) and below
     (bottom): on each side the first wire is Metal1 and the second Metal2, reached over the first; gate
-    wires (g:net) follow on Metal1, reached by poly that passes under the others."""
+    wires (g:net) follow on Metal1, reached by poly that passes under the others. A margin leaves room at
+    both ends, across which the signal wires run, so that a lone small device offers its drops more than
+    one place."""
 
-    def __init__(self, core, kind, pattern, top, bottom, widths=None):
+    def __init__(self, core, kind, pattern, top, bottom, widths=None, margin=0.0):
         self.core, self.kind, self.top, self.bottom = core, kind, top, bottom
-        self.widths = widths or {}
+        self.widths, self.margin = widths or {}, margin
         self.supply = "vdd" if kind == "pmos" else "vss"
-        self.items, x = [], TIE + TIE_SPACE
+        self.items, x = [], TIE + TIE_SPACE + margin
         for token in pattern:
             dummy = token.startswith("dummy:")
             device = token.split(":")[-1].rstrip("*")
@@ -197,7 +217,7 @@ class Row:
             params = {"w": f"{w / ng * count:.6g}u", "l": f"{l:g}u", "ng": str(count)}
             self.items.append({"device": device, "dummy": dummy, "params": params, "x": x, "nets": nets, "finger": w / ng})
             x += core.width(kind, params) + FINGER_SPACE
-        self.width = x - FINGER_SPACE + TIE_SPACE + TIE
+        self.width = x - FINGER_SPACE + margin + TIE_SPACE + TIE
         self.height = max(item["finger"] for item in self.items)
         self.above = EDGE + sum(width + GAP for _, side, _, width, _ in self.levels() if side == "top") - GAP
         self.below = max(EDGE + sum(width + GAP for _, side, _, width, _ in self.levels() if side == "bottom") - GAP, 0.7)
@@ -272,6 +292,8 @@ class Row:
             else:
                 core.box(POLY, left, y - 0.15, right, um(poly.bottom) + 0.05)
             x = (left + right) / 2
+            if right - left < 0.3:
+                core.box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)  # pad: a short gate cannot enclose the contact
             core.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
             widen((net, True), x - 0.13, x + 0.13)
 
@@ -301,6 +323,8 @@ class Row:
                 left, right = x0 + TIE / 2, x0 + self.width - TIE / 2
             elif gate:
                 left, right = left - 0.05, right + 0.05
+            if self.margin and net != self.supply:
+                left, right = min(left, x0 + TIE + TIE_SPACE), max(right, x0 + self.width - TIE - TIE_SPACE)
             wires.append((net, metal, core.metal(metal, left, low, right, high, net)))
 
         # IMPLANT
@@ -412,18 +436,28 @@ def rows(core):
     pair_wires = dict(top=["fold_a", "fold"], bottom=["tail", "g:inp", "g:inn"])
     fold, cascode = interleave("XM3A", "XM3B"), interleave("XM4A", "XM4B")
     mirror_cascode, mirror, shift = interleave("XM5A", "XM5B"), interleave("XM6A", "XM6B"), interleave("XMSG", "XMSA")
+
+    # The second pair shares a row with its source switch, whose fingers are the taller. Actives line up at the
+    # bottom, so out and the pair's gate wire go below, gate first, where stripes and poly stay short; the supply
+    # and the switched source go above.
     return {
         "pmos": [
             Row(core, "pmos", fold, ["fold_a", "fold"], ["vdd", "g:vbp"]),
             Row(core, "pmos", cascode, ["v1", "mirror"], ["fold_a", "fold", "g:vbpc"]),
             Row(core, "pmos", ["XM9*"], ["v2"], ["vdd", "g:vbp"]),
             Row(core, "pmos", ["XM12*", "XM13*"], ["out", "m12"], ["vdd", "g:m12"], {"out": POWER, "vdd": POWER}),
+            Row(core, "pmos", ["XM13X*", "XMSU*"], ["vdd", "up_rail"], ["g:m12", "out", "g:drive_b"],
+                {"out": POWER, "vdd": POWER, "up_rail": POWER}),
+            Row(core, "pmos", ["XMIP"], ["drive_b"], ["vdd", "g:high_drive"], margin=1.5),
         ],
         "n1": [
             Row(core, "nmos", pair_a, **pair_wires),
             Row(core, "nmos", ["XM2*"], ["tail"], ["vss", "g:vbn"]),
             Row(core, "nmos", ["XMd*", "XM10*", "XM11*"], ["v2", "m12"], ["vss", "g:v1", "g:v2"]),
             Row(core, "nmos", ["XM14*"], ["out"], ["vss", "g:v1"], {"out": POWER, "vss": POWER}),
+            Row(core, "nmos", ["XM14X*", "XMSD*"], ["vss", "down_rail"], ["g:v1", "out", "g:high_drive"],
+                {"out": POWER, "vss": POWER, "down_rail": POWER}),
+            Row(core, "nmos", ["XMIN"], ["drive_b"], ["vss", "g:high_drive"], margin=1.5),
         ],
         "n2": [
             Row(core, "nmos", pair_b, **pair_wires),
@@ -563,21 +597,30 @@ def build(layout):
     core.label("M2", sum(vdd_spine) / 2, um(pmos_rails[0].center().y), "vdd")
 
     # SIGNALS
+    # A net drawn as one wire, such as a switched source beside its pair, gets no trunk unless it is a port.
+    ports = ("inp", "inn", "out", "vbn", "vbp", "vbpc", "vbnc", "high_drive")
+    counts = collections.Counter(net for net, _, _ in wires)
     for net, metal, box in wires:
-        if net not in ("vdd", "vss"):
+        if net not in ("vdd", "vss") and (counts[net] > 1 or net in ports):
             trunks.pin(net, metal, box)
-    taken = list(trunk_y.values())
+
+    # TRUNK PLACES
+    # The out trunk keeps a free slot on each side: it runs beside the next trunks for most of the core's width,
+    # and 9 fF from out onto v2 at the 1.5 um pitch cost the inner loop a degree.
+    def apart(first, second):
+        return 3.0 if "out" in (first, second) else 1.5
+
     order = sorted((net for net in trunks.pins if net not in trunk_y),
                    key=lambda net: sum(um(box.center().y) for _, box in trunks.pins[net]) / len(trunks.pins[net]))
     for net in order:
         want = sum(um(box.center().y) for _, box in trunks.pins[net]) / len(trunks.pins[net])
         slots = sorted((trunk_y["gate"] + 2.0 + 1.5 * i for i in range(200)), key=lambda value: abs(value - want))
-        trunk_y[net] = next(value for value in slots if all(abs(value - other) >= 1.5 for other in taken))
-        taken.append(trunk_y[net])
+        trunk_y[net] = next(value for value in slots
+                            if all(abs(value - y) >= apart(net, other) for other, y in trunk_y.items()))
     trunks.route(trunk_y)
 
     # PORTS
-    for net in ("inp", "inn", "out", "vbn", "vbp", "vbpc", "vbnc"):
+    for net in ports:
         x, y = trunks.trunks[net]
         core.label("M4", x + 0.2, y, net)
     return core

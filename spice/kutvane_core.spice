@@ -1,10 +1,10 @@
 * Kutvane core: three RSAMC stages, Miller capacitor and v1 damping
-.subckt kutvane_core vdd vss inp inn out cmo vbn vbp vbpc vbnc
+.subckt kutvane_core vdd vss inp inn out cmo vbn vbp vbpc vbnc high_drive
 
 * STAGES
 xstage1 vdd vss inp inn v1 cbuf vbn vbp vbpc vbnc kutvane_stage1
 xstage2 vdd vss v1 v2 vbp kutvane_stage2
-xstage3 vdd vss v1 v2 out kutvane_stage3
+xstage3 vdd vss v1 v2 out high_drive kutvane_stage3
 
 * MILLER CAPACITOR
 * Cm = 60 pF as eight 7.5 pF plates of 5,000 um2, because one cap_cmim may hold at most 5625 um2

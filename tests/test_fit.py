@@ -135,3 +135,37 @@ def test_kick_error_reads_the_net_before_each_kick():
     load = np.full_like(time, 0.6)
     load[(time > 12e-6 - 0.2e-6) & (time < 12e-6)] = 0.6 - 50e-6
     assert model.kick_error(time, load, np.array([11e-6, 12e-6])) == pytest.approx(50e-6, rel=1e-3)
+
+
+# DRIVE SETTING
+
+def test_drive_setting_defaults_to_the_base_setting():
+    assert model.drive_setting({}) == model.Drive(0, 500e-12, 100.0)
+    assert model.drive_setting({"SIGNOFF_HIGH_DRIVE": "1.0"}) == model.Drive(1, 2e-9, 25.0)
+    drive = model.drive_setting({"SIGNOFF_HIGH_DRIVE": "1", "SIGNOFF_CLOAD": "2n", "SIGNOFF_RWIRE": "25.0"})
+    assert drive.cload == pytest.approx(2e-9)
+    assert drive.rwire == 25.0
+
+
+@pytest.mark.parametrize("environ", [{"SIGNOFF_HIGH_DRIVE": "2"}, {"SIGNOFF_HIGH_DRIVE": "high"},
+                                     {"SIGNOFF_CLOAD": "500 pF"}, {"SIGNOFF_CLOAD": "0"}, {"SIGNOFF_RWIRE": "25 Ohm"}])
+def test_a_garbled_drive_setting_fails(environ):
+    with pytest.raises(model.BenchError):
+        model.drive_setting(environ)
+
+
+def test_transistor_decks_drive_the_pin_and_the_model_has_none():
+    drive = model.Drive(1, 2e-9, 25.0)
+    for deck in (model.open_loop_deck("transistor", [], 1.08, drive),
+                 model.closed_loop_deck("transistor", [], 1.08, drive, 10e6),
+                 model.transient_deck("transistor", [], 1.08, drive)):
+        assert "Vdrive drive_src 0 1.08" in deck
+        assert "Rdrive drive_src drive 1000" in deck
+        assert "Rwire out load 25" in deck and "Cload load 0 2e-09" in deck
+    assert "xdut vdd 0 ref sense out drive kutvane" in model.open_loop_deck("transistor", [], 1.08, drive)
+    base = model.transient_deck("transistor", [], 1.2, model.Drive(0, 500e-12, 100.0))
+    assert "Vdrive drive_src 0 0" in base and "Rwire out load 100" in base
+    train = model.train_deck([], 1.2, drive, model.kick_times()[:3])
+    assert "Ndut vdd 0 ref load out kmodel" in train
+    assert not any(line.startswith("Vdrive") for line in train)
+    assert "Cload load 0 2e-09" in train

@@ -363,3 +363,58 @@ def test_main_fails_without_tables(tmp_path, monkeypatch, capsys):
     for bench in measure.BENCHES:
         assert measure.main([bench]) != 0
     assert measure.main(["nokit"]) == 2
+
+
+# DRIVE-SETTING CHANGE
+def mode_table(path, bumps, drive=None, offset=0.1e-3, tau=0.5e-6):
+    """Net at 0.6 V plus a fixed offset; at each change of high_drive it jumps by bump and decays."""
+    time = np.linspace(0, 50e-6, 20001)
+    load = np.full_like(time, 0.6 + offset)
+    for edge, bump in zip(measure.MODE_EDGES, bumps):
+        after = time >= edge
+        load[after] += bump * np.exp(-(time[after] - edge) / tau)
+    if drive is None:
+        drive = np.where((time >= measure.MODE_EDGES[0]) & (time < measure.MODE_EDGES[1]), 1.2, 0.0)
+    write_table(path / "mode.dat", {"time": time, "v(load)": load, "v(ref)": np.full_like(time, 0.6), "v(drive)": drive})
+
+
+@pytest.mark.parametrize("bumps", [(2e-3, -0.5e-3), (0.5e-3, -2e-3)])
+def test_mode_change_takes_the_larger_bump_in_either_order(tmp_path, bumps):
+    mode_table(tmp_path, bumps)
+    figures = measure.bench_mode(tmp_path)
+    assert figures["deviation_mv"] == pytest.approx(2.0, rel=5e-3)
+    # back within 0.6 mV of the reference with a 0.1 mV offset: a rise decays to 0.5 mV, a fall to 0.7 mV
+    rest = 0.5e-3 if max(bumps, key=abs) > 0 else 0.7e-3
+    assert figures["back_us"] == pytest.approx(0.5 * math.log(2e-3 / rest), rel=1e-2)
+
+
+def test_mode_change_inside_the_band_is_back_at_once(tmp_path):
+    mode_table(tmp_path, (0.3e-3, -0.3e-3))
+    figures = measure.bench_mode(tmp_path)
+    assert figures["deviation_mv"] == pytest.approx(0.3, rel=5e-3)
+    assert figures["back_us"] == 0.0
+
+
+def test_mode_change_without_a_toggle_fails(tmp_path):
+    mode_table(tmp_path, (1e-3, -1e-3), drive=np.zeros(20001))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mode(tmp_path)
+
+
+def test_mode_change_with_swapped_edges_fails(tmp_path):
+    time = np.linspace(0, 50e-6, 20001)
+    inverted = np.where((time >= measure.MODE_EDGES[0]) & (time < measure.MODE_EDGES[1]), 0.0, 1.2)
+    mode_table(tmp_path, (1e-3, -1e-3), drive=inverted)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mode(tmp_path)
+
+
+def test_mode_change_still_off_at_the_end_fails(tmp_path):
+    mode_table(tmp_path, (1e-3, 5e-3), tau=50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mode(tmp_path)
+
+
+def test_mode_change_without_a_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mode(tmp_path)

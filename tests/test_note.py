@@ -3,6 +3,7 @@ import json
 import math
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "design"))
 import measure  # noqa: E402
 import note  # noqa: E402
+import note_table  # noqa: E402
 import smallsignal as ss  # noqa: E402
 
 # the bench shares its module name with the note, so it is loaded under another one
@@ -178,6 +180,74 @@ def test_ac_figures_are_compared_as_ratios_and_differences(tmp_path, capsys):
     assert rows[-1].split(",")[5] == ""
 
 
+# HIGH DRIVE
+# The second output pair triples gm3, gmf and the output conductance of the round case. The model's own
+# figures at 2 nF and 500 pF, with 25 and 1 Ohm, stand in for its .ac.
+def high_drive_op(tmp_path, name, factor):
+    data = json.loads(ROUND.read_text())
+    point = data["point"]
+    point.update(gm3=factor * point["gm3"], gmf=factor * point["gmf"], g3=factor * point["g3"],
+                 rwire=25.0, cout=50e-15, cload=2e-9)
+    data["high_drive"] = 1
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+def high_drive_ac(tmp_path):
+    _, point, _ = note.load_operating_point(high_drive_op(tmp_path, "full.json", 3.0))
+    names = [figure for figure, *_ in note.COMPARED] + list(note.CROSSING.values())
+    ac = {}
+    for label, case in note.default_cases(point, ss.SETTING_LOADS[1]).items():
+        model = note.predict(replace(point, **case))
+        ac[label] = {**case, **{name: model[name] for name in names}}
+    path = tmp_path / "ac.json"
+    path.write_text(json.dumps(ac))
+    return path
+
+
+def test_high_drive_cases_are_named_by_load_and_wire(tmp_path, capsys):
+    code, found, _ = run_note(capsys, high_drive_op(tmp_path, "full.json", 3.0), "--ac", high_drive_ac(tmp_path))
+    assert code == 0
+    assert found["rhp_poles"] == 0
+    for label in ("2n_r25", "500p_r25", "2n_r1", "500p_r1"):
+        assert found[f"ugf_ratio_{label}"] == pytest.approx(1.0)
+        assert found[f"pm_diff_deg_{label}"] == pytest.approx(0.0, abs=1e-6)
+    # eq. (9) at 2 nF: 1500u 1m 1M / 2n = 7.5e8 rad/s over the GBW of 9e6
+    assert found["paper_bound_ratio_2n"] == pytest.approx(83.33, rel=0.01)
+    assert "ugf_ratio_500p_r100" not in found and "paper_bound_ratio_100p" not in found
+
+
+def test_high_drive_note_without_the_second_pair_disagrees_with_the_ac(tmp_path, capsys):
+    # gm3 and gmf back at a third: Gout = gmf + 4 gm3 falls threefold, so into 2 nF with 25 Ohm the
+    # inner crossover falls from 9.3 to 1.9 MHz and the outer phase margin from 72.5 to 59.7 degrees
+    ac = high_drive_ac(tmp_path)
+    code, found, _ = run_note(capsys, high_drive_op(tmp_path, "first_pair.json", 1.0), "--ac", ac)
+    assert code == 0
+    assert found["pm_diff_deg_2n_r25"] == pytest.approx(-12.8, abs=0.5)
+    assert found["pm_diff_deg_2n_r25"] < -5
+    assert found["inner_ugf_ratio_2n_r25"] == pytest.approx(0.203, rel=0.05)
+
+
+def test_operating_point_of_an_unknown_setting_fails(tmp_path):
+    data = json.loads(ROUND.read_text())
+    data["high_drive"] = 2
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(note.NoteError, match="high_drive"):
+        note.load_operating_point(path)
+
+
+def test_second_pair_without_its_switch_fails(tmp_path, capsys):
+    data = json.loads(ROUND.read_text())
+    data["second_pair"] = {"gm13": 5e-4, "gm14": 5e-4, "gm13x": 1e-3, "gm14x": 1e-3, "gsu": 0.05}
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(data))
+    code, _, error = run_note(capsys, path)
+    assert code == 1
+    assert "gsd" in error
+
+
 def test_ac_figures_with_a_missing_figure_fail(tmp_path):
     (tmp_path / "ac.json").write_text(json.dumps({"500p_r0": {"cload": 500e-12, "rwire": 0.0, "ugf_khz": 900}}))
     with pytest.raises(note.NoteError, match="pm_deg"):
@@ -256,7 +326,7 @@ def one_device_a_role(reversed_m10):
 def test_a_device_that_runs_source_for_drain_keeps_its_drain_capacitance_on_v2(reversed_m10):
     # PSP reports a reversed device in its own orientation (sdint = -1): its cdd belongs on v2
     found, values = one_device_a_role(reversed_m10)
-    point, _ = bench.small_signal(found, bench.assign_roles(found["mos"]), values)
+    point, _, _ = bench.small_signal(found, bench.assign_roles(found["mos"]), values)
     assert point["c2"] == pytest.approx(1e-15)
     assert point["r1"] == pytest.approx(5e3)
     assert point["rs"] == pytest.approx(137e3)
@@ -272,8 +342,95 @@ def test_buffer_is_the_nmos_cascode():
             values[bench.vector(name, polarity, "gm").lower()] = 8e-4
             values[bench.vector(name, polarity, "gmb").lower()] = 2e-4
             values[bench.vector(name, polarity, "gds").lower()] = 5e-5
-    point, _ = bench.small_signal(found, roles, values)
+    point, _, _ = bench.small_signal(found, roles, values)
     assert point["gmb"] == pytest.approx(1e-3)
     assert point["gdsb"] == pytest.approx(5e-5)
     assert point["gmc"] == pytest.approx(1e-4)
     assert point["gbuf"] == pytest.approx(1e-6)
+
+
+def test_second_pair_counts_through_its_switch():
+    # XM13X: 1.2m into a switch of 18.5 mS beside gm + gmbs + gds = 1.5m, so 18.5 / 20 of its gm and gds
+    # reach out; XM14X: 1m into 9 mS, nine tenths. gm3 = 0.1m + 1.11m, gmf = 0.1m + 0.9m.
+    found, values = one_device_a_role(False)
+    roles = bench.assign_roles(found["mos"])
+    device = {roles[name]: (name, polarity) for name, polarity, *_ in found["mos"]}
+
+    def set_value(role, key, value):
+        values[bench.vector(*device[role], key).lower()] = value
+
+    for key, value in (("gm", 1.2e-3), ("gmb", 0.2e-3), ("gds", 0.1e-3)):
+        set_value("m13x", key, value)
+    for key, value in (("gm", 1e-3), ("gds", 0.0), ("cgd", 3e-15)):
+        set_value("m14x", key, value)
+    set_value("msu", "gds", 18.5e-3)
+    set_value("msd", "gds", 9e-3)
+    point, _, second = bench.small_signal(found, roles, values)
+    assert point["gm3"] == pytest.approx(1.21e-3)
+    assert point["gmf"] == pytest.approx(1.0e-3)
+    assert point["g3"] == pytest.approx(2e-6 + 92.5e-6)
+    assert point["cgd14"] == pytest.approx(3e-15)
+    assert second["gm13x"] == pytest.approx(1.11e-3)
+
+    # switches off: the pair reaches out no more
+    set_value("msu", "gds", 1e-12)
+    set_value("msd", "gds", 1e-12)
+    point, _, _ = bench.small_signal(found, roles, values)
+    assert point["gm3"] == pytest.approx(1e-4, rel=1e-6)
+    assert point["gmf"] == pytest.approx(1e-4, rel=1e-6)
+
+
+# BENCH: DRIVE SETTING
+def test_drive_setting_defaults_to_the_base_setting():
+    assert bench.drive_setting({}) == (0, (500e-12, 100e-12), 100.0)
+    assert bench.drive_setting({"SIGNOFF_HIGH_DRIVE": "1.0"}) == (1, (2e-9, 500e-12), 25.0)
+    assert bench.drive_setting({"SIGNOFF_HIGH_DRIVE": "1", "SIGNOFF_CLOAD": "2n", "SIGNOFF_RWIRE": "1"}) == (
+        1, (pytest.approx(2e-9),), 1.0)
+    assert list(bench.cases((2e-9, 500e-12), 25.0)) == ["2n_r25", "500p_r25", "2n_r1", "500p_r1"]
+
+
+@pytest.mark.parametrize("environ", [{"SIGNOFF_HIGH_DRIVE": "0.5"}, {"SIGNOFF_HIGH_DRIVE": "on"},
+                                     {"SIGNOFF_CLOAD": "two nF"}, {"SIGNOFF_CLOAD": "-2n"}])
+def test_a_garbled_drive_setting_fails(environ):
+    with pytest.raises(measure.MeasureError):
+        bench.drive_setting(environ)
+
+
+def test_deck_drives_the_pin_at_the_setting():
+    found = bench.flatten((CASES / "note_core_schematic.spice").read_text())
+    text = bench.deck("header.spice", "cells.spice", found, 0.6, 25.0, (2e-9, 500e-12), 1.2)
+    assert "xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc drive kutvane_core" in text
+    assert "Vdrive drive_src 0 dc 1.2 pwl(0 0 10u 1.2)" in text
+    assert "Rdrive drive_src drive 1k" in text
+    assert "Cload load 0 2e-09" in text and "Rwire out load 25" in text
+    assert "wrdata ac_500p_r1/outer.dat" in text
+
+
+# TABLES OF THE DOCUMENT
+def note_run(top, corners, high_drive):
+    for corner in corners:
+        folder = top / "spec" / "note" / (f"{corner}_high_drive_1.0_rwire_25.0" if high_drive else corner)
+        folder.mkdir(parents=True)
+        data = json.loads(ROUND.read_text())
+        data.update(corner=corner, high_drive=high_drive)
+        (folder / "note_op.json").write_text(json.dumps(data))
+        (folder / "note.csv").write_text("corner,case,figure,model,ac,compare,kind\n"
+                                         f"{corner},500p_r0,ugf_khz,955,960,0.995,ratio\n")
+
+
+def test_tables_take_each_setting_from_its_own_run(tmp_path):
+    note_run(tmp_path / "base", note_table.CORNERS, 0)
+    note_run(tmp_path / "high", reversed(note_table.CORNERS), 1)
+    settings = note_table.read_runs([tmp_path / "base", tmp_path / "high"])
+    assert sorted(settings) == [0, 1]
+    assert [folder.name for folder in settings[1]][:2] == ["tt_high_drive_1.0_rwire_25.0",
+                                                          "ss_cold_high_drive_1.0_rwire_25.0"]
+    assert [folder.name for folder in settings[0]] == list(note_table.CORNERS)
+
+
+def test_tables_of_a_setting_short_of_a_corner_fail(tmp_path):
+    note_run(tmp_path / "high", note_table.CORNERS[:-1], 1)
+    with pytest.raises(note.NoteError, match="drive setting 1: no note run at ff_hot"):
+        note_table.read_runs([tmp_path / "high"])
+    with pytest.raises(note.NoteError, match="are both corner ff_cold of drive setting 1"):
+        note_table.read_runs([tmp_path / "high", tmp_path / "high"])

@@ -61,3 +61,33 @@ def test_op_figures_fail_without_devices_or_table(tmp_path):
         measure.op_figures(tmp_path)
     with pytest.raises(measure.MeasureError):
         measure.op_figures(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("top, base, high", [
+    ("kutvane_core", ["xstage3.xm13"], ["xstage3.xm13", "xstage3.xm13x", "xstage3.xm14x"]),
+    ("kutvane_extracted", ["x0"], ["x0", "x1", "x2"]),
+])
+def test_switches_left_out_and_the_off_pair_only_in_the_base_setting(top, base, high):
+    cells = op.subcircuits((CASES / "op_drive_setting.spice").read_text())
+    assert [name for name, _, _ in op.saturated_devices(cells, top, high_drive=0)] == base
+    assert [name for name, _, _ in op.saturated_devices(cells, top, high_drive=1)] == high
+
+
+def test_op_deck_drives_the_pin_and_loads_each_setting():
+    base, high = op.circuit(0), op.circuit(1)
+    assert "{0*vdd}" in base and "Cload load 0 500p" in base and "Rwire out load 100" in base
+    assert "{1*vdd}" in high and "Cload load 0 2n" in high and "Rwire out load 25" in high
+
+
+@pytest.mark.parametrize("text", ["2", "on", "-1"])
+def test_drive_setting_other_than_0_or_1_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_HIGH_DRIVE", text)
+    with pytest.raises(measure.MeasureError):
+        op.drive_setting()
+
+
+def test_drive_setting_from_signoff_and_its_default(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HIGH_DRIVE", raising=False)
+    assert op.drive_setting() == 0
+    monkeypatch.setenv("SIGNOFF_HIGH_DRIVE", "1.0")
+    assert op.drive_setting() == 1

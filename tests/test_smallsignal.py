@@ -137,3 +137,25 @@ def test_garbled_input_fails():
     values["gm1"] = -1.0
     with pytest.raises(ValueError):
         ss.Point.from_dict(values)
+
+
+def test_second_pair_triples_the_output_stage_and_keeps_the_gain():
+    # gm3, gmf and g3 all triple, so the later stages keep (gmf + gm2 gm11 gm3 / (g2 gm12)) / g3 = 80
+    high = ss.in_setting(CHOSEN, 1)
+    assert (high.gm3, high.gmf, high.g3) == pytest.approx((1800e-6, 1440e-6, 72e-6))
+    assert ss.in_setting(CHOSEN, 0) == CHOSEN
+    base = ss.evaluate(replace(CHOSEN, cload=500e-12))
+    wide = ss.evaluate(replace(high, cload=2e-9))
+    assert wide["gain_db"] == pytest.approx(base["gain_db"], abs=0.01)
+    # the inner loop is gmb Rd Gout / (s CL): three times Gout into four times CL, three quarters of
+    # the base crossover; the pole pair at the damping network takes another tenth
+    assert wide["inner_ugf_mhz"] / base["inner_ugf_mhz"] == pytest.approx(0.81, abs=0.03)
+    assert wide["inner_ugf_mhz"] / base["inner_ugf_mhz"] != pytest.approx(0.25, abs=0.1)
+
+
+def test_high_drive_point_is_stable_over_the_spread_up_to_2n(capsys):
+    summary = ss.worst(ss.in_setting(CHOSEN, 1), loads=ss.SETTING_LOADS[1])
+    assert summary["stable"]
+    assert summary["pm_deg"] > 55 and summary["inner_pm_deg"] > 55
+    assert ss.main(["--high-drive"]) == 0
+    assert "cload=2000p" in capsys.readouterr().out

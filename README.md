@@ -3,7 +3,8 @@
 Kutvane is a low-noise 0.6 V reference buffer for on-die telemetry on IHP SG13G2 (sg13_lv
 devices, 1.08 to 1.32 V core rail, -20 to 105 C junction). In unity gain it drives a
 0.57 to 0.63 V reference onto a shared net of 100 to 500 pF of decoupling, which feeds the
-thermal and voltage-monitor ADCs across the die. The amplifier is a three-stage reversed
+thermal and voltage-monitor ADCs across the die. A static pin, high_drive, selects a second
+drive setting for 500 pF to 2 nF. The amplifier is a three-stage reversed
 single active Miller compensation (RSAMC) design with one Miller capacitor, after "A Novel
 Topology in RNMC Amplifiers with Single Miller Compensation Capacitor" (Jalalifar, Yavari,
 Raissi), moved from its published 1.5 V supply onto the 1.2 V rail.
@@ -30,23 +31,26 @@ prints.
                     cbuf (source of the output-side NMOS cascode, gmb) <---- Cm 60 pF (cap_cmim) ---- cmo (core port) ------+
                                                                                                                              |
                          sense <--------------- tied at the load ----- load (shared decoupling) <--- wire, at most 100 Ohm ----+
+                                                                                                                             |
+  high_drive --+-- XMSD (gate) ----- second pair: XM13X (8 M12 units, gate m12) and XM14X (8 M10 units, gate v1) ------------+
+               +-- inverter -- drive_b -- XMSU (gate)      sources joined to vdd through XMSU and to vss through XMSD
 ```
 
 | cell | file | ports |
 |---|---|---|
-| kutvane | spice/kutvane.spice | vdd vss ref sense out |
+| kutvane | spice/kutvane.spice | vdd vss ref sense out high_drive |
 | kutvane_bias | spice/kutvane_bias.spice | vdd vss vbn vbp vbpc vbnc |
-| kutvane_core | spice/kutvane_core.spice | vdd vss inp inn out cmo vbn vbp vbpc vbnc |
+| kutvane_core | spice/kutvane_core.spice | vdd vss inp inn out cmo vbn vbp vbpc vbnc high_drive |
 | kutvane_stage1 | spice/kutvane_stage1.spice | vdd vss inp inn v1 cbuf vbn vbp vbpc vbnc |
 | kutvane_stage2 | spice/kutvane_stage2.spice | vdd vss v1 v2 vbp |
-| kutvane_stage3 | spice/kutvane_stage3.spice | vdd vss v1 v2 out |
+| kutvane_stage3 | spice/kutvane_stage3.spice | vdd vss v1 v2 out high_drive |
 
 Use: tie sense to out at the load, so the drop along the shared net is inside the loop,
-through no more than 100 Ohm of wire from the out pin to that point. Every ac figure holds to
-200 Ohm, where the phase margin into 500 pF is 55.13 degrees at ff_hot, so the limit leaves
-100 Ohm for the wire's spread and the vias at the load (`signoff sim
-signoff/kutvane_core.toml ac --corner ff_hot,ff_cold --at rwire=150,175,180,200`, extracted
-core; the datasheet, section "Wire from out to the load"). The buffer's vss, the ground of
+through no more than 100 Ohm of wire from the out pin to that point in the base setting, and
+no more than 25 Ohm in the high-drive setting. Every ac figure of the base setting holds to
+200 Ohm, where the phase margin into 500 pF is 55.04 degrees at ff_hot, so the limit leaves
+100 Ohm for the wire's spread and the vias at the load (`signoff sim signoff/kutvane.toml ac
+--at rwire=200,205`, extracted core; the datasheet, section "Wire from out to the load"). The buffer's vss, the ground of
 the reference and the return of the net's decoupling must be one ground, with no
 current-carrying return between them. Cm returns into a node that follows vss, so a ripple
 between the buffer's vss and that ground reaches the net as a vdd ripple did before the
@@ -120,72 +124,131 @@ and the ac bench's circuit into 500 pF, spreads the 120 simulations over eight w
 prints the smallest saturation margin and the lowest DC gain, with where each occurred in
 its log.
 
+## Second drive setting
+
+A static pin selects the drive setting. It is driven from logic on vdd and is not changed
+while a client converts.
+
+| high_drive | load | wire from out to the sensed load | output stage |
+|---|---|---|---|
+| 0 (base setting) | 100 to 500 pF | at most 100 Ohm | XM13 and XM14, four units each |
+| 1 (high drive) | 500 pF to 2 nF | at most 25 Ohm at every load | XM13X and XM14X (eight units each) join, three times gm3 |
+
+Into 2 nF the wire's pole, 1 / (2 pi Rwire CL), falls under the crossover at 100 Ohm, and the
+output pole moves down with gm_out / CL. The 25 Ohm limit keeps the wire pole where the
+base setting has it at 500 pF and 100 Ohm, and the second pair of eight M12 units (XM13X, on
+m12) and eight M10 units (XM14X, on v1) keeps the output pole there, with gmf = gm3 in both
+settings. The pair joins through switches in its sources: XMSU (PMOS, 120u/0.13u) to vdd,
+gated by the complement drive_b from a small inverter, and XMSD (NMOS, 40u/0.13u) to vss,
+gated by high_drive. An off pair floats only its own source nodes, so it neither drives nor
+loads the net. The short switches have the kit's highest threshold, which keeps the off
+leakage low: 0.37 uA on the PMOS side and 0.11 uA on the NMOS side at ff_hot, which the loop
+absorbs. In a 100 mV step into 2 nF at ss_hot the pair's peak currents of 374 uA and 322 uA
+drop 9.1 mV and 7.2 mV across the switches. (Leakage and drops from probes added to a copy of
+the settle deck, `signoff sim signoff/kutvane.toml settle --schematic` at ff_hot in the base
+setting and ss_hot in high drive; not a row.)
+
+The off pair's gates stay on m12 and v1, so they load the base setting's inner loop. At its
+worst (ff_cold, 100 pF, 1 Ohm, extracted core) the base inner loop reads 65.11 degrees and
+22.08 dB with the pair drawn, against 68.27 degrees and 24.06 dB before (the same ac bench,
+`signoff run signoff/kutvane.toml`, before and after). In high drive the idle current is
+368.5 uA at tt against the specification's 400 uA, and 578 uA at ff_hot; the specification
+sets the current at typical only. The datasheet gives both settings at every corner.
+
+Changing high_drive while the buffer holds 0.6 V moves the sensed net by 0.73 mV at most
+(ff_hot, 500 pF, 25 Ohm), mostly the switches' charge in the first 10 to 150 ns, and the net
+is back within 0.1 % of the reference after 0.11 us at most (benches/mode.sp, rows
+mode_change_deviation and mode_change_recovery).
+
+![open loop into 2 nF](doc/bode_high_drive.png)
+
+The open loop in high drive into 2 nF through 25 Ohm at tt and ff_hot, from `signoff sim
+signoff/kutvane_core.toml ac --corner tt,ff_hot --at high_drive=1 --at cload=2n --at
+rwire=25` on the extracted core (`make plots`).
+
 ## Results
 
 Run: `signoff run signoff/kutvane.toml`, with the core extracted from its layout
 (capacitance only) and the bias generator as a schematic with estimated wire loads, at the
 five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_cold
-(1.32 V, -20 C) and ff_hot (1.32 V, 105 C), with 100 Ohm from out to the sensed load unless
-a row says 1 Ohm. Its verdict is SIGNOFF OPEN: every row of the specification that is
-built is met, and what fails is the four rows of the second drive setting, which is not built
-and stands in signoff/pending. signoff labels these rows "on the schematic", since the bias
-in the same netlist is not drawn. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
-gives typical figures beside these, PSRR, load current, the largest wire and the comparison
-with the published design.
+(1.32 V, -20 C) and ff_hot (1.32 V, 105 C). The base setting has 100 Ohm from out to the
+sensed load unless a row says 1 Ohm, and high drive 25 Ohm unless a row says 1 Ohm. Its
+verdict is SIGNOFF PASS: every row is met and the five planted faults are caught. What the
+specification still asks for, the drawn bias and the whole macro, stands in signoff/pending
+as parts not built. signoff labels these rows "on the schematic", since the bias in the same
+netlist is not drawn. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives typical
+figures beside these, PSRR, load current, the largest wire and the comparison with the
+published design.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
 | dc_gain | >= 80 dB | 83.03 dB (88.43 at tt) | ss_hot, 100 pF | extracted core | met |
 | ugf_slow | >= 300 kHz | 686.7 kHz | ss_cold, 500 pF | extracted core | met |
-| phase_margin | >= 55 deg | 64.98 deg | ff_hot, 500 pF | extracted core | met |
-| gain_margin | >= 10 dB | 39.05 dB | ff_cold, 100 pF | extracted core | met |
+| phase_margin | >= 55 deg | 64.87 deg | ff_hot, 500 pF | extracted core | met |
+| gain_margin | >= 10 dB | 37.68 dB | ff_cold, 100 pF | extracted core | met |
 | stability_step | <= 1 % | 1.3e-05 % | ss_cold, 500 pF | extracted core | met |
-| noise_100k | <= 40 nV/rtHz | 33.46 nV/rtHz (26.31 at tt) | ss_hot | extracted core | met |
-| offset_sigma | <= 4 mV | 1.21 mV | tt, 30 samples | extracted core | met |
-| settling | <= 6 us (stretch 4 us) | 1.21 us | ss_cold | extracted core | met |
+| noise_100k | <= 40 nV/rtHz | 33.47 nV/rtHz (26.31 at tt) | ss_hot | extracted core | met |
+| offset_sigma | <= 4 mV | 1.08 mV | tt, 30 samples | extracted core | met |
+| settling | <= 6 us (stretch 4 us) | 1.22 us | ss_cold | extracted core | met |
 | function_tt | <= 1 mV | 0.0829 mV | tt, ref 0.63 V | extracted core | met |
 | function | <= 1 mV | 0.288 mV | ss_hot, ref 0.63 V | extracted core | met |
 | startup | <= 50 us | 24.81 us | ss_hot, 10 us ramp | extracted core | met |
 | startup_off | <= 1 % | 3.6e-05 % | ff_hot, 10 us ramp | extracted core | met |
 | supply_current | <= 400 uA | 242.7 uA | tt | extracted core | met |
-| model_ugf | <= 15 % | 0.81 % | ss_hot | model against extracted core | met |
-| output_noise_model (stretch) | <= 50 uVrms | 30.58 uVrms | ss_hot | model | met |
-| phase_margin_high_drive | >= 55 deg | not built |  |  | pending |
-| gain_margin_high_drive | >= 10 dB | not built |  |  | pending |
-| function_high_drive | <= 1 mV | not built |  |  | pending |
-| supply_current_high_drive | <= 400 uA | not built |  |  | pending |
+| model_ugf | <= 15 % | 0.83 % | ss_hot | model against extracted core | met |
+| output_noise_model (stretch) | <= 50 uVrms | 30.59 uVrms | ss_hot | model | met |
+| phase_margin_high_drive | >= 55 deg | 62.34 deg | ff_hot, 2 nF, 25 Ohm | extracted core | met |
+| gain_margin_high_drive | >= 10 dB | 32.65 dB | ff_cold, 500 pF, 1 Ohm | extracted core | met |
+| function_high_drive | <= 1 mV | 0.286 mV | ss_hot, 2 nF, 25 Ohm, ref 0.63 V | extracted core | met |
+| supply_current_high_drive | <= 400 uA | 368.5 uA | tt | extracted core | met |
 | own_lu_b | <= 20 um | 7.77 um | drawn layout | drawn core, own script | met |
 | own_wide_space | >= 0 um | 0.070 um | drawn layout, Metal3 | drawn core, own script | met |
-| psrr_min (project) | >= 40 dB | 55.07 dB (57.83 at tt) | ss_hot, at 178 kHz | extracted core | met |
-| inner_phase_margin (project) | >= 55 deg | 68.27 deg | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| inner_gain_margin (project) | >= 10 dB | 24.06 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_phase_margin (project) | >= 55 deg | 81.05 deg | ff_hot, 500 pF, 1 Ohm | extracted core | met |
-| short_wire_gain_margin (project) | >= 10 dB | 31.29 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| psrr_min (project) | >= 40 dB | 55.09 dB (57.84 at tt) | ss_hot | extracted core | met |
+| inner_phase_margin (project) | >= 55 deg | 65.11 deg | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| inner_gain_margin (project) | >= 10 dB | 22.08 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
+| short_wire_phase_margin (project) | >= 55 deg | 80.89 deg | ff_hot, 500 pF, 1 Ohm | extracted core | met |
+| short_wire_gain_margin (project) | >= 10 dB | 29.83 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
 | short_wire_step (project) | <= 1 % | 1.3e-05 % | ss_cold, 500 pF, 1 Ohm | extracted core | met |
-| short_wire_settling (project) | <= 6 us | 1.56 us | ss_cold, 1 Ohm | extracted core | met |
-| supply_current_corners (project) | <= 400 uA | 381.4 uA | ff_hot | extracted core | met |
+| short_wire_settling (project) | <= 6 us | 1.55 us | ss_cold, 1 Ohm | extracted core | met |
+| supply_current_corners (project) | <= 400 uA | 381.6 uA | ff_hot | extracted core | met |
 | v1_window (project) | 0.4 to 0.6 V | 0.442 to 0.554 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted core | met |
 | saturation (project) | >= 50 mV | 54.83 mV | ss_hot, ref 0.55 V | extracted core | met |
 | saturation_supply (project) | >= 50 mV | 54.83 mV | ss_hot, 1.08 V, ref 0.55 V | extracted core | met |
 | saturation_crossings (project) | >= 50 mV | 52.12 mV | ss, bcs, 1.08 V, 105 C, ref 0.55 V (of forty crossings) | extracted core | met |
 | dc_gain_crossings (project) | >= 80 dB | 81.55 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted core | met |
 | op_error (project) | <= 1 mV | 0.292 mV | ss_hot, ref 0.65 V | extracted core | met |
-| kick_error (project) | <= 36 uV | 4.21 uV | ss_cold | model | met |
-| kick_match (project) | <= 50 % | 2.84 % | ss_cold | model against extracted core | met |
+| kick_error (project) | <= 36 uV | 4.19 uV | ss_cold | model | met |
+| kick_match (project) | <= 50 % | 3.07 % | ss_cold | model against extracted core | met |
 | note_stable (project) | 0 poles | 0 | every corner | design note | met |
 | note_buffer_ratio (project) | >= 2 | 2.65 | ff_cold | extracted core's operating point | met |
-| note_ugf (project) | 0.9 to 1.1 | 0.9915 | ss_cold | design note against extracted core | met |
-| note_phase_margin (project) | -5 to 5 deg | 0.05 deg | ff_cold | design note against extracted core | met |
+| note_ugf (project) | 0.9 to 1.1 | 0.9916 | ss_cold | design note against extracted core | met |
+| note_phase_margin (project) | -5 to 5 deg | 0.10 deg | ff_cold | design note against extracted core | met |
+| inner_phase_margin_high_drive (project) | >= 55 deg | 64.29 deg | ff_cold, 500 pF, 1 Ohm | extracted core | met |
+| inner_gain_margin_high_drive (project) | >= 10 dB | 33.94 dB | ss_cold, 500 pF, 1 Ohm | extracted core | met |
+| stability_step_high_drive (project) | <= 1 % | 1.5e-05 % | ss_cold, 2 nF, 1 Ohm | extracted core | met |
+| settling_high_drive (project) | <= 6 us | 1.52 us | ss_hot, 2 nF, 25 Ohm | extracted core | met |
+| startup_high_drive (project) | <= 50 us | 24.80 us | ss_hot, 2 nF, 10 us ramp | extracted core | met |
+| startup_off_high_drive (project) | <= 1 % | 3.6e-05 % | ff_hot, 2 nF, 10 us ramp | extracted core | met |
+| saturation_high_drive (project) | >= 50 mV | 54.83 mV | ss_hot, 1.08 V, ref 0.55 V | extracted core | met |
+| saturation_crossings_high_drive (project) | >= 50 mV | 52.06 mV | of forty crossings | extracted core | met |
+| dc_gain_crossings_high_drive (project) | >= 80 dB | 81.71 dB | of forty crossings, 2 nF, 25 Ohm | extracted core | met |
+| mode_change_deviation (project) | <= 1 mV | 0.73 mV | ff_hot, 500 pF | extracted core | met |
+| mode_change_recovery (project) | <= 6 us | 0.11 us | ss_hot, 500 pF | extracted core | met |
+| model_ugf_high_drive (project) | <= 15 % | 1.14 % | ss_cold, 2 nF, 25 Ohm | model against extracted core | met |
+| kick_error_high_drive (project) | <= 36 uV | 1.12 uV | tt, 2 nF, 25 Ohm | model | met |
+| kick_match_high_drive (project) | <= 50 % | 3.48 % | ss_cold, 2 nF, 25 Ohm | model against extracted core | met |
+| note_stable_high_drive (project) | 0 poles | 0 | every corner | design note | met |
+| note_ugf_high_drive (project) | 0.9 to 1.1 | 0.9918 | ss_cold, 2 nF, 25 Ohm | design note against extracted core | met |
+| note_phase_margin_high_drive (project) | -5 to 5 deg | 0.12 deg | ff_cold, 2 nF, 25 Ohm | design note against extracted core | met |
+| note_output_gm_high_drive (project) | 2.7 to 3.3 | 2.90 | ss_hot | extracted core's operating point | met |
 
 The 300-sample offset run, `make offset300` (outside CI, about 20 minutes on 8 cores beside
-other runs), gives a sigma of 1.15 mV at tt on the extracted core with the schematic bias.
-
-Supply rejection, DC and the crossings were checked against the design before the current
-buffer moved: the crossing rows read 52.12 mV and 81.55 dB as before, the idle current
-242.7 uA at tt and 381.4 uA at ff_hot as before, and the 30-sample offset sigma 1.21 mV
-against 1.23 mV. The inner loop of the base setting, broken at the Cm plate, reads 68.27
-degrees and 24.06 dB at its worst (ff_cold, 100 pF, 1 Ohm) against 65.01 degrees and
-21.41 dB before.
+other runs), gave a sigma of 1.15 mV at tt on the extracted core with the schematic bias, on
+the design before the second pair was drawn; it was not rerun for this design. The 30-sample
+sigma reads 1.08 mV against 1.21 mV on the design before. The offset deck's time step does not
+move it (1.08 mV with the earlier 20 ns step, `signoff sim signoff/kutvane.toml offset
+--samples 30` on a copy), so the change comes with the added devices, which take mismatch
+draws of their own under the same fixed seeds.
 
 ## Layout
 
@@ -196,12 +259,15 @@ ABBA over BAAB with dummies at the row ends, the fold sources, cascodes and mirr
 are interdigitated with end dummies, and the eight Cm plates sit in two rows of four with
 their bottom plates on one Metal5 sheet (cmo). Their top plates are joined on TopMetal2 and
 come down onto the Metal4 trunk of cbuf, the net of XM5A's source that the device list gives
-for them. `make gds` writes
+for them. The second output pair shares its rows with its switches, XM13X with XMSU in the
+PMOS band and XM14X with XMSD in an NMOS band, and each switched source node stays on one
+Metal2 wire inside its row; the inverter's two devices sit beside them. They fill space
+that was free at the right of the bands, so the core did not grow. `make gds` writes
 build/gds/kutvane_core.gds, and `make layout-png` draws the picture above from it.
 
 `signoff run signoff/kutvane_core.toml` (kind analog) judges the drawn core: zero DRC
 errors in the kit's KLayout deck, LVS matched, capacitance extraction, and phase_margin on
-the extracted core with the schematic bias, worst 64.98 degrees at ff_hot into 500 pF (the
+the extracted core with the schematic bias, worst 64.87 degrees at ff_hot into 500 pF (the
 same ac deck and extracted core as the phase_margin row of signoff/kutvane.toml).
 Its verdict is SIGNOFF PASS.
 
@@ -225,14 +291,18 @@ signoff/kutvane_core.toml` on the present layout.
 | Miller capacitor turned over: bottom plates on cbuf, top plates on cmo | tests/faults/miller_turned_over.patch | LVS, signoff/kutvane_core.toml |
 | Cm returned into the source of the PMOS cascode XM4A (fold_a) instead of the NMOS cascode XM5A, in schematic and layout | tests/faults/miller_on_pmos_cascode.patch | row psrr_min, signoff/kutvane.toml |
 | the ptap1 under the upper rail of the two upper NMOS bands left out, so part of the top band's N+ lies 29.6 um from a tie | tests/faults/missing_substrate_tie.patch | row own_lu_b, signoff/kutvane.toml; the kit's deck passes this layout (`signoff run signoff/kutvane_core.toml --only drc` on a patched copy) |
+| the PMOS source switch XMSU gated by high_drive instead of its complement drive_b, in schematic and layout, so the push half of the second pair is off in high drive | tests/faults/push_switch_gate.patch | row phase_margin_high_drive, signoff/kutvane.toml |
 
 On the present design the faults check of `signoff run signoff/kutvane.toml` reads
--58.4 mV of saturation margin at ss_hot with the long replica, 100.9 uV of kick error at
+-58.4 mV of saturation margin at ss_hot with the long replica, 101.0 uV of kick error at
 ff_hot with one push unit (two of the five corners over 36 uV), 29.61 um of tie reach with
-the tie left out, and 0.79 dB of least supply rejection at ss_cold with Cm on the PMOS
-cascode (every corner under 1.04 dB). The turned-over capacitor fails LVS in `signoff run
-signoff/kutvane_core.toml`, and a patched copy with Cm on the PMOS cascode passes DRC and
-LVS, so only the psrr row sees that slip.
+the tie left out, 0.77 dB of least supply rejection at ss_cold with Cm on the PMOS
+cascode (every corner under 1.03 dB), and 49.95 degrees of phase margin at ff_hot into 2 nF
+through 25 Ohm with the push switch on the wrong gate (two of twenty cases under 55
+degrees). The turned-over capacitor fails LVS in `signoff run signoff/kutvane_core.toml`.
+Patched copies with Cm on the PMOS cascode, and with the push switch on high_drive, pass DRC
+and LVS (`signoff run signoff/kutvane_core.toml --only drc,lvs` on each copy), so only their
+rows see those slips.
 
 ## Verilog-A model
 
@@ -243,16 +313,18 @@ that the wire and the shared net load. `make osdi` compiles it with OpenVAF into
 build/osdi/kutvane.osdi. The model bench (benches/model.py, fitting code in model/fit.py)
 runs the transistor buffer at the corner that signoff gives, fits every parameter from those
 runs, runs the model on the same benches and prints ugf_error_pct, out_noise_uvrms and the
-kick figures. The kick train is 1 ms of 1 pC kicks at up to 1 MHz into 500 pF through
-100 Ohm. The datasheet gives the fitted card at tt and how to use it.
+kick figures. It fits a card in each drive setting: the kick train is 1 ms of 1 pC kicks at
+up to 1 MHz into 500 pF through 100 Ohm in the base setting, and into 2 nF through 25 Ohm in
+high drive. The datasheet gives the fitted card at tt and how to use it.
 
 ## Design note
 
 design/note.py recomputes the paper's equations (4) to (9) and the gm3 that each load needs,
 and solves the nodal model of both loops (design/smallsignal.py, with C1 and R1 at v1, cbuf,
 the stage-2 and M12 poles, the mirror and the wire), all from ngspice operating-point values
-of the extracted core at each corner. Its bench (benches/note.py) finds each device by the
-nets on its terminals and sets the predictions against the .ac; doc/design_note.rst holds
+of the extracted core at each corner, in each drive setting. Its bench (benches/note.py)
+finds each device by the nets on its terminals, counts the second pair through its switches
+in high drive, and sets the predictions against the .ac; doc/design_note.rst holds
 the equations, the reasons for the choices and the tables of prediction against .ac at the
 five corners. `make model` and `make sweep` still run the nodal model at its design point,
 as it sized the compensation ("Design failures", section "Inner loop unstable without a
@@ -271,12 +343,11 @@ damped pole at v1").
 ## Commands
 
 - `make sim`: the whole buffer at typical, the offset bench at tt, printing out less ref at
-  0.6 V. `signoff sim` refuses the follower, supply and ac benches of signoff/kutvane.toml
-  while the rows of the unbuilt second drive setting set {cload} and {high_drive} on them;
-  the ac bench runs alone from signoff/kutvane_core.toml.
+  0.6 V.
 - `make gds`: the core's GDS from layout/kutvane_core.py; `make layout-png` draws it.
 - `make osdi`: the Verilog-A model compiled by OpenVAF.
-- `make note`: the design note at the five corners, and its tables in doc/design_note.rst.
+- `make note`: the design note at the five corners in both drive settings, and its tables in
+  doc/design_note.rst.
 - `make plots`: the datasheet's plots, each from its own `signoff sim` run.
 - `make offset300`: 300 fixed-seed mismatch samples of the offset at tt, outside CI.
 - `make check`: everything CI runs: the tests, the nodal model at its chosen point, the GDS,
