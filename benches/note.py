@@ -293,8 +293,8 @@ def small_signal(found, roles, values):
     def between(a, b):
         return pair[frozenset((a, b))]
 
-    # The switch in its source degenerates each device of the second pair. Its rail node sits above
-    # 40 GHz, so the pair enters as a gm and gds seen through the switch, near 0 while the switch is off.
+    # The switch in its source degenerates each device of the second pair. Its rail node sits at 30 GHz or
+    # more, so the pair enters as a gm and gds seen through the switch, near 0 while the switch is off.
     through = {}
     for role, switch in SECOND_PAIR.items():
         device = groups[role]
