@@ -1,5 +1,5 @@
-import collections
 import atexit
+import collections
 import math
 import os
 import shutil

@@ -355,12 +355,19 @@ damped pole at v1").
   signoff/kutvane.toml and signoff/kutvane_core.toml.
 
 `.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
-and the shared lock beside it, on 8 cores, it took 11 min 39 s: the tests, the nodal model,
-the GDS and the compiled model in about 40 s, signoff/kutvane.toml in about 10.5 min (spec
-468 s, of which the crossings bench about 2.5 min; the four planted faults 185 s; verdict
-SIGNOFF OPEN, with only the rows of the unbuilt second drive setting open) and
-signoff/kutvane_core.toml in about 35 s (DRC 10 s, LVS 3 s, extraction 3 s, spec 12 s, the
-planted fault 4 s; SIGNOFF PASS). CI is held under 15 minutes on 8 cores.
+and the shared lock beside it, on 8 cores, it took 12 min 23 s: the tests, the nodal model,
+the GDS and the compiled model in about 40 s, signoff/kutvane.toml in about 11.5 min (spec
+540 s over both drive settings, the five planted faults 152 s; verdict SIGNOFF PASS) and
+signoff/kutvane_core.toml in about 40 s (DRC 9 s, LVS 3 s, extraction 3 s, spec 18 s, the
+planted fault 5 s; SIGNOFF PASS). CI is held under 20 minutes on 8 cores.
+
+The print step of a transient also bounds ngspice's largest time step, so the decks that only
+settle to DC (op, follower, offset, supply, start-up) print at 200 ns, the mode deck at 20 ns
+and the model bench's transistor transient at 10 ns. Against the finer steps used before
+(20 or 50 ns, 5 ns and 2 ns), each rerun once on a copy of its deck at one corner, the
+start-up time moved by 0.11 us (ss_cold, 10 us ramp), the output error, idle current and
+saturation margin by less than 0.01 %, the mode deviation by 0.05 uV and kick_match by
+0.003 points, while the spec group of the whole run took 540 s instead of 1351 s.
 
 ## Layout of the repository
 
