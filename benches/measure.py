@@ -32,6 +32,18 @@ def ngspice(folder, deck):
     return run.stdout
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE value such as 2n, 57.7u or 1e-5; letters after the scale (2nF) are left as SPICE leaves them."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*",
+                         str(text).lower())
+    if not match:
+        raise MeasureError(f"unparsed value {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
 def read_table(path, least_rows=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import op
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -25,7 +26,6 @@ NOISE_BAND = (100, 1e6)
 # Largest load and longest wire of each setting (high_drive 0 and 1): a run's load and wire unless
 # its row names them.
 SETTINGS = {0: (500e-12, 100.0), 1: (2e-9, 25.0)}
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # CLIENT KICKS
 # A 12-bit telemetry ADC sampling the shared net draws about 1 pC per conversion at 1 MS/s. Each
@@ -68,27 +68,20 @@ class Drive:
         return f"{load} through {self.rwire:g} Ohm" + ", high drive" * self.high_drive
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*",
-                         str(text).lower())
-    if not match:
-        raise BenchError(f"unparsed value {text!r}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
 def drive_setting(environ):
     """The drive setting, load and wire of a run from signoff's settings, the base setting if unset."""
-    high_drive = spice_number(environ.get("SIGNOFF_HIGH_DRIVE", "0"))
-    if high_drive not in (0.0, 1.0):
-        raise BenchError(f"high_drive = {environ['SIGNOFF_HIGH_DRIVE']}: the pin takes 0 or 1")
-    cload, rwire = SETTINGS[int(high_drive)]
-    if "SIGNOFF_CLOAD" in environ:
-        cload = spice_number(environ["SIGNOFF_CLOAD"])
-    if "SIGNOFF_RWIRE" in environ:
-        rwire = spice_number(environ["SIGNOFF_RWIRE"])
+    try:
+        high_drive = op.drive_setting(environ)
+        cload, rwire = SETTINGS[high_drive]
+        if "SIGNOFF_CLOAD" in environ:
+            cload = measure.spice_number(environ["SIGNOFF_CLOAD"])
+        if "SIGNOFF_RWIRE" in environ:
+            rwire = measure.spice_number(environ["SIGNOFF_RWIRE"])
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
     if not cload > 0 or not rwire > 0:
         raise BenchError(f"load {cload:g} F and wire {rwire:g} Ohm: both must be above zero")
-    return Drive(int(high_drive), cload, rwire)
+    return Drive(high_drive, cload, rwire)
 
 
 # DECKS

@@ -24,7 +24,6 @@ SHORT_WIRE = 1.0   # Ohm, sense tied at the pin
 WIRES = {0: 100.0, 1: 25.0}
 
 MOS_VALUES = ("gm", "gmb", "gds", "ids", "sdint", "cdd", "cgg", "css", "cgd", "cgsol", "cgdol", "cjs", "cjd")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Each device of the core by polarity, gate net and the two channel nets.
 ROLES = {
@@ -83,13 +82,6 @@ Iprobe 0 cmo dc 0 ac 0
 
 
 # NETLIST
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if not match:
-        raise measure.MeasureError(f"unparsed value {text}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
 def ports_and_capacitors(text):
     """Ports of each subcircuit, and its plain capacitors as (net, net, farads)."""
     ports, capacitors = {}, defaultdict(list)
@@ -99,7 +91,7 @@ def ports_and_capacitors(text):
         elif current is not None and keyword[0] == "c":
             if len(words) < 4:
                 raise measure.MeasureError(f"unparsed capacitor in {current}: {line.strip()}")
-            capacitors[current].append((words[1].lower(), words[2].lower(), number(words[3])))
+            capacitors[current].append((words[1].lower(), words[2].lower(), measure.spice_number(words[3])))
     return ports, capacitors
 
 
@@ -178,8 +170,8 @@ def drive_setting(environ):
     high_drive = op.drive_setting(environ)
     loads = smallsignal.SETTING_LOADS[high_drive]
     if "SIGNOFF_CLOAD" in environ:
-        loads = (number(environ["SIGNOFF_CLOAD"]),)
-    rwire = number(environ["SIGNOFF_RWIRE"]) if "SIGNOFF_RWIRE" in environ else WIRES[high_drive]
+        loads = (measure.spice_number(environ["SIGNOFF_CLOAD"]),)
+    rwire = measure.spice_number(environ["SIGNOFF_RWIRE"]) if "SIGNOFF_RWIRE" in environ else WIRES[high_drive]
     if not all(load > 0 for load in loads) or not rwire > 0:
         raise measure.MeasureError(f"no usable load {loads} or wire {rwire}")
     return high_drive, loads, rwire
