@@ -23,9 +23,9 @@ RDRIVE = 1e3
 NOISE_BAND = (100, 1e6)
 
 # DRIVE SETTINGS
-# Largest load and longest wire of each setting (high_drive 0 and 1): a run's load and wire unless
+# Largest load and longest wire of each setting, as the op bench has them: a run's load and wire unless
 # its row names them.
-SETTINGS = {0: (500e-12, 100.0), 1: (2e-9, 25.0)}
+SETTINGS = {setting: (measure.spice_number(load), float(wire)) for setting, (load, wire) in op.LOADS.items()}
 
 # CLIENT KICKS
 # A 12-bit telemetry ADC sampling the shared net draws about 1 pC per conversion at 1 MS/s. Each

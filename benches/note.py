@@ -20,8 +20,8 @@ import smallsignal  # noqa: E402
 
 SHORT_WIRE = 1.0   # Ohm, sense tied at the pin
 
-# longest wire that each drive setting allows (high_drive 0 and 1)
-WIRES = {0: 100.0, 1: 25.0}
+# longest wire that each drive setting allows, as the op bench has it
+WIRES = {setting: float(wire) for setting, (_, wire) in op.LOADS.items()}
 
 MOS_VALUES = ("gm", "gmb", "gds", "ids", "sdint", "cdd", "cgg", "css", "cgd", "cgsol", "cgdol", "cjs", "cjd")
 
