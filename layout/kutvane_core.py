@@ -102,9 +102,9 @@ def um(value):
 class Core:
     """The top cell, with every metal shape kept by net so that new wires can keep clear of other nets."""
 
-    def __init__(self, layout):
-        self.layout = layout
-        self.top = layout.create_cell("kutvane_core")
+    def __init__(self, layout, name="kutvane_core", size=None):
+        self.layout, self.size = layout, size or SIZE
+        self.top = layout.create_cell(name)
         self.shapes = {name: [] for name in METALS}
         self.holes = {name: [] for name in CUT}
         self.cells = {}
@@ -211,7 +211,7 @@ class Row:
         for token in pattern:
             dummy = token.startswith("dummy:")
             device = token.split(":")[-1].rstrip("*")
-            kind_, w, l, ng, nets = SIZE[device]
+            kind_, w, l, ng, nets = core.size[device]
             assert kind_ == kind, device
             count = ng if token.endswith("*") else 1
             params = {"w": f"{w / ng * count:.6g}u", "l": f"{l:g}u", "ng": str(count)}
@@ -470,6 +470,24 @@ def rows(core):
     }
 
 
+def serpentine(core, trunks, name, x, y, pitch=3.0):
+    """A resistor as PCell pieces of at most SEGMENT side by side, joined end to end on Metal1. Its two
+    ends run out 6 um on Metal1 as pins for the trunks."""
+    kind, w, l, ng, (first, second) = core.size[name]
+    count = math.ceil(l / SEGMENT)
+    ends = []
+    for index in range(count):
+        cell, trans = core.pcell("rppd", {"w": f"{w:g}u", "l": f"{l / count:.6g}u", "b": "0"}, x + index * pitch, y)
+        ends.append(core.geometry(cell, trans, LAYER["M1"]))
+    for index in range(count - 1):
+        end = 1 if index % 2 == 0 else 0
+        a, b = ends[index][end], ends[index + 1][end]
+        core.metal("M1", um(a.left), um(a.bottom), um(b.right), um(a.top), f"{name}_{index}")
+    last = ends[-1][0] if count % 2 == 0 else ends[-1][1]
+    trunks.pin(first, "M1", core.metal("M1", um(ends[0][0].left) - 6.0, um(ends[0][0].bottom), um(ends[0][0].right), um(ends[0][0].top), first))
+    trunks.pin(second, "M1", core.metal("M1", um(last.left), um(last.bottom), um(last.right) + 6.0, um(last.top), second))
+
+
 def build(layout):
     core = Core(layout)
     trunks = Trunks(core)
@@ -532,23 +550,8 @@ def build(layout):
     trunks.pin("gate", "M4", db.Box(nm(x), nm(trunk_y["gate"]), nm(x), nm(trunk_y["gate"])))
 
     # RESISTORS
-    def resistor(name, x, y):
-        kind, w, l, ng, (first, second) = SIZE[name]
-        count = math.ceil(l / SEGMENT)
-        ends = []
-        for index in range(count):
-            cell, trans = core.pcell("rppd", {"w": f"{w:g}u", "l": f"{l / count:.6g}u", "b": "0"}, x + index * 3.0, y)
-            ends.append(core.geometry(cell, trans, LAYER["M1"]))
-        for index in range(count - 1):
-            end = 1 if index % 2 == 0 else 0
-            a, b = ends[index][end], ends[index + 1][end]
-            core.metal("M1", um(a.left), um(a.bottom), um(b.right), um(a.top), f"{name}_{index}")
-        last = ends[-1][0] if count % 2 == 0 else ends[-1][1]
-        trunks.pin(first, "M1", core.metal("M1", um(ends[0][0].left) - 6.0, um(ends[0][0].bottom), um(ends[0][0].right), um(ends[0][0].top), first))
-        trunks.pin(second, "M1", core.metal("M1", um(last.left), um(last.bottom), um(last.right) + 6.0, um(last.top), second))
-
-    resistor("XR1", damping + 8.0, row3 + 20.0)
-    resistor("XRS", bypass_x - 9.0 - 3.0 * math.ceil(SIZE["XRS"][2] / SEGMENT), row3 + 5.0)
+    serpentine(core, trunks, "XR1", damping + 8.0, row3 + 20.0)
+    serpentine(core, trunks, "XRS", bypass_x - 9.0 - 3.0 * math.ceil(SIZE["XRS"][2] / SEGMENT), row3 + 5.0)
 
     # TRANSISTORS
     # Bands from the bottom: the NMOS mirror, the input pair with the cascodes, then the PMOS band.
