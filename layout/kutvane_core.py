@@ -470,11 +470,11 @@ def rows(core):
     }
 
 
-def serpentine(core, trunks, name, x, y, pitch=3.0):
-    """A resistor as PCell pieces of at most SEGMENT side by side, joined end to end on Metal1. Its two
+def serpentine(core, trunks, name, x, y, pitch=3.0, segment=SEGMENT):
+    """A resistor as PCell pieces of at most segment side by side, joined end to end on Metal1. Its two
     ends run out 6 um on Metal1 as pins for the trunks."""
     kind, w, l, ng, (first, second) = core.size[name]
-    count = math.ceil(l / SEGMENT)
+    count = math.ceil(l / segment)
     ends = []
     for index in range(count):
         cell, trans = core.pcell("rppd", {"w": f"{w:g}u", "l": f"{l / count:.6g}u", "b": "0"}, x + index * pitch, y)

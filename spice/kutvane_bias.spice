@@ -47,16 +47,4 @@ xrfilternc bnc_raw vbnc vss rppd w=1u l=1540u
 xcfilternca vbnc vss cap_cmim w=70.7u l=70.7u
 xcfilterncb vbnc vss cap_cmim w=70.7u l=70.7u
 
-* WIRE LOADS
-Cw_bn_raw bn_raw vss 5f ; wire estimate
-Cw_bp_raw bp_raw vss 5f ; wire estimate
-Cw_degen degen vss 2f ; wire estimate
-Cw_shift shift vss 2f ; wire estimate
-Cw_bpc_raw bpc_raw vss 3f ; wire estimate
-Cw_bnc_raw bnc_raw vss 3f ; wire estimate
-Cw_start_gate start_gate vss 2f ; wire estimate
-Cw_vbn vbn vss 20f ; wire estimate
-Cw_vbp vbp vss 20f ; wire estimate
-Cw_vbpc vbpc vss 20f ; wire estimate
-Cw_vbnc vbnc vss 20f ; wire estimate
 .ends kutvane_bias
