@@ -236,24 +236,33 @@ def bench_supply(folder, window=5e-6):
     return {"idd_ua": mean_between(time, current, time[-1] - window, time[-1]) * 1e6}
 
 
-def bench_startup(folder, band=1e-3, window=5e-6, bias_band=0.01):
+def bench_startup(folder, band=1e-3, window=5e-6, bias_band=0.01, bias_only=False):
+    """Start-up from the tran.dat that benches/startup.py writes, times counted from the full supply.
+
+    The start-up current late in the run is a share of the bias branch current (leak_pct), and the
+    branch enters bias_band of its final value at bias_ready_us. With bias_only, the figures of the
+    bias alone: its branch time as ready_us, and leak_pct; the net is not read.
+    """
     table = read_table(folder / "tran.dat")
     time = column(table, "time").real
-    load = column(table, "v(load)").real
-    error = load - column(table, "v(ref)").real
     if "SIGNOFF_RAMP" not in os.environ:
         raise MeasureError("SIGNOFF_RAMP is not set")
-    ramp = float(os.environ["SIGNOFF_RAMP"])
+    ramp = spice_number(os.environ["SIGNOFF_RAMP"])
     leak = mean_between(time, np.abs(column(table, "startup").real), time[-1] - window, time[-1])
     bias = np.abs(column(table, "branch").real)
     branch = mean_between(time, bias, time[-1] - window, time[-1])
     if branch <= 0:
         raise MeasureError("bias branch carries no current")
+    bias_ready = ready_time(time, bias - branch, ramp, bias_band * branch) * 1e6
+    if bias_only:
+        return {"ready_us": bias_ready, "leak_pct": 100 * leak / branch}
+    load = column(table, "v(load)").real
+    error = load - column(table, "v(ref)").real
     return {
         "ready_us": ready_time(time, error, ramp, band) * 1e6,
         "leak_pct": 100 * leak / branch,
         "net_peak_v": float(load.max()),
-        "bias_ready_us": ready_time(time, bias - branch, ramp, bias_band * branch) * 1e6,
+        "bias_ready_us": bias_ready,
     }
 
 

@@ -1,7 +1,8 @@
 """Operating point of the whole buffer from a power-up transient, on whatever netlist signoff simulates.
 
-The saturated devices are found in the netlist by walking the hierarchy from kutvane, so the same
-bench serves the schematic core and the extracted one, whose devices are renumbered.
+The saturated devices are found in the netlist by walking the hierarchy from kutvane and the devices
+left out by their nets, so the same bench serves the schematic core and bias and the extracted ones,
+whose devices are renumbered.
 """
 
 import os
@@ -15,8 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "kutvane.spice"
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 
-# Start-up devices of the bias sit in triode or off once the bias runs, by design.
-NOT_SATURATED = {"xbias.xmpull", "xbias.xmsense", "xbias.xmstart"}
+# START-UP
+# The start-up devices of the bias (pull-up, sense and injector) all have a terminal on start_gate,
+# and sit in triode or off once the bias runs, by design. They are found by that net, so the drawn
+# bias, whose devices are renumbered, is judged as the schematic is.
+START_GATE = "start_gate"
 
 # DRIVE SETTING
 # The source switches and the inverter are gated by the pin or its complement and sit in triode or off.
@@ -26,24 +30,27 @@ SWITCH_GATES = ("high_drive", "drive_b")
 SWITCHED_RAILS = ("up_rail", "down_rail")
 LOADS = {0: ("500p", 100), 1: ("2n", 25)}  # largest load and wire of each setting
 
+# The buffer powered up by a supply ramp, with its pin driven to the setting and its load behind the
+# wire; benches/startup.py uses it too, with its own ramp, reference, load and tolerance.
 CIRCUIT = """\
-Vdd vdd 0 pwl(0 0 10u {vdd})
-Vref src 0 dc {vref}
+Vdd vdd 0 pwl(0 0 RAMP {vdd})
+Vref src 0 dc VREF
 Rsrc src ref 1k
 xdut vdd 0 ref load out drive kutvane
-Vdrive drive_src 0 pwl(0 0 10u {LEVEL*vdd})
+Vdrive drive_src 0 pwl(0 0 RAMP {LEVEL*vdd})
 Rdrive drive_src drive 1k
 Rwire out load WIRE
 Cload load 0 LOAD
-.option method=gear reltol=1e-5
+.option method=gear reltol=RELTOL
 """
 
 
 def statements(text):
-    """(subcircuit, keyword, words, line) for each netlist line, continuations joined, comments left out."""
+    """(subcircuit, keyword, words, line) for each netlist line, continuations joined, comments (whole
+    lines and from a ; on) left out of the words."""
     current = None
     for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
+        words = line.split(";", 1)[0].split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -80,9 +87,17 @@ def drive_setting(environ=os.environ):
     return int(value)
 
 
-def circuit(high_drive=0):
-    load, wire = LOADS[high_drive]
-    return CIRCUIT.replace("LEVEL", str(high_drive)).replace("WIRE", str(wire)).replace("LOAD", load)
+def circuit(high_drive=0, load=None, wire=None, ramp="10u", vref="{vref}", reltol="1e-5"):
+    """CIRCUIT filled in; the load and wire are the setting's largest unless given."""
+    largest_load, largest_wire = LOADS[high_drive]
+    values = {"RAMP": ramp, "VREF": vref, "LEVEL": str(high_drive), "WIRE": str(largest_wire if wire is None else wire),
+              "LOAD": largest_load if load is None else load, "RELTOL": reltol}
+    return re.sub(r"\b(" + "|".join(values) + r")\b", lambda match: values[match.group(1)], CIRCUIT)
+
+
+def on_start_gate(nets):
+    """Whether a device is one of the bias's start-up devices: a terminal on start_gate."""
+    return any(net.endswith(START_GATE) for net in nets)
 
 
 def switched(nets, high_drive):
@@ -105,7 +120,7 @@ def saturated_devices(cells, top="kutvane", high_drive=0):
             name = f"{path}.{instance}" if path else instance
             if child in MOS:
                 drain, gate, source = nets[:3]
-                if drain == source or name in NOT_SATURATED or switched((drain, gate, source), high_drive):
+                if drain == source or on_start_gate(nets[:3]) or switched((drain, gate, source), high_drive):
                     continue
                 found.append((name, f"@n.xdut.{name}.{MOS[child]}[vsat]", (drain, gate, source)))
             elif child in cells or child.startswith("kutvane"):

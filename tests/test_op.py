@@ -13,7 +13,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_schematic_devices_found_through_the_hierarchy():
-    cells = op.subcircuits((CASES / "op_schematic.spice").read_text())
+    # the case's injector has its gate on start; the bias names that net start_gate
+    cells = op.subcircuits((CASES / "op_schematic.spice").read_text().replace(" start ", " start_gate "))
     names = [name for name, _, _ in op.saturated_devices(cells)]
     assert names == ["xbias.xmref", "xcore.xstage1.xm5a", "xcore.xstage1.xm4a", "xcore.xm14"]
     devices = {name: (vector, nets) for name, vector, nets in op.saturated_devices(cells)}
@@ -29,6 +30,19 @@ def test_extracted_devices_found_and_dummies_left_out():
     assert devices[1][2] == ("v1", "vbnc", "cbuf")
     assert op.core_net(cells, "xstage1.fold") == "v(xdut.xcore.xstage1_fold)"
     assert op.core_net(cells, "v1") == "v(xdut.xcore.v1)"
+
+
+@pytest.mark.parametrize("case, names", [
+    ("startup_bias_schematic.spice",
+     ["xmref", "xmwide", "xmmirror", "xmpdiode", "xmpcrep", "xmpcsink", "xmncsource", "xmncrep"]),
+    # renumbered fingers, some turned round; X6 and X10 are dummies, X14 to X16 the start-up
+    ("startup_bias_extracted.spice", ["x1", "x2", "x3", "x4", "x5", "x7", "x8", "x9", "x11", "x12", "x13"]),
+])
+def test_start_up_devices_left_out_by_their_net(case, names):
+    cells = op.subcircuits((CASES / case).read_text())
+    devices = op.saturated_devices(cells, "kutvane_bias")
+    assert [name for name, _, _ in devices] == names
+    assert all(op.START_GATE not in nets for _, _, nets in devices)
 
 
 def test_missing_cell_fails():

@@ -1,29 +1,0 @@
-Kutvane start-up from a supply ramp
-.include spice/kutvane.spice
-Vdd vdd 0 pwl(0 0 {ramp} {vdd})
-Vref src 0 dc 0.6
-Rsrc src ref 1k
-xdut vdd 0 ref load out drive kutvane
-
-* drive setting: 0 for 100 to 500 pF, 1 for 500 pF to 2 nF, from a logic driver on vdd
-.param high_drive=0
-Vdrive drive_src 0 pwl(0 0 {ramp} {high_drive*vdd})
-Rdrive drive_src drive 1k
-
-.param rwire=100  ; largest wire resistance from the pin to the sensed load that the datasheet allows
-Rwire out load {rwire}
-.param cload=500p  ; largest load of the base setting
-Cload load 0 {cload}
-
-.option method=gear reltol=1e-4
-.tran 200n {ramp + 150u}
-.save v(load) v(ref) i(vdd) @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids] @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-.control
-run
-let startup = @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids]
-let branch = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-set wr_singlescale
-set wr_vecnames
-wrdata tran.dat v(load) v(ref) i(vdd) startup branch
-.endc
-.end
