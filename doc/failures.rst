@@ -465,3 +465,32 @@ Run
   ``signoff run signoff/kutvane.toml``, faults group, with the new fault
   push_switch_gate.patch added (4 of 5 caught, the miss being the failed build), and the
   same run after the fix.
+
+Bias resistors drawn over each other
+------------------------------------
+Symptom
+  The first drawn bias passed DRC but failed LVS: degen and ncbias had no resistor end, and
+  two rppd ends of the layout were nets of their own.
+Cause
+  The three small resistors (xrdegen, xrncbias, xrshift) were placed beside the bands, at
+  the height of the lower filter resistors, whose first pieces they overlapped. The
+  contact heads of both met on Metal1.
+Fix
+  The small resistors sit in a row of their own above the four filter resistors.
+Run
+  ``signoff run`` of a configuration holding the bias alone, ``--only drc,lvs``, on the
+  first GDS and on the fixed one.
+
+Notch in the implant of the bias's tap rings
+--------------------------------------------
+Symptom
+  With tap columns added at both ends of each band to close the rails into rings, DRC
+  failed pSD.b (0.31 um) at the four corners of the NMOS bands.
+Cause
+  The columns keep 0.3 um of diffusion from the rails, and the pSD of column and rail left
+  gaps and notches narrower than the rule between them.
+Fix
+  A pSD box over each ptap column runs from rail to rail, so column and rails have one
+  implant. The diffusion keeps its gap.
+Run
+  The same bias-only run, ``--only drc,lvs``, before and after.

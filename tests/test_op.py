@@ -14,7 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_schematic_devices_found_through_the_hierarchy():
     # the case's injector has its gate on start; the bias names that net start_gate
-    cells = op.subcircuits((CASES / "op_schematic.spice").read_text().replace(" start ", " start_gate "))
+    cells = op.subcircuits((CASES / "op_schematic.spice").read_text())
     names = [name for name, _, _ in op.saturated_devices(cells)]
     assert names == ["xbias.xmref", "xcore.xstage1.xm5a", "xcore.xstage1.xm4a", "xcore.xm14"]
     devices = {name: (vector, nets) for name, vector, nets in op.saturated_devices(cells)}

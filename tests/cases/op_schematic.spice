@@ -11,7 +11,7 @@ XC1 v1r vss cap_cmim w=57.7u l=57.7u
 .ends kutvane_core
 .subckt kutvane_bias vdd vss
 xmref bn bn vss vss sg13_lv_nmos w=4u l=1u ng=1
-xmstart bp start bn vss sg13_lv_nmos w=0.5u l=4u ng=1
+xmstart bp start_gate bn vss sg13_lv_nmos w=0.5u l=4u ng=1
 .ends kutvane_bias
 .subckt kutvane vdd vss out
 xbias vdd vss kutvane_bias
