@@ -33,15 +33,36 @@ clean:
 	rm -rf build
 
 # LAYOUT
+# The core and the bias generator are drawn by their own scripts; layout/kutvane.py places them side by side as the
+# top cell kutvane, joins them and writes the macro's LEF abstract from its GDS.
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORE_GDS := build/gds/kutvane_core.gds
+BIAS_GDS := build/gds/kutvane_bias.gds
+MACRO_GDS := build/gds/kutvane.gds
+MACRO_LEF := build/lef/kutvane.lef
 
+.PHONY: macro
 
-gds: $(CORE_GDS)
+gds: $(CORE_GDS) $(BIAS_GDS) $(MACRO_GDS) $(MACRO_LEF)
+
+macro: $(MACRO_GDS) $(MACRO_LEF)
 
 $(CORE_GDS): layout/kutvane_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/kutvane_core.py $@
+
+# the bias's script draws with the core script's helpers
+$(BIAS_GDS): layout/kutvane_bias.py layout/kutvane_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/kutvane_bias.py $@
+
+$(MACRO_GDS): layout/kutvane.py layout/kutvane_core.py $(CORE_GDS) $(BIAS_GDS)
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/kutvane.py $(CORE_GDS) $(BIAS_GDS) $@
+
+$(MACRO_LEF): layout/kutvane.py $(MACRO_GDS)
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/kutvane.py --lef $(MACRO_GDS) $@
 
 layout-png: doc/kutvane_core_layout.png
 

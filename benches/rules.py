@@ -1,4 +1,5 @@
-"""Tie reach and wide-line space of the drawn core, measured by the project's own script on a GDS built here."""
+"""Tie reach and wide-line space of the drawn macro (bias, core and the wires that join them), measured by the
+project's own script on GDS files built here: the core, the bias, and the top cell kutvane placed from them."""
 
 import os
 import re
@@ -42,10 +43,12 @@ def main():
     except KeyError as missing:
         print(f"rules.py: {missing} is not set", file=sys.stderr)
         return 1
-    gds = folder / "kutvane_core.gds"
+    core, bias, macro = (folder / f"{name}.gds" for name in ("kutvane_core", "kutvane_bias", "kutvane"))
     try:
-        run([python, ROOT / "layout" / "kutvane_core.py", gds], "layout/kutvane_core.py")
-        found = figures(run([python, ROOT / "layout" / "rules.py", gds], "layout/rules.py"))
+        run([python, ROOT / "layout" / "kutvane_core.py", core], "layout/kutvane_core.py")
+        run([python, ROOT / "layout" / "kutvane_bias.py", bias], "layout/kutvane_bias.py")
+        run([python, ROOT / "layout" / "kutvane.py", core, bias, macro], "layout/kutvane.py")
+        found = figures(run([python, ROOT / "layout" / "rules.py", macro], "layout/rules.py"))
     except RuntimeError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1

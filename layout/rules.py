@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-TOP = "kutvane_core"
+TOP = "kutvane"  # the macro; a GDS with one top cell is measured whatever its name
 
 # LAYERS
 ACTIV, CONT, NSD_BLOCK, PSD, NWELL = (1, 0), (6, 0), (7, 21), (14, 0), (31, 0)
@@ -14,7 +14,7 @@ METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50,
 
 # WIDE-LINE RULES
 # (width above, run above, space) in um. The 0.6 um case holds on Metal1 as well (M1.f). Spaces are measured
-# exactly, to the database unit (1 nm in the drawn core).
+# exactly, to the database unit (1 nm in the drawn cells).
 WIDE = {
     "Metal1": [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)],
     "Metal2": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
@@ -150,7 +150,7 @@ def wide_space(shapes):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: rules.py CORE.gds", file=sys.stderr)
+        print("usage: rules.py MACRO.gds", file=sys.stderr)
         return 2
     try:
         shapes = Shapes(*load(argv[1]))

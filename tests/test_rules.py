@@ -10,16 +10,25 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
-# Runs under PYTHON_EXE, since the test Python has no klayout module.
+# Runs under PYTHON_EXE, since the test Python has no klayout module. A cell is a list of boxes, or a dict of boxes,
+# texts and placed cells as in tests/cases/macro_bias.json.
 DRAW = """
 import json, sys
 import klayout.db as db
 layout = db.Layout()
 layout.dbu = 0.001
-for name, boxes in json.loads(sys.argv[2]).items():
-    cell = layout.create_cell(name)
-    for layer, datatype, x1, y1, x2, y2 in boxes:
+cells = json.loads(sys.argv[2])
+for name in cells:
+    layout.create_cell(name)
+for name, content in cells.items():
+    cell = layout.cell(name)
+    content = content if isinstance(content, dict) else {"boxes": content}
+    for layer, datatype, x1, y1, x2, y2 in content.get("boxes", []):
         cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(x1, y1, x2, y2))
+    for layer, datatype, x, y, text in content.get("texts", []):
+        cell.shapes(layout.layer(layer, datatype)).insert(db.DText(text, x, y))
+    for other, x, y in content.get("cells", []):
+        cell.insert(db.DCellInstArray(layout.cell(other).cell_index(), db.DTrans(db.DVector(x, y))))
 layout.write(sys.argv[1])
 """
 
@@ -47,7 +56,7 @@ def tie(x1, y1, x2, y2):
 
 
 def draw(path, shapes, cells=None):
-    cells = cells or {"kutvane_core": shapes + filler()}
+    cells = cells or {"kutvane": shapes + filler()}
     subprocess.run([PYTHON_EXE, "-c", DRAW, str(path), json.dumps(cells)], check=True, timeout=60)
     return path
 
@@ -91,6 +100,16 @@ def test_strip_with_a_third_tie_below_its_middle_is_within_reach(tmp_path):
     shapes = STRIP + tie(-3, -1, -2, 2) + tie(62, -1, 63, 2) + tie(29.5, -3, 30.5, -2)
     reach = figures(draw(tmp_path / "three.gds", shapes))["lu_b_max_um"]
     assert 15.89 <= reach <= 15.95 < 20
+
+
+def test_shapes_of_placed_cells_count_where_they_are_placed(tmp_path):
+    # The macro's shapes are in its placed cells: the strip and a tie in one cell, placed 100 um up, and the far
+    # tie in another, placed at the top cell's origin with its shapes 100 um up.
+    cells = {"kutvane": {"boxes": filler(), "cells": [["core", 0, 100], ["bias", 0, 0]]},
+             "core": STRIP + tie(-3, -1, -2, 2),
+             "bias": [[layer, datatype, x1, y1 + 100, x2, y2 + 100] for layer, datatype, x1, y1, x2, y2 in tie(62, -1, 63, 2)]}
+    reach = figures(draw(tmp_path / "placed.gds", None, cells))["lu_b_max_um"]
+    assert 32.0 <= reach <= 32.1
 
 
 def test_active_in_nwell_and_uncontacted_p_plus_are_neither_n_plus_nor_tie(tmp_path):
@@ -147,12 +166,152 @@ def test_garbled_gds_fails(tmp_path):
 
 def test_missing_metal_fails(tmp_path):
     shapes = [shape for shape in filler() if tuple(shape[:2]) != METALS["M5"]]
-    path = draw(tmp_path / "nometal5.gds", None, {"kutvane_core": shapes})
+    path = draw(tmp_path / "nometal5.gds", None, {"kutvane": shapes})
     code, out, err = measure(path)
     assert code != 0 and "Metal5" in err
 
 
-def test_two_top_cells_without_the_core_fail(tmp_path):
+def test_two_top_cells_without_the_macro_fail(tmp_path):
     path = draw(tmp_path / "tops.gds", None, {"first": filler(), "second": filler()})
     code, out, err = measure(path)
     assert code != 0 and "top cells" in err
+
+
+# MACRO
+# layout/kutvane.py places the core and a stand-in bias (tests/cases/macro_bias.json) as the top cell kutvane, the
+# macro that the rules bench measures, and writes its LEF abstract.
+MACRO = ROOT / "layout" / "kutvane.py"
+MOCK_BIAS = json.loads((ROOT / "tests" / "cases" / "macro_bias.json").read_text())["cells"]
+PORTS = {"vdd": "Metal2", "vss": "Metal2", "ref": "Metal4", "sense": "Metal4", "out": "Metal4", "high_drive": "Metal4"}
+
+# Prints the core's labels as JSON: {text: [x, y]}, and its box's bottom.
+CORE_LABELS = """
+import json, sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+cell = layout.cell("kutvane_core")
+found = {}
+for index in layout.layer_indexes():
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            found[shape.text.string] = [shape.text.x * layout.dbu, shape.text.y * layout.dbu]
+print(json.dumps({"labels": found, "bottom": cell.dbbox().bottom}))
+"""
+
+
+@pytest.fixture(scope="module")
+def core_gds(tmp_path_factory):
+    path = tmp_path_factory.mktemp("core") / "kutvane_core.gds"
+    subprocess.run([PYTHON_EXE, str(ROOT / "layout" / "kutvane_core.py"), str(path)], check=True, timeout=300)
+    return path
+
+
+@pytest.fixture(scope="module")
+def core_labels(core_gds):
+    done = subprocess.run([PYTHON_EXE, "-c", CORE_LABELS, str(core_gds)], capture_output=True, text=True, check=True, timeout=60)
+    return json.loads(done.stdout)
+
+
+def bias(edit=None):
+    cells = json.loads(json.dumps(MOCK_BIAS))
+    if edit:
+        edit(cells["kutvane_bias"])
+    return cells
+
+
+def build(tmp_path, core_gds, cells):
+    bias_gds = draw(tmp_path / "kutvane_bias.gds", None, cells)
+    gds = tmp_path / "kutvane.gds"
+    done = subprocess.run([PYTHON_EXE, str(MACRO), str(core_gds), str(bias_gds), str(gds)], capture_output=True, text=True,
+                          timeout=300)
+    return done, gds
+
+
+def read_lef(path):
+    """{"size": (w, h), "pins": {name: [(layer, x1, y1, x2, y2)]}, "obs": {layer: [(x1, y1, x2, y2)]}}."""
+    found, pin, layer, words = {"pins": {}, "obs": {}}, None, None, path.read_text().replace(";", " ; ").split()
+    for at, word in enumerate(words):
+        if word == "SIZE":
+            found["size"] = (float(words[at + 1]), float(words[at + 3]))
+        elif word == "PIN":
+            pin = found["pins"].setdefault(words[at + 1], [])
+        elif word == "OBS":
+            pin = None
+        elif word == "LAYER":
+            layer = words[at + 1]
+        elif word == "RECT":
+            rect = tuple(float(value) for value in words[at + 1:at + 5])
+            if pin is None:
+                found["obs"].setdefault(layer, []).append(rect)
+            else:
+                pin.append((layer, *rect))
+    return found
+
+
+def test_macro_brings_every_port_to_its_edge(tmp_path, core_gds):
+    done, gds = build(tmp_path, core_gds, bias())
+    assert done.returncode == 0, done.stderr
+    lef = tmp_path / "kutvane.lef"
+    done = subprocess.run([PYTHON_EXE, str(MACRO), "--lef", str(gds), str(lef)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    found = read_lef(lef)
+    width, height = found["size"]
+    assert list(found["pins"]) == list(PORTS)
+    for name, layer in PORTS.items():
+        assert [shape[0] for shape in found["pins"][name]] == [layer]
+        _, x1, y1, x2, y2 = found["pins"][name][0]
+        assert 0 <= x1 < x2 <= width and 0 <= y1 < y2 <= height
+        assert 0 in (x1, y1) or x2 == width or y2 == height, f"{name} is not at the edge"
+    out, vss, vdd = found["pins"]["out"][0], found["pins"]["vss"][0], found["pins"]["vdd"][0]
+    assert out[4] - out[2] == pytest.approx(1.0) and vss[4] - vss[2] == pytest.approx(2.0) and vdd[3] - vdd[1] == pytest.approx(2.0)
+    assert set(found["obs"]) == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"}
+    assert figures(gds)["lu_b_max_um"] < 20  # the rules script measures the placed macro
+
+
+def test_wire_into_another_nets_metal_fails(tmp_path, core_gds):
+    # The vss spine starts 10 um up, and another net's Metal2 lies under it, where the wire from the strip would run.
+    def edit(cell):
+        cell["boxes"][1] = [10, 0, 3, 10, 5, 236.0]
+        cell["boxes"].append([10, 0, 2.8, 4, 5.5, 6])
+    done, gds = build(tmp_path, core_gds, bias(edit))
+    assert done.returncode == 1 and "vss on M2" in done.stderr and "comes within" in done.stderr and not gds.exists()
+
+
+def test_shorted_bias_fails(tmp_path, core_gds):
+    def edit(cell):
+        cell["boxes"].append([10, 0, 1, 50, 4, 51])  # vdd spine to vss spine
+    done, gds = build(tmp_path, core_gds, bias(edit))
+    assert done.returncode == 1 and "already one net" in done.stderr and not gds.exists()
+
+
+def test_missing_bias_pin_fails(tmp_path, core_gds):
+    def edit(cell):
+        cell["texts"] = [text for text in cell["texts"] if text[4] != "vbnc"]
+    done, gds = build(tmp_path, core_gds, bias(edit))
+    assert done.returncode == 1 and "no label vbnc" in done.stderr and not gds.exists()
+
+
+def pins_at(cell, core_labels, heights):
+    """Moves the stand-in's bias pins to the given heights of the core, {line: line's core trunk or a number}."""
+    for index, (line, height) in enumerate(heights.items()):
+        y = core_labels["labels"][height][1] if isinstance(height, str) else height
+        y -= core_labels["bottom"]  # the cells' bottoms are level, and the stand-in's is at 0
+        cell["boxes"][6 + index] = [50, 0, 0, y - 0.2, 30 + 5 * index, y + 0.2]
+        cell["texts"][2 + index] = [50, 25, 0.3, y, line]
+
+
+def test_pin_level_with_another_lines_trunk_orders_the_jogs(tmp_path, core_gds, core_labels):
+    # vbpc's pin is level with vbnc's trunk, so vbnc's run from the core must end before vbpc's run into the bias
+    # starts, though vbnc's trunk is the lowest and would take the last column.
+    def edit(cell):
+        pins_at(cell, core_labels, {"vbn": 20.0, "vbp": 40.0, "vbpc": "vbnc", "vbnc": 60.0})
+    done, gds = build(tmp_path, core_gds, bias(edit))
+    assert done.returncode == 0, done.stderr
+
+
+def test_pins_crossing_each_others_trunks_fail(tmp_path, core_gds, core_labels):
+    def edit(cell):
+        pins_at(cell, core_labels, {"vbn": "vbnc", "vbp": 40.0, "vbpc": 60.0, "vbnc": "vbn"})
+    done, gds = build(tmp_path, core_gds, bias(edit))
+    assert done.returncode == 1 and "no order of jog columns" in done.stderr and not gds.exists()
