@@ -1,5 +1,7 @@
 CONFIG := signoff/kutvane.toml
 CORE_CONFIG := signoff/kutvane_core.toml
+BIAS_CONFIG := signoff/kutvane_bias.toml
+MACRO_CONFIG := signoff/kutvane_macro.toml
 PYTHON ?= python3
 
 .PHONY: sim test model sweep offset300 signoff check clean gds layout-png osdi note plots
@@ -26,6 +28,8 @@ signoff: gds osdi
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+	signoff run $(BIAS_CONFIG)
+	signoff run $(MACRO_CONFIG)
 
 check: test model signoff
 
@@ -41,9 +45,12 @@ BIAS_GDS := build/gds/kutvane_bias.gds
 MACRO_GDS := build/gds/kutvane.gds
 MACRO_LEF := build/lef/kutvane.lef
 
-.PHONY: macro
+.PHONY: macro cells
 
 gds: $(CORE_GDS) $(BIAS_GDS) $(MACRO_GDS) $(MACRO_LEF)
+
+# the two drawn leaves alone, which the models, core and bias configurations simulate
+cells: $(CORE_GDS) $(BIAS_GDS)
 
 macro: $(MACRO_GDS) $(MACRO_LEF)
 
@@ -64,10 +71,10 @@ $(MACRO_LEF): layout/kutvane.py $(MACRO_GDS)
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/kutvane.py --lef $(MACRO_GDS) $@
 
-layout-png: doc/kutvane_core_layout.png
+layout-png: doc/kutvane_layout.png
 
-doc/kutvane_core_layout.png: $(CORE_GDS) layout/plot_core.py
-	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) $@
+doc/kutvane_layout.png: $(MACRO_GDS) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(MACRO_GDS) $@
 
 # VERILOG-A MODEL
 OSDI := build/osdi/kutvane.osdi

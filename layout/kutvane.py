@@ -1,29 +1,4 @@
-"""The Kutvane macro: the drawn bias generator and core placed side by side as the top cell kutvane and joined by
-straight wires, each port labelled on metal at the macro's edge; and its LEF abstract, drawn from that GDS.
-
-    kutvane.py CORE.gds BIAS.gds OUT.gds    the top cell kutvane, from the cells kutvane_core and kutvane_bias
-    kutvane.py --lef MACRO.gds OUT.lef      the abstract: pins from the top cell's pin shapes, the rest as OBS
-
-The script only places and joins. It finds every place it joins by the cells' labels, and it draws each wire only
-after checking that the wire keeps its spacing from other nets' metal, the cells' and its own; it raises where one
-does not. Its last step traces the joined macro on metal and vias and raises unless each net is one piece and no
-two are one.
-
-ARRANGEMENT
-The bias sits GAP to the right of the core, the bottoms of the two cells level, so the core's vdd spine (Metal2, on
-its right edge) faces the bias's (Metal2, on its left edge).
-- Bias lines: each of vbn, vbp, vbpc, vbnc leaves the core along its own Metal4 trunk, extended to a jog column in
-  the gap, runs on Metal3 in that column to the y of the bias's pin, and enters the pin on Metal4. A line whose
-  run from the core would pass another line's run into the bias takes the column nearer the core.
-- vdd: a Metal2 spine in the middle of the gap, up to the macro's top edge, with a stub from the top of each
-  cell's vdd spine. Its top end is the pin vdd.
-- vss: the core's vss spine continues down its left edge to a Metal2 strip below both cells, which runs under the
-  bias's vss spine and up into it. The strip, along the macro's bottom edge, is the pin vss.
-- ref, sense, high_drive, out: the core's Metal4 trunks of inp, inn, high_drive and out continue left to the
-  macro's left edge, where their ends are the pins.
-- cmo: a Metal5 column just left of the core drops from the out wire to a stub into the Miller plates' Metal5
-  sheet, so out and cmo are one net.
-"""
+"""The Kutvane macro: the drawn bias and core placed and joined as the top cell kutvane, and its LEF abstract."""
 
 import collections
 import os

@@ -12,7 +12,7 @@ LAYERS = [  # layer, datatype, colour, dither pattern
 
 def main(argv):
     if len(argv) < 3:
-        print("usage: plot_core.py CORE.gds OUT.png [left bottom right top]", file=sys.stderr)
+        print("usage: plot_layout.py LAYOUT.gds OUT.png [left bottom right top]", file=sys.stderr)
         return 2
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -33,10 +33,11 @@ def main(argv):
         node.frame_color = 0x000000
         view.insert_layer(view.end_layers(), node)
     if len(argv) == 7:
-        view.zoom_box(db.DBox(*map(float, argv[3:7])))
+        box = db.DBox(*map(float, argv[3:7]))
     else:
-        view.zoom_fit()
-    view.save_image(argv[2], 1400, 1500)
+        box = view.cellview(0).layout().top_cell().dbbox()
+    view.zoom_box(box.enlarged(box.width() / 50, box.height() / 50))
+    view.save_image(argv[2], 1400, max(200, round(1400 * box.height() / box.width())))
     return 0
 
 

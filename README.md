@@ -9,13 +9,14 @@ single active Miller compensation (RSAMC) design with one Miller capacitor, afte
 Topology in RNMC Amplifiers with Single Miller Compensation Capacitor" (Jalalifar, Yavari,
 Raissi), moved from its published 1.5 V supply onto the 1.2 V rail.
 
-The circuit is on transistors, and the core (the amplifier without its bias) is drawn by one
-klayout.db script, DRC-clean and LVS-matched; every row runs on the extracted core with the
-bias generator as a schematic. A Verilog-A model fitted at each corner serves system
+The circuit is on transistors. The core (the amplifier without its bias) and the bias
+generator are each drawn by a klayout.db script, and a third places them as the macro
+kutvane and writes its LEF abstract. All three are DRC-clean and LVS-matched, and every row
+runs on the extracted bias and core. A Verilog-A model fitted at each corner serves system
 simulation, a design note sets the RSAMC equations and a nodal model against the
 transistors, and the datasheet is doc/datasheet.rst. The design has no logic, so there is no
 RTL, Icarus bench or OpenROAD flow. What is open is listed in signoff/pending, which CI
-prints.
+prints; it is empty.
 
 ## Block diagram
 
@@ -63,7 +64,7 @@ The clients are ADCs on a processor's core rail, whose ripple is largest between
 a few MHz. The current buffer of the compensation is therefore the output-side NMOS cascode
 XM5A, and Cm returns into its source (cbuf), which sits at vbnc less a Vgs and follows vss.
 A ripple on vdd drives no current through Cm, and the least rejection from 10 Hz to 100 MHz
-is 55.07 dB (ss_hot, at 178 kHz) against the project's 40 dB row. On the source of the
+is 55.15 dB (ss_hot, at 158 kHz) against the project's 40 dB row. On the source of the
 PMOS cascode, where Cm returned before, the node followed vdd, every ripple drove
 j w Cm dVdd into v1, and the rejection equalled the loop gain: 18.6 dB at 100 kHz and about
 1 dB near the UGF ("Design failures", section "Supply rejection lost through the
@@ -72,19 +73,19 @@ into the source of XM5A takes as much less from v1 as one pushed into the PMOS c
 source gave to it.
 
 The move puts that path on vss. A ripple on the buffer's vss alone, with vdd, the reference
-and the load on a quiet ground, is rejected by 17.2 to 22.8 dB at 100 kHz and by 0.63 to
-0.79 dB at its least near 1.1 to 1.8 MHz. No row holds it, and the buffer relies on the
+and the load on a quiet ground, is rejected by 17.2 to 22.8 dB at 100 kHz and by 0.61 to
+0.77 dB at its least near 1.1 to 1.8 MHz. No row holds it, and the buffer relies on the
 condition of use above.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vdd, 100 kHz | 58.0 dB | 56.6 dB | 55.1 dB | 61.1 dB | 57.8 dB |
-| vdd, least (row psrr_min) | 57.8 dB | 56.5 dB | 55.1 dB | 60.8 dB | 57.4 dB |
-| vss, 100 kHz | 20.0 dB | 17.2 dB | 17.4 dB | 22.8 dB | 22.3 dB |
-| vss, least | 0.71 dB | 0.63 dB | 0.64 dB | 0.79 dB | 0.70 dB |
+| vdd, 100 kHz | 58.0 dB | 56.6 dB | 55.2 dB | 61.2 dB | 57.9 dB |
+| vdd, least (row psrr_min) | 57.9 dB | 56.6 dB | 55.1 dB | 60.9 dB | 57.6 dB |
+| vss, 100 kHz | 20.0 dB | 17.2 dB | 17.4 dB | 22.8 dB | 22.2 dB |
+| vss, least | 0.69 dB | 0.61 dB | 0.62 dB | 0.77 dB | 0.68 dB |
 
-Figures from `signoff run signoff/kutvane.toml` (bench psrr, extracted core with the
-schematic bias, unity gain into 500 pF through 100 Ohm). The plot, vdd solid and vss dashed
+Figures from `signoff run signoff/kutvane.toml` (bench psrr, extracted bias and core, unity
+gain into 500 pF through 100 Ohm). The plot, vdd solid and vss dashed
 at the five corners, is from `signoff sim signoff/kutvane.toml psrr --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot` (`make plots`); ss_hot is the worst corner for vdd.
 
@@ -149,10 +150,12 @@ the settle deck, `signoff sim signoff/kutvane.toml settle --schematic` at ff_hot
 setting and ss_hot in high drive; not a row.)
 
 The off pair's gates stay on m12 and v1, so they load the base setting's inner loop. At its
-worst (ff_cold, 100 pF, 1 Ohm, extracted core) the base inner loop reads 65.11 degrees and
-22.08 dB with the pair drawn, against 68.27 degrees and 24.06 dB before (the same ac bench,
-`signoff run signoff/kutvane.toml`, before and after). In high drive the idle current is
-368.5 uA at tt against the specification's 400 uA, and 578 uA at ff_hot; the specification
+worst (ff_cold, 100 pF, 1 Ohm, extracted bias and core) the base inner loop reads
+65.08 degrees and 22.12 dB with the pair drawn. On the extracted core with the schematic bias
+it read 65.11 degrees and 22.08 dB, against 68.27 degrees and 24.06 dB before the pair was
+drawn (the same ac bench, `signoff run signoff/kutvane.toml`, before and after). In high
+drive the idle current is 366.4 uA at tt against the specification's 400 uA, and 575.3 uA
+at ff_hot (`signoff sim signoff/kutvane.toml supply --at high_drive=1`); the specification
 sets the current at typical only. The datasheet gives both settings at every corner.
 
 Changing high_drive while the buffer holds 0.6 V moves the sensed net by 0.73 mV at most
@@ -168,141 +171,188 @@ rwire=25` on the extracted core (`make plots`).
 
 ## Results
 
-Run: `signoff run signoff/kutvane.toml`, with the core extracted from its layout
-(capacitance only) and the bias generator as a schematic with estimated wire loads, at the
+Run: `signoff run signoff/kutvane.toml`, with the bias and the core each extracted from its
+layout (capacitance only) and joined by the top-level netlist spice/kutvane.spice, at the
 five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_cold
 (1.32 V, -20 C) and ff_hot (1.32 V, 105 C). The base setting has 100 Ohm from out to the
 sensed load unless a row says 1 Ohm, and high drive 25 Ohm unless a row says 1 Ohm. Its
-verdict is SIGNOFF PASS: every row is met and the five planted faults are caught. What the
-specification still asks for, the drawn bias and the whole macro, stands in signoff/pending
-as parts not built. signoff labels these rows "on the schematic", since the bias in the same
-netlist is not drawn. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives typical
-figures beside these, PSRR, load current, the largest wire and the comparison with the
-published design.
+verdict is SIGNOFF PASS: every row is met and the planted faults are caught. The last three
+rows come from the configurations of the bias alone and of the whole macro, each SIGNOFF
+PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives typical figures beside
+these, PSRR, load current, the largest wire and the comparison with the published design.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| dc_gain | >= 80 dB | 83.03 dB (88.43 at tt) | ss_hot, 100 pF | extracted core | met |
-| ugf_slow | >= 300 kHz | 686.7 kHz | ss_cold, 500 pF | extracted core | met |
-| phase_margin | >= 55 deg | 64.87 deg | ff_hot, 500 pF | extracted core | met |
-| gain_margin | >= 10 dB | 37.68 dB | ff_cold, 100 pF | extracted core | met |
-| stability_step | <= 1 % | 1.3e-05 % | ss_cold, 500 pF | extracted core | met |
-| noise_100k | <= 40 nV/rtHz | 33.47 nV/rtHz (26.31 at tt) | ss_hot | extracted core | met |
-| offset_sigma | <= 4 mV | 1.08 mV | tt, 30 samples | extracted core | met |
-| settling | <= 6 us (stretch 4 us) | 1.22 us | ss_cold | extracted core | met |
-| function_tt | <= 1 mV | 0.0829 mV | tt, ref 0.63 V | extracted core | met |
-| function | <= 1 mV | 0.288 mV | ss_hot, ref 0.63 V | extracted core | met |
-| startup | <= 50 us | 24.81 us | ss_hot, 10 us ramp | extracted core | met |
-| startup_off | <= 1 % | 3.6e-05 % | ff_hot, 10 us ramp | extracted core | met |
-| supply_current | <= 400 uA | 242.7 uA | tt | extracted core | met |
-| model_ugf | <= 15 % | 0.83 % | ss_hot | model against extracted core | met |
-| output_noise_model (stretch) | <= 50 uVrms | 30.59 uVrms | ss_hot | model | met |
-| phase_margin_high_drive | >= 55 deg | 62.34 deg | ff_hot, 2 nF, 25 Ohm | extracted core | met |
-| gain_margin_high_drive | >= 10 dB | 32.65 dB | ff_cold, 500 pF, 1 Ohm | extracted core | met |
-| function_high_drive | <= 1 mV | 0.286 mV | ss_hot, 2 nF, 25 Ohm, ref 0.63 V | extracted core | met |
-| supply_current_high_drive | <= 400 uA | 368.5 uA | tt | extracted core | met |
-| own_lu_b | <= 20 um | 7.77 um | drawn layout | drawn core, own script | met |
-| own_wide_space | >= 0 um | 0.070 um | drawn layout, Metal3 | drawn core, own script | met |
-| psrr_min (project) | >= 40 dB | 55.09 dB (57.84 at tt) | ss_hot | extracted core | met |
-| inner_phase_margin (project) | >= 55 deg | 65.11 deg | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| inner_gain_margin (project) | >= 10 dB | 22.08 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_phase_margin (project) | >= 55 deg | 80.89 deg | ff_hot, 500 pF, 1 Ohm | extracted core | met |
-| short_wire_gain_margin (project) | >= 10 dB | 29.83 dB | ff_cold, 100 pF, 1 Ohm | extracted core | met |
-| short_wire_step (project) | <= 1 % | 1.3e-05 % | ss_cold, 500 pF, 1 Ohm | extracted core | met |
-| short_wire_settling (project) | <= 6 us | 1.55 us | ss_cold, 1 Ohm | extracted core | met |
-| supply_current_corners (project) | <= 400 uA | 381.6 uA | ff_hot | extracted core | met |
-| v1_window (project) | 0.4 to 0.6 V | 0.442 to 0.554 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted core | met |
-| saturation (project) | >= 50 mV | 54.83 mV | ss_hot, ref 0.55 V | extracted core | met |
-| saturation_supply (project) | >= 50 mV | 54.83 mV | ss_hot, 1.08 V, ref 0.55 V | extracted core | met |
-| saturation_crossings (project) | >= 50 mV | 52.12 mV | ss, bcs, 1.08 V, 105 C, ref 0.55 V (of forty crossings) | extracted core | met |
-| dc_gain_crossings (project) | >= 80 dB | 81.55 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted core | met |
-| op_error (project) | <= 1 mV | 0.292 mV | ss_hot, ref 0.65 V | extracted core | met |
-| kick_error (project) | <= 36 uV | 4.19 uV | ss_cold | model | met |
-| kick_match (project) | <= 50 % | 3.07 % | ss_cold | model against extracted core | met |
+| dc_gain | >= 80 dB | 83.05 dB (88.44 at tt) | ss_hot, 100 pF | extracted bias and core | met |
+| ugf_slow | >= 300 kHz | 684.1 kHz | ss_cold, 500 pF | extracted bias and core | met |
+| phase_margin | >= 55 deg | 64.93 deg | ff_hot, 500 pF | extracted bias and core | met |
+| gain_margin | >= 10 dB | 37.68 dB | ff_cold, 100 pF | extracted bias and core | met |
+| stability_step | <= 1 % | 1.2e-05 % | ss_cold, 500 pF | extracted bias and core | met |
+| noise_100k | <= 40 nV/rtHz | 33.50 nV/rtHz (26.34 at tt) | ss_hot | extracted bias and core | met |
+| offset_sigma | <= 4 mV | 1.05 mV | tt, 30 samples | extracted bias and core | met |
+| settling | <= 6 us (stretch 4 us) | 1.22 us | ss_cold | extracted bias and core | met |
+| function_tt | <= 1 mV | 0.0860 mV | tt, ref 0.63 V | extracted bias and core | met |
+| function | <= 1 mV | 0.292 mV | ss_hot, ref 0.63 V | extracted bias and core | met |
+| startup | <= 50 us | 24.94 us | ss_hot, 10 us ramp | extracted bias and core | met |
+| startup_off | <= 1 % | 3.7e-05 % | ff_hot, 10 us ramp | extracted bias and core | met |
+| supply_current | <= 400 uA | 241.3 uA | tt | extracted bias and core | met |
+| model_ugf | <= 15 % | 0.84 % | ss_hot | model against extracted bias and core | met |
+| output_noise_model (stretch) | <= 50 uVrms | 30.60 uVrms | ss_hot | model | met |
+| phase_margin_high_drive | >= 55 deg | 62.40 deg | ff_hot, 2 nF, 25 Ohm | extracted bias and core | met |
+| gain_margin_high_drive | >= 10 dB | 32.69 dB | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| function_high_drive | <= 1 mV | 0.291 mV | ss_hot, 2 nF, 25 Ohm, ref 0.63 V | extracted bias and core | met |
+| supply_current_high_drive | <= 400 uA | 366.4 uA | tt | extracted bias and core | met |
+| own_lu_b | <= 20 um | 7.74 um | drawn macro | drawn macro, own script | met |
+| own_wide_space | >= 0 um | 0.065 um | drawn macro, Metal3 in the bias | drawn macro, own script | met |
+| psrr_min (project) | >= 40 dB | 55.15 dB (57.92 at tt) | ss_hot | extracted bias and core | met |
+| inner_phase_margin (project) | >= 55 deg | 65.08 deg | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| inner_gain_margin (project) | >= 10 dB | 22.12 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_phase_margin (project) | >= 55 deg | 80.91 deg | ff_hot, 500 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_gain_margin (project) | >= 10 dB | 29.87 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_step (project) | <= 1 % | 1.3e-05 % | ss_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_settling (project) | <= 6 us | 1.56 us | ss_cold, 1 Ohm | extracted bias and core | met |
+| supply_current_corners (project) | <= 400 uA | 379.3 uA | ff_hot | extracted bias and core | met |
+| v1_window (project) | 0.4 to 0.6 V | 0.441 to 0.553 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted bias and core | met |
+| saturation (project) | >= 50 mV | 54.70 mV | ss_hot, ref 0.55 V | extracted bias and core | met |
+| saturation_supply (project) | >= 50 mV | 54.70 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
+| saturation_crossings (project) | >= 50 mV | 51.85 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
+| dc_gain_crossings (project) | >= 80 dB | 81.60 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted bias and core | met |
+| op_error (project) | <= 1 mV | 0.297 mV | ss_hot, ref 0.65 V | extracted bias and core | met |
+| kick_error (project) | <= 36 uV | 4.38 uV | ss_cold | model | met |
+| kick_match (project) | <= 50 % | 3.08 % | ss_cold | model against extracted bias and core | met |
 | note_stable (project) | 0 poles | 0 | every corner | design note | met |
-| note_buffer_ratio (project) | >= 2 | 2.65 | ff_cold | extracted core's operating point | met |
-| note_ugf (project) | 0.9 to 1.1 | 0.9916 | ss_cold | design note against extracted core | met |
-| note_phase_margin (project) | -5 to 5 deg | 0.10 deg | ff_cold | design note against extracted core | met |
-| inner_phase_margin_high_drive (project) | >= 55 deg | 64.29 deg | ff_cold, 500 pF, 1 Ohm | extracted core | met |
-| inner_gain_margin_high_drive (project) | >= 10 dB | 33.94 dB | ss_cold, 500 pF, 1 Ohm | extracted core | met |
-| stability_step_high_drive (project) | <= 1 % | 1.5e-05 % | ss_cold, 2 nF, 1 Ohm | extracted core | met |
-| settling_high_drive (project) | <= 6 us | 1.52 us | ss_hot, 2 nF, 25 Ohm | extracted core | met |
-| startup_high_drive (project) | <= 50 us | 24.80 us | ss_hot, 2 nF, 10 us ramp | extracted core | met |
-| startup_off_high_drive (project) | <= 1 % | 3.6e-05 % | ff_hot, 2 nF, 10 us ramp | extracted core | met |
-| saturation_high_drive (project) | >= 50 mV | 54.83 mV | ss_hot, 1.08 V, ref 0.55 V | extracted core | met |
-| saturation_crossings_high_drive (project) | >= 50 mV | 52.06 mV | of forty crossings | extracted core | met |
-| dc_gain_crossings_high_drive (project) | >= 80 dB | 81.71 dB | of forty crossings, 2 nF, 25 Ohm | extracted core | met |
-| mode_change_deviation (project) | <= 1 mV | 0.73 mV | ff_hot, 500 pF | extracted core | met |
-| mode_change_recovery (project) | <= 6 us | 0.11 us | ss_hot, 500 pF | extracted core | met |
-| model_ugf_high_drive (project) | <= 15 % | 1.14 % | ss_cold, 2 nF, 25 Ohm | model against extracted core | met |
-| kick_error_high_drive (project) | <= 36 uV | 1.12 uV | tt, 2 nF, 25 Ohm | model | met |
-| kick_match_high_drive (project) | <= 50 % | 3.48 % | ss_cold, 2 nF, 25 Ohm | model against extracted core | met |
+| note_buffer_ratio (project) | >= 2 | 2.65 | ff_cold | operating point of the extracted bias and core | met |
+| note_ugf (project) | 0.9 to 1.1 | 0.9916 | ss_cold | design note against extracted bias and core | met |
+| note_phase_margin (project) | -5 to 5 deg | 0.10 deg | ff_cold | design note against extracted bias and core | met |
+| inner_phase_margin_high_drive (project) | >= 55 deg | 64.20 deg | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| inner_gain_margin_high_drive (project) | >= 10 dB | 34.00 dB | ss_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| stability_step_high_drive (project) | <= 1 % | 1.4e-05 % | ss_cold, 2 nF, 1 Ohm | extracted bias and core | met |
+| settling_high_drive (project) | <= 6 us | 1.51 us | ss_hot, 2 nF, 25 Ohm | extracted bias and core | met |
+| startup_high_drive (project) | <= 50 us | 24.91 us | ss_hot, 2 nF, 10 us ramp | extracted bias and core | met |
+| startup_off_high_drive (project) | <= 1 % | 3.7e-05 % | ff_hot, 2 nF, 10 us ramp | extracted bias and core | met |
+| saturation_high_drive (project) | >= 50 mV | 54.70 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
+| saturation_crossings_high_drive (project) | >= 50 mV | 51.64 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
+| dc_gain_crossings_high_drive (project) | >= 80 dB | 81.76 dB | of forty crossings, 2 nF, 25 Ohm | extracted bias and core | met |
+| mode_change_deviation (project) | <= 1 mV | 0.73 mV | ff_hot, 500 pF | extracted bias and core | met |
+| mode_change_recovery (project) | <= 6 us | 0.11 us | ss_hot, 500 pF | extracted bias and core | met |
+| model_ugf_high_drive (project) | <= 15 % | 1.15 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
+| kick_error_high_drive (project) | <= 36 uV | 1.14 uV | tt, 2 nF, 25 Ohm | model | met |
+| kick_match_high_drive (project) | <= 50 % | 3.49 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
 | note_stable_high_drive (project) | 0 poles | 0 | every corner | design note | met |
-| note_ugf_high_drive (project) | 0.9 to 1.1 | 0.9918 | ss_cold, 2 nF, 25 Ohm | design note against extracted core | met |
-| note_phase_margin_high_drive (project) | -5 to 5 deg | 0.12 deg | ff_cold, 2 nF, 25 Ohm | design note against extracted core | met |
-| note_output_gm_high_drive (project) | 2.7 to 3.3 | 2.90 | ss_hot | extracted core's operating point | met |
+| note_ugf_high_drive (project) | 0.9 to 1.1 | 0.9918 | ss_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
+| note_phase_margin_high_drive (project) | -5 to 5 deg | 0.12 deg | ff_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
+| note_output_gm_high_drive (project) | 2.7 to 3.3 | 2.90 | ss_hot | operating point of the extracted bias and core | met |
+| bias_startup | <= 50 us | 46.24 us | ss_cold, 10 us ramp | extracted bias, schematic core | met |
+| bias_startup_off | <= 1 % | 3.7e-05 % | ff_hot, 10 us ramp | extracted bias, schematic core | met |
+| function (macro) | <= 1 mV | 0.292 mV | ss_hot, ref 0.63 V | flat extraction of the whole macro | met |
 
 The 300-sample offset run, `make offset300` (outside CI, about 20 minutes on 8 cores beside
 other runs), gave a sigma of 1.15 mV at tt on the extracted core with the schematic bias, on
-the design before the second pair was drawn; it was not rerun for this design. The 30-sample
-sigma reads 1.08 mV against 1.21 mV on the design before. The offset deck's time step does not
-move it (1.08 mV with the earlier 20 ns step, `signoff sim signoff/kutvane.toml offset
---samples 30` on a copy), so the change comes with the added devices, which take mismatch
-draws of their own under the same fixed seeds.
+the design before the second pair was drawn; it was not rerun for the present design. The
+30-sample sigma reads 1.05 mV on the extracted bias and core, 1.08 mV with the schematic
+bias and 1.21 mV before the second pair. The offset deck's time step does not move it
+(1.08 mV with the earlier 20 ns step, `signoff sim signoff/kutvane.toml offset --samples 30`
+on a copy), so the changes come with the added and drawn devices, which take mismatch draws
+of their own under the same fixed seeds.
 
 ## Layout
 
-![kutvane_core](doc/kutvane_core_layout.png)
+![kutvane](doc/kutvane_layout.png)
 
-`layout/kutvane_core.py` places the kit's PCells and draws every wire. The input pair is
-ABBA over BAAB with dummies at the row ends, the fold sources, cascodes and mirror devices
-are interdigitated with end dummies, and the eight Cm plates sit in two rows of four with
-their bottom plates on one Metal5 sheet (cmo). Their top plates are joined on TopMetal2 and
-come down onto the Metal4 trunk of cbuf, the net of XM5A's source that the device list gives
-for them. The second output pair shares its rows with its switches, XM13X with XMSU in the
-PMOS band and XM14X with XMSD in an NMOS band, and each switched source node stays on one
-Metal2 wire inside its row; the inverter's two devices sit beside them. They fill space
-that was free at the right of the bands, so the core did not grow. `make gds` writes
-build/gds/kutvane_core.gds, and `make layout-png` draws the picture above from it.
+The macro is drawn by three klayout.db scripts, one a cell, with the kit's PCells and no
+router or generator library. `make gds` runs all three and writes build/gds/kutvane_core.gds,
+build/gds/kutvane_bias.gds, build/gds/kutvane.gds and the LEF abstract build/lef/kutvane.lef;
+`make layout-png` draws the picture above (core left, bias right).
 
-`signoff run signoff/kutvane_core.toml` (kind analog) judges the drawn core: zero DRC
-errors in the kit's KLayout deck, LVS matched, capacitance extraction, and phase_margin on
-the extracted core with the schematic bias, worst 64.87 degrees at ff_hot into 500 pF (the
-same ac deck and extracted core as the phase_margin row of signoff/kutvane.toml).
-Its verdict is SIGNOFF PASS.
+- layout/kutvane_core.py draws the core. The input pair is ABBA over BAAB with dummies at
+  the row ends, the fold sources, cascodes and mirror devices are interdigitated with end
+  dummies, and the eight Cm plates sit in two rows of four with their bottom plates on one
+  Metal5 sheet (cmo). Their top plates are joined on TopMetal2 and come down onto the
+  Metal4 trunk of cbuf. The second output pair shares its rows with its switches, and each
+  switched source node stays on one Metal2 wire inside its row.
+- layout/kutvane_bias.py draws the bias with the core script's row, band and trunk
+  classes. xmref sits in the middle of the four xmwide fingers, two on each side, with a
+  dummy at each end, and the three PMOS units are interdigitated as A B C C B A between two
+  dummies, so each device has its centroid in the middle of its row. Each band is closed
+  into a ring of taps. The seven resistors are rppd serpentines of PCell pieces in series,
+  so LVS and extraction read the schematic's l. The four filter capacitors stay cap_cmim, two
+  70.7 um plates a line, with the bottom plates of vbn and vbnc on a vss sheet and those of
+  vbp and vbpc on a vdd sheet. The four lines leave on Metal4 at the cell's left edge.
+- layout/kutvane.py places the bias 10 um right of the core with their bottoms level, and
+  only joins them with straight wires. It finds every joint by the cells' labels, checks
+  each wire's spacing before drawing it, and traces the finished macro on metal and vias,
+  failing unless each net is one piece and no two nets meet. The core's Metal4 trunks of
+  the four bias lines run into the gap, jog on Metal3 and enter the bias's pins on Metal4.
+  A Metal2 vdd spine in the gap joins both cells' vdd spines and runs to the top edge. The
+  core's vss spine continues down to a Metal2 strip along the bottom edge, which joins the
+  bias's. A Metal5 column at the left edge ties the Miller sheet (cmo) to out. The trunks of
+  ref, sense, out and high_drive run on to the left edge, where their ends are the pins.
+
+MOS capacitors would be six to eight times denser than cap_cmim on every bias line, but
+their gate current through the 400 kOhm filter would move each line by more than the 1 mV
+the plan allows at ff_hot: 1.7 mV on vbn, 2.7 mV on vbp, 15.6 mV on vbnc and 20.6 mV on vbpc
+for 15 pF sized at the line's own voltage (`signoff sim signoff/kutvane_bias.toml moscap
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, benches/moscap.sp, extracted bias). The plates
+therefore stay MIM. The core's own gates on vbp (XM3A, XM3B and XM9) already move it by
+3.6 mV at ff_hot in the same bench; every row includes that, because the kit's models carry
+the gate current.
+
+The macro's pins, from its LEF:
+
+| pin | direction | LEF layer | place on the edge |
+|---|---|---|---|
+| vdd | inout, power | Metal2 | top, 2 um wide |
+| vss | inout, ground | Metal2 | bottom, a 2 um strip under both cells |
+| ref | input | Metal4 | left, 0.4 um wide |
+| sense | input | Metal4 | left, 0.4 um wide |
+| out | output | Metal4 | left, 1 um wide for 2 mA |
+| high_drive | input | Metal4 | left, 0.4 um wide |
+
+The rest of the metal, Metal1 to TopMetal2, is obstruction over the whole macro, cut away
+only around the pins.
+
+Four configurations judge the drawn design, each SIGNOFF PASS:
+
+| configuration | kind | holds | area |
+|---|---|---|---|
+| signoff/kutvane.toml | models | every row of the buffer, on the extracted bias and core joined by spice/kutvane.spice, so the ac bench can still break the inner loop at the core's cmo port | |
+| signoff/kutvane_core.toml | analog | DRC, LVS and extraction of the core, and phase_margin on it with the schematic bias | 86,221 um2 (298.53 by 288.82 um) |
+| signoff/kutvane_bias.toml | analog | DRC, LVS and extraction of the bias, and its start-up rows on it with the schematic core as its load | 90,858 um2 (292.60 by 310.52 um) |
+| signoff/kutvane_macro.toml | analog | DRC, LVS and the LEF check of the whole macro, and the function row on its flat extraction | 188,880 um2 (602.45 by 313.52 um) |
 
 The kit's deck checks LU.b and the wide-metal spacing more weakly than the specification
 states them: it flags an N+ area only where the whole polygon misses the sized tie, and it
 passed a 0.21 um notch inside one Metal1 polygon. layout/rules.py therefore measures both
-rules on the drawn GDS as stated, and the rules bench (benches/rules.py, which builds the GDS
-itself) prints the figures for rows own_lu_b and own_wide_space. On the drawn core the
-farthest N+ lies 7.77 um from a tie, midway between two tap rails of an NMOS band, and the
-smallest space beside a wide line is 0.310 um of Metal3 against 0.24 um. The core's area
-(kutvane_core.area_um2) is 86,221 um2, and the eight Miller plates hold 5,000 um2 of MIM
-each. These figures are from `signoff run signoff/kutvane.toml` and `signoff run
-signoff/kutvane_core.toml` on the present layout.
+rules on the drawn GDS as stated, and the rules bench (benches/rules.py, which builds the
+core, the bias and the macro itself) prints the figures for rows own_lu_b and
+own_wide_space over the whole macro. The farthest N+ lies 7.74 um from a tie, and the
+smallest space beside a wide line is 0.305 um of Metal3 in the bias against 0.24 um.
 
 ## Planted faults
 
 | fault | file | caught by |
 |---|---|---|
-| vbnc replica drawn at the cascode length (0.5 um instead of 0.18 um), so the mirror devices lose about 0.1 V of Vds | tests/faults/replica_length.patch | row saturation, signoff/kutvane.toml |
+| vbnc replica drawn at the cascode length (0.5 um instead of 0.18 um), in schematic and bias layout, so the mirror devices lose about 0.1 V of Vds | tests/faults/replica_length.patch | row saturation, signoff/kutvane.toml |
 | push device XM13 drawn as one M12 unit where four belong, in schematic and layout | tests/faults/single_push_unit.patch | row kick_error (the model's figure), signoff/kutvane.toml |
 | Miller capacitor turned over: bottom plates on cbuf, top plates on cmo | tests/faults/miller_turned_over.patch | LVS, signoff/kutvane_core.toml |
 | Cm returned into the source of the PMOS cascode XM4A (fold_a) instead of the NMOS cascode XM5A, in schematic and layout | tests/faults/miller_on_pmos_cascode.patch | row psrr_min, signoff/kutvane.toml |
-| the ptap1 under the upper rail of the two upper NMOS bands left out, so part of the top band's N+ lies 29.6 um from a tie | tests/faults/missing_substrate_tie.patch | row own_lu_b, signoff/kutvane.toml; the kit's deck passes this layout (`signoff run signoff/kutvane_core.toml --only drc` on a patched copy) |
+| the ptap1 under the upper rail of the two upper NMOS bands of the core left out, so part of the top band's N+ lies 29.6 um from a tie | tests/faults/missing_substrate_tie.patch | row own_lu_b, signoff/kutvane.toml; the kit's deck passes this layout (`signoff run signoff/kutvane_core.toml --only drc` on a patched copy) |
 | the PMOS source switch XMSU gated by high_drive instead of its complement drive_b, in schematic and layout, so the push half of the second pair is off in high drive | tests/faults/push_switch_gate.patch | row phase_margin_high_drive, signoff/kutvane.toml |
+| the vbpc filter plates of the bias drawn over the vss sheet instead of the vdd sheet, a wrong rail in the bias script's device table | tests/faults/filter_plate_rail.patch | LVS, signoff/kutvane_bias.toml |
+| ref and sense taken from the core's inn and inp, the inputs exchanged in the macro script's port table | tests/faults/inputs_exchanged.patch | LVS, signoff/kutvane_macro.toml |
 
 On the present design the faults check of `signoff run signoff/kutvane.toml` reads
--58.4 mV of saturation margin at ss_hot with the long replica, 101.0 uV of kick error at
-ff_hot with one push unit (two of the five corners over 36 uV), 29.61 um of tie reach with
+-58.5 mV of saturation margin at ss_hot with the long replica, 102.8 uV of kick error at
+ff_hot with one push unit (two of the five corners over 36 uV), 29.58 um of tie reach with
 the tie left out, 0.77 dB of least supply rejection at ss_cold with Cm on the PMOS
-cascode (every corner under 1.03 dB), and 49.95 degrees of phase margin at ff_hot into 2 nF
+cascode (every corner under 1.03 dB), and 49.98 degrees of phase margin at ff_hot into 2 nF
 through 25 Ohm with the push switch on the wrong gate (two of twenty cases under 55
-degrees). The turned-over capacitor fails LVS in `signoff run signoff/kutvane_core.toml`.
-Patched copies with Cm on the PMOS cascode, and with the push switch on high_drive, pass DRC
-and LVS (`signoff run signoff/kutvane_core.toml --only drc,lvs` on each copy), so only their
-rows see those slips.
+degrees). The turned-over capacitor, the plate on the wrong rail and the exchanged inputs
+fail LVS in the configurations of the core, the bias and the macro. Patched copies with Cm
+on the PMOS cascode, and with the push switch on high_drive, pass DRC and LVS (`signoff run
+signoff/kutvane_core.toml --only drc,lvs` on each copy), so only their rows see those slips.
+The plate on the wrong rail still filters its line and passes DRC, and the exchanged inputs
+leave every net of the macro in one piece, so the macro script's own trace passes them.
 
 ## Verilog-A model
 
@@ -344,15 +394,17 @@ damped pole at v1").
 
 - `make sim`: the whole buffer at typical, the offset bench at tt, printing out less ref at
   0.6 V.
-- `make gds`: the core's GDS from layout/kutvane_core.py; `make layout-png` draws it.
+- `make gds`: the GDS of the core, the bias and the macro, and the macro's LEF
+  (build/gds/kutvane_core.gds, kutvane_bias.gds, kutvane.gds and build/lef/kutvane.lef);
+  `make macro` builds the macro's GDS and LEF alone, and `make layout-png` draws the macro.
 - `make osdi`: the Verilog-A model compiled by OpenVAF.
 - `make note`: the design note at the five corners in both drive settings, and its tables in
   doc/design_note.rst.
 - `make plots`: the datasheet's plots, each from its own `signoff sim` run.
 - `make offset300`: 300 fixed-seed mismatch samples of the offset at tt, outside CI.
 - `make check`: everything CI runs: the tests, the nodal model at its chosen point, the GDS,
-  the compiled model, the pending list, and `signoff run` of both configurations whole,
-  signoff/kutvane.toml and signoff/kutvane_core.toml.
+  the compiled model, the pending list, and `signoff run` of the four configurations whole,
+  signoff/kutvane.toml, kutvane_core.toml, kutvane_bias.toml and kutvane_macro.toml.
 
 `.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
 and the shared lock beside it, on 8 cores, it took 12 min 23 s: the tests, the nodal model,
@@ -375,13 +427,14 @@ saturation margin by less than 0.01 %, the mode deviation by 0.05 uV and kick_ma
 - benches/: plain ngspice decks, one a bench; measure.py and datasheet.py, which read what
   the decks write and print the figures; and the command benches op.py (operating point),
   crossings.py (the forty crossings), rules.py (the project's own rule measurement),
-  model.py (model fit and kicks) and note.py (design note).
+  startup.py (start-up of the buffer, or of the bias alone), model.py (model fit and kicks)
+  and note.py (design note).
 - model/: the Verilog-A model and the code that fits it.
-- layout/: the layout script of the core, the script that draws its picture, and rules.py,
-  which measures LU.b and the wide-metal spacing on a GDS.
+- layout/: the layout scripts of the core, the bias and the macro (with its LEF), the script
+  that draws the picture, and rules.py, which measures LU.b and the wide-metal spacing on a
+  GDS.
 - design/: the design note and its nodal model.
-- signoff/: both configurations, the locked limits (equal copies, two of them for the drawn
-  bias and macro, which no configuration includes yet) and the pending list.
+- signoff/: the four configurations, the locked limits (equal copies) and the pending list.
 - tests/: tests of the fit, the note, the nodal model, the measurements (supply rejection
   and start-up among them), the crossings
   header swap and the rule script; tests/cases holds the inputs they read and tests/faults
