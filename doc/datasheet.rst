@@ -39,30 +39,47 @@ off. Its four lines are filtered with 400 kOhm and 15 pF inside the block.
 Pins
 ----
 
+The pins are on the macro's edges, each on one metal of the LEF abstract (build/lef/kutvane.lef,
+from ``make gds``). The rest of Metal1 to TopMetal2 is obstruction over the whole macro.
+
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 76
+   :widths: 11 9 12 18 50
 
    * - pin
      - direction
+     - LEF layer
+     - place
      - function
    * - vdd
      - supply
+     - Metal2
+     - top edge, 2 um
      - core rail, 1.08 to 1.32 V
    * - vss
      - supply
+     - Metal2
+     - bottom edge, a 2 um strip under both cells
      - ground
    * - ref
      - input
+     - Metal4
+     - left edge, 0.4 um
      - reference to be buffered, 0.57 to 0.63 V, from a source of up to 1 kOhm
    * - sense
      - input
+     - Metal4
+     - left edge, 0.4 um
      - inverting input; tie it to the shared net at the decoupling, not at the out pin
    * - out
      - output
+     - Metal4
+     - left edge, 1 um
      - drives the shared net through at most 100 Ohm of wire, 25 Ohm in high drive
    * - high_drive
      - input
+     - Metal4
+     - left edge, 0.4 um
      - drive setting, a static CMOS level on vdd, 0 for the base setting and 1 for high drive
 
 Operating conditions
@@ -108,12 +125,11 @@ Results
 
 Every row was run by ``signoff run signoff/kutvane.toml``, whose verdict line reads "SIGNOFF
 PASS kutvane". All 58 rows and both stretch rows are met, and the run caught all five planted
-faults. The netlist has the core extracted from its layout (Magic, capacitance only) and the
-bias generator as a schematic. The five corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+faults. The netlist has the bias generator and the core extracted from their layouts (Magic,
+capacitance only). The five corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 -20 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 105 C). The wire
 from out to the sensed load is 100 Ohm in the base setting and 25 Ohm in high drive, unless the
-row says 1 Ohm. signoff labels these rows "on the schematic" because the bias in the same
-netlist is not drawn. "Model" rows come from the Verilog-A model fitted at the same corner
+row says 1 Ohm. "Model" rows come from the Verilog-A model fitted at the same corner
 from the same netlist. Rows marked project are the project's own, beside the specification's.
 The project's rows of the high-drive setting are in "High-drive setting".
 
@@ -129,225 +145,225 @@ The project's rows of the high-drive setting are in "High-drive setting".
      - status
    * - dc_gain
      - >= 80 dB
-     - 83.03 dB (ss_hot, 100 pF)
-     - 88.43 dB
-     - extracted core
+     - 83.05 dB (ss_hot, 100 pF)
+     - 88.44 dB
+     - extracted bias and core
      - met
    * - ugf_slow
      - >= 300 kHz
-     - 686.7 kHz (ss_cold, 500 pF)
-     - 912.5 kHz
-     - extracted core
+     - 684.1 kHz (ss_cold, 500 pF)
+     - 909.1 kHz
+     - extracted bias and core
      - met
    * - phase_margin
      - >= 55 deg
-     - 64.87 deg (ff_hot, 500 pF)
-     - 70.71 deg
-     - extracted core
+     - 64.93 deg (ff_hot, 500 pF)
+     - 70.77 deg
+     - extracted bias and core
      - met
    * - gain_margin
      - >= 10 dB
      - 37.68 dB (ff_cold, 100 pF)
-     - 38.57 dB
-     - extracted core
+     - 38.58 dB
+     - extracted bias and core
      - met
    * - stability_step
      - <= 1 %
-     - 1.3e-05 % (ss_cold, 500 pF)
-     - 5.3e-06 %
-     - extracted core
+     - 1.2e-05 % (ss_cold, 500 pF)
+     - 4.9e-06 %
+     - extracted bias and core
      - met
    * - noise_100k
      - <= 40 nV/rtHz
-     - 33.47 nV/rtHz (ss_hot)
-     - 26.31 nV/rtHz
-     - extracted core
+     - 33.50 nV/rtHz (ss_hot)
+     - 26.34 nV/rtHz
+     - extracted bias and core
      - met
    * - offset_sigma
      - <= 4 mV
-     - 1.08 mV (30 samples)
-     - 1.08 mV
-     - extracted core
+     - 1.05 mV (30 samples)
+     - 1.05 mV
+     - extracted bias and core
      - met
    * - settling (stretch 4 us)
      - <= 6 us
      - 1.22 us (ss_cold)
      - 1.15 us
-     - extracted core
+     - extracted bias and core
      - met
    * - function_tt
      - <= 1 mV
-     - 0.0829 mV (tt, ref 0.63 V)
-     - 0.0829 mV
-     - extracted core
+     - 0.0860 mV (tt, ref 0.63 V)
+     - 0.0860 mV
+     - extracted bias and core
      - met
    * - function
      - <= 1 mV
-     - 0.288 mV (ss_hot, ref 0.63 V)
-     - 0.0829 mV
-     - extracted core
+     - 0.292 mV (ss_hot, ref 0.63 V)
+     - 0.0860 mV
+     - extracted bias and core
      - met
    * - startup
      - <= 50 us
-     - 24.81 us (ss_hot, 10 us ramp)
-     - 14.09 us
-     - extracted core
+     - 24.94 us (ss_hot, 10 us ramp)
+     - 14.17 us
+     - extracted bias and core
      - met
    * - startup_off
      - <= 1 %
-     - 3.6e-05 % (ff_hot, 10 us ramp)
+     - 3.7e-05 % (ff_hot, 10 us ramp)
      - 2.1e-08 %
-     - extracted core
+     - extracted bias and core
      - met
    * - supply_current
      - <= 400 uA
-     - 242.7 uA (tt only)
-     - 242.7 uA
-     - extracted core
+     - 241.3 uA (tt only)
+     - 241.3 uA
+     - extracted bias and core
      - met
    * - model_ugf
      - <= 15 %
-     - 0.83 % (ss_hot)
-     - 0.78 %
-     - model against extracted core
+     - 0.84 % (ss_hot)
+     - 0.79 %
+     - model against extracted bias and core
      - met
    * - output_noise_model (stretch)
      - <= 50 uVrms
-     - 30.59 uVrms (ss_hot)
-     - 25.12 uVrms
+     - 30.60 uVrms (ss_hot)
+     - 25.14 uVrms
      - model
      - met
    * - phase_margin_high_drive
      - >= 55 deg
-     - 62.34 deg (ff_hot, 2 nF, 25 Ohm)
-     - 68.35 deg
-     - extracted core
+     - 62.40 deg (ff_hot, 2 nF, 25 Ohm)
+     - 68.41 deg
+     - extracted bias and core
      - met
    * - gain_margin_high_drive
      - >= 10 dB
-     - 32.65 dB (ff_cold, 500 pF, 1 Ohm)
-     - 34.94 dB
-     - extracted core
+     - 32.69 dB (ff_cold, 500 pF, 1 Ohm)
+     - 34.97 dB
+     - extracted bias and core
      - met
    * - function_high_drive
      - <= 1 mV
-     - 0.286 mV (ss_hot, 2 nF, ref 0.63 V)
-     - 0.0825 mV
-     - extracted core
+     - 0.291 mV (ss_hot, 2 nF, ref 0.63 V)
+     - 0.0856 mV
+     - extracted bias and core
      - met
    * - supply_current_high_drive
      - <= 400 uA
-     - 368.5 uA (tt only)
-     - 368.5 uA
-     - extracted core
+     - 366.4 uA (tt only)
+     - 366.4 uA
+     - extracted bias and core
      - met
    * - psrr_min (project)
      - >= 40 dB
-     - 55.09 dB (ss_hot)
-     - 57.84 dB
-     - extracted core
+     - 55.15 dB (ss_hot)
+     - 57.92 dB
+     - extracted bias and core
      - met
    * - inner_phase_margin (project)
      - >= 55 deg
-     - 65.11 deg (ff_cold, 100 pF, 1 Ohm)
-     - 67.58 deg
-     - extracted core
+     - 65.08 deg (ff_cold, 100 pF, 1 Ohm)
+     - 67.55 deg
+     - extracted bias and core
      - met
    * - inner_gain_margin (project)
      - >= 10 dB
-     - 22.08 dB (ff_cold, 100 pF, 1 Ohm)
-     - 23.66 dB
-     - extracted core
+     - 22.12 dB (ff_cold, 100 pF, 1 Ohm)
+     - 23.70 dB
+     - extracted bias and core
      - met
    * - short_wire_phase_margin (project)
      - >= 55 deg
-     - 80.89 deg (ff_hot, 500 pF, 1 Ohm)
-     - 84.97 deg
-     - extracted core
+     - 80.91 deg (ff_hot, 500 pF, 1 Ohm)
+     - 84.99 deg
+     - extracted bias and core
      - met
    * - short_wire_gain_margin (project)
      - >= 10 dB
-     - 29.83 dB (ff_cold, 100 pF, 1 Ohm)
-     - 32.08 dB
-     - extracted core
+     - 29.87 dB (ff_cold, 100 pF, 1 Ohm)
+     - 32.11 dB
+     - extracted bias and core
      - met
    * - short_wire_step (project)
      - <= 1 %
      - 1.3e-05 % (ss_cold, 500 pF, 1 Ohm)
-     - 5.1e-06 %
-     - extracted core
+     - 5.4e-06 %
+     - extracted bias and core
      - met
    * - short_wire_settling (project)
      - <= 6 us
-     - 1.55 us (ss_cold, 1 Ohm)
+     - 1.56 us (ss_cold, 1 Ohm)
      - 1.08 us
-     - extracted core
+     - extracted bias and core
      - met
    * - supply_current_corners (project)
      - <= 400 uA
-     - 381.6 uA (ff_hot)
-     - 242.7 uA
-     - extracted core
+     - 379.3 uA (ff_hot)
+     - 241.3 uA
+     - extracted bias and core
      - met
    * - v1_window (project)
      - 0.40 to 0.60 V
-     - 0.442 to 0.554 V
-     - 0.490 to 0.492 V
-     - extracted core
+     - 0.441 to 0.553 V
+     - 0.490 to 0.491 V
+     - extracted bias and core
      - met
    * - saturation (project)
      - >= 50 mV
-     - 54.83 mV (ss_hot, ref 0.55 V)
-     - 67.01 mV
-     - extracted core
+     - 54.70 mV (ss_hot, ref 0.55 V)
+     - 66.85 mV
+     - extracted bias and core
      - met
    * - saturation_supply (project)
      - >= 50 mV
-     - 54.83 mV (ss_hot, 1.08 V, ref 0.55 V)
-     - 61.95 mV
-     - extracted core
+     - 54.70 mV (ss_hot, 1.08 V, ref 0.55 V)
+     - 61.80 mV
+     - extracted bias and core
      - met
    * - op_error (project)
      - <= 1 mV
-     - 0.292 mV (ss_hot, ref 0.65 V)
-     - 0.0863 mV
-     - extracted core
+     - 0.297 mV (ss_hot, ref 0.65 V)
+     - 0.0894 mV
+     - extracted bias and core
      - met
    * - kick_error (project)
      - <= 36 uV
-     - 4.19 uV (ss_cold)
-     - 1.53 uV
+     - 4.38 uV (ss_cold)
+     - 1.55 uV
      - model
      - met
    * - kick_match (project)
      - <= 50 %
-     - 3.07 % (ss_cold)
-     - 2.74 %
-     - model against extracted core
+     - 3.08 % (ss_cold)
+     - 2.75 %
+     - model against extracted bias and core
      - met
    * - note_stable (project)
      - 0 poles
      - 0 (every corner)
      - 0
-     - design note on the extracted core's operating point
+     - design note on the operating point of the extracted bias and core
      - met
    * - note_buffer_ratio (project)
      - >= 2
      - 2.65 (ff_cold)
      - 2.84
-     - extracted core's operating point
+     - operating point of the extracted bias and core
      - met
    * - note_ugf (project)
      - 0.9 to 1.1
      - 0.9916 (ss_cold)
      - 0.9923
-     - design note against extracted core
+     - design note against extracted bias and core
      - met
    * - note_phase_margin (project)
      - -5 to 5 deg
      - 0.10 deg (ff_cold)
      - 0.06 deg
-     - design note against extracted core
+     - design note against extracted bias and core
      - met
 
 With 300 mismatch samples (``make offset300``, outside CI, extracted core with the schematic
@@ -388,15 +404,16 @@ in the drawn core, so the core's area is unchanged ("Area").
 The pin is a static CMOS input on vdd and is driven from logic on the same supply. It can
 be changed while the buffer holds the net ("Changing the setting" below).
 
-Each setting keeps its margins only over its own load range. In high drive the inner loop
-reads 34.2 degrees and 10.9 dB at ff_cold into 100 pF through 1 Ohm, and in the base setting
-the outer loop reads 47.5 degrees at ff_hot into 2 nF through 25 Ohm (``signoff sim
+Each setting keeps its margins only over its own load range. On the design before the bias
+was drawn (extracted core with the schematic bias), in high drive the inner loop read
+34.2 degrees and 10.9 dB at ff_cold into 100 pF through 1 Ohm, and in the base setting the
+outer loop read 47.5 degrees at ff_hot into 2 nF through 25 Ohm (``signoff sim
 signoff/kutvane.toml ac --corner ff_cold --at high_drive=1 --at cload=100p --at rwire=1`` and
 ``signoff sim signoff/kutvane.toml ac --corner ff_hot --at high_drive=0 --at cload=2n --at
 rwire=25``). The wire limit of high drive puts the wire pole at 2 nF at 3.2 MHz, where
-100 Ohm and 500 pF put it in the base setting. With 100 Ohm into 2 nF the phase margin falls to
-43.4 degrees at ff_cold and ff_hot (``signoff sim signoff/kutvane.toml ac --at high_drive=1
---at cload=500p,2n --at rwire=100``).
+100 Ohm and 500 pF put it in the base setting. With 100 Ohm into 2 nF the phase margin fell to
+43.4 degrees at ff_cold and ff_hot on that design (``signoff sim signoff/kutvane.toml ac --at
+high_drive=1 --at cload=500p,2n --at rwire=100``). These runs have not been repeated.
 
 Rows in both settings
 ~~~~~~~~~~~~~~~~~~~~~
@@ -417,104 +434,104 @@ the project's own.
      - worst (where)
      - limit
    * - dc_gain
-     - 83.03 dB (ss_hot, 100 pF)
+     - 83.05 dB (ss_hot, 100 pF)
      - no row
-     - 83.23 dB (ss_hot), from the ac runs of phase_margin_high_drive
+     - 83.25 dB (ss_hot), from the ac runs of phase_margin_high_drive
      - >= 80 dB
    * - ugf_slow
-     - 686.7 kHz (ss_cold, 500 pF)
+     - 684.1 kHz (ss_cold, 500 pF)
      - no row
-     - 677.0 kHz (ss_hot, 2 nF, 25 Ohm), from the same ac runs
+     - 675.0 kHz (ss_hot, 2 nF, 25 Ohm), from the same ac runs
      - >= 300 kHz
    * - phase_margin
-     - 64.87 deg (ff_hot, 500 pF)
+     - 64.93 deg (ff_hot, 500 pF)
      - phase_margin_high_drive
-     - 62.34 deg (ff_hot, 2 nF, 25 Ohm)
+     - 62.40 deg (ff_hot, 2 nF, 25 Ohm)
      - >= 55 deg
    * - gain_margin
      - 37.68 dB (ff_cold, 100 pF)
      - gain_margin_high_drive
-     - 32.65 dB (ff_cold, 500 pF, 1 Ohm)
+     - 32.69 dB (ff_cold, 500 pF, 1 Ohm)
      - >= 10 dB
    * - short_wire_phase_margin (project)
-     - 80.89 deg (ff_hot, 500 pF, 1 Ohm)
+     - 80.91 deg (ff_hot, 500 pF, 1 Ohm)
      - phase_margin_high_drive
-     - 75.86 deg at 1 Ohm (ff_hot, 2 nF)
+     - 75.88 deg at 1 Ohm (ff_hot, 2 nF)
      - >= 55 deg
    * - short_wire_gain_margin (project)
-     - 29.83 dB (ff_cold, 100 pF, 1 Ohm)
+     - 29.87 dB (ff_cold, 100 pF, 1 Ohm)
      - gain_margin_high_drive
-     - 32.65 dB at 1 Ohm (ff_cold, 500 pF)
+     - 32.69 dB at 1 Ohm (ff_cold, 500 pF)
      - >= 10 dB
    * - inner_phase_margin (project)
-     - 65.11 deg (ff_cold, 100 pF, 1 Ohm)
+     - 65.08 deg (ff_cold, 100 pF, 1 Ohm)
      - inner_phase_margin_high_drive (project)
-     - 64.29 deg (ff_cold, 500 pF, 1 Ohm)
+     - 64.20 deg (ff_cold, 500 pF, 1 Ohm)
      - >= 55 deg
    * - inner_gain_margin (project)
-     - 22.08 dB (ff_cold, 100 pF, 1 Ohm)
+     - 22.12 dB (ff_cold, 100 pF, 1 Ohm)
      - inner_gain_margin_high_drive (project)
-     - 33.94 dB (ss_cold, 500 pF, 1 Ohm)
+     - 34.00 dB (ss_cold, 500 pF, 1 Ohm)
      - >= 10 dB
    * - stability_step, short_wire_step (project)
-     - 1.3e-05 % (ss_cold, 500 pF, 100 and 1 Ohm)
+     - 1.2e-05 and 1.3e-05 % (ss_cold, 500 pF, 100 and 1 Ohm)
      - stability_step_high_drive (project)
-     - 1.5e-05 % (ss_cold, 2 nF, 1 Ohm)
+     - 1.4e-05 % (ss_cold, 2 nF, 1 Ohm)
      - <= 1 %
    * - settling, short_wire_settling (project)
-     - 1.22 us (ss_cold), 1.55 us with 1 Ohm (ss_cold)
+     - 1.22 us (ss_cold), 1.56 us with 1 Ohm (ss_cold)
      - settling_high_drive (project)
-     - 1.52 us (ss_hot, 2 nF, 25 Ohm only)
+     - 1.51 us (ss_hot, 2 nF, 25 Ohm only)
      - <= 6 us
    * - function
-     - 0.288 mV (ss_hot, ref 0.63 V)
+     - 0.292 mV (ss_hot, ref 0.63 V)
      - function_high_drive
-     - 0.286 mV (ss_hot, 2 nF, 25 Ohm only, ref 0.63 V)
+     - 0.291 mV (ss_hot, 2 nF, 25 Ohm only, ref 0.63 V)
      - <= 1 mV
    * - startup
-     - 24.81 us (ss_hot, 10 us ramp)
+     - 24.94 us (ss_hot, 10 us ramp)
      - startup_high_drive (project)
-     - 24.80 us (ss_hot, 2 nF, 25 Ohm only, 10 us ramp)
+     - 24.91 us (ss_hot, 2 nF, 25 Ohm only, 10 us ramp)
      - <= 50 us
    * - startup_off
-     - 3.6e-05 % (ff_hot, 10 us ramp)
+     - 3.7e-05 % (ff_hot, 10 us ramp)
      - startup_off_high_drive (project)
-     - 3.6e-05 % (ff_hot, 2 nF, 25 Ohm only, 10 us ramp)
+     - 3.7e-05 % (ff_hot, 2 nF, 25 Ohm only, 10 us ramp)
      - <= 1 %
    * - saturation_supply (project)
-     - 54.83 mV (ss_hot, 1.08 V, ref 0.55 V)
+     - 54.70 mV (ss_hot, 1.08 V, ref 0.55 V)
      - saturation_high_drive (project)
-     - 54.83 mV (ss_hot, 1.08 V, ref 0.55 V)
+     - 54.70 mV (ss_hot, 1.08 V, ref 0.55 V)
      - >= 50 mV
    * - saturation_crossings (project)
-     - 52.12 mV (ss, bcs, 1.08 V, 105 C, ref 0.55 V, XM6B)
+     - 51.85 mV (ff, wcs, 1.08 V, 105 C, ref 0.65 V, XM5A)
      - saturation_crossings_high_drive (project)
-     - 52.06 mV (ff, wcs, 1.08 V, 105 C, ref 0.65 V, XM5A)
+     - 51.64 mV (ff, wcs, 1.08 V, 105 C, ref 0.65 V, XM5A)
      - >= 50 mV
    * - dc_gain_crossings (project)
-     - 81.55 dB (ss, bcs, 1.08 V, 105 C, 500 pF)
+     - 81.60 dB (ss, bcs, 1.08 V, 105 C, 500 pF)
      - dc_gain_crossings_high_drive (project)
-     - 81.71 dB (ss, bcs, 1.08 V, 105 C, 2 nF, 25 Ohm)
+     - 81.76 dB (ss, bcs, 1.08 V, 105 C, 2 nF, 25 Ohm)
      - >= 80 dB
    * - supply_current
-     - 242.7 uA (tt only)
+     - 241.3 uA (tt only)
      - supply_current_high_drive
-     - 368.5 uA (tt only)
+     - 366.4 uA (tt only)
      - <= 400 uA
    * - model_ugf
-     - 0.83 % (ss_hot)
+     - 0.84 % (ss_hot)
      - model_ugf_high_drive (project)
-     - 1.14 % (ss_cold, 2 nF, 25 Ohm only)
+     - 1.15 % (ss_cold, 2 nF, 25 Ohm only)
      - <= 15 %
    * - kick_error (project)
-     - 4.19 uV (ss_cold)
+     - 4.38 uV (ss_cold)
      - kick_error_high_drive (project)
-     - 1.12 uV (tt, 2 nF, 25 Ohm only)
+     - 1.14 uV (tt, 2 nF, 25 Ohm only)
      - <= 36 uV
    * - kick_match (project)
-     - 3.07 % (ss_cold)
+     - 3.08 % (ss_cold)
      - kick_match_high_drive (project)
-     - 3.48 % (ss_cold, 2 nF, 25 Ohm only)
+     - 3.49 % (ss_cold, 2 nF, 25 Ohm only)
      - <= 50 %
    * - note_stable (project)
      - 0 (every corner)
@@ -560,16 +577,16 @@ all five corners).
      - 2 nF (where)
    * - largest move of the net (mode_change_deviation, project)
      - <= 1 mV
-     - 0.730 mV (ff_hot)
+     - 0.727 mV (ff_hot)
      - 0.335 mV (ff_hot)
    * - time back within 0.1 % for good (mode_change_recovery, project)
      - <= 6 us
-     - 0.105 us (ss_hot)
+     - 0.107 us (ss_hot)
      - 0 (within 0.1 % throughout)
    * - time back within 73 uV, half a 12-bit LSB (no row)
      - none
-     - 0.37 us (ss_hot)
-     - 0.60 us (ss_hot)
+     - 0.38 us (ss_hot)
+     - 0.62 us (ss_hot)
 
 At 500 pF the largest move is a dip within 10 ns of the rising edge. Once settled, the net
 sits within 1.5 uV of its level in the other setting (ss_hot). The time back within 73 uV
@@ -583,9 +600,10 @@ Open loop
 
 The open loop into 2 nF through 25 Ohm at tt and ff_hot, where phase_margin_high_drive has
 its worst figure, is from ``signoff sim signoff/kutvane_core.toml ac --corner tt,ff_hot --at
-high_drive=1 --at cload=2n --at rwire=25`` (the core's configuration, the same ac deck and
-extracted core). The UGF is 895.8 kHz at tt and 1.095 MHz at
-ff_hot, and the phase margin 68.35 and 62.34 degrees.
+high_drive=1 --at cload=2n --at rwire=25`` (the core's configuration, which runs the same ac
+deck on the same extracted core with the bias from its schematic). In the whole run of
+"Results" (extracted bias and core) the UGF in this case is 892.6 kHz at tt and 1.092 MHz at
+ff_hot, and the phase margin 68.41 and 62.40 degrees.
 
 Idle supply current
 ~~~~~~~~~~~~~~~~~~~
@@ -593,9 +611,12 @@ Idle supply current
 The specification sets the supply current at typical only, so only tt is a row in high
 drive (supply_current_high_drive, at most 400 uA). At the other corners the current is
 given here and held by no row. In the base setting the project's row supply_current_corners
-holds it at every corner. The figures are from ``signoff sim signoff/kutvane.toml supply
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_drive=0,1`` (extracted core with the
-schematic bias, 500 pF through 100 Ohm on the net, the bench's default).
+holds it at every corner. The base setting at every corner and high drive at tt are from the
+whole run of "Results" (bench supply, extracted bias and core, 500 pF through 100 Ohm on the
+net, the bench's default). High drive at the other four corners is from ``signoff sim
+signoff/kutvane.toml supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_drive=0,1`` on
+the design before the bias was drawn (extracted core with the schematic bias, the same load),
+which has not been repeated.
 
 .. list-table::
    :header-rows: 1
@@ -608,21 +629,21 @@ schematic bias, 500 pF through 100 Ohm on the net, the bench's default).
      - ff_cold
      - ff_hot
    * - base setting
-     - 242.7 uA
-     - 160.3 uA
-     - 254.1 uA
+     - 241.3 uA
+     - 159.4 uA
      - 252.8 uA
-     - 381.6 uA
+     - 251.1 uA
+     - 379.3 uA
    * - high drive
-     - 368.5 uA
+     - 366.4 uA
      - 242.5 uA
      - 382.1 uA
      - 386.9 uA
      - 578.7 uA
 
-The second pair adds 125.7 uA at tt and 197.2 uA at ff_hot. At ff_hot the buffer draws
-578.7 uA in high drive, above the 400 uA that the typical row allows. No row covers that
-case.
+The second pair adds 125.0 uA at tt. On the design before the bias was drawn it added
+197.2 uA at ff_hot, where the buffer drew 578.7 uA in high drive, above the 400 uA that the
+typical row allows. No row covers that case.
 
 Noise and supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -630,7 +651,9 @@ Noise and supply rejection
 No row holds noise or supply rejection in high drive. They were run into 2 nF through
 25 Ohm at tt and ss_hot, the corner where both are worst in the base setting (``signoff sim
 signoff/kutvane.toml noise --corner tt,ss_hot --at high_drive=1 --at cload=2n --at
-rwire=25``, and the same for psrr). The other three corners were not run in high drive.
+rwire=25``, and the same for psrr), on the design before the bias was drawn (extracted core
+with the schematic bias). These runs have not been repeated, and the other three corners were
+not run in high drive.
 
 .. list-table::
    :header-rows: 1
@@ -652,20 +675,22 @@ rwire=25``, and the same for psrr). The other three corners were not run in high
      - 0.70 dB at 1.41 MHz
      - 0.63 dB at 1.12 MHz
 
-At both corners the noise equals the base setting's to 0.01 nV/rtHz, and the least vdd
-rejection lies at most 0.13 dB below it (ss_hot).
+At both corners the noise equalled that design's base setting to 0.01 nV/rtHz, and the least
+vdd rejection lay at most 0.13 dB below it (ss_hot).
 
 Off pair and operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the base setting the off pair leaks at most 0.37 uA through XMSU and 0.11 uA through
 XMSD, both at ff_hot, against 1.9 and 0.9 nA at tt. Seen through its off switch it adds under
-0.3 uA/V to the 743 uA/V of M13 at ff_hot. Between the settings v1 moves by at most 0.31 mV,
-v2 by 1.01 mV and m12 by 0.69 mV, all at ss_hot, and the sensed net by under 2 uV. These
+0.3 uA/V to the 741 uA/V of M13 at ff_hot. Between the settings v1 moves by at most 0.31 mV,
+v2 by 1.00 mV and m12 by 0.68 mV, all at ss_hot, and the sensed net by under 2 uV. These
 figures come from the operating point that the note bench prints in the whole run, at all
-five corners in both settings. The op bench agrees on v1, 0.5137 V in the base setting and
-0.5135 V in high drive at ss_cold, and 0.5020 and 0.5018 V at ff_hot (``signoff sim
-signoff/kutvane.toml op --corner ss_cold,ff_hot --at high_drive=0,1 --at vref=0.6``).
+five corners in both settings. On the design before the bias was drawn (extracted core with
+the schematic bias) the op bench agreed with the note bench on v1, 0.5137 V in the base
+setting and 0.5135 V in high drive at ss_cold, and 0.5020 and 0.5018 V at ff_hot (``signoff
+sim signoff/kutvane.toml op --corner ss_cold,ff_hot --at high_drive=0,1 --at vref=0.6``). That
+run has not been repeated.
 
 Crossings
 ---------
@@ -674,7 +699,7 @@ Stage 1 keeps 50 mV over Vdsat on every saturated device and the DC gain stays a
 at every crossing that the specification's ranges allow, not only at the five corners:
 process tt, ss, ff, sf and fs, resistors and capacitors wcs or bcs with any process, 1.08
 and 1.32 V, -20 and 105 C, forty points, with the reference at 0.55 and 0.65 V. The
-crossings bench sweeps them on the extracted core with the schematic bias (``signoff run
+crossings bench sweeps them on the extracted bias and core (``signoff run
 signoff/kutvane.toml``, rows saturation_crossings and dc_gain_crossings):
 
 .. list-table::
@@ -687,11 +712,11 @@ signoff/kutvane.toml``, rows saturation_crossings and dc_gain_crossings):
      - where
    * - smallest Vds - Vdsat
      - >= 50 mV
-     - 52.12 mV
-     - XM6B, ss MOS, bcs, 1.08 V, 105 C, ref 0.55 V
+     - 51.85 mV
+     - XM5A, ff MOS, wcs, 1.08 V, 105 C, ref 0.65 V
    * - lowest DC gain, 500 pF
      - >= 80 dB
-     - 81.55 dB
+     - 81.60 dB
      - ss MOS, bcs, 1.08 V, 105 C
 
 The thin points are all at 105 C and 1.08 V: ss and fs with bcs on the mirror devices, and ff
@@ -701,14 +726,16 @@ in "High-drive setting".
 Kit rules measured by the project
 ---------------------------------
 
-Beside the kit's KLayout deck, which signoff runs on the core, the project measures two of
-the kit's rules as the specification states them, with its own script (layout/rules.py, run
-by the rules bench on a GDS that it builds): every part of an N+ area outside NWell within
-20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and
-TopMetal2, same net or not and inside one polygon too. The tie reach is bisected to 0.05 um
-and reads high, never low; spaces are exact to the 1 nm database unit. The figures are from
-``signoff run signoff/kutvane.toml`` (bench rules, on the GDS that the present layout script
-draws).
+Beside the kit's KLayout deck, which signoff runs on the core, the bias and the whole macro,
+the project measures two of the kit's rules as the specification states them, with its own
+script (layout/rules.py): every part of an N+ area outside NWell within 20 um of a substrate
+tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2, same net or
+not and inside one polygon too. The rules bench builds the core, the bias and the top cell
+kutvane that places and joins them, and measures kutvane, so both cells and the top-level
+wiring are covered. The tie reach is bisected to 0.05 um and reads high, never low; spaces
+are exact to the 1 nm database unit. The figures are from
+``signoff run signoff/kutvane.toml`` (bench rules, on the GDS that the present layout scripts
+draw).
 
 .. list-table::
    :header-rows: 1
@@ -716,16 +743,16 @@ draws).
 
    * - figure
      - limit
-     - drawn core
+     - drawn macro
      - where
    * - farthest N+ from a substrate tie
      - <= 20 um
-     - 7.77 um
-     - between two tap rails of an NMOS band
+     - 7.74 um
+     - between two tap rails of an NMOS band in the core
    * - smallest space beside a wide line, less the rule
      - >= 0 um
-     - 0.070 um
-     - Metal3, 0.310 um against 0.24 um
+     - 0.065 um
+     - Metal3 in the bias, 0.305 um against 0.24 um
 
 Supply rejection
 ----------------
@@ -734,7 +761,7 @@ PSRR is the ratio of a ripple on vdd to the ripple it leaves on the sensed net, 
 into 500 pF through 100 Ohm, with the reference source and the load on a quiet ground. The
 psrr bench also ripples the buffer's vss pin alone, with vdd, the reference and the load on
 that quiet ground, and gives the same ratio for it. Both come from ``signoff run
-signoff/kutvane.toml`` (bench psrr, extracted core with the schematic bias, row psrr_min on
+signoff/kutvane.toml`` (bench psrr, extracted bias and core, row psrr_min on
 the vdd figure). The least rejection is taken over the swept points from 10 Hz to 100 MHz, 20
 a decade, and its frequency is written to the bench's log.
 
@@ -749,35 +776,35 @@ a decade, and its frequency is written to the bench's log.
      - ff_cold
      - ff_hot
    * - vdd, 1 kHz
-     - 74.9 dB
+     - 75.0 dB
      - 73.0 dB
-     - 65.2 dB
+     - 65.3 dB
      - 82.3 dB
-     - 78.0 dB
+     - 77.9 dB
    * - vdd, 100 kHz
      - 58.0 dB
      - 56.6 dB
-     - 55.1 dB
-     - 61.1 dB
-     - 57.8 dB
+     - 55.2 dB
+     - 61.2 dB
+     - 57.9 dB
    * - vdd, 1 MHz
-     - 61.4 dB
-     - 63.7 dB
-     - 58.0 dB
      - 61.5 dB
+     - 63.9 dB
+     - 58.1 dB
+     - 61.8 dB
      - 58.8 dB
    * - vdd, least (row psrr_min, >= 40 dB)
-     - 57.8 dB at 178 kHz
-     - 56.5 dB at 126 kHz
+     - 57.9 dB at 200 kHz
+     - 56.6 dB at 126 kHz
      - 55.1 dB at 158 kHz
-     - 60.8 dB at 355 kHz
-     - 57.5 dB at 316 kHz
+     - 60.9 dB at 355 kHz
+     - 57.6 dB at 355 kHz
    * - vss, 100 kHz
      - 20.0 dB
      - 17.2 dB
      - 17.4 dB
      - 22.8 dB
-     - 22.3 dB
+     - 22.2 dB
    * - vss, least
      - 0.69 dB at 1.41 MHz
      - 0.61 dB at 1.26 MHz
@@ -814,8 +841,9 @@ The load bench draws a slowly ramped DC current from the shared net, up to 600 u
 pushes one into it, up to 1 mA, and reports the largest current for which the net stays
 within 1 mV of its unloaded level. The base setting runs into 500 pF through 100 Ohm
 (``signoff sim signoff/kutvane.toml load``), and high drive into 2 nF through 25 Ohm (the
-same with ``--at high_drive=1 --at cload=2n --at rwire=25``), both on the extracted core with
-the schematic bias.
+same with ``--at high_drive=1 --at cload=2n --at rwire=25``), both on the design before the
+bias was drawn (extracted core with the schematic bias). No row uses the load bench, so the
+whole run does not run it, and these runs have not been repeated.
 
 .. list-table::
    :header-rows: 1
@@ -868,8 +896,8 @@ Noise
 .. image:: noise.png
 
 In the base setting the input-referred noise at 100 kHz is 26.3 nV/rtHz at tt and
-33.5 nV/rtHz at ss_hot (row noise_100k, ``signoff run signoff/kutvane.toml``, extracted core with
-the schematic bias). The model, with its input noise fitted to the transistors' .noise at
+33.5 nV/rtHz at ss_hot (row noise_100k, ``signoff run signoff/kutvane.toml``, extracted bias
+and core). The model, with its input noise fitted to the transistors' .noise at
 each corner, integrates 21.0 to 30.6 uVrms at the output from 100 Hz to 1 MHz (row
 output_noise_model, same run). The first plot is from ``signoff sim signoff/kutvane.toml
 noise --corner tt,ss_hot``. The second sets the noise at the sensed load of the transistors
@@ -913,10 +941,10 @@ by about 80 mV while the bias lines are still filtered up to their final level:
      - ff_cold
      - ff_hot
    * - net within 1 mV of the reference (row startup, <= 50 us)
-     - 14.1 us
-     - 22.1 us
-     - 24.8 us
-     - 9.5 us
+     - 14.2 us
+     - 22.3 us
+     - 24.9 us
+     - 9.6 us
      - 11.5 us
    * - peak of the net
      - 0.683 V
@@ -925,16 +953,16 @@ by about 80 mV while the bias lines are still filtered up to their final level:
      - 0.680 V
      - 0.679 V
    * - bias branch current within 1 % of its final value
-     - 34.5 us
-     - 46.2 us
-     - 41.7 us
-     - 27.4 us
-     - 23.6 us
+     - 34.7 us
+     - 46.5 us
+     - 41.8 us
+     - 27.6 us
+     - 23.7 us
    * - net within 1 mV, high drive, 2 nF, 25 Ohm (row startup_high_drive)
-     - 14.1 us
-     - 23.3 us
-     - 24.8 us
-     - 10.4 us
+     - 14.2 us
+     - 23.5 us
+     - 24.9 us
+     - 10.5 us
      - 11.5 us
    * - peak of the net, high drive
      - 0.677 V
@@ -945,9 +973,9 @@ by about 80 mV while the bias lines are still filtered up to their final level:
 
 Times run from the moment the supply is full. On a 1 ms ramp the buffer regulates before the
 supply is full at every corner in both settings, so both times are 0 and the net peaks at
-0.600 to 0.604 V. The start-up branch then carries at most 3.6e-5 % of the bias branch
+0.600 to 0.604 V. The start-up branch then carries at most 3.7e-5 % of the bias branch
 current (ff_hot, rows startup_off and startup_off_high_drive). All figures are from
-``signoff run signoff/kutvane.toml`` (bench startup, extracted core with the schematic bias,
+``signoff run signoff/kutvane.toml`` (bench startup, extracted bias and core,
 which prints the peak and the bias time beside the rows' figures).
 
 Wire from out to the load
@@ -961,18 +989,19 @@ base setting every ac figure still holds at 200 Ohm, where the phase margin into
 three corners. At 205 Ohm it is 54.66 degrees at ff_hot. At 200 Ohm the outer gain margin
 is at least 41.79 dB, and the inner loop keeps at least 87.05 degrees and 31.77 dB, so the
 outer phase margin into 500 pF alone sets the limit. These figures are from ``signoff sim
-signoff/kutvane.toml ac --at rwire=200,205`` on the extracted core with the schematic bias,
-at all five corners. The finer sweeps between 150 and 250 Ohm that first placed the limit
+signoff/kutvane.toml ac --at rwire=200,205`` at all five corners on the design before the
+bias was drawn (extracted core with the schematic bias), and have not been repeated on the
+extracted bias and core. The finer sweeps between 150 and 250 Ohm that first placed the limit
 were run on the core before the second pair was drawn and were not repeated.
 
-The step row reads 3.3e-6 % at 200 Ohm (``signoff sim signoff/kutvane.toml ring --corner
-ff_hot,ff_cold --at rwire=200``), and it cannot set this limit. It reads 3.9e-7 to 1.3e-5 %
-for every wire from 100 to 400 Ohm at every corner (``signoff sim signoff/kutvane.toml ring
---at rwire=100,150,175,200,300,400``), even where the phase margin has fallen to 43.8 degrees
-(ff_cold, 400 Ohm, ``signoff sim signoff/kutvane_core.toml ac --at rwire=300,400``), because
-the ringing of a stable loop has died before the last 2 us of its 20 us hold. These ring
-runs and the ac run at 300 and 400 Ohm were made on the core before the second pair was drawn
-and were not repeated.
+The step row read 3.3e-6 % at 200 Ohm on the same design (``signoff sim signoff/kutvane.toml
+ring --corner ff_hot,ff_cold --at rwire=200``), and it cannot set this limit. It reads 3.9e-7
+to 1.3e-5 % for every wire from 100 to 400 Ohm at every corner (``signoff sim
+signoff/kutvane.toml ring --at rwire=100,150,175,200,300,400``), even where the phase margin
+has fallen to 43.8 degrees (ff_cold, 400 Ohm, ``signoff sim signoff/kutvane_core.toml ac --at
+rwire=300,400``), because the ringing of a stable loop has died before the last 2 us of its
+20 us hold. These ring runs and the ac run at 300 and 400 Ohm were made on the core before the
+second pair was drawn and were not repeated.
 
 The specification's limit of 100 Ohm in the base setting therefore leaves 100 Ohm of margin,
 which covers the wire's own spread and the resistance of vias at the load.
@@ -1005,7 +1034,7 @@ with 100 Ohm (2 nF with 25 Ohm in high drive), the closed-loop impedance at the 
 .noise, a step of 200 mV each way for the slew rates, and the offset and idle current from
 the same transient. It then runs the model on the same benches and prints the rows above. The
 fits at tt from the model bench of the whole run (``signoff run signoff/kutvane.toml``,
-extracted core with the schematic bias) are:
+extracted bias and core) are:
 
 .. list-table::
    :header-rows: 1
@@ -1016,48 +1045,48 @@ extracted core with the schematic bias) are:
      - tt, high drive
      - meaning
    * - a0
-     - 26,383 (88.4 dB)
-     - 27,047 (88.6 dB)
+     - 26,418 (88.4 dB)
+     - 27,087 (88.7 dB)
      - DC gain
    * - p1
-     - 234.0 rad/s (37.2 Hz)
-     - 227.9 rad/s (36.3 Hz)
+     - 232.7 rad/s (37.0 Hz)
+     - 226.6 rad/s (36.1 Hz)
      - dominant pole
    * - w0, zeta
-     - 5.085e7 rad/s (8.09 MHz), 3.84
-     - 3.850e7 rad/s (6.13 MHz), 3.90
+     - 5.072e7 rad/s (8.07 MHz), 3.83
+     - 3.839e7 rad/s (6.11 MHz), 3.89
      - inner pole pair and its damping. With zeta above 1 the pair is two real poles, at
-       1.07 MHz and 61.1 MHz in the base setting and at 0.80 MHz and 47.0 MHz in high
+       1.07 MHz and 60.8 MHz in the base setting and at 0.80 MHz and 46.7 MHz in high
        drive.
    * - z1
-     - 6.230e6 rad/s (0.992 MHz)
-     - 4.649e6 rad/s (0.740 MHz)
+     - 6.227e6 rad/s (0.991 MHz)
+     - 4.645e6 rad/s (0.739 MHz)
      - lower zero. It lies beside the lower pole of the pair, so the two nearly cancel near
        the UGF.
    * - z2
-     - 6.713e7 rad/s (10.7 MHz)
-     - 5.984e7 rad/s (9.52 MHz)
+     - 6.702e7 rad/s (10.7 MHz)
+     - 5.974e7 rad/s (9.51 MHz)
      - upper zero
    * - ro
-     - 66.2 Ohm
-     - 22.8 Ohm
+     - 66.4 Ohm
+     - 22.9 Ohm
      - output resistance
    * - sr_rise, sr_fall
-     - 0.496, 0.497 V/us
-     - 0.402, 0.487 V/us
-     - slew limits of the internal state (the transistors' output slews at 0.460 and
-       0.461 V/us in the base setting, 0.386 and 0.451 V/us in high drive)
+     - 0.493, 0.495 V/us
+     - 0.400, 0.485 V/us
+     - slew limits of the internal state (the transistors' output slews at 0.458 and
+       0.459 V/us in the base setting, 0.384 and 0.449 V/us in high drive)
    * - vos
-     - 100.6 uV
-     - 99.6 uV
+     - 103.8 uV
+     - 102.8 uV
      - input offset (systematic, no mismatch)
    * - sn_white, sn_flicker
-     - 4.57e-16 V2/Hz, 2.24e-11 V2/Hz at 1 Hz
+     - 4.59e-16 V2/Hz, 2.24e-11 V2/Hz at 1 Hz
      - the same
      - input noise, 21.4 nV/rtHz white with a 49 kHz flicker corner
    * - idd
-     - 243.1 uA
-     - 369.0 uA
+     - 241.6 uA
+     - 366.9 uA
      - supply current
 
 The poles and zeros describe the open loop below 18.2 MHz in the base setting and 17.9 MHz
@@ -1092,15 +1121,15 @@ fifth of the slots empty. The net is read 2 ns before each kick. A 12-bit client
 
 Together they keep the transistors' net within half an LSB at every sample. The static
 offset is not part of this budget because it is the offset row's. In the base setting, into
-500 pF through 100 Ohm, the worst figures at the five corners are 4.19 uV of kick error and
-3.07 % of disagreement, both at ss_cold. The model's net is back within half an LSB 649 ns
-after a kick at ss_hot, the slowest corner, and 523 ns after it at tt. The transistors' net
-dips by 1.90 mV at tt and 1.93 mV at ss_hot, and the model's by 1.85 and 1.87 mV. In high
+500 pF through 100 Ohm, the worst figures at the five corners are 4.38 uV of kick error and
+3.08 % of disagreement, both at ss_cold. The model's net is back within half an LSB 650 ns
+after a kick at ss_hot, the slowest corner, and 524 ns after it at tt. The transistors' net
+dips by 1.90 mV at tt and 1.92 mV at ss_hot, and the model's by 1.85 and 1.87 mV. In high
 drive, into 2 nF through 25 Ohm, the transistors' net dips by 0.48 to 0.49 mV, and the
-model's is back within half an LSB 469 ns after a kick at ss_hot and 393 ns after it at tt
+model's is back within half an LSB 470 ns after a kick at ss_hot and 394 ns after it at tt
 (rows kick_error_high_drive and kick_match_high_drive). These figures are from the model
 bench of ``signoff run signoff/kutvane.toml``, with the transistor runs on the extracted
-core with the schematic bias and the model fitted at each corner in each setting. The plot
+bias and core and the model fitted at each corner in each setting. The plot
 shows both settings and is from ``signoff sim signoff/kutvane.toml model --corner
 tt,ss_hot``.
 
@@ -1125,9 +1154,9 @@ Changes from the published design
        worst corner and v1 is held between 0.40 and 0.60 V.
    * - gm1 and Cm
      - gm1 101 uA/V, Cm 0.7 pF, GBW 27 MHz
-     - gm1 298 to 465 uA/V (``signoff sim signoff/kutvane.toml note``), Cm 60 pF, UGF 0.69
-       to 1.38 MHz (``signoff sim signoff/kutvane_core.toml ac``, extracted core with the
-       schematic bias, 100 pF and 500 pF)
+     - gm1 297 to 463 uA/V (``signoff sim signoff/kutvane.toml note``), Cm 60 pF, UGF 0.68
+       to 1.37 MHz (``signoff run signoff/kutvane.toml``, bench ac, extracted bias and core,
+       100 pF and 500 pF)
      - the input pair is sized for noise, not for the smallest Cm. At gm1 near 100 uA/V the
        fold sources and the mirror alone would give 35 to 42 nV/rtHz against the
        40 nV/rtHz row, so Cm follows from gm1 and the UGF.
@@ -1176,18 +1205,36 @@ Changes from the published design
 Area
 ----
 
-The drawn core is 86,221 um2, a bounding box of 298.53 by 288.82 um (kutvane_core.area_um2,
-from ``signoff run signoff/kutvane_core.toml``, verdict SIGNOFF PASS, with no DRC violation
-and LVS matching 38 devices and 11 ports). The devices of the second drive setting (XM13X,
-XM14X, XMSU, XMSD, XMIP and XMIN) were placed in space that was free, so the area did not
-change when they were added. The eight Miller plates hold 40,000 um2 of MIM. The bias
-generator is not drawn, so its area is an estimate of about 65,000 um2: 40,000 um2 of MIM in
-its four 15 pF filter capacitors, each two 70.7 um plates (rule MIM.g allows 5,625 um2 in one
-device), 6.5 mm of rppd at 1 um width with its spacing (about 18,000 um2), and the devices
-and wiring. The buffer is therefore about 150,000 um2, most of it capacitance that the noise
-and the Miller loop ask for.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
 
-.. image:: kutvane_core_layout.png
+   * - cell
+     - area
+     - run
+   * - kutvane_core
+     - 86,221 um2, 298.53 by 288.82 um
+     - ``signoff run signoff/kutvane_core.toml``, SIGNOFF PASS
+   * - kutvane_bias
+     - 90,858 um2, 292.60 by 310.52 um
+     - ``signoff run signoff/kutvane_bias.toml``, SIGNOFF PASS
+   * - kutvane (macro)
+     - 188,880 um2, 602.45 by 313.52 um
+     - ``signoff run signoff/kutvane_macro.toml``, SIGNOFF PASS
+
+Each run has no DRC violation and matches LVS; the macro also passes the check of its LEF.
+Most of the area is capacitance that the noise and the Miller loop ask for: the eight
+Miller plates hold 40,000 um2 of MIM, and the bias's four 15 pF filters another 40,000 um2,
+each two 70.7 um plates (rule MIM.g allows 5,625 um2 in one device). The bias's seven rppd
+resistors, 6.5 mm at 1 um width, take most of the rest of its cell. sg13_lv transistors
+used as filter capacitors would be six to eight times denser than MIM at each line's own
+voltage, but their gate current through 400 kOhm would move the lines by 1.7 to 20.6 mV at
+ff_hot against the 1 mV allowed (``signoff sim signoff/kutvane_bias.toml moscap``), so the
+filters stay MIM. The devices of the second drive setting were placed in space that was
+free in the core, so its area did not change when they were added. The macro's box holds an
+empty band of about 6,500 um2 above the core, because the bias is 21.7 um taller.
+
+.. image:: kutvane_layout.png
 
 Against the published figures
 -----------------------------
@@ -1210,30 +1257,30 @@ setting:
      - 500 pF, 100 Ohm
    * - GBW (UGF into the load)
      - 27.27 MHz
-     - 0.912 MHz
-     - 0.689 MHz
+     - 0.909 MHz
+     - 0.687 MHz
    * - SR, mean of both edges
      - 0.845 V/us
-     - 0.461 V/us
-     - 0.386 V/us
+     - 0.459 V/us
+     - 0.385 V/us
    * - Idd
      - 160 uA
-     - 243.1 uA
-     - 255.0 uA
+     - 241.6 uA
+     - 253.8 uA
    * - IFOM_S, MHz pF/mA
      - 85,218
-     - 1,877
-     - 1,352
+     - 1,881
+     - 1,354
    * - IFOM_L, V/us pF/mA
      - 2,640
-     - 948
-     - 758
+     - 949
+     - 759
 
-The UGF is that of the ac bench on the extracted core with the schematic bias. SR is the
+The UGF is that of the ac bench on the extracted bias and core. SR is the
 steepest slope of the net during the 200 mV steps of the model bench, and Idd is the idle
 current of the same transistor run, bias included. All three are from the whole run
-(``signoff run signoff/kutvane.toml``, benches ac and model). The supply bench reads 242.7 uA
-at tt and 254.1 uA at ss_hot ("Idle supply current" under "High-drive setting"), within 1 uA
+(``signoff run signoff/kutvane.toml``, benches ac and model). The supply bench reads 241.3 uA
+at tt and 252.8 uA at ss_hot ("Idle supply current" under "High-drive setting"), within 1 uA
 of the model bench's figures. The published SR is from a 400 mV step. Ours is from a 200 mV
 step, in which the output may not reach its full slew rate, so it can read low.
 
@@ -1244,14 +1291,13 @@ the output pair sets, falls only about three times.
 Open items
 ----------
 
-The second drive setting is built, drawn in the core and met on every row. The project's
-pending list, which CI prints, holds the drawn bias generator and the whole drawn macro with
-its LEF, which are not built, so every row here runs with the bias as a schematic with
-estimated wire loads.
+The project's pending list, which CI prints, is empty: every row of the four configurations
+is met on the extracted bias and core or on the whole extracted macro.
 
 In high drive the idle current at ff_hot is above 400 uA, and no row holds the current of
 that setting away from tt ("Idle supply current"). Noise and supply rejection in high drive
-were run at tt and ss_hot only, and no row holds them.
+were run at tt and ss_hot only, on the design before the bias was drawn, and no row holds
+them.
 
 The 300-sample offset comes from a run on the design before the second pair was drawn and
 has not been redone (``make offset300``).

@@ -301,7 +301,7 @@ Operating point and values
 --------------------------
 
 benches/note.py runs one ngspice deck on the netlist that signoff simulates, with the
-extracted core (or its schematic under ``--schematic``) and the schematic bias. It finds each
+extracted bias and core (or their schematics under ``--schematic``). It finds each
 device of the core by the nets on its terminals (for example M14 has its gate on v1 and its
 channel between out and vss), since extraction renumbers devices and flattens names, and it
 fails on any device with no place in the core. The pin high_drive is driven as the decks
@@ -363,7 +363,7 @@ of eq. (9) to eq. (2) into 500 pF, and the model's closed-loop poles in the righ
 over all four cases.
 
 The tables here, and every figure of this note that its sentence does not place elsewhere,
-come from the extracted core with the schematic bias, second output pair included. The note
+come from the extracted bias and core, second output pair included. The note
 rows of both settings are in one configuration, so one run of the note bench at the five
 corners holds both, and design/note_table.py generated the tables from it:
 

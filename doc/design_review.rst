@@ -268,12 +268,10 @@ Review of the supply-rejection change
 
 The change that moves the current buffer to the NMOS cascode was read against the
 specification and the plan with the landed netlists beside it, and W1 and W2 were then run
-on the schematic. The other findings of that reading (a drive setting used outside its
-load range, the inner loop on a flat extraction of the whole macro, the rule measurement
-over the bias and the macro, the density of MOS filter capacitors) belong to the second
-drive setting and the drawn bias and macro, which are not built yet and stand in
-signoff/pending. Figures marked extracted are from ``signoff run signoff/kutvane.toml`` on
-the design of this table, with the extracted core and the schematic bias.
+on the schematic. W3 to W6 belong to the second drive setting and to the drawn bias and
+macro, and were closed when those were built. Figures marked extracted in W1 and W2 are from
+``signoff run signoff/kutvane.toml`` on the design of that change, with the extracted core
+and the schematic bias; W3 to W6 give their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +313,49 @@ the design of this table, with the extracted core and the schematic bias.
        100 kHz and 0.63 to 0.79 dB at the least on the extracted core. No row holds them.
        The vdd rejection that the change buys is held by the project row psrr_min (55.07 dB
        at its worst, ss_hot).
+   * - W3
+     - The base setting into 2 nF reads 42.8 degrees at ff_hot through 25 Ohm, and high drive
+       into 100 pF through 1 Ohm reads an inner-loop margin of 40.2 degrees and 13.4 dB at
+       ff_cold (schematic, Cm 60 pF, pair always on).
+     - minor
+     - Each setting has its load range, 100 to 500 pF and 500 pF to 2 nF, which the datasheet
+       and README state with these cases as the reason. On the extracted core they read
+       47.47 degrees (base setting, 2 nF, 25 Ohm, ff_hot) and 34.23 degrees and 10.94 dB
+       (high drive, 100 pF, 1 Ohm, ff_cold), from ``signoff sim signoff/kutvane_core.toml
+       ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` with ``--at high_drive=0 --at
+       cload=2n --at rwire=25`` and with ``--at high_drive=1 --at cload=100p --at rwire=1``.
+     - The datasheet's section "High-drive setting", and the rows of each setting at the
+       ends of its own range.
+   * - W4
+     - The ac bench breaks the inner loop at the core's cmo port, which the macro ties to
+       out, so on a flat extraction of the whole macro the inner-loop rows cannot run.
+     - serious for the drawing plan
+     - The models configuration lists the two drawn leaves, kutvane_bias and kutvane_core,
+       each with its layout, and the decks take the top-level wiring from
+       spice/kutvane.spice, so the ac bench still breaks the loop at cmo. The macro's own
+       configuration runs the function row on the flat extraction beside DRC, LVS and the
+       LEF check.
+     - signoff/kutvane.toml (every row on the extracted bias and core) and
+       signoff/kutvane_macro.toml.
+   * - W5
+     - own_lu_b and own_wide_space read the core's GDS only, while the bias adds N+ areas
+       and wide metal of its own.
+     - minor
+     - The rules bench builds the core, the bias and the macro and measures the top cell
+       kutvane.
+     - own_lu_b and own_wide_space, on the whole macro.
+   * - W6
+     - sg13_lv devices used as capacitors reach their full density only in strong
+       inversion, and vbn sits near threshold.
+     - minor
+     - Measured at each line's own voltage by benches/moscap.sp, the density is 9.5 to
+       12.4 fF/um2 on every line at every corner, six to eight times cap_cmim, but the
+       gate current of 15 pF through the 400 kOhm filter moves the line at ff_hot by
+       1.7 mV (vbn), 2.7 mV (vbp), 15.6 mV (vbnc) and 20.6 mV (vbpc), over the 1 mV that
+       the plan allows. The filters stay cap_cmim plates. ``signoff sim
+       signoff/kutvane_bias.toml moscap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``,
+       extracted bias.
+     - bias_startup and noise_100k, with the plates as drawn.
 
 Review of the second drive setting
 ----------------------------------
@@ -374,3 +415,62 @@ signoff/kutvane.toml`` on the design of this table (extracted core, schematic bi
      - minor
      - The plan states Cm as built. It is now 60 pF, eight plates of 70.7 um.
      - spice/kutvane_core.spice and the layout's device list, which LVS holds together.
+
+Review of the drawn bias and macro
+----------------------------------
+
+The bias layout script, the macro script and the four configurations were read against the
+specification and the plan by the team that drew them, with the runs below beside them; no
+reader outside the work took part. Figures are from ``signoff run`` of each configuration
+on the design of this table, with the extracted bias and core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered here by
+   * - B1
+     - The gates of XM3A, XM3B and XM9 (1,634 um2 on vbp) draw their gate current through the
+       400 kOhm filter, which moves vbp by 3.56 mV at ff_hot and 0.96 mV at tt
+       (``signoff sim signoff/kutvane_bias.toml moscap``, figure vbp_core_shift).
+     - minor, stated
+     - None. The kit's models carry the gate current, so every row includes the shift. A
+       MOS filter capacitor on vbp would have added 2.7 mV more (W6).
+     - Every row of signoff/kutvane.toml, on the extracted bias and core.
+   * - B2
+     - The bias branch enters 1 % of its final current 46.24 us after a 10 us supply ramp at
+       ss_cold, against the 50 us row; on the bias schematic without wire estimates it reads
+       45.91 us, so the drawn wiring costs 0.33 us.
+     - minor
+     - None needed now. Any gate load added to vbp later is paid here first, so the row is
+       the one to watch.
+     - bias_startup, signoff/kutvane_bias.toml.
+   * - B3
+     - With the bias extracted, the weakest of the forty crossings moves to XM5A (drain v1,
+       gate vbnc), 51.85 mV at ff, wcs, 1.08 V, 105 C, reference 0.65 V, against 52.12 mV at
+       ss, bcs, 1.08 V, 105 C with the schematic bias.
+     - minor
+     - None. The margin stays above the 50 mV row in both settings (51.64 mV in high drive).
+     - saturation_crossings and saturation_crossings_high_drive.
+   * - B4
+     - The row of small resistors above the filter resistors makes the bias 21.7 um taller
+       than the core, which leaves an empty band of about 6,500 um2 above the core inside the
+       macro's box (3.5 % of its 188,880 um2).
+     - minor
+     - Accepted. Placed beside the bands, the small resistors met the filter resistors
+       ("Design failures", section "Bias resistors drawn over each other"). The LEF's
+       obstruction covers the band.
+     - kutvane.area_um2, signoff/kutvane_macro.toml.
+   * - B5
+     - The models configuration joins the two leaves with the schematic's top-level wiring, so
+       the wires that the macro script adds (the gap, the vss strip, the cmo column and the
+       pin stubs) are simulated only in the macro's flat extraction.
+     - minor, stated
+     - The added wires are straight Metal2 to Metal5 runs on the supplies, on out and on the
+       bias lines, whose loads are 500 pF to 2 nF and 15 pF. The function row runs on the
+       flat extraction and reads the same 0.292 mV at ss_hot as the models configuration.
+     - function, signoff/kutvane_macro.toml.
