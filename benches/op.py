@@ -166,15 +166,17 @@ def simulate(folder, header, netlist, devices, cells, high_drive=0):
     return figures, f"{name} (drain {drain}, gate {gate}, source {source})"
 
 
+def signoff_paths(environ=os.environ):
+    """The header, the netlist and the run folder that signoff gives a command bench."""
+    try:
+        return environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], Path(environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise measure.MeasureError(f"{missing} is not set") from None
+
+
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"op.py: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
+        header, netlist, folder = signoff_paths()
         high_drive = drive_setting()
         cells = subcircuits(Path(netlist).read_text() + TOP.read_text())
         devices = saturated_devices(cells, high_drive=high_drive)

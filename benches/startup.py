@@ -106,13 +106,7 @@ def main(argv=None):
         return 2
     mode = argv[0] if argv else "buffer"
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"startup.py: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
+        header, netlist, folder = op.signoff_paths()
         cells = op.subcircuits(Path(netlist).read_text() + op.TOP.read_text())
         (folder / "startup.sp").write_text(deck(header, netlist, cells, settings(), mode))
         measure.ngspice(folder, "startup.sp")

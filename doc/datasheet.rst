@@ -614,9 +614,8 @@ given here and held by no row. In the base setting the project's row supply_curr
 holds it at every corner. The base setting at every corner and high drive at tt are from the
 whole run of "Results" (bench supply, extracted bias and core, 500 pF through 100 Ohm on the
 net, the bench's default). High drive at the other four corners is from ``signoff sim
-signoff/kutvane.toml supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at high_drive=0,1`` on
-the design before the bias was drawn (extracted core with the schematic bias, the same load),
-which has not been repeated.
+signoff/kutvane.toml supply --corner ss_cold,ss_hot,ff_cold,ff_hot --at high_drive=1`` on the
+same netlists and load.
 
 .. list-table::
    :header-rows: 1
@@ -636,14 +635,14 @@ which has not been repeated.
      - 379.3 uA
    * - high drive
      - 366.4 uA
-     - 242.5 uA
-     - 382.1 uA
-     - 386.9 uA
-     - 578.7 uA
+     - 241.2 uA
+     - 380.2 uA
+     - 384.3 uA
+     - 575.3 uA
 
-The second pair adds 125.0 uA at tt. On the design before the bias was drawn it added
-197.2 uA at ff_hot, where the buffer drew 578.7 uA in high drive, above the 400 uA that the
-typical row allows. No row covers that case.
+The second pair adds 125.0 uA at tt and 196.0 uA at ff_hot, where the buffer draws
+575.3 uA in high drive, above the 400 uA that the typical row allows. No row covers that
+case.
 
 Noise and supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

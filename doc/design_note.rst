@@ -390,52 +390,52 @@ _high_drive_1_rwire_25 after the corner.
      - eq. (9) margin
      - RHP poles
    * - tt
-     - 0.491
-     - 374
+     - 0.490
+     - 373
      - 2.84
      - 60.1
-     - 991
-     - 1486
+     - 986
+     - 1480
      - 1.63
      - 89
      - 0
    * - ss_cold
-     - 0.514
-     - 298
+     - 0.513
+     - 297
      - 3.08
      - 66.1
-     - 717
-     - 1076
+     - 714
+     - 1071
      - 1.57
      - 125
      - 0
    * - ss_hot
-     - 0.553
-     - 306
+     - 0.552
+     - 305
      - 2.98
      - 66.2
-     - 735
-     - 1103
+     - 733
+     - 1099
      - 1.60
      - 71
      - 0
    * - ff_cold
-     - 0.442
-     - 465
+     - 0.441
+     - 462
      - 2.65
      - 54.1
-     - 1366
-     - 2049
+     - 1359
+     - 2039
      - 1.69
      - 93
      - 0
    * - ff_hot
-     - 0.502
-     - 439
+     - 0.501
+     - 437
      - 2.74
      - 54.2
-     - 1288
-     - 1933
+     - 1283
+     - 1925
      - 1.72
      - 61
      - 0
@@ -454,164 +454,164 @@ _high_drive_1_rwire_25 after the corner.
      - inner GM, dB
    * - tt
      - 500p, 100 Ohm
-     - 905 / 912 (0.992)
-     - 70.8 / 70.7 (+0.1)
+     - 902 / 909 (0.992)
+     - 70.8 / 70.8 (+0.1)
      - 54.1 / 52.6 (+1.5)
-     - 7.91 / 7.87 (1.006)
-     - 133.0 / 133.0 (+0.0)
+     - 7.80 / 7.75 (1.006)
+     - 132.7 / 132.7 (+0.0)
      - 46.7 / 38.0 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 989 / 999 (0.991)
+     - 985 / 995 (0.991)
      - 91.1 / 91.2 (-0.1)
-     - 40.1 / 38.6 (+1.6)
-     - 19.15 / 19.18 (0.998)
-     - 109.8 / 109.5 (+0.4)
+     - 40.2 / 38.6 (+1.6)
+     - 18.93 / 18.96 (0.998)
+     - 109.6 / 109.3 (+0.4)
      - 46.7 / 38.0 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 988 / 997 (0.991)
+     - 984 / 993 (0.991)
      - 85.0 / 85.0 (-0.0)
      - 47.7 / 46.1 (+1.6)
-     - 3.78 / 3.76 (1.005)
-     - 72.9 / 73.1 (-0.1)
-     - 84.2 / 76.4 (n.c.)
+     - 3.77 / 3.75 (1.005)
+     - 72.9 / 73.0 (-0.1)
+     - 84.2 / 76.5 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 994 / 1004 (0.990)
+     - 990 / 999 (0.990)
      - 94.6 / 94.8 (-0.2)
      - 33.7 / 32.1 (+1.6)
-     - 13.85 / 13.84 (1.000)
-     - 67.7 / 67.6 (+0.1)
-     - 25.4 / 23.7 (+1.8)
+     - 13.77 / 13.76 (1.000)
+     - 67.7 / 67.5 (+0.1)
+     - 25.5 / 23.7 (+1.8)
    * - ss_cold
      - 500p, 100 Ohm
-     - 681 / 687 (0.992)
-     - 75.8 / 75.8 (+0.0)
+     - 678 / 684 (0.992)
+     - 75.9 / 75.9 (+0.0)
      - 54.6 / 53.1 (+1.5)
-     - 5.17 / 5.15 (1.004)
-     - 123.6 / 123.6 (-0.0)
-     - 48.0 / 39.8 (n.c.)
+     - 5.12 / 5.10 (1.004)
+     - 123.3 / 123.3 (-0.0)
+     - 48.1 / 39.8 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 718 / 725 (0.990)
+     - 715 / 722 (0.990)
      - 92.3 / 92.4 (-0.1)
      - 40.6 / 39.1 (+1.5)
-     - 14.28 / 14.31 (0.998)
-     - 104.7 / 104.5 (+0.2)
-     - 48.0 / 39.8 (n.c.)
+     - 14.15 / 14.18 (0.998)
+     - 104.5 / 104.3 (+0.2)
+     - 48.1 / 39.8 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 719 / 726 (0.990)
+     - 716 / 723 (0.990)
      - 87.1 / 87.2 (-0.0)
-     - 48.8 / 47.3 (+1.5)
-     - 3.26 / 3.25 (1.004)
-     - 70.9 / 71.1 (-0.1)
-     - 85.9 / 78.4 (n.c.)
+     - 48.9 / 47.3 (+1.5)
+     - 3.25 / 3.24 (1.004)
+     - 70.8 / 71.0 (-0.1)
+     - 86.0 / 78.5 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 720 / 727 (0.990)
+     - 717 / 724 (0.990)
      - 94.8 / 95.0 (-0.2)
      - 34.9 / 33.3 (+1.6)
-     - 11.71 / 11.71 (0.999)
-     - 67.9 / 67.8 (+0.1)
-     - 25.8 / 24.1 (+1.7)
+     - 11.64 / 11.65 (0.999)
+     - 67.8 / 67.7 (+0.1)
+     - 25.9 / 24.2 (+1.7)
    * - ss_hot
      - 500p, 100 Ohm
-     - 684 / 689 (0.992)
+     - 682 / 687 (0.992)
      - 73.6 / 73.6 (+0.0)
      - 55.4 / 53.8 (+1.6)
-     - 3.97 / 3.95 (1.006)
-     - 119.7 / 119.6 (+0.1)
-     - 48.0 / 39.5 (n.c.)
+     - 3.95 / 3.93 (1.006)
+     - 119.5 / 119.4 (+0.1)
+     - 48.0 / 39.6 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 731 / 738 (0.990)
+     - 728 / 736 (0.990)
      - 91.4 / 91.6 (-0.2)
      - 41.4 / 39.8 (+1.6)
-     - 11.73 / 11.72 (1.001)
-     - 102.9 / 102.6 (+0.3)
-     - 48.0 / 39.5 (n.c.)
+     - 11.66 / 11.64 (1.001)
+     - 102.8 / 102.5 (+0.3)
+     - 48.0 / 39.6 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 726 / 733 (0.990)
+     - 724 / 731 (0.990)
      - 84.5 / 84.6 (-0.1)
      - 50.3 / 48.7 (+1.6)
-     - 2.82 / 2.81 (1.004)
-     - 74.0 / 74.0 (-0.1)
-     - 86.0 / 78.1 (n.c.)
+     - 2.81 / 2.80 (1.004)
+     - 73.9 / 74.0 (-0.1)
+     - 86.0 / 78.2 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 733 / 740 (0.990)
+     - 731 / 738 (0.990)
      - 94.0 / 94.2 (-0.2)
      - 36.4 / 34.7 (+1.7)
-     - 10.24 / 10.23 (1.001)
+     - 10.20 / 10.19 (1.001)
      - 70.4 / 70.2 (+0.2)
-     - 28.2 / 25.9 (+2.2)
+     - 28.2 / 26.0 (+2.2)
    * - ff_cold
      - 500p, 100 Ohm
-     - 1202 / 1211 (0.993)
+     - 1198 / 1206 (0.993)
      - 66.4 / 66.3 (+0.1)
      - 53.2 / 51.7 (+1.5)
-     - 23.28 / 23.52 (0.990)
-     - 136.3 / 135.8 (+0.5)
+     - 22.46 / 22.68 (0.990)
+     - 136.6 / 136.1 (+0.5)
      - 45.5 / 36.4 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 1366 / 1379 (0.991)
+     - 1360 / 1372 (0.991)
      - 90.1 / 90.2 (-0.1)
      - 39.2 / 37.7 (+1.6)
-     - 33.24 / 33.48 (0.993)
-     - 111.6 / 110.8 (+0.8)
+     - 32.66 / 32.89 (0.993)
+     - 111.6 / 110.9 (+0.8)
      - 45.5 / 36.4 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1369 / 1381 (0.991)
-     - 84.4 / 84.3 (+0.0)
-     - 45.5 / 43.9 (+1.5)
-     - 4.84 / 4.81 (1.006)
-     - 72.4 / 72.6 (-0.2)
-     - 82.4 / 74.6 (n.c.)
+     - 1362 / 1375 (0.991)
+     - 84.4 / 84.4 (+0.0)
+     - 45.5 / 44.0 (+1.5)
+     - 4.81 / 4.79 (1.006)
+     - 72.3 / 72.5 (-0.2)
+     - 82.5 / 74.7 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 1377 / 1390 (0.990)
+     - 1370 / 1383 (0.990)
      - 95.0 / 95.1 (-0.1)
-     - 31.4 / 29.8 (+1.6)
-     - 17.73 / 17.73 (1.000)
+     - 31.4 / 29.9 (+1.6)
+     - 17.61 / 17.61 (1.000)
      - 65.2 / 65.1 (+0.1)
-     - 23.7 / 22.1 (+1.6)
+     - 23.8 / 22.1 (+1.6)
    * - ff_hot
      - 500p, 100 Ohm
-     - 1117 / 1125 (0.993)
-     - 64.9 / 64.9 (+0.1)
+     - 1114 / 1121 (0.993)
+     - 65.0 / 64.9 (+0.1)
      - 54.8 / 53.0 (+1.7)
-     - 9.37 / 9.40 (0.997)
-     - 136.1 / 136.5 (-0.4)
-     - 45.5 / 36.3 (n.c.)
+     - 9.23 / 9.25 (0.998)
+     - 135.8 / 136.2 (-0.4)
+     - 45.5 / 36.4 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 1278 / 1290 (0.991)
-     - 88.9 / 89.0 (-0.1)
+     - 1273 / 1285 (0.991)
+     - 89.0 / 89.1 (-0.1)
      - 40.8 / 39.0 (+1.8)
-     - 20.69 / 21.07 (0.982)
-     - 112.1 / 112.1 (-0.0)
-     - 45.5 / 36.3 (n.c.)
+     - 20.45 / 20.83 (0.982)
+     - 111.9 / 111.9 (-0.0)
+     - 45.5 / 36.4 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1264 / 1275 (0.992)
-     - 80.9 / 80.9 (+0.0)
+     - 1260 / 1270 (0.992)
+     - 81.0 / 80.9 (+0.0)
      - 48.2 / 46.4 (+1.8)
-     - 3.92 / 3.90 (1.005)
-     - 75.4 / 75.7 (-0.3)
+     - 3.91 / 3.89 (1.005)
+     - 75.3 / 75.6 (-0.3)
      - 82.8 / 74.6 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 1288 / 1300 (0.991)
+     - 1283 / 1295 (0.991)
      - 93.5 / 93.6 (-0.2)
-     - 34.2 / 32.4 (+1.8)
-     - 14.44 / 14.50 (0.995)
-     - 68.6 / 68.7 (-0.1)
-     - 26.9 / 24.4 (+2.4)
+     - 34.3 / 32.4 (+1.8)
+     - 14.36 / 14.43 (0.995)
+     - 68.5 / 68.7 (-0.2)
+     - 26.9 / 24.5 (+2.4)
 
 .. note_table end
 
@@ -653,52 +653,52 @@ corners. The first table takes eq. (2) against the .ac UGF and the bound of eq. 
      - eq. (9) margin
      - RHP poles
    * - tt
-     - 0.491
-     - 374
+     - 0.490
+     - 373
      - 2.84
      - 60.1
-     - 991
-     - 1486
+     - 986
+     - 1480
      - 1.66
      - 65
      - 0
    * - ss_cold
-     - 0.514
-     - 298
+     - 0.513
+     - 297
      - 3.08
      - 66.1
-     - 717
-     - 1076
+     - 714
+     - 1071
      - 1.59
      - 91
      - 0
    * - ss_hot
-     - 0.553
-     - 306
+     - 0.552
+     - 305
      - 2.98
      - 66.2
-     - 735
-     - 1103
+     - 733
+     - 1099
      - 1.63
      - 52
      - 0
    * - ff_cold
-     - 0.442
-     - 465
+     - 0.441
+     - 462
      - 2.65
      - 54.1
-     - 1366
-     - 2049
+     - 1359
+     - 2039
      - 1.73
      - 68
      - 0
    * - ff_hot
-     - 0.502
-     - 439
+     - 0.501
+     - 437
      - 2.74
      - 54.2
-     - 1288
-     - 1933
+     - 1283
+     - 1925
      - 1.76
      - 45
      - 0
@@ -717,163 +717,163 @@ corners. The first table takes eq. (2) against the .ac UGF and the bound of eq. 
      - inner GM, dB
    * - tt
      - 2n, 25 Ohm
-     - 889 / 896 (0.993)
-     - 68.4 / 68.4 (+0.1)
+     - 886 / 893 (0.993)
+     - 68.5 / 68.4 (+0.1)
      - 54.0 / 52.3 (+1.7)
-     - 4.66 / 4.62 (1.008)
-     - 122.5 / 122.5 (+0.0)
-     - 57.1 / 44.0 (n.c.)
+     - 4.62 / 4.58 (1.008)
+     - 122.3 / 122.3 (+0.0)
+     - 57.2 / 44.0 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 988 / 998 (0.990)
+     - 984 / 994 (0.990)
      - 89.4 / 89.5 (-0.1)
      - 41.9 / 40.1 (+1.7)
-     - 11.06 / 11.05 (1.001)
-     - 102.4 / 102.4 (-0.0)
-     - 57.1 / 44.0 (n.c.)
+     - 10.97 / 10.97 (1.001)
+     - 102.1 / 102.2 (-0.0)
+     - 57.2 / 44.0 (n.c.)
    * -
      - 2n, 1 Ohm
-     - 978 / 987 (0.991)
-     - 81.0 / 80.9 (+0.0)
-     - 48.8 / 47.2 (+1.7)
-     - 2.98 / 2.97 (1.005)
-     - 74.3 / 74.4 (-0.1)
+     - 974 / 983 (0.991)
+     - 81.0 / 81.0 (+0.0)
+     - 48.9 / 47.2 (+1.7)
+     - 2.97 / 2.96 (1.005)
+     - 74.2 / 74.3 (-0.1)
      - 81.8 / 71.6 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 997 / 1007 (0.990)
+     - 993 / 1003 (0.990)
      - 93.7 / 93.8 (-0.2)
-     - 36.6 / 34.9 (+1.7)
-     - 8.91 / 8.90 (1.001)
-     - 65.6 / 65.7 (-0.1)
-     - 81.8 / 71.5 (n.c.)
+     - 36.6 / 35.0 (+1.7)
+     - 8.87 / 8.86 (1.001)
+     - 65.5 / 65.7 (-0.1)
+     - 81.8 / 71.6 (n.c.)
    * - ss_cold
      - 2n, 25 Ohm
-     - 673 / 678 (0.992)
-     - 73.7 / 73.6 (+0.1)
+     - 670 / 676 (0.992)
+     - 73.7 / 73.7 (+0.1)
      - 54.6 / 52.9 (+1.7)
-     - 3.49 / 3.47 (1.005)
-     - 113.8 / 113.9 (-0.0)
-     - 59.2 / 46.0 (n.c.)
+     - 3.46 / 3.45 (1.005)
+     - 113.6 / 113.6 (-0.0)
+     - 59.3 / 46.0 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 718 / 725 (0.990)
+     - 715 / 722 (0.990)
      - 91.1 / 91.2 (-0.1)
      - 42.4 / 40.8 (+1.7)
-     - 8.70 / 8.71 (1.000)
-     - 96.3 / 96.4 (-0.1)
-     - 59.2 / 46.0 (n.c.)
+     - 8.65 / 8.65 (1.000)
+     - 96.1 / 96.2 (-0.1)
+     - 59.3 / 46.0 (n.c.)
+   * -
+     - 2n, 1 Ohm
+     - 713 / 720 (0.991)
+     - 84.0 / 84.0 (+0.0)
+     - 50.1 / 48.5 (+1.6)
+     - 2.58 / 2.57 (1.004)
+     - 71.6 / 71.8 (-0.2)
+     - 83.9 / 73.7 (n.c.)
+   * -
+     - 500p, 1 Ohm
+     - 719 / 726 (0.990)
+     - 94.2 / 94.3 (-0.2)
+     - 37.9 / 36.3 (+1.6)
+     - 7.51 / 7.51 (1.000)
+     - 64.7 / 64.9 (-0.1)
+     - 84.0 / 34.0 (n.c.)
+   * - ss_hot
+     - 2n, 25 Ohm
+     - 670 / 675 (0.992)
+     - 71.1 / 71.1 (+0.0)
+     - 55.5 / 53.7 (+1.9)
+     - 2.76 / 2.74 (1.006)
+     - 111.4 / 111.3 (+0.1)
+     - 59.7 / 45.7 (n.c.)
+   * -
+     - 500p, 25 Ohm
+     - 728 / 736 (0.990)
+     - 90.1 / 90.2 (-0.2)
+     - 43.4 / 41.5 (+1.9)
+     - 7.32 / 7.30 (1.002)
+     - 94.6 / 94.5 (+0.0)
+     - 59.7 / 45.7 (n.c.)
    * -
      - 2n, 1 Ohm
      - 716 / 723 (0.991)
-     - 83.9 / 83.9 (+0.0)
-     - 50.1 / 48.4 (+1.6)
-     - 2.59 / 2.58 (1.004)
-     - 71.7 / 71.9 (-0.2)
-     - 83.9 / 73.6 (n.c.)
-   * -
-     - 500p, 1 Ohm
-     - 722 / 729 (0.990)
-     - 94.2 / 94.3 (-0.2)
-     - 37.9 / 36.2 (+1.6)
-     - 7.55 / 7.55 (1.000)
-     - 64.8 / 64.9 (-0.1)
-     - 83.9 / 33.9 (n.c.)
-   * - ss_hot
-     - 2n, 25 Ohm
-     - 672 / 677 (0.992)
-     - 71.1 / 71.0 (+0.0)
-     - 55.5 / 53.7 (+1.9)
-     - 2.77 / 2.75 (1.006)
-     - 111.6 / 111.5 (+0.1)
-     - 59.7 / 45.6 (n.c.)
-   * -
-     - 500p, 25 Ohm
-     - 731 / 738 (0.990)
-     - 90.0 / 90.2 (-0.2)
-     - 43.4 / 41.5 (+1.9)
-     - 7.36 / 7.34 (1.002)
-     - 94.7 / 94.7 (+0.0)
-     - 59.7 / 45.6 (n.c.)
-   * -
-     - 2n, 1 Ohm
-     - 719 / 725 (0.991)
-     - 80.7 / 80.7 (+0.0)
-     - 51.5 / 49.7 (+1.8)
-     - 2.22 / 2.21 (1.005)
+     - 80.8 / 80.7 (+0.0)
+     - 51.6 / 49.8 (+1.8)
+     - 2.21 / 2.20 (1.005)
      - 75.1 / 75.2 (-0.1)
-     - 84.3 / 73.3 (n.c.)
+     - 84.4 / 73.3 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 735 / 743 (0.990)
+     - 733 / 740 (0.990)
      - 93.2 / 93.4 (-0.2)
      - 39.4 / 37.6 (+1.8)
-     - 6.63 / 6.61 (1.002)
-     - 67.1 / 67.2 (-0.0)
-     - 84.3 / 73.2 (n.c.)
+     - 6.60 / 6.59 (1.002)
+     - 67.1 / 67.1 (-0.0)
+     - 84.4 / 73.3 (n.c.)
    * - ff_cold
      - 2n, 25 Ohm
-     - 1178 / 1186 (0.993)
-     - 64.2 / 64.1 (+0.1)
+     - 1174 / 1181 (0.993)
+     - 64.3 / 64.1 (+0.1)
      - 52.9 / 51.2 (+1.6)
-     - 8.87 / 8.80 (1.009)
-     - 132.7 / 132.8 (-0.1)
+     - 8.72 / 8.64 (1.009)
+     - 132.4 / 132.5 (-0.1)
      - 54.8 / 42.2 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 1362 / 1375 (0.991)
-     - 87.9 / 88.0 (-0.1)
+     - 1356 / 1369 (0.991)
+     - 88.0 / 88.0 (-0.1)
      - 40.7 / 39.0 (+1.7)
-     - 17.14 / 17.17 (0.998)
-     - 109.4 / 109.3 (+0.0)
+     - 16.91 / 16.94 (0.998)
+     - 109.1 / 109.1 (+0.0)
      - 54.8 / 42.2 (n.c.)
    * -
      - 2n, 1 Ohm
-     - 1353 / 1365 (0.991)
+     - 1347 / 1358 (0.991)
      - 79.9 / 79.8 (+0.1)
-     - 46.5 / 44.9 (+1.6)
-     - 3.81 / 3.79 (1.006)
-     - 74.2 / 74.4 (-0.2)
-     - 79.4 / 69.7 (n.c.)
+     - 46.6 / 45.0 (+1.6)
+     - 3.80 / 3.78 (1.006)
+     - 74.1 / 74.3 (-0.2)
+     - 79.5 / 69.8 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1382 / 1395 (0.990)
+     - 1375 / 1389 (0.990)
      - 93.8 / 93.9 (-0.1)
      - 34.3 / 32.7 (+1.6)
-     - 11.41 / 11.39 (1.002)
-     - 64.1 / 64.3 (-0.2)
-     - 79.4 / 69.7 (n.c.)
+     - 11.34 / 11.33 (1.002)
+     - 64.0 / 64.2 (-0.2)
+     - 79.5 / 69.8 (n.c.)
    * - ff_hot
      - 2n, 25 Ohm
-     - 1088 / 1095 (0.994)
-     - 62.4 / 62.3 (+0.1)
+     - 1085 / 1092 (0.994)
+     - 62.5 / 62.4 (+0.1)
      - 54.6 / 52.7 (+1.9)
-     - 5.17 / 5.10 (1.013)
-     - 126.9 / 126.8 (+0.1)
+     - 5.12 / 5.06 (1.013)
+     - 126.6 / 126.5 (+0.1)
      - 55.8 / 42.2 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 1274 / 1286 (0.991)
-     - 86.6 / 86.7 (-0.1)
+     - 1269 / 1281 (0.991)
+     - 86.7 / 86.8 (-0.1)
      - 42.5 / 40.6 (+1.9)
-     - 11.94 / 11.89 (1.004)
-     - 105.1 / 105.0 (+0.1)
+     - 11.85 / 11.80 (1.004)
+     - 104.8 / 104.8 (+0.1)
      - 55.8 / 42.2 (n.c.)
    * -
      - 2n, 1 Ohm
-     - 1239 / 1249 (0.992)
+     - 1235 / 1245 (0.992)
      - 76.0 / 75.9 (+0.1)
      - 49.3 / 47.5 (+1.8)
-     - 3.06 / 3.04 (1.007)
-     - 77.4 / 77.5 (-0.1)
-     - 80.4 / 69.7 (n.c.)
+     - 3.05 / 3.03 (1.007)
+     - 77.3 / 77.4 (-0.1)
+     - 80.4 / 69.8 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1293 / 1305 (0.991)
+     - 1287 / 1300 (0.991)
      - 92.1 / 92.2 (-0.1)
      - 37.1 / 35.3 (+1.8)
-     - 9.38 / 9.34 (1.004)
-     - 66.8 / 66.9 (-0.1)
+     - 9.33 / 9.30 (1.004)
+     - 66.7 / 66.8 (-0.1)
      - 80.4 / 69.7 (n.c.)
 
 .. note_table high_drive end

@@ -7,6 +7,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kutvane_core import (  # noqa: E402
     BLOCK_SPACE, PSD, RAIL, SEGMENT, SPINE, Band, Core, Row, Trunks, nm, serpentine, um)
+from kutvane_core import main as draw_cell  # noqa: E402
 
 # DEVICES
 # As in the core's script: w and l in um (w over all fingers), ng, then drain gate source for MOS, the two ends
@@ -219,17 +220,5 @@ def build(layout):
     return core
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: kutvane_bias.py OUT.gds", file=sys.stderr)
-        return 2
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    build(layout)
-    layout.write(argv[1])
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(draw_cell(sys.argv, build, "kutvane_bias.py"))

@@ -629,14 +629,15 @@ def build(layout):
     return core
 
 
-def main(argv):
+def main(argv, draw=None, script="kutvane_core.py"):
+    """Draws one cell (the core unless draw is given) into the GDS that argv names."""
     if len(argv) != 2:
-        print("usage: kutvane_core.py OUT.gds", file=sys.stderr)
+        print(f"usage: {script} OUT.gds", file=sys.stderr)
         return 2
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    build(layout)
+    (draw or build)(layout)
     layout.write(argv[1])
     return 0
 
