@@ -404,16 +404,17 @@ in the drawn core, so the core's area is unchanged ("Area").
 The pin is a static CMOS input on vdd and is driven from logic on the same supply. It can
 be changed while the buffer holds the net ("Changing the setting" below).
 
-Each setting keeps its margins only over its own load range. On the design before the bias
-was drawn (extracted core with the schematic bias), in high drive the inner loop read
-34.2 degrees and 10.9 dB at ff_cold into 100 pF through 1 Ohm, and in the base setting the
-outer loop read 47.5 degrees at ff_hot into 2 nF through 25 Ohm (``signoff sim
-signoff/kutvane.toml ac --corner ff_cold --at high_drive=1 --at cload=100p --at rwire=1`` and
-``signoff sim signoff/kutvane.toml ac --corner ff_hot --at high_drive=0 --at cload=2n --at
-rwire=25``). The wire limit of high drive puts the wire pole at 2 nF at 3.2 MHz, where
-100 Ohm and 500 pF put it in the base setting. With 100 Ohm into 2 nF the phase margin fell to
-43.4 degrees at ff_cold and ff_hot on that design (``signoff sim signoff/kutvane.toml ac --at
-high_drive=1 --at cload=500p,2n --at rwire=100``). These runs have not been repeated.
+Each setting keeps its margins only over its own load range, which is why the ranges are
+100 to 500 pF and 500 pF to 2 nF. In high drive into 100 pF through 1 Ohm the inner loop
+reads 34.3 degrees and 10.98 dB at ff_cold, its worst corner, and in the base setting into
+2 nF through 25 Ohm the outer loop reads 47.5 degrees at ff_hot, its worst corner
+(``signoff sim signoff/kutvane.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+high_drive=1 --at cload=100p --at rwire=1`` and the same with ``--at high_drive=0 --at
+cload=2n --at rwire=25``, extracted bias and core). The wire limit of high drive puts the
+wire pole at 2 nF at 3.2 MHz, where 100 Ohm and 500 pF put it in the base setting. With
+100 Ohm into 2 nF the phase margin falls to 43.5 degrees at ff_cold and ff_hot (``signoff sim
+signoff/kutvane.toml ac --corner ff_cold,ff_hot --at high_drive=1 --at cload=500p,2n --at
+rwire=100``).
 
 Rows in both settings
 ~~~~~~~~~~~~~~~~~~~~~
@@ -984,13 +985,12 @@ The wire between the out pin and the sensed load sits inside the loop, and with 
 adds a pole at 1 / (2 pi Rwire CL), 3.2 MHz for 100 Ohm and 500 pF. The rows of the base
 setting are run at 100 Ohm and at 1 Ohm, those of high drive at 25 Ohm and at 1 Ohm. In the
 base setting every ac figure still holds at 200 Ohm, where the phase margin into 500 pF is
-55.04 degrees at ff_hot, 55.55 degrees at ff_cold and 61.0 to 67.1 degrees at the other
-three corners. At 205 Ohm it is 54.66 degrees at ff_hot. At 200 Ohm the outer gain margin
-is at least 41.79 dB, and the inner loop keeps at least 87.05 degrees and 31.77 dB, so the
+55.11 degrees at ff_hot, 55.64 degrees at ff_cold and 61.1 to 67.2 degrees at the other
+three corners. At 205 Ohm it is 54.73 degrees at ff_hot. At 200 Ohm the outer gain margin
+is at least 41.78 dB, and the inner loop keeps at least 87.41 degrees and 31.80 dB, so the
 outer phase margin into 500 pF alone sets the limit. These figures are from ``signoff sim
-signoff/kutvane.toml ac --at rwire=200,205`` at all five corners on the design before the
-bias was drawn (extracted core with the schematic bias), and have not been repeated on the
-extracted bias and core. The finer sweeps between 150 and 250 Ohm that first placed the limit
+signoff/kutvane.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at rwire=200,205`` on
+the extracted bias and core. The finer sweeps between 150 and 250 Ohm that first placed the limit
 were run on the core before the second pair was drawn and were not repeated.
 
 The step row read 3.3e-6 % at 200 Ohm on the same design (``signoff sim signoff/kutvane.toml

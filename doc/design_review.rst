@@ -319,11 +319,12 @@ and the schematic bias; W3 to W6 give their own runs.
        ff_cold (schematic, Cm 60 pF, pair always on).
      - minor
      - Each setting has its load range, 100 to 500 pF and 500 pF to 2 nF, which the datasheet
-       and README state with these cases as the reason. On the extracted core they read
-       47.47 degrees (base setting, 2 nF, 25 Ohm, ff_hot) and 34.23 degrees and 10.94 dB
-       (high drive, 100 pF, 1 Ohm, ff_cold), from ``signoff sim signoff/kutvane_core.toml
-       ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` with ``--at high_drive=0 --at
-       cload=2n --at rwire=25`` and with ``--at high_drive=1 --at cload=100p --at rwire=1``.
+       and README state with these cases as the reason. On the extracted bias and core they
+       read 47.50 degrees (base setting, 2 nF, 25 Ohm, ff_hot) and 34.33 degrees and
+       10.98 dB (high drive, 100 pF, 1 Ohm, ff_cold), from ``signoff sim
+       signoff/kutvane.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` with ``--at
+       high_drive=0 --at cload=2n --at rwire=25`` and with ``--at high_drive=1 --at
+       cload=100p --at rwire=1``.
      - The datasheet's section "High-drive setting", and the rows of each setting at the
        ends of its own range.
    * - W4

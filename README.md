@@ -49,9 +49,10 @@ prints; it is empty.
 Use: tie sense to out at the load, so the drop along the shared net is inside the loop,
 through no more than 100 Ohm of wire from the out pin to that point in the base setting, and
 no more than 25 Ohm in the high-drive setting. Every ac figure of the base setting holds to
-200 Ohm, where the phase margin into 500 pF is 55.04 degrees at ff_hot, so the limit leaves
+200 Ohm, where the phase margin into 500 pF is 55.11 degrees at ff_hot, so the limit leaves
 100 Ohm for the wire's spread and the vias at the load (`signoff sim signoff/kutvane.toml ac
---at rwire=200,205`, extracted core; the datasheet, section "Wire from out to the load"). The buffer's vss, the ground of
+--at rwire=200,205`, extracted bias and core; the datasheet, section "Wire from out to the
+load"). The buffer's vss, the ground of
 the reference and the return of the net's decoupling must be one ground, with no
 current-carrying return between them. Cm returns into a node that follows vss, so a ripple
 between the buffer's vss and that ground reaches the net as a vdd ripple did before the
