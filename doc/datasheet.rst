@@ -651,8 +651,7 @@ Noise and supply rejection
 No row holds noise or supply rejection in high drive. They were run into 2 nF through
 25 Ohm at tt and ss_hot, the corner where both are worst in the base setting (``signoff sim
 signoff/kutvane.toml noise --corner tt,ss_hot --at high_drive=1 --at cload=2n --at
-rwire=25``, and the same for psrr), on the design before the bias was drawn (extracted core
-with the schematic bias). These runs have not been repeated, and the other three corners were
+rwire=25``, and the same for psrr, extracted bias and core). The other three corners were
 not run in high drive.
 
 .. list-table::
@@ -663,20 +662,20 @@ not run in high drive.
      - tt
      - ss_hot
    * - input-referred noise at 100 kHz
-     - 26.31 nV/rtHz
-     - 33.46 nV/rtHz
+     - 26.34 nV/rtHz
+     - 33.50 nV/rtHz
    * - vdd rejection, 100 kHz
-     - 57.9 dB
+     - 58.0 dB
      - 55.1 dB
    * - vdd rejection, least from 10 Hz to 100 MHz
-     - 57.8 dB at 200 kHz
+     - 57.9 dB at 200 kHz
      - 55.0 dB at 200 kHz
    * - vss rejection, least
      - 0.70 dB at 1.41 MHz
      - 0.63 dB at 1.12 MHz
 
-At both corners the noise equalled that design's base setting to 0.01 nV/rtHz, and the least
-vdd rejection lay at most 0.13 dB below it (ss_hot).
+At both corners the noise equals the base setting's to 0.01 nV/rtHz, and the least vdd
+rejection lies at most 0.13 dB below it (ss_hot).
 
 Off pair and operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1295,8 +1294,7 @@ is met on the extracted bias and core or on the whole extracted macro.
 
 In high drive the idle current at ff_hot is above 400 uA, and no row holds the current of
 that setting away from tt ("Idle supply current"). Noise and supply rejection in high drive
-were run at tt and ss_hot only, on the design before the bias was drawn, and no row holds
-them.
+were run at tt and ss_hot only, and no row holds them.
 
 The 300-sample offset comes from a run on the design before the second pair was drawn and
 has not been redone (``make offset300``).
