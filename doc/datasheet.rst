@@ -133,6 +133,14 @@ row says 1 Ohm. "Model" rows come from the Verilog-A model fitted at the same co
 from the same netlist. Rows marked project are the project's own, beside the specification's.
 The project's rows of the high-drive setting are in "High-drive setting".
 
+Two more configurations hold the drawn parts alone, each with the verdict SIGNOFF PASS. In
+``signoff run signoff/kutvane_bias.toml`` the extracted bias, loaded by the core's schematic,
+has its branch current within 1 % of its final value 46.24 us after a 10 us supply ramp at
+ss_cold (bias_startup, at most 50 us), and its start-up branch carries 3.7e-5 % of the branch
+current late in the run at ff_hot (bias_startup_off, at most 1 %). In ``signoff run
+signoff/kutvane_macro.toml`` the flat extraction of the whole macro holds the output within
+0.292 mV of the reference at ss_hot with the reference at 0.63 V (function, at most 1 mV).
+
 .. list-table::
    :header-rows: 1
    :widths: 24 13 21 13 14 15
