@@ -23,26 +23,12 @@ sweep:
 offset300: gds
 	signoff sim $(CONFIG) offset --corner tt --samples 300
 
-# The four configurations run at once, so the three short ones finish while the models one runs;
-# -O keeps each run's output in one piece.
-SIGNOFF_RUNS := signoff-models signoff-core signoff-bias signoff-macro
-.PHONY: $(SIGNOFF_RUNS)
-
 signoff: gds osdi
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
-	$(MAKE) --no-print-directory -O -j 4 $(SIGNOFF_RUNS)
-
-signoff-models:
 	signoff run $(CONFIG)
-
-signoff-core:
 	signoff run $(CORE_CONFIG)
-
-signoff-bias:
 	signoff run $(BIAS_CONFIG)
-
-signoff-macro:
 	signoff run $(MACRO_CONFIG)
 
 check: test model signoff
