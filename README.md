@@ -408,11 +408,16 @@ damped pole at v1").
   signoff/kutvane.toml, kutvane_core.toml, kutvane_bias.toml and kutvane_macro.toml.
 
 `.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
-and the shared lock beside it, on 8 cores, it took 12 min 23 s: the tests, the nodal model,
-the GDS and the compiled model in about 40 s, signoff/kutvane.toml in about 11.5 min (spec
-540 s over both drive settings, the five planted faults 152 s; verdict SIGNOFF PASS) and
-signoff/kutvane_core.toml in about 40 s (DRC 9 s, LVS 3 s, extraction 3 s, spec 18 s, the
-planted fault 5 s; SIGNOFF PASS). CI is held under 20 minutes on 8 cores.
+and the shared lock beside it, on 8 cores, it took 18 min 32 s: the tests, the nodal model, the
+GDS and the compiled model in about 40 s, signoff/kutvane.toml in about 17 min (spec 809 s
+over both drive settings, the five planted faults 194 s; verdict SIGNOFF PASS), and the
+configurations of the core, the bias and the macro in about 2 min together (each SIGNOFF
+PASS). CI is held under 20 minutes on 8 cores. The spec group took 540 s with the schematic
+bias; every simulation now carries the extracted bias, and the settle bench at three corners
+took 70 s against 48 s on a scratch copy of the configuration without the bias's layout
+(`signoff sim settle --corner tt,ss_cold,ss_hot`). Running the four configurations at once
+took 1078 s against 1077 s one after the other in an earlier clean run, so they run one after
+the other.
 
 The print step of a transient also bounds ngspice's largest time step, so the decks that only
 settle to DC (op, follower, offset, supply, start-up) print at 200 ns, the mode deck at 20 ns
