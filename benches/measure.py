@@ -380,8 +380,8 @@ def op_figures(folder, window=5e-6):
 
 BENCHES = {
     "ac": bench_ac, "noise": bench_noise, "ring": bench_ring, "settle": bench_settle,
-    "follower": bench_follower, "offset": bench_offset, "supply": bench_supply, "startup": bench_startup,
-    "psrr": bench_psrr, "mode": bench_mode,
+    "follower": bench_follower, "offset": bench_offset, "supply": bench_supply, "psrr": bench_psrr,
+    "mode": bench_mode,
 }
 
 

@@ -92,7 +92,12 @@ def circuit(high_drive=0, load=None, wire=None, ramp="10u", vref="{vref}", relto
     largest_load, largest_wire = LOADS[high_drive]
     values = {"RAMP": ramp, "VREF": vref, "LEVEL": str(high_drive), "WIRE": str(largest_wire if wire is None else wire),
               "LOAD": largest_load if load is None else load, "RELTOL": reltol}
-    return re.sub(r"\b(" + "|".join(values) + r")\b", lambda match: values[match.group(1)], CIRCUIT)
+    return fill(CIRCUIT, values)
+
+
+def fill(template, values):
+    """template with each whole word that values names replaced by its value."""
+    return re.sub(r"\b(" + "|".join(values) + r")\b", lambda match: values[match.group(1)], template)
 
 
 def on_start_gate(nets):

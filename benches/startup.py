@@ -2,7 +2,6 @@
 schematic as its load; the probed devices are found in kutvane_bias by their nets."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -96,7 +95,7 @@ def deck(header, netlist, cells, setting, mode="buffer"):
         "CIRCUIT": circuit.rstrip("\n"), "STOP": f"{stop:.9g}",
         "STARTUP": probe(cells, "startup"), "BRANCH": probe(cells, "branch"),
     }
-    return re.sub(r"\b(" + "|".join(values) + r")\b", lambda match: values[match.group(1)], DECK)
+    return op.fill(DECK, values)
 
 
 def main(argv=None):

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kutvane_core import CUT, ENCLOSE, LAYER, METALS, PAD, SPACE, SPINE, Core, nm, um  # noqa: E402
+from kutvane_core import CUT, LAYER, METALS, PAD, SPACE, SPINE, Core, nm, um  # noqa: E402
 
 TOP, CORE, BIAS = "kutvane", "kutvane_core", "kutvane_bias"
 
@@ -288,18 +288,9 @@ class Macro:
 
     def via(self, net, x, y, low, high, count=1):
         """A stack from metal low to metal high at (x, y), as Core.stack draws it, each cut and pad checked first."""
-        cuts, pads = [], []
-        for index in range(METALS.index(low), METALS.index(high)):
-            name = METALS[index]
-            layer, size, space = CUT[name]
-            pitch, span = size + space, (count - 1) * (size + space)
-            for i in range(count):
-                for j in range(count):
-                    cx, cy = x - span / 2 + i * pitch, y - span / 2 + j * pitch
-                    cuts.append((name, db.Box(nm(cx - size / 2), nm(cy - size / 2), nm(cx + size / 2), nm(cy + size / 2))))
-            for pad in (name, METALS[index + 1]):
-                half = max(PAD[pad], span + size + 2 * ENCLOSE[pad]) / 2
-                pads.append((pad, db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half))))
+        cuts = [(name, box) for name in METALS[METALS.index(low):METALS.index(high)]
+                for box in self.draw.cut_boxes(name, x, y, count)]
+        pads = self.draw.stack_pads(x, y, low, high, count)
         for name, box in cuts:
             self.check_cut(name, box)
         for name, box in pads:

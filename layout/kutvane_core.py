@@ -110,7 +110,9 @@ class Core:
         self.cells = {}
 
     def box(self, layer, x1, y1, x2, y2, net=None):
-        shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        return self.insert(layer, db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))), net)
+
+    def insert(self, layer, shape, net=None):
         self.top.shapes(self.layout.layer(*layer)).insert(shape)
         for name, value in LAYER.items():
             if value == layer:
@@ -152,48 +154,52 @@ class Core:
                 return False
         return True
 
-    def cuts(self, name, x, y, count=1):
-        layer, size, space = CUT[name]
+    def cut_boxes(self, name, x, y, count=1):
+        """The count by count array of cuts from metal name to the one above, centred on (x, y)."""
+        size, space = CUT[name][1:]
         pitch, span = size + space, (count - 1) * (size + space)
+        found = []
         for i in range(count):
             for j in range(count):
                 cx, cy = x - span / 2 + i * pitch, y - span / 2 + j * pitch
-                self.holes[name].append(self.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2))
-        return span + size
+                found.append(db.Box(nm(cx - size / 2), nm(cy - size / 2), nm(cx + size / 2), nm(cy + size / 2)))
+        return found
+
+    def cuts(self, name, x, y, count=1):
+        for hole in self.cut_boxes(name, x, y, count):
+            self.holes[name].append(self.insert(CUT[name][0], hole))
 
     def room(self, x, y, low, high, count=1):
         """Whether vias from low to high at (x, y) keep their distance from every via already drawn."""
         for name in METALS[METALS.index(low):METALS.index(high)]:
-            size, space = CUT[name][1:]
-            pitch, span = size + space, (count - 1) * (size + space)
-            for i in range(count):
-                for j in range(count):
-                    cx, cy = x - span / 2 + i * pitch, y - span / 2 + j * pitch
-                    hole = db.Box(nm(cx - size / 2), nm(cy - size / 2), nm(cx + size / 2), nm(cy + size / 2))
-                    grown = hole.enlarged(nm(space), nm(space))
-                    if any(grown.overlaps(other) and other != hole for other in self.holes[name]):
-                        return False
+            space = nm(CUT[name][2])
+            for hole in self.cut_boxes(name, x, y, count):
+                grown = hole.enlarged(space, space)
+                if any(grown.overlaps(other) and other != hole for other in self.holes[name]):
+                    return False
         return True
+
+    def stack_pads(self, x, y, low, high, count=1):
+        """The pads of a stack from low to high at (x, y), as (metal, box): below and above each cut array."""
+        found = []
+        for index in range(METALS.index(low), METALS.index(high)):
+            size, space = CUT[METALS[index]][1:]
+            span = (count - 1) * (size + space) + size
+            for pad in METALS[index:index + 2]:
+                half = max(PAD[pad], span + 2 * ENCLOSE[pad]) / 2
+                found.append((pad, db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half))))
+        return found
 
     def stack(self, x, y, low, high, net, count=1):
         """Vias from metal low up to metal high at (x, y), with a pad on each metal."""
-        for index in range(METALS.index(low), METALS.index(high)):
-            name = METALS[index]
-            span = self.cuts(name, x, y, count)
-            for pad in (name, METALS[index + 1]):
-                half = max(PAD[pad], span + 2 * ENCLOSE[pad]) / 2
-                self.metal(pad, x - half, y - half, x + half, y + half, net)
+        for name in METALS[METALS.index(low):METALS.index(high)]:
+            self.cuts(name, x, y, count)
+        for pad, box in self.stack_pads(x, y, low, high, count):
+            self.insert(LAYER[pad], box, net)
 
     def pads(self, x, y, low, high, count=1):
         """The pads that stack would draw above low, as (metal, box)."""
-        found = []
-        for index in range(METALS.index(low), METALS.index(high)):
-            name, above = METALS[index], METALS[index + 1]
-            size, space = CUT[name][1:]
-            span = (count - 1) * (size + space) + size
-            half = max(PAD[above], span + 2 * ENCLOSE[above]) / 2
-            found.append((above, db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half))))
-        return found
+        return self.stack_pads(x, y, low, high, count)[1::2]
 
 
 class Row:
