@@ -494,3 +494,18 @@ Fix
   implant. The diffusion keeps its gap.
 Run
   The same bias-only run, ``--only drc,lvs``, before and after.
+
+Core fault build broken by the macro
+------------------------------------
+Symptom
+  In ``signoff run signoff/kutvane_core.toml`` the planted fault miller_turned_over counted
+  as a failed build, not a catch: layout/kutvane.py refused the patched core.
+Cause
+  The fault builds ran ``make gds``, which now also draws the macro. The patched core carries
+  its cmo label on TopMetal2, where the macro script finds no Metal5 sheet to tie to out, so
+  the build stopped before LVS could see the fault.
+Fix
+  ``make cells`` builds the two drawn leaves alone, and the faults of the models, core and
+  bias configurations build with it. Only the macro's own fault builds the macro.
+Run
+  ``signoff run signoff/kutvane_core.toml`` before and after the change of build target.

@@ -327,7 +327,8 @@ passed a 0.21 um notch inside one Metal1 polygon. layout/rules.py therefore meas
 rules on the drawn GDS as stated, and the rules bench (benches/rules.py, which builds the
 core, the bias and the macro itself) prints the figures for rows own_lu_b and
 own_wide_space over the whole macro. The farthest N+ lies 7.74 um from a tie, and the
-smallest space beside a wide line is 0.305 um of Metal3 in the bias against 0.24 um.
+smallest space beside a wide line is 0.305 um of Metal3 in the bias against 0.24 um
+(`signoff run signoff/kutvane.toml`, bench rules).
 
 ## Planted faults
 
