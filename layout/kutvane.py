@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kutvane_core import CUT, LAYER, METALS, PAD, SPACE, SPINE, Core, nm, um  # noqa: E402
+from kutvane_core import LAYER, METALS, PAD, SPACE, SPINE, Core, nm, um  # noqa: E402
 
 TOP, CORE, BIAS = "kutvane", "kutvane_core", "kutvane_bias"
 
@@ -16,26 +16,13 @@ TOP, CORE, BIAS = "kutvane", "kutvane_core", "kutvane_bias"
 PORTS = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "ref": ("INPUT", "SIGNAL"),
          "sense": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "high_drive": ("INPUT", "SIGNAL")}
 BIAS_LINES = ("vbn", "vbp", "vbpc", "vbnc")
-# Each net of the macro and the labels of its pieces in the two cells: xcore vdd vss ref sense out out vbn vbp vbpc
-# vbnc high_drive, xbias vdd vss vbn vbp vbpc vbnc.
-NETS = {
-    "vdd": [(CORE, "vdd"), (BIAS, "vdd")],
-    "vss": [(CORE, "vss"), (BIAS, "vss")],
-    "ref": [(CORE, "inp")],
-    "sense": [(CORE, "inn")],
-    "out": [(CORE, "out"), (CORE, "cmo")],
-    "high_drive": [(CORE, "high_drive")],
-    **{line: [(CORE, line), (BIAS, line)] for line in BIAS_LINES},
-}
 LEFT_PORTS = {"ref": "inp", "sense": "inn", "high_drive": "high_drive", "out": "out"}  # pins on the left edge
 
 # LAYERS
 PIN, LABEL = 2, 25  # datatypes of a metal's pin shapes and labels
-MIM = (36, 0)  # TopVia1 on a MIM joins its top plate, not Metal5
 LEF_LAYER = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5", "TM1": "TopMetal1",
              "TM2": "TopMetal2"}
 LEF_SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64, "TM2": 2.0}  # kit's tech LEF
-WIDE, WIDE_SPACE = 10.0, 0.6  # Metal1 to Metal5 lines this wide keep 0.6 um from others (M1.f, Mn.f)
 
 # PLACES, in um
 GAP = 10.0  # from the core's box to the bias's
@@ -95,38 +82,6 @@ def labels(cell, trans=db.Trans()):
     return found
 
 
-class Nets:
-    """The nets of a cell, flattened, through metal and vias alone: wells, diffusion and poly join nothing here."""
-
-    def __init__(self, cell):
-        layout = cell.layout()
-
-        def region(layer):
-            index = layout.find_layer(db.LayerInfo(*layer))
-            return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-        self.tracer = db.LayoutToNetlist(cell.name, layout.dbu)
-        self.metal, self.cuts, self.held = {}, {}, []
-        for name in METALS:
-            self.metal[name] = region(LAYER[name])
-            self.tracer.register(self.metal[name], name)
-            self.tracer.connect(self.metal[name])
-        for name, above in zip(METALS, METALS[1:]):
-            self.cuts[name] = region(CUT[name][0])
-            joining = self.cuts[name] - region(MIM) if name == "M5" else self.cuts[name]
-            self.tracer.register(joining, f"cut_{name}")
-            self.tracer.connect(joining, self.metal[name])
-            self.tracer.connect(joining, self.metal[above])
-            self.held.append(joining)  # the tracer keeps no reference of its own
-        self.tracer.extract_netlist()
-
-    def probe(self, name, point):
-        return self.tracer.probe_net(self.metal[name], point)
-
-    def shapes(self, net, name):
-        return self.tracer.shapes_of_net(net, self.metal[name], True)
-
-
 def thin(x1, y1, x2, y2):
     return db.Region(db.Box(x1, y1, x2, y2))
 
@@ -155,8 +110,8 @@ Line = collections.namedtuple("Line", "core_y core_width core_right bias_y bias_
 class Piece:
     """A labelled wire of a placed cell: the merged polygon under its label, on the label's metal."""
 
-    def __init__(self, cell, label, metal, point, polygon):
-        self.cell, self.label, self.metal, self.point, self.polygon = cell, label, metal, point, polygon
+    def __init__(self, point, polygon):
+        self.point, self.polygon = point, polygon
 
     def horizontal(self):
         """The horizontal wire through the label: its centre line and width there, and its run along that line."""
@@ -173,7 +128,7 @@ class Piece:
 
 
 class Macro:
-    """The top cell with the two cells placed, their nets traced, and the new wires kept with their nets."""
+    """The top cell with the two cells placed and joined."""
 
     def __init__(self, core_path, bias_path):
         self.layout = db.Layout()
@@ -196,25 +151,11 @@ class Macro:
         self.boxes = {name: self.cells[name].bbox().transformed(trans) for name, trans in self.place.items()}
 
         # PIECES
-        self.nets = Nets(self.top)
         self.labels = {name: labels(cell, self.place[name]) for name, cell in self.cells.items()}
-        self.members = {}
-        owner = {}
-        for net, pieces in NETS.items():
-            self.members[net] = {name: db.Region() for name in METALS}
-            for cell, text in pieces:
-                traced = self.traced(cell, text)
-                if owner.get(traced.cluster_id, net) != net:
-                    raise MacroError(f"{cell}'s {text} is already one net with {owner[traced.cluster_id]}")
-                owner[traced.cluster_id] = net
-                for name in METALS:
-                    self.members[net][name] += self.nets.shapes(traced, name)
-        self.wide = {name: self.nets.metal[name].sized(-nm(WIDE / 2) + 1).sized(nm(WIDE / 2) - 1)
-                     for name in METALS[:5]}
-        self.drawn = {name: [] for name in METALS}  # (box, net) of each new wire and pad
-        self.new_cuts = {name: db.Region() for name in CUT}
-        self.others_cache = {}
-        self.pins = {}
+        self.metal = {}
+        for name in METALS:
+            index = self.layout.find_layer(db.LayerInfo(*LAYER[name]))
+            self.metal[name] = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index)).merged()
 
     # LABELS AND PIECES
     def places(self, cell, text):
@@ -223,89 +164,23 @@ class Macro:
             raise MacroError(f"{cell} has no label {text} on a metal's label layer ({LABEL})")
         return found
 
-    def traced(self, cell, text):
-        """The net under the cell's labels text, which must all be on one."""
-        found = []
-        for metal, point in self.places(cell, text):
-            net = self.nets.probe(metal, point)
-            if net is None:
-                raise MacroError(f"the label {text} of {cell} at ({um(point.x):g}, {um(point.y):g}) is on no {metal}")
-            found.append(net)
-        if len({net.cluster_id for net in found}) > 1:
-            raise MacroError(f"the labels {text} of {cell} are on {len(found)} nets that its metal does not join")
-        return found[0]
-
     def piece(self, cell, text):
         metal, point = self.places(cell, text)[0]
-        net = self.traced(cell, text)
-        for polygon in self.nets.shapes(net, metal).merged().each():
+        for polygon in self.metal[metal].each():
             if polygon.inside(point) or any(edge.contains(point) for edge in polygon.each_edge()):
-                return Piece(cell, text, metal, point, polygon)
+                return Piece(point, polygon)
         raise MacroError(f"no {metal} polygon under the label {text} of {cell}")
-
-    # CHECKS
-    def others(self, name, net):
-        """Metal on name of every net but net, the cells' and the new wires'."""
-        if (name, net) not in self.others_cache:
-            self.others_cache[name, net] = self.nets.metal[name] - self.members[net][name]
-        found = self.others_cache[name, net].dup()
-        for box, owner in self.drawn[name]:
-            if owner != net:
-                found.insert(box)
-        return found
-
-    def check(self, name, box, net):
-        """Raises unless box, a new wire of net on metal name, keeps its space from other nets' metal, and from its own
-        net's where the two do not touch."""
-        grown = db.Region(box.enlarged(nm(SPACE[name]), nm(SPACE[name])))
-        near = self.others(name, net) & grown
-        if not near.is_empty():
-            raise MacroError(f"{net} on {name} at {at(box)} comes within {SPACE[name]} um of other metal at {at(near.bbox())}")
-        own = self.members[net][name] + db.Region([shape for shape, owner in self.drawn[name] if owner == net])
-        apart = own.merged().interacting(grown).not_interacting(db.Region(box))
-        if not apart.is_empty():
-            raise MacroError(f"{net} on {name} at {at(box)} comes within {SPACE[name]} um of its own net's metal at "
-                             f"{at(apart.bbox())} without joining it")
-        if name in self.wide:
-            wide = self.wide[name] - self.members[net][name]
-            near = wide & db.Region(box.enlarged(nm(WIDE_SPACE), nm(WIDE_SPACE)))
-            if not near.is_empty():
-                raise MacroError(f"{net} on {name} at {at(box)} comes within {WIDE_SPACE} um of wide metal at {at(near.bbox())}")
-
-    def check_cut(self, name, box):
-        space = nm(CUT[name][2])
-        near = (self.nets.cuts[name] + self.new_cuts[name]) & db.Region(box.enlarged(space, space))
-        if not near.is_empty():
-            raise MacroError(f"a cut of {CUT[name][0]} at {at(box)} comes within {CUT[name][2]} um of another at {at(near.bbox())}")
 
     # DRAWING
     def wire(self, net, name, x1, y1, x2, y2):
         box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-        self.check(name, box, net)
         self.draw.metal(name, um(box.left), um(box.bottom), um(box.right), um(box.top), net)
-        self.drawn[name].append((box, net))
         return box
-
-    def via(self, net, x, y, low, high, count=1):
-        """A stack from metal low to metal high at (x, y), as Core.stack draws it, each cut and pad checked first."""
-        cuts = [(name, box) for name in METALS[METALS.index(low):METALS.index(high)]
-                for box in self.draw.cut_boxes(name, x, y, count)]
-        pads = self.draw.stack_pads(x, y, low, high, count)
-        for name, box in cuts:
-            self.check_cut(name, box)
-        for name, box in pads:
-            self.check(name, box, net)
-        self.draw.stack(x, y, low, high, net, count)
-        for name, box in cuts:
-            self.new_cuts[name].insert(box)
-        for name, box in pads:
-            self.drawn[name].append((box, net))
 
     def pin(self, port, name, box):
         """The pin shape of port over its wire, with the port's label at its centre."""
         self.top.shapes(self.layout.layer(LAYER[name][0], PIN)).insert(box)
         self.draw.label(name, um(box.center().x), um(box.center().y), port)
-        self.pins[port] = (name, box)
 
     # ROUTES
     def build(self):
@@ -316,25 +191,18 @@ class Macro:
         # CMO TIE
         # The column keeps Metal5's space from the core's box, so from all of the core's metal.
         out_y = self.piece(CORE, "out").horizontal().y
-        cmo = self.piece(CORE, "cmo")
         column = snap(um(core_box.left) - SPACE["M5"] - TIE / 2)
         left = snap(column - TIE / 2)  # the macro's left edge
-        sheet = cmo.vertical()
-        sheet_left, sheet_bottom, sheet_top = sheet.low[0], sheet.bottom, sheet.top
-        tie_y = snap(sheet_top - TIE / 2 - 0.5)
-        if not sheet_bottom + TIE < tie_y:
-            raise MacroError(f"the cmo sheet at {at(cmo.polygon.bbox())} is too low for the tie")
-        stub = db.Box(nm(column - TIE / 2), nm(tie_y - TIE / 2), nm(sheet_left + TIE), nm(tie_y + TIE / 2))
-        inside = db.Region(db.Box(nm(sheet_left), stub.bottom, stub.right, stub.top))  # the stub's end
-        if not (inside - db.Region(cmo.polygon)).is_empty():
-            raise MacroError(f"the cmo stub at {at(stub)} does not end inside the sheet at {at(cmo.polygon.bbox())}")
+        sheet = self.piece(CORE, "cmo").vertical()
+        tie_y = snap(sheet.top - TIE / 2 - 0.5)
+        stub = db.Box(nm(column - TIE / 2), nm(tie_y - TIE / 2), nm(sheet.low[0] + TIE), nm(tie_y + TIE / 2))
 
         # LEFT PORTS
         for port, text in LEFT_PORTS.items():
             trunk = self.piece(CORE, text).horizontal()
             box = self.wire(port, "M4", left, trunk.y - trunk.width / 2, trunk.left + trunk.width, trunk.y + trunk.width / 2)
             self.pin(port, "M4", db.Box(box.left, box.bottom, box.left + nm(PIN_LENGTH), box.top))
-        self.via("out", column, out_y, "M4", "M5")
+        self.draw.stack(column, out_y, "M4", "M5", "out")
         self.wire("out", "M5", column - TIE / 2, tie_y - TIE / 2, column + TIE / 2, out_y + TIE / 2)
         self.wire("out", "M5", um(stub.left), um(stub.bottom), um(stub.right), um(stub.top))
 
@@ -350,8 +218,6 @@ class Macro:
         core_vdd, bias_vdd = self.piece(CORE, "vdd").vertical(), self.piece(BIAS, "vdd").vertical()
         middle = snap((um(core_box.right) + um(bias_box.left)) / 2)
         spine = (middle - SUPPLY / 2, middle + SUPPLY / 2)
-        if not (um(core_box.right) + SPACE["M2"] <= spine[0] and spine[1] + SPACE["M2"] <= um(bias_box.left)):
-            raise MacroError(f"the gap of {GAP} um holds no vdd spine of {SUPPLY} um")
         self.wire("vdd", "M2", spine[0], min(core_vdd.top, bias_vdd.top) - SUPPLY, spine[1], top)
         self.wire("vdd", "M2", core_vdd.high[0], core_vdd.top - SUPPLY, spine[1], core_vdd.top)  # stubs at the tops
         self.wire("vdd", "M2", spine[0], bias_vdd.top - SUPPLY, bias_vdd.high[1], bias_vdd.top)
@@ -365,15 +231,12 @@ class Macro:
         for index, line in enumerate(self.jog_order(lines)):
             core_y, core_width, core_right, bias_y, bias_width, bias_left = lines[line]
             x = snap(um(core_box.right) + JOG_EDGE + index * JOG_PITCH)
-            if x + LINE / 2 + SPACE["M3"] > um(bias_box.left):
-                raise MacroError(f"the gap of {GAP} um holds no jog column for {line}")
             self.wire(line, "M4", core_right - core_width, core_y - core_width / 2, x + LINE / 2, core_y + core_width / 2)
             if nm(core_y) != nm(bias_y):
-                self.via(line, x, core_y, "M3", "M4")
-                self.via(line, x, bias_y, "M3", "M4")
+                self.draw.stack(x, core_y, "M3", "M4", line)
+                self.draw.stack(x, bias_y, "M3", "M4", line)
                 self.wire(line, "M3", x - LINE / 2, core_y, x + LINE / 2, bias_y)
             self.wire(line, "M4", x - LINE / 2, bias_y - bias_width / 2, bias_left + bias_width, bias_y + bias_width / 2)
-        self.verify()
         self.move()
 
     def jog_order(self, lines):
@@ -393,30 +256,6 @@ class Macro:
             order.append(ready[0])
             left.remove(ready[0])
         return order
-
-    # VERIFICATION
-    def verify(self):
-        """Traces the joined macro: each net one piece, with its pin, and no two nets one."""
-        nets = Nets(self.top)
-        owner = {}
-        for net, pieces in NETS.items():
-            places = [place for cell, text in pieces for place in self.places(cell, text)]
-            if net in self.pins:
-                name, box = self.pins[net]
-                places.append((name, box.center()))
-            traced = [nets.probe(metal, point) for metal, point in places]
-            if any(one is None for one in traced):
-                raise MacroError(f"a label or pin of {net} is on no metal after joining")
-            found = {one.cluster_id for one in traced}
-            if len(found) != 1:
-                raise MacroError(f"{net} is {len(found)} pieces after joining")
-            key = found.pop()
-            if key in owner:
-                raise MacroError(f"{net} and {owner[key]} are one net after joining")
-            owner[key] = net
-        missing = [port for port in PORTS if port not in self.pins]
-        if missing:
-            raise MacroError(f"no pin for {', '.join(missing)}")
 
     def move(self):
         """Moves everything so that the macro's lower-left corner is at the origin."""

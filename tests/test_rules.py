@@ -269,22 +269,6 @@ def test_macro_brings_every_port_to_its_edge(tmp_path, core_gds):
     assert figures(gds)["lu_b_max_um"] < 20  # the rules script measures the placed macro
 
 
-def test_wire_into_another_nets_metal_fails(tmp_path, core_gds):
-    # The vss spine starts 10 um up, and another net's Metal2 lies under it, where the wire from the strip would run.
-    def edit(cell):
-        cell["boxes"][1] = [10, 0, 3, 10, 5, 236.0]
-        cell["boxes"].append([10, 0, 2.8, 4, 5.5, 6])
-    done, gds = build(tmp_path, core_gds, bias(edit))
-    assert done.returncode == 1 and "vss on M2" in done.stderr and "comes within" in done.stderr and not gds.exists()
-
-
-def test_shorted_bias_fails(tmp_path, core_gds):
-    def edit(cell):
-        cell["boxes"].append([10, 0, 1, 50, 4, 51])  # vdd spine to vss spine
-    done, gds = build(tmp_path, core_gds, bias(edit))
-    assert done.returncode == 1 and "already one net" in done.stderr and not gds.exists()
-
-
 def test_missing_bias_pin_fails(tmp_path, core_gds):
     def edit(cell):
         cell["texts"] = [text for text in cell["texts"] if text[4] != "vbnc"]

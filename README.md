@@ -280,9 +280,8 @@ build/gds/kutvane_bias.gds, build/gds/kutvane.gds and the LEF abstract build/lef
   70.7 um plates a line, with the bottom plates of vbn and vbnc on a vss sheet and those of
   vbp and vbpc on a vdd sheet. The four lines leave on Metal4 at the cell's left edge.
 - layout/kutvane.py places the bias 10 um right of the core with their bottoms level, and
-  only joins them with straight wires. It finds every joint by the cells' labels, checks
-  each wire's spacing before drawing it, and traces the finished macro on metal and vias,
-  failing unless each net is one piece and no two nets meet. The core's Metal4 trunks of
+  only joins them with straight wires. It finds every joint by the cells' labels and the
+  metal under them, and the macro's DRC and LVS judge the joins. The core's Metal4 trunks of
   the four bias lines run into the gap, jog on Metal3 and enter the bias's pins on Metal4.
   A Metal2 vdd spine in the gap joins both cells' vdd spines and runs to the top edge. The
   core's vss spine continues down to a Metal2 strip along the bottom edge, which joins the
@@ -354,7 +353,7 @@ fail LVS in the configurations of the core, the bias and the macro. Patched copi
 on the PMOS cascode, and with the push switch on high_drive, pass DRC and LVS (`signoff run
 signoff/kutvane_core.toml --only drc,lvs` on each copy), so only their rows see those slips.
 The plate on the wrong rail still filters its line and passes DRC, and the exchanged inputs
-leave every net of the macro in one piece, so the macro script's own trace passes them.
+leave every net of the macro in one piece, so only LVS sees either of them.
 
 ## Verilog-A model
 
