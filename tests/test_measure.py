@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -8,8 +7,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
-
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write_table(path, columns):
@@ -221,28 +218,42 @@ def flat_with_dips(dips, floor_db=80.0, freqs=SWEEP):
     return 10 ** (-rejection_db / 20) * np.exp(0.3j)
 
 
+def write_point(path, load=0.6001, ref=0.6):
+    path.write_text(f" load v(load) v(ref)\n {load:.10e} {load:.10e} {ref:.10e}\n")
+
+
 def psrr_run(path, vdd_load, vss_load, vdd_freqs=SWEEP, vss_freqs=SWEEP, vdd_ripple=1.0, vss_ripple=1.0):
-    shutil.copy(CASES / "sheet_psrr_tt" / "psrr_op.dat", path)
+    write_point(path / "psrr_op.dat")
     write_table(path / "psrr.dat", {"frequency": vdd_freqs, "v(load)": np.asarray(vdd_load, dtype=complex),
                                     "v(vdd)": np.ones(len(vdd_freqs)) * vdd_ripple + 0j})
     write_table(path / "psrr_vss.dat", {"frequency": vss_freqs, "v(load)": np.asarray(vss_load, dtype=complex),
                                         "v(vssb)": np.ones(len(vss_freqs)) * vss_ripple + 0j})
 
 
-def test_psrr_of_the_stored_tt_run(tmp_path, capsys):
-    # figures of the stored run: tt, extracted core, the deck of benches/psrr.sp
-    for name in ("psrr.dat", "psrr_vss.dat", "psrr_op.dat"):
-        shutil.copy(CASES / "sheet_psrr_tt" / name, tmp_path)
+def test_psrr_of_a_few_typed_in_points(tmp_path, capsys):
+    # Load ripple for a unit ripple on vdd: 80 dB to 100 Hz, 60 dB at 10 kHz and 100 kHz, 53.98 dB (2e-3) at
+    # 200 kHz, 66.02 dB (5e-4) at 1 MHz; on vss: 20 dB at 100 kHz, 6.02 dB (0.5) at 1.5 MHz. The load and the
+    # ripple carry phases, so only their magnitudes give these figures.
+    write_point(tmp_path / "psrr_op.dat")
+    write_table(tmp_path / "psrr.dat", {
+        "frequency": np.array([10, 100, 10e3, 100e3, 200e3, 1e6, 100e6]),
+        "v(load)": np.array([1e-4 * (0.6 + 0.8j), -1e-4, 1e-3j, 1e-3 * (-0.6 + 0.8j), 2e-3 * (0.8 - 0.6j), -5e-4j,
+                             1e-5 * (0.6 - 0.8j)]),
+        "v(vdd)": np.array([1, 1, 0.6 + 0.8j, 1, -1j, 1, 1], dtype=complex)})
+    write_table(tmp_path / "psrr_vss.dat", {
+        "frequency": np.array([10, 10e3, 100e3, 1.5e6, 100e6]),
+        "v(load)": np.array([1e-3, -1e-2j, 0.1 * (0.8 + 0.6j), -0.5, 0.1j]),
+        "v(vssb)": np.array([1, 1, -1, 0.6 - 0.8j, 1], dtype=complex)})
     figures = measure.bench_psrr(tmp_path)
-    assert figures["psrr_1k_db"] == pytest.approx(74.90, abs=0.01)
-    assert figures["psrr_100k_db"] == pytest.approx(57.95, abs=0.01)
-    assert figures["psrr_1m_db"] == pytest.approx(61.27, abs=0.01)
-    assert figures["psrr_min_db"] == pytest.approx(57.83, abs=0.01)
-    assert figures["vss_psrr_100k_db"] == pytest.approx(20.01, abs=0.01)
-    assert figures["vss_psrr_min_db"] == pytest.approx(0.71, abs=0.01)
+    assert figures["psrr_1k_db"] == pytest.approx(70.0, abs=0.01)  # halfway on a log scale from 100 Hz to 10 kHz
+    assert figures["psrr_100k_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["psrr_1m_db"] == pytest.approx(66.02, abs=0.01)
+    assert figures["psrr_min_db"] == pytest.approx(53.98, abs=0.01)
+    assert figures["vss_psrr_100k_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["vss_psrr_min_db"] == pytest.approx(6.02, abs=0.01)
     log = capsys.readouterr()
-    assert "least vdd rejection 57.83 dB at 200 kHz" in log.err
-    assert "least vss rejection 0.71 dB at 1.41 MHz" in log.err
+    assert "least vdd rejection 53.98 dB at 200 kHz" in log.err
+    assert "least vss rejection 6.02 dB at 1.5 MHz" in log.err
     assert "=" not in log.err
 
 
