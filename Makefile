@@ -6,8 +6,8 @@ PYTHON ?= python3
 
 .PHONY: sim test model sweep offset300 signoff check clean gds layout-png osdi note plots
 
-# whole buffer at typical: offset bench, out - ref at 0.6 V
-sim:
+# whole buffer at typical: offset bench, out - ref at 0.6 V, on the cells extracted from their GDS
+sim: cells
 	signoff sim $(CONFIG) offset --corner tt
 
 test:
