@@ -59,6 +59,105 @@ between the buffer's vss and that ground reaches the net as a vdd ripple did bef
 current buffer moved (section "Supply rejection" below). cmo, the output-side plate of Cm, is
 tied to out inside kutvane; it is a core port only so the ac bench can break the inner loop.
 
+## Results
+
+Run: `signoff run signoff/kutvane.toml`, with the bias and the core each extracted from its
+layout (capacitance only) and joined by the top-level netlist spice/kutvane.spice, at the
+five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_cold
+(1.32 V, -20 C) and ff_hot (1.32 V, 105 C). The base setting has 100 Ohm from out to the
+sensed load unless a row says 1 Ohm, and high drive 25 Ohm unless a row says 1 Ohm. Its
+verdict is SIGNOFF PASS: every row is met and the planted faults are caught. The last three
+rows come from the configurations of the bias alone and of the whole macro, each SIGNOFF
+PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives typical figures beside
+these, PSRR, load current, the largest wire and the comparison with the published design.
+
+| row | limit | worst figure | where | source | status |
+|---|---|---|---|---|---|
+| dc_gain | >= 80 dB | 83.05 dB (88.44 at tt) | ss_hot, 100 pF | extracted bias and core | met |
+| ugf_slow | >= 300 kHz | 684.1 kHz | ss_cold, 500 pF | extracted bias and core | met |
+| phase_margin | >= 55 deg | 64.93 deg | ff_hot, 500 pF | extracted bias and core | met |
+| gain_margin | >= 10 dB | 37.68 dB | ff_cold, 100 pF | extracted bias and core | met |
+| stability_step | <= 1 % | 1.2e-05 % | ss_cold, 500 pF | extracted bias and core | met |
+| noise_100k | <= 40 nV/rtHz | 33.50 nV/rtHz (26.34 at tt) | ss_hot | extracted bias and core | met |
+| offset_sigma | <= 4 mV | 1.05 mV | tt, 30 samples | extracted bias and core | met |
+| settling | <= 6 us (stretch 4 us) | 1.22 us | ss_cold | extracted bias and core | met |
+| function_tt | <= 1 mV | 0.0860 mV | tt, ref 0.63 V | extracted bias and core | met |
+| function | <= 1 mV | 0.292 mV | ss_hot, ref 0.63 V | extracted bias and core | met |
+| startup | <= 50 us | 24.94 us | ss_hot, 10 us ramp | extracted bias and core | met |
+| startup_off | <= 1 % | 3.7e-05 % | ff_hot, 10 us ramp | extracted bias and core | met |
+| supply_current | <= 400 uA | 241.3 uA | tt | extracted bias and core | met |
+| model_ugf | <= 15 % | 0.84 % | ss_hot | model against extracted bias and core | met |
+| output_noise_model (stretch) | <= 50 uVrms | 30.60 uVrms | ss_hot | model | met |
+| phase_margin_high_drive | >= 55 deg | 62.40 deg | ff_hot, 2 nF, 25 Ohm | extracted bias and core | met |
+| gain_margin_high_drive | >= 10 dB | 32.69 dB | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| function_high_drive | <= 1 mV | 0.291 mV | ss_hot, 2 nF, 25 Ohm, ref 0.63 V | extracted bias and core | met |
+| supply_current_high_drive | <= 400 uA | 366.4 uA | tt | extracted bias and core | met |
+| own_lu_b | <= 20 um | 7.74 um | drawn macro | drawn macro, own script | met |
+| own_wide_space | >= 0 um | 0.065 um | drawn macro, Metal3 in the bias | drawn macro, own script | met |
+| psrr_min (project) | >= 40 dB | 55.15 dB (57.92 at tt) | ss_hot | extracted bias and core | met |
+| inner_phase_margin (project) | >= 55 deg | 65.08 deg | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| inner_gain_margin (project) | >= 10 dB | 22.12 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_phase_margin (project) | >= 55 deg | 80.91 deg | ff_hot, 500 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_gain_margin (project) | >= 10 dB | 29.87 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_step (project) | <= 1 % | 1.3e-05 % | ss_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_settling (project) | <= 6 us | 1.56 us | ss_cold, 1 Ohm | extracted bias and core | met |
+| supply_current_corners (project) | <= 400 uA | 379.3 uA | ff_hot | extracted bias and core | met |
+| v1_window (project) | 0.4 to 0.6 V | 0.441 to 0.553 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted bias and core | met |
+| saturation (project) | >= 50 mV | 54.70 mV | ss_hot, ref 0.55 V | extracted bias and core | met |
+| saturation_supply (project) | >= 50 mV | 54.70 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
+| saturation_crossings (project) | >= 50 mV | 51.85 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
+| dc_gain_crossings (project) | >= 80 dB | 81.60 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted bias and core | met |
+| op_error (project) | <= 1 mV | 0.297 mV | ss_hot, ref 0.65 V | extracted bias and core | met |
+| kick_error (project) | <= 36 uV | 4.38 uV | ss_cold | model | met |
+| kick_match (project) | <= 50 % | 3.08 % | ss_cold | model against extracted bias and core | met |
+| note_stable (project) | 0 poles | 0 | every corner | design note | met |
+| note_buffer_ratio (project) | >= 2 | 2.65 | ff_cold | operating point of the extracted bias and core | met |
+| note_ugf (project) | 0.9 to 1.1 | 0.9916 | ss_cold | design note against extracted bias and core | met |
+| note_phase_margin (project) | -5 to 5 deg | 0.10 deg | ff_cold | design note against extracted bias and core | met |
+| inner_phase_margin_high_drive (project) | >= 55 deg | 64.20 deg | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| inner_gain_margin_high_drive (project) | >= 10 dB | 34.00 dB | ss_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| stability_step_high_drive (project) | <= 1 % | 1.4e-05 % | ss_cold, 2 nF, 1 Ohm | extracted bias and core | met |
+| settling_high_drive (project) | <= 6 us | 1.51 us | ss_hot, 2 nF, 25 Ohm | extracted bias and core | met |
+| startup_high_drive (project) | <= 50 us | 24.91 us | ss_hot, 2 nF, 10 us ramp | extracted bias and core | met |
+| startup_off_high_drive (project) | <= 1 % | 3.7e-05 % | ff_hot, 2 nF, 10 us ramp | extracted bias and core | met |
+| saturation_high_drive (project) | >= 50 mV | 54.70 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
+| saturation_crossings_high_drive (project) | >= 50 mV | 51.64 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
+| dc_gain_crossings_high_drive (project) | >= 80 dB | 81.76 dB | of forty crossings, 2 nF, 25 Ohm | extracted bias and core | met |
+| mode_change_deviation (project) | <= 1 mV | 0.73 mV | ff_hot, 500 pF | extracted bias and core | met |
+| mode_change_recovery (project) | <= 6 us | 0.11 us | ss_hot, 500 pF | extracted bias and core | met |
+| model_ugf_high_drive (project) | <= 15 % | 1.15 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
+| kick_error_high_drive (project) | <= 36 uV | 1.14 uV | tt, 2 nF, 25 Ohm | model | met |
+| kick_match_high_drive (project) | <= 50 % | 3.49 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
+| note_stable_high_drive (project) | 0 poles | 0 | every corner | design note | met |
+| note_ugf_high_drive (project) | 0.9 to 1.1 | 0.9918 | ss_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
+| note_phase_margin_high_drive (project) | -5 to 5 deg | 0.12 deg | ff_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
+| note_output_gm_high_drive (project) | 2.7 to 3.3 | 2.90 | ss_hot | operating point of the extracted bias and core | met |
+| bias_startup | <= 50 us | 46.24 us | ss_cold, 10 us ramp | extracted bias, schematic core | met |
+| bias_startup_off | <= 1 % | 3.7e-05 % | ff_hot, 10 us ramp | extracted bias, schematic core | met |
+| function (macro) | <= 1 mV | 0.292 mV | ss_hot, ref 0.63 V | flat extraction of the whole macro | met |
+
+The 300-sample offset run, `make offset300` (outside CI, about 20 minutes on 8 cores beside
+other runs), gave a sigma of 1.15 mV at tt on the extracted core with the schematic bias, on
+the design before the second pair was drawn; it was not rerun for the present design. The
+30-sample sigma reads 1.05 mV on the extracted bias and core, 1.08 mV with the schematic
+bias and 1.21 mV before the second pair. The offset deck's time step does not move it
+(1.08 mV with the earlier 20 ns step, `signoff sim signoff/kutvane.toml offset --samples 30`
+on a copy), so the changes come with the added and drawn devices, which take mismatch draws
+of their own under the same fixed seeds.
+
+## Quick start
+
+On a fresh machine with the tools below, from the clone's root:
+
+```
+make sim
+bash .ci/run
+```
+
+The first builds the two cells' GDS and runs the offset bench on the extracted bias and core
+at tt. The second installs make, numpy and pytest (as root) and runs `make check`, everything
+that CI runs.
+
 ## Supply rejection
 
 The clients are ADCs on a processor's core rail, whose ripple is largest between 10 kHz and
@@ -169,92 +268,6 @@ mode_change_deviation and mode_change_recovery).
 The open loop in high drive into 2 nF through 25 Ohm at tt and ff_hot, from `signoff sim
 signoff/kutvane_core.toml ac --corner tt,ff_hot --at high_drive=1 --at cload=2n --at
 rwire=25` on the extracted core (`make plots`).
-
-## Results
-
-Run: `signoff run signoff/kutvane.toml`, with the bias and the core each extracted from its
-layout (capacitance only) and joined by the top-level netlist spice/kutvane.spice, at the
-five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_cold
-(1.32 V, -20 C) and ff_hot (1.32 V, 105 C). The base setting has 100 Ohm from out to the
-sensed load unless a row says 1 Ohm, and high drive 25 Ohm unless a row says 1 Ohm. Its
-verdict is SIGNOFF PASS: every row is met and the planted faults are caught. The last three
-rows come from the configurations of the bias alone and of the whole macro, each SIGNOFF
-PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives typical figures beside
-these, PSRR, load current, the largest wire and the comparison with the published design.
-
-| row | limit | worst figure | where | source | status |
-|---|---|---|---|---|---|
-| dc_gain | >= 80 dB | 83.05 dB (88.44 at tt) | ss_hot, 100 pF | extracted bias and core | met |
-| ugf_slow | >= 300 kHz | 684.1 kHz | ss_cold, 500 pF | extracted bias and core | met |
-| phase_margin | >= 55 deg | 64.93 deg | ff_hot, 500 pF | extracted bias and core | met |
-| gain_margin | >= 10 dB | 37.68 dB | ff_cold, 100 pF | extracted bias and core | met |
-| stability_step | <= 1 % | 1.2e-05 % | ss_cold, 500 pF | extracted bias and core | met |
-| noise_100k | <= 40 nV/rtHz | 33.50 nV/rtHz (26.34 at tt) | ss_hot | extracted bias and core | met |
-| offset_sigma | <= 4 mV | 1.05 mV | tt, 30 samples | extracted bias and core | met |
-| settling | <= 6 us (stretch 4 us) | 1.22 us | ss_cold | extracted bias and core | met |
-| function_tt | <= 1 mV | 0.0860 mV | tt, ref 0.63 V | extracted bias and core | met |
-| function | <= 1 mV | 0.292 mV | ss_hot, ref 0.63 V | extracted bias and core | met |
-| startup | <= 50 us | 24.94 us | ss_hot, 10 us ramp | extracted bias and core | met |
-| startup_off | <= 1 % | 3.7e-05 % | ff_hot, 10 us ramp | extracted bias and core | met |
-| supply_current | <= 400 uA | 241.3 uA | tt | extracted bias and core | met |
-| model_ugf | <= 15 % | 0.84 % | ss_hot | model against extracted bias and core | met |
-| output_noise_model (stretch) | <= 50 uVrms | 30.60 uVrms | ss_hot | model | met |
-| phase_margin_high_drive | >= 55 deg | 62.40 deg | ff_hot, 2 nF, 25 Ohm | extracted bias and core | met |
-| gain_margin_high_drive | >= 10 dB | 32.69 dB | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
-| function_high_drive | <= 1 mV | 0.291 mV | ss_hot, 2 nF, 25 Ohm, ref 0.63 V | extracted bias and core | met |
-| supply_current_high_drive | <= 400 uA | 366.4 uA | tt | extracted bias and core | met |
-| own_lu_b | <= 20 um | 7.74 um | drawn macro | drawn macro, own script | met |
-| own_wide_space | >= 0 um | 0.065 um | drawn macro, Metal3 in the bias | drawn macro, own script | met |
-| psrr_min (project) | >= 40 dB | 55.15 dB (57.92 at tt) | ss_hot | extracted bias and core | met |
-| inner_phase_margin (project) | >= 55 deg | 65.08 deg | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
-| inner_gain_margin (project) | >= 10 dB | 22.12 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
-| short_wire_phase_margin (project) | >= 55 deg | 80.91 deg | ff_hot, 500 pF, 1 Ohm | extracted bias and core | met |
-| short_wire_gain_margin (project) | >= 10 dB | 29.87 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
-| short_wire_step (project) | <= 1 % | 1.3e-05 % | ss_cold, 500 pF, 1 Ohm | extracted bias and core | met |
-| short_wire_settling (project) | <= 6 us | 1.56 us | ss_cold, 1 Ohm | extracted bias and core | met |
-| supply_current_corners (project) | <= 400 uA | 379.3 uA | ff_hot | extracted bias and core | met |
-| v1_window (project) | 0.4 to 0.6 V | 0.441 to 0.553 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted bias and core | met |
-| saturation (project) | >= 50 mV | 54.70 mV | ss_hot, ref 0.55 V | extracted bias and core | met |
-| saturation_supply (project) | >= 50 mV | 54.70 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
-| saturation_crossings (project) | >= 50 mV | 51.85 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
-| dc_gain_crossings (project) | >= 80 dB | 81.60 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted bias and core | met |
-| op_error (project) | <= 1 mV | 0.297 mV | ss_hot, ref 0.65 V | extracted bias and core | met |
-| kick_error (project) | <= 36 uV | 4.38 uV | ss_cold | model | met |
-| kick_match (project) | <= 50 % | 3.08 % | ss_cold | model against extracted bias and core | met |
-| note_stable (project) | 0 poles | 0 | every corner | design note | met |
-| note_buffer_ratio (project) | >= 2 | 2.65 | ff_cold | operating point of the extracted bias and core | met |
-| note_ugf (project) | 0.9 to 1.1 | 0.9916 | ss_cold | design note against extracted bias and core | met |
-| note_phase_margin (project) | -5 to 5 deg | 0.10 deg | ff_cold | design note against extracted bias and core | met |
-| inner_phase_margin_high_drive (project) | >= 55 deg | 64.20 deg | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
-| inner_gain_margin_high_drive (project) | >= 10 dB | 34.00 dB | ss_cold, 500 pF, 1 Ohm | extracted bias and core | met |
-| stability_step_high_drive (project) | <= 1 % | 1.4e-05 % | ss_cold, 2 nF, 1 Ohm | extracted bias and core | met |
-| settling_high_drive (project) | <= 6 us | 1.51 us | ss_hot, 2 nF, 25 Ohm | extracted bias and core | met |
-| startup_high_drive (project) | <= 50 us | 24.91 us | ss_hot, 2 nF, 10 us ramp | extracted bias and core | met |
-| startup_off_high_drive (project) | <= 1 % | 3.7e-05 % | ff_hot, 2 nF, 10 us ramp | extracted bias and core | met |
-| saturation_high_drive (project) | >= 50 mV | 54.70 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
-| saturation_crossings_high_drive (project) | >= 50 mV | 51.64 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
-| dc_gain_crossings_high_drive (project) | >= 80 dB | 81.76 dB | of forty crossings, 2 nF, 25 Ohm | extracted bias and core | met |
-| mode_change_deviation (project) | <= 1 mV | 0.73 mV | ff_hot, 500 pF | extracted bias and core | met |
-| mode_change_recovery (project) | <= 6 us | 0.11 us | ss_hot, 500 pF | extracted bias and core | met |
-| model_ugf_high_drive (project) | <= 15 % | 1.15 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
-| kick_error_high_drive (project) | <= 36 uV | 1.14 uV | tt, 2 nF, 25 Ohm | model | met |
-| kick_match_high_drive (project) | <= 50 % | 3.49 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
-| note_stable_high_drive (project) | 0 poles | 0 | every corner | design note | met |
-| note_ugf_high_drive (project) | 0.9 to 1.1 | 0.9918 | ss_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
-| note_phase_margin_high_drive (project) | -5 to 5 deg | 0.12 deg | ff_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
-| note_output_gm_high_drive (project) | 2.7 to 3.3 | 2.90 | ss_hot | operating point of the extracted bias and core | met |
-| bias_startup | <= 50 us | 46.24 us | ss_cold, 10 us ramp | extracted bias, schematic core | met |
-| bias_startup_off | <= 1 % | 3.7e-05 % | ff_hot, 10 us ramp | extracted bias, schematic core | met |
-| function (macro) | <= 1 mV | 0.292 mV | ss_hot, ref 0.63 V | flat extraction of the whole macro | met |
-
-The 300-sample offset run, `make offset300` (outside CI, about 20 minutes on 8 cores beside
-other runs), gave a sigma of 1.15 mV at tt on the extracted core with the schematic bias, on
-the design before the second pair was drawn; it was not rerun for the present design. The
-30-sample sigma reads 1.05 mV on the extracted bias and core, 1.08 mV with the schematic
-bias and 1.21 mV before the second pair. The offset deck's time step does not move it
-(1.08 mV with the earlier 20 ns step, `signoff sim signoff/kutvane.toml offset --samples 30`
-on a copy), so the changes come with the added and drawn devices, which take mismatch draws
-of their own under the same fixed seeds.
 
 ## Layout
 
