@@ -106,29 +106,36 @@ PSRR_RUN = signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 KICK_RUN = signoff sim $(CONFIG) model --corner tt,ss_hot
 PLOT_INPUTS := $(CORE_GDS) $(wildcard spice/*.spice) benches/measure.py doc/plots.py
 
+# The plots need matplotlib, which nothing else here imports: the target installs it once, with pip.
+MATPLOTLIB := $(PLOTS)/matplotlib.ok
+$(MATPLOTLIB):
+	mkdir -p $(PLOTS)
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	touch $@
+
 plots: doc/bode.png doc/bode_high_drive.png doc/noise.png doc/step.png doc/psrr.png doc/kick.png doc/output_noise.png
 
-doc/bode.png: $(PLOT_INPUTS) benches/ac.sp
+doc/bode.png: $(PLOT_INPUTS) benches/ac.sp | $(MATPLOTLIB)
 	$(BODE_RUN) --out $(PLOTS)/bode
 	$(PYTHON) doc/plots.py bode $(PLOTS)/bode $@ --run "$(BODE_RUN)"
 
-doc/bode_high_drive.png: $(PLOT_INPUTS) benches/ac.sp
+doc/bode_high_drive.png: $(PLOT_INPUTS) benches/ac.sp | $(MATPLOTLIB)
 	$(BODE_HIGH_RUN) --out $(PLOTS)/bode_high_drive
 	$(PYTHON) doc/plots.py bode $(PLOTS)/bode_high_drive $@ --run "$(BODE_HIGH_RUN)"
 
-doc/noise.png: $(PLOT_INPUTS) benches/noise.sp
+doc/noise.png: $(PLOT_INPUTS) benches/noise.sp | $(MATPLOTLIB)
 	$(NOISE_RUN) --out $(PLOTS)/noise
 	$(PYTHON) doc/plots.py noise $(PLOTS)/noise $@ --run "$(NOISE_RUN)"
 
-doc/step.png: $(PLOT_INPUTS) benches/ring.sp
+doc/step.png: $(PLOT_INPUTS) benches/ring.sp | $(MATPLOTLIB)
 	$(STEP_RUN) --out $(PLOTS)/step
 	$(PYTHON) doc/plots.py step $(PLOTS)/step $@ --run "$(STEP_RUN)"
 
-doc/psrr.png: $(PLOT_INPUTS) benches/psrr.sp
+doc/psrr.png: $(PLOT_INPUTS) benches/psrr.sp | $(MATPLOTLIB)
 	$(PSRR_RUN) --out $(PLOTS)/psrr
 	$(PYTHON) doc/plots.py psrr $(PLOTS)/psrr $@ --run "$(PSRR_RUN)"
 
-doc/kick.png: $(PLOT_INPUTS) $(OSDI) benches/model.py model/fit.py
+doc/kick.png: $(PLOT_INPUTS) $(OSDI) benches/model.py model/fit.py | $(MATPLOTLIB)
 	$(KICK_RUN) --out $(PLOTS)/kick
 	$(PYTHON) doc/plots.py kick $(PLOTS)/kick $@ --run "$(KICK_RUN)"
 

@@ -402,7 +402,7 @@ damped pole at v1").
 - ngspice with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF for the
   Verilog-A model, Python 3 with numpy and pytest, make, and KLayout's Python module
   (`$PYTHON_EXE`, or /opt/eda/bin/python3) for the layout script. signoff runs KLayout's DRC
-  deck, Magic and netgen itself. The plots (`make plots`, outside CI) need matplotlib.
+  deck, Magic and netgen itself. The plots (`make plots`, outside CI) need matplotlib, which the target installs with pip when it is missing.
 
 ## Commands
 
