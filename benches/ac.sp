@@ -5,13 +5,17 @@ Vdd vdd 0 {vdd}
 Vref src 0 dc 0.6 ac 1
 Rsrc src ref 1k
 
-xbias vdd 0 vbn vbp vbpc vbnc kutvane_bias
-xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc drive kutvane_core
+xbias vdd 0 vbn vbp vbpc vbnc enable kutvane_bias
+xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc drive enable kutvane_core
 
 * drive setting: 0 for 100 to 500 pF, 1 for 500 pF to 2 nF, from a logic driver on vdd
 .param high_drive=0
 Vdrive drive_src 0 {high_drive*vdd}
 Rdrive drive_src drive 1k
+
+* enable: held on, from a logic driver on vdd
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 
 * shared net: wire from the pin to the sensed load, then the decoupling
 .param rwire=100  ; largest wire resistance that the datasheet allows

@@ -262,6 +262,7 @@ def bench_startup(folder, band=1e-3, window=5e-6, bias_band=0.01, bias_only=Fals
         "ready_us": ready_time(time, error, ramp, band) * 1e6,
         "leak_pct": 100 * leak / branch,
         "net_peak_v": float(load.max()),
+        "peak_mv": float(error.max()) * 1e3,
         "bias_ready_us": bias_ready,
     }
 
@@ -290,6 +291,92 @@ def bench_mode(folder, edges=MODE_EDGES, before=1e-6, band=1e-3):
         deviation = max(deviation, float(np.abs(load[inside] - level).max()))
         back = max(back, ready_time(time[inside], load[inside] - ref[inside], edge, band * ref[inside].mean()))
     return {"deviation_mv": deviation * 1e3, "back_us": back * 1e6}
+
+
+# POWER-DOWN
+# benches/sleep.sp holds en low through the power-up and then gives it a rise, a fall and a rise.
+SLEEP_EDGES = ("rise", "fall", "rise")
+
+
+def crossings(time, value, level):
+    """Times at which value crosses level, interpolated, each with its direction ("rise" or "fall")."""
+    above = value > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        v0, v1 = value[index], value[index + 1]
+        t = time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+        found.append((float(t), "rise" if v1 > v0 else "fall"))
+    return found
+
+
+def enable_edges(time, enable, expected):
+    """The times of en's edges, which must come in the expected directions and reach both rails."""
+    high = float(enable.max())
+    if high <= 0.5 or float(enable.min()) > 0.1 * high:
+        raise MeasureError(f"en does not swing between its rails (from {enable.min():.3g} to {high:.3g} V)")
+    found = crossings(time, enable, high / 2)
+    if [direction for _, direction in found] != list(expected):
+        raise MeasureError(f"en has edges {[direction for _, direction in found]}, not {list(expected)}")
+    return [at for at, _ in found]
+
+
+def bench_sleep(folder, band=1e-3, idle_window=10e-6, before=1e-6, edge_window=2e-6):
+    """Power-down current late in the first sleep, wake from 0 V, the sleep edge while holding the
+    reference, and the wake from the held net."""
+    table = read_table(Path(folder) / "sleep.dat")
+    time = column(table, "time").real
+    load = column(table, "v(load)").real
+    ref = column(table, "v(ref)").real
+    wake, sleep, rewake = enable_edges(time, column(table, "v(enable)").real, SLEEP_EDGES)
+    current = -column(table, "i(vdd)").real
+    enable = column(table, "v(enable)").real
+    # the sleep's idle window ends where en's rise leaves vss, before its inverters draw any current
+    quiet = time[(time < wake) & (enable < 0.01 * enable.max())]
+    if not quiet.size:
+        raise MeasureError("en is never at vss before its first rise")
+    idle = mean_between(time, current, quiet[-1] - idle_window, quiet[-1])
+    start = load[np.searchsorted(time, wake)] - ref[np.searchsorted(time, wake)]
+    if abs(start) < 0.5 * ref.mean():
+        raise MeasureError(f"the net is {start * 1e3:.3g} mV from the reference when en rises, not near 0 V")
+
+    awake = (time >= wake) & (time < sleep)
+    ready = ready_time(time[awake], load[awake] - ref[awake], wake, band)
+    level = mean_between(time, load, sleep - before, sleep)
+    if abs(level - mean_between(time, ref, sleep - before, sleep)) > band:
+        raise MeasureError(f"the net is not within {band * 1e3:g} mV of the reference when en falls")
+    edge = (time >= sleep) & (time <= sleep + edge_window)
+    held = time >= rewake
+    distance = np.abs(load[held] - ref[held])
+    return {
+        "pd_current_na": idle * 1e9,
+        "wake_us": ready * 1e6,
+        "wake_peak_mv": float((load[awake] - ref[awake]).max()) * 1e3,
+        "sleep_edge_mv": float(np.abs(load[edge] - level).max()) * 1e3,
+        "wake_held_mv": float(distance.max() - distance[0]) * 1e3,
+        "held_peak_mv": float((load[held] - ref[held]).max()) * 1e3,
+    }
+
+
+def bench_hold(folder, window=10e-6, held_load=500e-12, band=1e-3):
+    """Current that the sleeping buffer pours into a net held at the reference, the time a 500 pF net
+    then stays within band, and the level of en at which the core's first inverter switches."""
+    table = read_table(Path(folder) / "hold.dat")
+    time = column(table, "time").real
+    enable = column(table, "v(enable)").real
+    inverted = column(table, "v(xdut.xcore.en_x)").real
+    found = crossings(time, inverted, inverted.max() / 2)
+    if len(found) != 1 or found[0][1] != "fall":
+        raise MeasureError(f"the core's first inverter does not switch once as en rises ({len(found)} crossings)")
+    threshold = float(np.interp(found[0][0], time, enable))
+    leaves = float(time[np.argmax(enable > 0.01 * enable.max())])  # en leaves vss
+    current = mean_between(time, column(table, "i(vhold)").real, leaves - window, leaves)
+    if current == 0:
+        raise MeasureError("no current into the held net")
+    return {
+        "drift_na": current * 1e9,
+        "hold_us": band * held_load / abs(current) * 1e6,
+        "en_threshold_v": threshold,
+    }
 
 
 # SUPPLY REJECTION
@@ -381,7 +468,7 @@ def op_figures(folder, window=5e-6):
 BENCHES = {
     "ac": bench_ac, "noise": bench_noise, "ring": bench_ring, "settle": bench_settle,
     "follower": bench_follower, "offset": bench_offset, "supply": bench_supply, "psrr": bench_psrr,
-    "mode": bench_mode,
+    "mode": bench_mode, "sleep": bench_sleep, "hold": bench_hold,
 }
 
 

@@ -3,12 +3,17 @@ Kutvane drive-setting change while holding the reference
 Vdd vdd 0 {vdd}
 Vref src 0 dc 0.6
 Rsrc src ref 1k
-xdut vdd 0 ref load out drive kutvane
+xdut vdd 0 ref load out drive enable kutvane
 
 * MODE CHANGE
-* high_drive rises at 10 us and falls at 30 us, with 10 ns edges from a logic driver on vdd.
-Vdrive drive_src 0 pwl(0 0 10u 0 10.01u {vdd} 30u {vdd} 30.01u 0)
+* high_drive rises at 10 us and falls at 30 us, with edges of {edge} from a logic driver on vdd.
+.param edge=10n
+Vdrive drive_src 0 pwl(0 0 10u 0 {10u+edge} {vdd} 30u {vdd} {30u+edge} 0)
 Rdrive drive_src drive 1k
+
+* enable: held on, from a logic driver on vdd
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 
 .param rwire=25  ; largest wire of the high-drive setting, at every load
 Rwire out load {rwire}

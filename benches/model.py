@@ -117,9 +117,11 @@ def buffer_lines(kind, drive, vdd, sense="load"):
     """The buffer between ref, sense and out; the transistors' high_drive pin is driven through RDRIVE."""
     if kind != "transistor":
         return [f"Ndut vdd 0 ref {sense} out kmodel"]
-    return [f"xdut vdd 0 ref {sense} out drive kutvane",
+    return [f"xdut vdd 0 ref {sense} out drive enable kutvane",
             f"Vdrive drive_src 0 {drive.high_drive * vdd:g}",
-            f"Rdrive drive_src drive {RDRIVE:g}"]
+            f"Rdrive drive_src drive {RDRIVE:g}",
+            f"Venable enable_src 0 {vdd:g}",
+            f"Renable enable_src enable {RDRIVE:g}"]
 
 
 def load_lines(drive):

@@ -1,7 +1,8 @@
 Kutvane MOS capacitors on the bias lines
 .include spice/kutvane_bias.spice
 Vdd vdd 0 dc {vdd}
-xbias vdd 0 vbn vbp vbpc vbnc kutvane_bias
+xbias vdd 0 vbn vbp vbpc vbnc enable kutvane_bias
+Venable enable 0 dc {vdd}
 
 .param f_test=100k
 .param c_filter=15p

@@ -45,17 +45,26 @@ ROLES = {
     "m11": ("n", "v2", ("xstage3_m12", "vss")),
     "m12": ("p", "xstage3_m12", ("xstage3_m12", "vdd")),
     "m13": ("p", "xstage3_m12", ("out", "vdd")),
-    "m14": ("n", "v1", ("out", "vss")),
+    "m14": ("n", "v1", ("out", "xstage3_main_down")),
     "m13x": ("p", "xstage3_m12", ("out", "xstage3_up_rail")),
     "m14x": ("n", "v1", ("out", "xstage3_down_rail")),
     "msu": ("p", "xstage3_drive_b", ("xstage3_up_rail", "vdd")),
-    "msd": ("n", "high_drive", ("xstage3_down_rail", "vss")),
-    "mip": ("p", "high_drive", ("xstage3_drive_b", "vdd")),
-    "min": ("n", "high_drive", ("xstage3_drive_b", "vss")),
+    "msd": ("n", "xstage3_drive_on", ("xstage3_down_rail", "vss")),
+    "msdm": ("n", "run_on", ("xstage3_main_down", "vss")),
+    "mcm1": ("n", "run_on", ("cm_top", "cm_mid")),   # the Miller switch, two halves in series
+    "mcm2": ("n", "run_on", ("cbuf", "cm_mid")),
 }
 
-# The second output pair reaches its rail through a source switch: its role and the switch's.
-SECOND_PAIR = {"m13x": "msu", "m14x": "msd"}
+# The power-down and drive logic, the clamps, the wake timer and the v1 floor carry no signal while the
+# buffer holds the net: a device whose gate is one of these nets, or with a terminal on floor or ready,
+# has no role, and only its capacitances count at its nodes.
+LOGIC_GATES = ("en", "en_x", "en_on", "en_off", "ready_b", "ready_ok", "run_on", "run_off", "wait", "wait_b",
+               "high_drive", "xstage3_drive_n", "xstage3_drive_on")
+IDLE_NETS = ("floor", "ready")
+
+# Devices that reach their rail through a source switch: the second output pair, and M14 through the
+# switch that holds it off while the core waits after a wake. Each role and its switch's.
+SECOND_PAIR = {"m13x": "msu", "m14x": "msd", "m14": "msdm"}
 
 # Nets compared between the end of the transient and the operating point.
 WATCHED = ("v1", "v2", "sense", "cbuf", "xstage1_fold_a", "xstage1_fold", "xstage1_mirror", "xstage1_gate", "xstage3_m12")
@@ -67,10 +76,12 @@ CIRCUIT = """\
 Vdd vdd 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
 Vref src 0 dc {vref} ac 1
 Rsrc src ref 1k
-xbias vdd 0 vbn vbp vbpc vbnc kutvane_bias
-xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc drive kutvane_core
+xbias vdd 0 vbn vbp vbpc vbnc enable kutvane_bias
+xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc drive enable kutvane_core
 Vdrive drive_src 0 dc {drive} pwl(0 0 10u {drive})
 Rdrive drive_src drive 1k
+Venable enable_src 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
+Renable enable_src enable 1k
 Rwire out load {rwire}
 Cload load 0 {cload}
 Rdc load sense 1
@@ -149,6 +160,8 @@ def assign_roles(mos):
                 roles[name] = role
                 break
         else:
+            if gate in LOGIC_GATES or {drain, gate, source} & set(IDLE_NETS):
+                continue
             raise measure.MeasureError(f"{name} (drain {drain}, gate {gate}, source {source}) has no role in the core")
     missing = set(ROLES) - set(roles.values())
     if missing:
@@ -293,7 +306,7 @@ def small_signal(found, roles, values):
         share = gds(switch) / (gds(switch) + device["gm"] + device["gmb"] + device["gds"])
         through[role] = {"gm": device["gm"] * share, "gds": device["gds"] * share}
 
-    cm = between("cbuf", "cmo")
+    cm = between("cm_top", "cmo")
     cs = between("xstage1_mirror", "xstage1_gate")
     cgd10 = groups["m10"]["cgd"] + between("v1", "v2")
     cgd14 = groups["m14"]["cgd"] + groups["m14x"]["cgd"] + between("v1", "out")
@@ -310,15 +323,15 @@ def small_signal(found, roles, values):
         "gm11": gm("m11"),
         "gm12": gm("m12"),
         "gm3": gm("m13") + through["m13x"]["gm"],
-        "gmf": gm("m14") + through["m14x"]["gm"],
+        "gmf": through["m14"]["gm"] + through["m14x"]["gm"],
         "g1": cascode_p,
         "gdsb": gds("m5a"),
         "g2": gds("m10") + gds("m9") + gm("md") + gds("md"),
         "g12": gds("m12") + gds("m11"),
-        "g3": gds("m13") + gds("m14") + through["m13x"]["gds"] + through["m14x"]["gds"],
+        "g3": gds("m13") + through["m14"]["gds"] + through["m13x"]["gds"] + through["m14x"]["gds"],
         "gfold": (fold_a + gds("m3b") + gds("m1b")) / 2,
         "gbuf": gds("m6a"),
-        "ccb": node["cbuf"] - cm,
+        "ccb": node["cbuf"] + node["cm_mid"],
         "cfa": node["xstage1_fold_a"],
         "cfn": node["xstage1_fold"],
         "cnm": node["xstage1_mirror"] - cs,
@@ -332,7 +345,8 @@ def small_signal(found, roles, values):
         "cgd14": cgd14,
         "cm": cm,
         "cs": cs,
-        "rz": 0.0,
+        # the Miller switch's two halves in series, in triode: the resistance between cbuf and Cm
+        "rz": 1.0 / gds("mcm1") + 1.0 / gds("mcm2"),
         "rs": resistance(resistors, "xstage1_mirror", "xstage1_gate"),
         "r1": resistance(resistors, "v1", "v1r"),
         "c1r": node["v1r"],

@@ -22,12 +22,17 @@ MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 # bias, whose devices are renumbered, is judged as the schematic is.
 START_GATE = "start_gate"
 
-# DRIVE SETTING
-# The source switches and the inverter are gated by the pin or its complement and sit in triode or off.
-# In the base setting the second output pair has floating sources and is off as well. Extraction
-# flattens x1/n to x1_n, so nets are matched by their ending.
-SWITCH_GATES = ("high_drive", "drive_b")
+# SWITCHES AND LOGIC
+# The source switches, the Miller switch, the park switch, the power-down clamps and pulls and the gates
+# that drive them are gated by high_drive, en or a net of their chains, and sit in triode or off. In the
+# base setting the second output pair has floating sources and is off as well. The v1 floor's devices (a
+# terminal on floor) and the wake timer's (a terminal on ready) run in triode or off while the buffer holds
+# the net. Extraction flattens x1/n to x1_n, so nets are matched by their last name.
+SWITCH_GATES = ("high_drive", "drive_b", "drive_n", "drive_on", "en", "en_x", "en_on", "en_off",
+                "ready_b", "ready_ok", "run_on", "run_off", "wait", "wait_b")
 SWITCHED_RAILS = ("up_rail", "down_rail")
+FLOOR = "floor"
+READY = "ready"
 LOADS = {0: ("500p", 100), 1: ("2n", 25)}  # largest load and wire of each setting
 
 # The buffer powered up by a supply ramp, with its pin driven to the setting and its load behind the
@@ -36,9 +41,11 @@ CIRCUIT = """\
 Vdd vdd 0 pwl(0 0 RAMP {vdd})
 Vref src 0 dc VREF
 Rsrc src ref 1k
-xdut vdd 0 ref load out drive kutvane
+xdut vdd 0 ref load out drive enable kutvane
 Vdrive drive_src 0 pwl(0 0 RAMP {LEVEL*vdd})
 Rdrive drive_src drive 1k
+Venable enable_src 0 pwl(0 0 RAMP {vdd})
+Renable enable_src enable 1k
 Rwire out load WIRE
 Cload load 0 LOAD
 .option method=gear reltol=RELTOL
@@ -100,17 +107,23 @@ def fill(template, values):
     return re.sub(r"\b(" + "|".join(values) + r")\b", lambda match: values[match.group(1)], template)
 
 
+def named(net, names):
+    """Whether a net is one of names, alone or as the last part of a flattened or hierarchical name."""
+    return any(net == name or net.endswith(("_" + name, "." + name)) for name in names)
+
+
 def on_start_gate(nets):
-    """Whether a device is one of the bias's start-up devices: a terminal on start_gate."""
-    return any(net.endswith(START_GATE) for net in nets)
+    """Whether a device is one of the bias's start-up devices, the v1 floor's or the wake timer's: a
+    terminal on start_gate, floor or ready."""
+    return any(named(net, (START_GATE, FLOOR, READY)) for net in nets)
 
 
 def switched(nets, high_drive):
     """Whether a device is a switch, the inverter, or (in the base setting) a device of the off pair."""
     drain, gate, source = nets
-    if gate.endswith(SWITCH_GATES):
+    if named(gate, SWITCH_GATES):
         return True
-    return not high_drive and (drain.endswith(SWITCHED_RAILS) or source.endswith(SWITCHED_RAILS))
+    return not high_drive and (named(drain, SWITCHED_RAILS) or named(source, SWITCHED_RAILS))
 
 
 def saturated_devices(cells, top="kutvane", high_drive=0):

@@ -5,12 +5,16 @@ Vdd vdd 0 {vdd} ac 1
 Vss vssb 0 dc 0 ac 0
 Vref src 0 dc 0.6 ac 0
 Rsrc src ref 1k
-xdut vdd vssb ref load out drive kutvane
+xdut vdd vssb ref load out drive enable kutvane
 
 * drive setting: 0 for 100 to 500 pF, 1 for 500 pF to 2 nF, from a logic driver on vdd
 .param high_drive=0
 Vdrive drive_src 0 {high_drive*vdd}
 Rdrive drive_src drive 1k
+
+* enable: held on, from a logic driver on vdd
+Venable enable_src 0 {vdd}
+Renable enable_src enable 1k
 
 .param rwire=100  ; largest wire resistance from the pin to the sensed load that the datasheet allows
 Rwire out load {rwire}

@@ -1,4 +1,4 @@
-.subckt kutvane_bias vdd vss vbn vbp vbpc vbnc
+.subckt kutvane_bias vdd vss vbn vbp vbpc vbnc en
 
 * BETA MULTIPLIER
 xmref bn_raw bn_raw vss vss sg13_lv_nmos w=4u l=1u ng=1 as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)} ; one UN, diode for vbn
@@ -26,9 +26,26 @@ xrncbias ncbias vss vss rppd w=1u l=77u ; 20 kOhm
 * START-UP
 * xmstart has its source on bn_raw, so once the core runs its Vgs is about -0.3 V
 * and its leakage stays in the pA range even at 105 C.
-xmpull start_gate vss vdd vdd sg13_lv_pmos w=0.15u l=30u ng=1 as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)} ; weak pull-up, under 0.35 uA
+xmpull start_gate en_off vdd vdd sg13_lv_pmos w=0.15u l=30u ng=1 as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)} ; weak pull-up, under 0.35 uA
 xmsense start_gate bn_raw vss vss sg13_lv_nmos w=1u l=1u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} ; quarter UN, outpulls xmpull when running
 xmstart bp_raw start_gate bn_raw vss sg13_lv_nmos w=0.5u l=4u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} ; small injector, long for low leakage
+
+* POWER-DOWN
+* en low holds the multiplier off at both raw nodes. xmpull is gated off by en_off together with the
+* start_gate clamp, since with its gate on vss it would pour its 0.1 to 0.35 uA into the clamp for the
+* whole sleep. The cascode-bias branches stop with the multiplier, and the four lines follow their raw
+* nodes through the filters. Short devices: the kit's 0.13 um devices have the highest threshold, so
+* their off leakage on the raw nodes stays in the pA range at 105 C.
+xmoffp bp_raw en_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} ; holds bp_raw at vdd
+xmoffn bn_raw en_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)} ; holds bn_raw at vss
+xmoffs start_gate en_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)} ; keeps the injector from restarting the multiplier
+
+* EN BUFFER
+* Two inverters, so the clamps see sharp edges even from a slow en.
+xmenp1 en_off en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}
+xmenn1 en_off en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}
+xmenp2 en_on en_off vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}
+xmenn2 en_on en_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}
 
 * OUTPUT FILTERS
 * 400 kOhm with 15 pF, corner near 26 kHz. The bias lines carried most of the noise left at 100 kHz

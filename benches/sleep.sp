@@ -1,0 +1,34 @@
+Kutvane power-down: sleep and wake
+.include spice/kutvane.spice
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vref src 0 dc 0.6
+Rsrc src ref 1k
+xdut vdd 0 ref load out drive enable kutvane
+
+* drive setting: 0 for 100 to 500 pF, 1 for 500 pF to 2 nF, from a logic driver on vdd
+.param high_drive=0
+Vdrive drive_src 0 pwl(0 0 10u {high_drive*vdd})
+Rdrive drive_src drive 1k
+
+* ENABLE
+* Off through the power-up, on at 60 us with the net at 0 V, off at 120 us while the buffer holds the
+* reference, on again at 140 us with the net where the sleep left it. Edges of {edge} from a logic
+* driver on vdd.
+.param edge=10n
+Venable enable_src 0 pwl(0 0 60u 0 {60u+edge} {vdd} 120u {vdd} {120u+edge} 0 140u 0 {140u+edge} {vdd})
+Renable enable_src enable 1k
+
+.param rwire=100  ; largest wire resistance from the pin to the sensed load that the datasheet allows
+Rwire out load {rwire}
+.param cload=500p  ; largest load of the base setting
+Cload load 0 {cload}
+
+.option method=gear reltol=1e-5
+.control
+save v(load) v(ref) v(enable) i(vdd)
+tran 20n 200u
+set wr_singlescale
+set wr_vecnames
+wrdata sleep.dat v(load) v(ref) v(enable) i(vdd)
+.endc
+.end
