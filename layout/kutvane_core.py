@@ -44,16 +44,62 @@ DEVICES = [
     ("XM11", "nmos", 1.68, 1, 4, "m12 v2 vss"),
     ("XM12", "pmos", 6, 0.5, 2, "m12 m12 vdd"),
     ("XM13", "pmos", 24, 0.5, 8, "out m12 vdd"),
-    ("XM14", "nmos", 6.72, 1, 16, "out v1 vss"),
+    ("XM14", "nmos", 6.72, 1, 16, "out v1 main_down"),
     ("XM13X", "pmos", 48, 0.5, 16, "out m12 up_rail"),
     ("XM14X", "nmos", 13.44, 1, 32, "out v1 down_rail"),
     ("XMSU", "pmos", 120, 0.13, 24, "up_rail drive_b vdd"),
-    ("XMSD", "nmos", 40, 0.13, 8, "down_rail high_drive vss"),
-    ("XMIP", "pmos", 2, 0.13, 1, "drive_b high_drive vdd"),
-    ("XMIN", "nmos", 1, 0.13, 1, "drive_b high_drive vss"),
-    ("XCm", "cmim", 70.7, 70.7, 8, "cbuf cmo"),  # eight plates, ng counts them
+    ("XMSD", "nmos", 40, 0.13, 8, "down_rail drive_on vss"),
+    ("XMSDm", "nmos", 20, 0.13, 4, "main_down run_on vss"),
+    ("XMoffm12", "pmos", 2, 0.13, 1, "m12 run_on vdd"),
+    ("XMupm", "pmos", 0.5, 0.13, 1, "main_down wait_b vdd"),
+    ("XMupx", "pmos", 0.5, 0.13, 1, "down_rail wait_b vdd"),
+    ("XMdnx", "nmos", 0.5, 0.13, 1, "up_rail wait vss"),
+    ("XMnandp1", "pmos", 2, 0.13, 1, "drive_n high_drive vdd"),
+    ("XMnandp2", "pmos", 2, 0.13, 1, "drive_n run_on vdd"),
+    ("XMnandn1", "nmos", 2, 0.13, 1, "drive_n high_drive nand_mid"),
+    ("XMnandn2", "nmos", 2, 0.13, 1, "nand_mid run_on vss"),
+    ("XMdrp", "pmos", 4, 0.13, 2, "drive_on drive_n vdd"),
+    ("XMdrn", "nmos", 2, 0.13, 1, "drive_on drive_n vss"),
+    ("XMdbp", "pmos", 8, 0.13, 2, "drive_b drive_on vdd"),
+    ("XMdbn", "nmos", 4, 0.13, 2, "drive_b drive_on vss"),
+    ("XCm", "cmim", 70.7, 70.7, 8, "cm_top cmo"),  # eight plates, ng counts them
+    ("XMcm1", "nmos", 30, 0.13, 6, "cm_top run_on cm_mid"),
+    ("XMcm2", "nmos", 30, 0.13, 6, "cbuf run_on cm_mid"),
+    ("XMcmp", "pmos", 0.5, 0.13, 1, "cm_mid run_on vdd"),
     ("XR1", "rppd", 1, 19, 1, "v1 v1r"),
     ("XC1", "cmim", 57.7, 57.7, 1, "v1r vss"),
+    ("XMoffv1", "nmos", 1, 0.13, 1, "v1 en_off vss"),
+    ("XMoffv2", "nmos", 1, 0.13, 1, "v2 en_off vss"),
+    ("XMfloorsource", "pmos", 4, 2, 1, "floor vbp vdd"),
+    ("XMfloorsense", "nmos", 0.42, 1, 1, "floor v1 vss"),
+    ("XMfloor", "nmos", 1, 0.5, 1, "vdd floor v1"),  # drain on vdd, joined to the vdd spine by a trunk
+    ("XMofffloor", "nmos", 0.5, 0.13, 1, "floor en_off vss"),
+    ("XMpark", "nmos", 2, 0.13, 1, "v1 run_off v2"),
+    ("XMreadysource", "pmos", 0.5, 10, 1, "ready vbp vdd"),
+    ("XMreadycap", "nmos", 7, 7, 1, "vss ready vss"),
+    ("XMreadyreset", "nmos", 0.5, 0.13, 1, "ready en_off vss"),
+    ("XMrdyp1", "pmos", 0.5, 0.13, 1, "ready_b ready vdd"),
+    ("XMrdyn1", "nmos", 0.5, 0.13, 1, "ready_b ready vss"),
+    ("XMrdyp2", "pmos", 1, 0.13, 1, "ready_ok ready_b vdd"),
+    ("XMrdyn2", "nmos", 0.5, 0.13, 1, "ready_ok ready_b vss"),
+    ("XMrunp1", "pmos", 0.5, 0.13, 1, "run_off ready_ok vdd"),
+    ("XMrunp2", "pmos", 0.5, 0.13, 1, "run_off en_on vdd"),
+    ("XMrunn1", "nmos", 0.5, 1, 1, "run_off ready_ok run_mid"),
+    ("XMrunn2", "nmos", 0.5, 1, 1, "run_mid en_on vss"),
+    ("XMrunp3", "pmos", 0.5, 1, 1, "run_on run_off vdd"),
+    ("XMrunn3", "nmos", 2, 0.13, 1, "run_on run_off vss"),
+    ("XMwaitp1", "pmos", 0.5, 0.13, 1, "wait_b en_on vdd"),
+    ("XMwaitp2", "pmos", 0.5, 0.13, 1, "wait_b run_off vdd"),
+    ("XMwaitn1", "nmos", 0.5, 0.13, 1, "wait_b en_on wait_mid"),
+    ("XMwaitn2", "nmos", 0.5, 0.13, 1, "wait_mid run_off vss"),
+    ("XMwaitp3", "pmos", 0.5, 0.13, 1, "wait wait_b vdd"),
+    ("XMwaitn3", "nmos", 0.5, 0.13, 1, "wait wait_b vss"),
+    ("XMenp1", "pmos", 2, 0.13, 1, "en_x en vdd"),
+    ("XMenn1", "nmos", 1, 0.13, 1, "en_x en vss"),
+    ("XMenp2", "pmos", 2, 0.13, 1, "en_on en_x vdd"),
+    ("XMenn2", "nmos", 1, 0.13, 1, "en_on en_x vss"),
+    ("XMenp3", "pmos", 2, 0.13, 1, "en_off en_on vdd"),
+    ("XMenn3", "nmos", 1, 0.13, 1, "en_off en_on vss"),
 ]
 SIZE = {name: (kind, w, l, ng, nets.split()) for name, kind, w, l, ng, nets in DEVICES}
 SEGMENT = 50.0  # longest straight piece of a resistor; longer ones are pieces in series beside the plates
@@ -451,19 +497,36 @@ def rows(core):
             Row(core, "pmos", fold, ["fold_a", "fold"], ["vdd", "g:vbp"]),
             Row(core, "pmos", cascode, ["v1", "mirror"], ["fold_a", "fold", "g:vbpc"]),
             Row(core, "pmos", ["XM9*"], ["v2"], ["vdd", "g:vbp"]),
-            Row(core, "pmos", ["XM12*", "XM13*"], ["out", "m12"], ["vdd", "g:m12"], {"out": POWER, "vdd": POWER}),
+            Row(core, "pmos", ["XM12*", "XM13*", "XMoffm12"], ["out", "m12"], ["vdd", "g:m12", "g:run_on"],
+                {"out": POWER, "vdd": POWER}),
             Row(core, "pmos", ["XM13X*", "XMSU*"], ["vdd", "up_rail"], ["g:m12", "out", "g:drive_b"],
                 {"out": POWER, "vdd": POWER, "up_rail": POWER}),
-            Row(core, "pmos", ["XMIP"], ["drive_b"], ["vdd", "g:high_drive"], margin=1.5),
         ],
         "n1": [
             Row(core, "nmos", pair_a, **pair_wires),
             Row(core, "nmos", ["XM2*"], ["tail"], ["vss", "g:vbn"]),
             Row(core, "nmos", ["XMd*", "XM10*", "XM11*"], ["v2", "m12"], ["vss", "g:v1", "g:v2"]),
-            Row(core, "nmos", ["XM14*"], ["out"], ["vss", "g:v1"], {"out": POWER, "vss": POWER}),
-            Row(core, "nmos", ["XM14X*", "XMSD*"], ["vss", "down_rail"], ["g:v1", "out", "g:high_drive"],
+            Row(core, "nmos", ["XM14*", "XMSDm*"], ["vss", "main_down"], ["g:v1", "out", "g:run_on"],
+                {"out": POWER, "vss": POWER, "main_down": POWER}),
+            Row(core, "nmos", ["XM14X*", "XMSD*"], ["vss", "down_rail"], ["g:v1", "out", "g:drive_on"],
                 {"out": POWER, "vss": POWER, "down_rail": POWER}),
-            Row(core, "nmos", ["XMIN"], ["drive_b"], ["vss", "g:high_drive"], margin=1.5),
+
+            # power-down logic, beside the output rows and under the PMOS logic band
+            Row(core, "nmos", ["XMoffv1", "XMoffv2", "XMpark"], ["vss", "v2"], ["v1", "g:en_off", "g:run_off"],
+                margin=1.5),
+            Row(core, "nmos", ["XMfloorsense", "XMofffloor", "XMfloor"], ["vss", "floor"],
+                ["v1", "vdd", "g:v1", "g:en_off", "g:floor"], margin=1.5),
+            Row(core, "nmos", ["XMreadycap", "XMreadyreset", "XMrdyn1", "XMrdyn2"], ["vss", "ready"],
+                ["ready_b", "ready_ok", "g:ready", "g:en_off", "g:ready_b"], margin=1.5),
+            Row(core, "nmos", ["XMrunn1", "XMrunn2", "XMrunn3"], ["vss", "run_mid"],
+                ["run_off", "run_on", "g:ready_ok", "g:en_on", "g:run_off"], margin=1.5),
+            Row(core, "nmos", ["XMwaitn1", "XMwaitn2", "XMwaitn3"], ["vss", "wait_mid"],
+                ["wait_b", "wait", "g:en_on", "g:run_off", "g:wait_b"], margin=1.5),
+            Row(core, "nmos", ["XMenn1", "XMenn2", "XMenn3"], ["vss", "en_x"],
+                ["en_on", "en_off", "g:en", "g:en_x", "g:en_on"], margin=1.5),
+            Row(core, "nmos", ["XMnandn1", "XMnandn2", "XMdrn"], ["vss", "nand_mid"],
+                ["drive_n", "drive_on", "g:high_drive", "g:run_on", "g:drive_n"], margin=1.5),
+            Row(core, "nmos", ["XMdbn*", "XMdnx"], ["vss", "up_rail"], ["drive_b", "g:drive_on", "g:wait"], margin=1.5),
         ],
         "n2": [
             Row(core, "nmos", pair_b, **pair_wires),
@@ -472,6 +535,21 @@ def rows(core):
         ],
         "n3": [
             Row(core, "nmos", mirror, ["cbuf", "lower_b"], ["vss", "g:gate"]),
+            Row(core, "nmos", ["XMcm1*", "XMcm2*"], ["cm_top", "cbuf"], ["cm_mid", "g:run_on"]),
+        ],
+        "logic": [
+            Row(core, "pmos", ["XMcmp", "XMfloorsource", "XMreadysource"], ["floor", "ready"],
+                ["vdd", "cm_mid", "g:vbp", "g:run_on"], margin=1.5),
+            Row(core, "pmos", ["XMrdyp1", "XMrdyp2", "XMrunp3"], ["ready_b", "ready_ok"],
+                ["vdd", "run_on", "g:ready", "g:ready_b", "g:run_off"], margin=1.5),
+            Row(core, "pmos", ["XMrunp1", "XMrunp2", "XMwaitp1", "XMwaitp2", "XMwaitp3"], ["run_off", "wait_b"],
+                ["vdd", "wait", "g:ready_ok", "g:en_on", "g:run_off", "g:wait_b"], margin=1.5),
+            Row(core, "pmos", ["XMenp1", "XMenp2", "XMenp3"], ["en_x", "en_on"],
+                ["vdd", "en_off", "g:en", "g:en_x", "g:en_on"], margin=1.5),
+            Row(core, "pmos", ["XMupm", "XMupx", "XMnandp1", "XMnandp2"], ["main_down", "down_rail"],
+                ["vdd", "drive_n", "g:wait_b", "g:high_drive", "g:run_on"], margin=1.5),
+            Row(core, "pmos", ["XMdrp*", "XMdbp*"], ["drive_on", "drive_b"], ["vdd", "g:drive_n", "g:drive_on"],
+                margin=1.5),
         ],
     }
 
@@ -560,7 +638,8 @@ def build(layout):
     serpentine(core, trunks, "XRS", bypass_x - 9.0 - 3.0 * math.ceil(SIZE["XRS"][2] / SEGMENT), row3 + 5.0)
 
     # TRANSISTORS
-    # Bands from the bottom: the NMOS mirror, the input pair with the cascodes, then the PMOS band.
+    # Bands from the bottom: the NMOS mirror, the input pair with the cascodes, then the PMOS band, and above it the
+    # PMOS half of the power-down logic, which shares the PMOS band's upper tap rail and well.
     by_band = rows(core)
     y = trunk_y["gate"] + 2.5
     bands = []
@@ -577,13 +656,21 @@ def build(layout):
         placed.append((x, row))
         x += row.width + BLOCK_SPACE
     bands.append(("pmos", Band(core, "pmos", placed)))
+    # The logic rows keep to the right, above the NMOS logic rows and beside the vdd spine.
+    x = width + 2.0 - sum(row.width + BLOCK_SPACE for row in by_band["logic"])
+    placed = []
+    for row in by_band["logic"]:
+        placed.append((x, row))
+        x += row.width + BLOCK_SPACE
+    bands.append(("logic", Band(core, "pmos", placed)))
 
-    wires, rail_list = [], []
+    wires, rail_list, far_drains = [], [], []
     for index, (name, band) in enumerate(bands):
         if name == "pmos":
             y += 3.0
-        found, boxes = band.draw(-4.0 if name != "pmos" else 0.0, width if name != "pmos" else width + 4.0, y,
+        found, boxes = band.draw(-4.0 if band.kind != "pmos" else 0.0, width if band.kind != "pmos" else width + 4.0, y,
                                  rails=(index == 0 or name == "pmos", True))
+        far_drains += [box for net, _, box in found if band.kind == "nmos" and net == "vdd"]
         wires += found
         rail_list += [(band.kind, box) for box in boxes]
         y = band.top
@@ -605,9 +692,17 @@ def build(layout):
     core.label("M2", sum(vss_spine) / 2, damping_tab + 2.0, "vss")
     core.label("M2", sum(vdd_spine) / 2, um(pmos_rails[0].center().y), "vdd")
 
+    # A drain on the far supply, such as XMfloor's on vdd, reaches its spine over a trunk of its own.
+    if far_drains:
+        trunks.pin("vdd", "M2", db.Box(nm(vdd_spine[0]), pmos_rails[0].bottom, nm(vdd_spine[1]), pmos_rails[0].top))
+        for box in far_drains:
+            trunks.pin("vdd", "M2", box)
+
     # SIGNALS
     # A net drawn as one wire, such as a switched source beside its pair, gets no trunk unless it is a port.
-    ports = ("inp", "inn", "out", "vbn", "vbp", "vbpc", "vbnc", "high_drive")
+    ports = ("inp", "inn", "out", "vbn", "vbp", "vbpc", "vbnc", "high_drive", "en")
+    probes = ("cm_top", "cm_mid", "run_on", "run_off", "run_mid", "wait", "wait_b", "wait_mid", "ready", "ready_b",
+              "ready_ok", "en_x", "en_on", "en_off", "floor", "main_down", "nand_mid", "drive_n", "drive_on", "drive_b")
     counts = collections.Counter(net for net, _, _ in wires)
     for net, metal, box in wires:
         if net not in ("vdd", "vss") and (counts[net] > 1 or net in ports):
@@ -629,9 +724,21 @@ def build(layout):
     trunks.route(trunk_y)
 
     # PORTS
+    # A port's label sits at the left end of its trunk, which stays free on Metal4 out to the cell's left edge.
     for net in ports:
         x, y = trunks.trunks[net]
         core.label("M4", x + 0.2, y, net)
+
+    # PROBES
+    # Benches read these nets by name in the extracted netlist, so each carries its label: on the trunk, or on the
+    # one wire of a net that has none.
+    for net in probes:
+        if net in trunks.trunks:
+            x, y = trunks.trunks[net]
+            core.label("M4", x + 0.2, y, net)
+            continue
+        metal, box = next((metal, box) for wire_net, metal, box in wires if wire_net == net)
+        core.label(metal, um(box.center().x), um(box.center().y), net)
     return core
 
 
