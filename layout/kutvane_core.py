@@ -129,7 +129,7 @@ SPACE = {"M1": 0.3, "M2": 0.3, "M3": 0.3, "M4": 0.3, "M5": 0.7, "TM1": 1.7, "TM2
 # ROW GEOMETRY
 EDGE = 0.5  # from the active edge to the first wire of a row
 GAP = 0.5  # between the wires of a row
-SIGNAL = {"M1": 0.3, "M2": 0.38}
+SIGNAL = {"M1": 0.3, "M2": 0.4}  # M2 as wide as a via pad, so a drop's pad leaves no notch beside a stripe
 FINGER_SPACE = 0.5
 TIE_SPACE = 0.4
 RAIL_GAP = 0.7
@@ -576,7 +576,7 @@ def build(layout):
     core = Core(layout)
     trunks = Trunks(core)
     plate, plate_space = SIZE["XCm"][1], 0.6
-    buffer = SIZE["XCm"][4][0]  # net of the top plates, the current buffer's source
+    buffer = SIZE["XCm"][4][0]  # net of the top plates, joined to the current buffer's source by the Miller switch
     pitch = plate + PLATE_GAP
     width = 4 * plate + 3 * PLATE_GAP + 2 * plate_space
     middle = width / 2
@@ -699,13 +699,14 @@ def build(layout):
             trunks.pin("vdd", "M2", box)
 
     # SIGNALS
-    # A net drawn as one wire, such as a switched source beside its pair, gets no trunk unless it is a port.
+    # A net drawn as one wire, such as a switched source beside its pair, gets no trunk unless it is a port or
+    # comes down from the plates.
     ports = ("inp", "inn", "out", "vbn", "vbp", "vbpc", "vbnc", "high_drive", "en")
     probes = ("cm_top", "cm_mid", "run_on", "run_off", "run_mid", "wait", "wait_b", "wait_mid", "ready", "ready_b",
               "ready_ok", "en_x", "en_on", "en_off", "floor", "main_down", "nand_mid", "drive_n", "drive_on", "drive_b")
     counts = collections.Counter(net for net, _, _ in wires)
     for net, metal, box in wires:
-        if net not in ("vdd", "vss") and (counts[net] > 1 or net in ports):
+        if net not in ("vdd", "vss") and (counts[net] > 1 or net in ports or net in trunk_y):
             trunks.pin(net, metal, box)
 
     # TRUNK PLACES
