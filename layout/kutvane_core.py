@@ -109,7 +109,9 @@ SEGMENT = 50.0  # longest straight piece of a resistor; longer ones are pieces i
 # maximum current densities of the SG13G2 Process Specification, section 2.15. A drain or source stripe of
 # XM13 or XM14 (0.16 um of Metal1) carries at most a quarter of it, under the 0.36 mA allowed for such a line.
 # The second pair's switched sources, up_rail and down_rail, get the same 1 mA; the fewest stripes on them are
-# the four drains of XMSD, a quarter each again.
+# the four drains of XMSD, a quarter each again. The first pair's switched source, main_down, carries the first
+# pair's share alone: 0.5 mA in the base setting and a third of 2 mA in high drive, so each of the two drain
+# stripes of XMSDm stays at or under 0.33 mA.
 RAIL = 1.2  # Metal1 supply rails, 1 mA/um: 1.2 mA
 TIE = 1.2  # Metal1 tie columns from rail to rail, two to a row: 1.2 mA each
 POWER = 1.2  # row wires of the output pairs and switches, Metal1 or Metal2: 1.2 mA at least
