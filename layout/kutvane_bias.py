@@ -23,7 +23,14 @@ DEVICES = [
     ("XMPDIODE", "pmos", 13.8, 2, 2, "bp_raw bp_raw vdd"),
     ("XMNCSOURCE", "pmos", 13.8, 2, 2, "bnc_raw bp_raw vdd"),
     ("XMPCREP", "pmos", 16, 0.13, 2, "bpc_raw bpc_raw shift"),
-    ("XMPULL", "pmos", 0.15, 30, 1, "start_gate vss vdd"),
+    ("XMPULL", "pmos", 0.15, 30, 1, "start_gate en_off vdd"),
+    ("XMOFFP", "pmos", 1, 0.13, 1, "bp_raw en_on vdd"),
+    ("XMOFFN", "nmos", 1, 0.13, 1, "bn_raw en_off vss"),
+    ("XMOFFS", "nmos", 0.5, 0.13, 1, "start_gate en_off vss"),
+    ("XMENP1", "pmos", 2, 0.13, 1, "en_off en vdd"),
+    ("XMENN1", "nmos", 1, 0.13, 1, "en_off en vss"),
+    ("XMENP2", "pmos", 2, 0.13, 1, "en_on en_off vdd"),
+    ("XMENN2", "nmos", 1, 0.13, 1, "en_on en_off vss"),
     ("XRDEGEN", "rppd", 1, 54.85, 1, "degen vss"),
     ("XRSHIFT", "rppd", 1, 185, 1, "vdd shift"),
     ("XRNCBIAS", "rppd", 1, 77, 1, "ncbias vss"),
@@ -64,11 +71,15 @@ def rows(core):
             Row(core, "nmos", ["XMPCSINK", "XMSENSE"], ["bpc_raw", "start_gate"], ["vss", "g:bn_raw"]),
             Row(core, "nmos", ["XMSTART"], ["bp_raw"], ["bn_raw", "g:start_gate"], margin=1.5),
             Row(core, "nmos", ["XMNCREP"], ["bnc_raw"], ["ncbias", "g:bnc_raw"], margin=1.5),
+            Row(core, "nmos", ["XMOFFN", "XMOFFS"], ["bn_raw", "start_gate"], ["vss", "g:en_off"], margin=1.5),
+            Row(core, "nmos", ["XMENN1", "XMENN2"], ["en_off", "en_on"], ["vss", "g:en", "g:en_off"], margin=1.5),
         ],
         "pmos": [
             Row(core, "pmos", units, ["bn_raw", "bp_raw"], ["vdd", "bnc_raw", "g:bp_raw"]),
             Row(core, "pmos", ["XMPCREP*"], ["bpc_raw"], ["shift", "g:bpc_raw"], margin=1.5),
-            Row(core, "pmos", ["XMPULL"], ["start_gate"], ["vdd", "g:vss"], margin=1.5),
+            Row(core, "pmos", ["XMPULL"], ["start_gate"], ["vdd", "g:en_off"], margin=1.5),
+            Row(core, "pmos", ["XMOFFP"], ["bp_raw"], ["vdd", "g:en_on"], margin=1.5),
+            Row(core, "pmos", ["XMENP1", "XMENP2"], ["en_off", "en_on"], ["vdd", "g:en", "g:en_off"], margin=1.5),
         ],
     }
 
@@ -212,11 +223,18 @@ def build(layout):
             spine = VDD_SPINE if net == "vdd" else VSS_SPINE
             core.stack(sum(spine) / 2, y, "M2", "M4", net)
             trunks.pin(net, "M4", db.Box(nm(sum(spine) / 2), nm(y), nm(sum(spine) / 2), nm(y)))
+
+    # EN PORT
+    # en runs on to the left edge on its own trunk, as the lines do, where the macro meets it.
+    trunks.pin("en", "M4", db.Box(nm(0.2), nm(trunk_y["en"]), nm(0.2), nm(trunk_y["en"])))
     trunks.route(trunk_y)
 
     # LABELS
-    for line in LINES:
-        core.label("M4", 0.3, trunk_y[line], line)
+    for net in LINES + ("en",):
+        core.label("M4", 0.3, trunk_y[net], net)
+    for net in ("en_off", "en_on"):
+        x, y = trunks.trunks[net]
+        core.label("M4", x + 0.2, y, net)
     return core
 
 
