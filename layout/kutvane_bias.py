@@ -48,7 +48,7 @@ LINES = ("vbn", "vbp", "vbpc", "vbnc")
 
 # FLOOR PLAN
 # Supply spines on the left edge, transistors and resistors beside them, the filter plates on the right.
-# The four lines leave on Metal4 at the left edge, where the core's trunks meet them in the macro.
+# The four lines and en leave on Metal4 at the left edge, where the core's trunks meet them in the macro.
 VDD_SPINE = (0.0, SPINE)
 VSS_SPINE = (SPINE + 1.0, 2 * SPINE + 1.0)
 LEFT = VSS_SPINE[1] + 3.0  # first tie column of the bands
@@ -65,6 +65,9 @@ def rows(core):
     # The three PMOS units as A B C C B A, so each has its centroid in the middle.
     units = ["dummy:XMMIRROR", "XMMIRROR", "XMPDIODE", "XMNCSOURCE", "XMNCSOURCE", "XMPDIODE", "XMMIRROR",
              "dummy:XMMIRROR"]
+
+    # The clamps and the en buffer go last in each band, into the room left of the filter plates, so the
+    # cell keeps its size.
     return {
         "nmos": [
             Row(core, "nmos", multiplier, ["bp_raw", "bn_raw"], ["vss", "degen", "g:bn_raw"]),
@@ -206,7 +209,7 @@ def build(layout):
         trunks.pin(net, metal, box)
 
     # SUPPLY TRUNKS
-    # The gate of xmpull and the resistors' rail ends reach their spine over a trunk of their own.
+    # The resistors' rail ends reach their spine over a trunk of their own.
     def slot(net, want):
         for value in sorted((6.0 + 1.5 * i for i in range(int(top / 1.5))), key=lambda v: abs(v - want)):
             if all(abs(value - other) >= 1.5 for other in trunk_y.values()):
