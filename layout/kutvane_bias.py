@@ -23,7 +23,14 @@ DEVICES = [
     ("XMPDIODE", "pmos", 13.8, 2, 2, "bp_raw bp_raw vdd"),
     ("XMNCSOURCE", "pmos", 13.8, 2, 2, "bnc_raw bp_raw vdd"),
     ("XMPCREP", "pmos", 16, 0.13, 2, "bpc_raw bpc_raw shift"),
-    ("XMPULL", "pmos", 0.15, 30, 1, "start_gate vss vdd"),
+    ("XMPULL", "pmos", 0.15, 30, 1, "start_gate en_off vdd"),
+    ("XMOFFP", "pmos", 1, 0.13, 1, "bp_raw en_on vdd"),
+    ("XMOFFN", "nmos", 1, 0.13, 1, "bn_raw en_off vss"),
+    ("XMOFFS", "nmos", 0.5, 0.13, 1, "start_gate en_off vss"),
+    ("XMENP1", "pmos", 2, 0.13, 1, "en_off en vdd"),
+    ("XMENN1", "nmos", 1, 0.13, 1, "en_off en vss"),
+    ("XMENP2", "pmos", 2, 0.13, 1, "en_on en_off vdd"),
+    ("XMENN2", "nmos", 1, 0.13, 1, "en_on en_off vss"),
     ("XRDEGEN", "rppd", 1, 54.85, 1, "degen vss"),
     ("XRSHIFT", "rppd", 1, 185, 1, "vdd shift"),
     ("XRNCBIAS", "rppd", 1, 77, 1, "ncbias vss"),
@@ -41,7 +48,7 @@ LINES = ("vbn", "vbp", "vbpc", "vbnc")
 
 # FLOOR PLAN
 # Supply spines on the left edge, transistors and resistors beside them, the filter plates on the right.
-# The four lines leave on Metal4 at the left edge, where the core's trunks meet them in the macro.
+# The four lines and en leave on Metal4 at the left edge, where the core's trunks meet them in the macro.
 VDD_SPINE = (0.0, SPINE)
 VSS_SPINE = (SPINE + 1.0, 2 * SPINE + 1.0)
 LEFT = VSS_SPINE[1] + 3.0  # first tie column of the bands
@@ -58,17 +65,24 @@ def rows(core):
     # The three PMOS units as A B C C B A, so each has its centroid in the middle.
     units = ["dummy:XMMIRROR", "XMMIRROR", "XMPDIODE", "XMNCSOURCE", "XMNCSOURCE", "XMPDIODE", "XMMIRROR",
              "dummy:XMMIRROR"]
+
+    # The clamps and the en buffer go last in each band, into the room left of the filter plates, so the
+    # cell keeps its size.
     return {
         "nmos": [
             Row(core, "nmos", multiplier, ["bp_raw", "bn_raw"], ["vss", "degen", "g:bn_raw"]),
             Row(core, "nmos", ["XMPCSINK", "XMSENSE"], ["bpc_raw", "start_gate"], ["vss", "g:bn_raw"]),
             Row(core, "nmos", ["XMSTART"], ["bp_raw"], ["bn_raw", "g:start_gate"], margin=1.5),
             Row(core, "nmos", ["XMNCREP"], ["bnc_raw"], ["ncbias", "g:bnc_raw"], margin=1.5),
+            Row(core, "nmos", ["XMOFFN", "XMOFFS"], ["bn_raw", "start_gate"], ["vss", "g:en_off"], margin=1.5),
+            Row(core, "nmos", ["XMENN1", "XMENN2"], ["en_off", "en_on"], ["vss", "g:en", "g:en_off"], margin=1.5),
         ],
         "pmos": [
             Row(core, "pmos", units, ["bn_raw", "bp_raw"], ["vdd", "bnc_raw", "g:bp_raw"]),
             Row(core, "pmos", ["XMPCREP*"], ["bpc_raw"], ["shift", "g:bpc_raw"], margin=1.5),
-            Row(core, "pmos", ["XMPULL"], ["start_gate"], ["vdd", "g:vss"], margin=1.5),
+            Row(core, "pmos", ["XMPULL"], ["start_gate"], ["vdd", "g:en_off"], margin=1.5),
+            Row(core, "pmos", ["XMOFFP"], ["bp_raw"], ["vdd", "g:en_on"], margin=1.5),
+            Row(core, "pmos", ["XMENP1", "XMENP2"], ["en_off", "en_on"], ["vdd", "g:en", "g:en_off"], margin=1.5),
         ],
     }
 
@@ -195,7 +209,7 @@ def build(layout):
         trunks.pin(net, metal, box)
 
     # SUPPLY TRUNKS
-    # The gate of xmpull and the resistors' rail ends reach their spine over a trunk of their own.
+    # The resistors' rail ends reach their spine over a trunk of their own.
     def slot(net, want):
         for value in sorted((6.0 + 1.5 * i for i in range(int(top / 1.5))), key=lambda v: abs(v - want)):
             if all(abs(value - other) >= 1.5 for other in trunk_y.values()):
@@ -212,11 +226,18 @@ def build(layout):
             spine = VDD_SPINE if net == "vdd" else VSS_SPINE
             core.stack(sum(spine) / 2, y, "M2", "M4", net)
             trunks.pin(net, "M4", db.Box(nm(sum(spine) / 2), nm(y), nm(sum(spine) / 2), nm(y)))
+
+    # EN PORT
+    # en runs on to the left edge on its own trunk, as the lines do, where the macro meets it.
+    trunks.pin("en", "M4", db.Box(nm(0.2), nm(trunk_y["en"]), nm(0.2), nm(trunk_y["en"])))
     trunks.route(trunk_y)
 
     # LABELS
-    for line in LINES:
-        core.label("M4", 0.3, trunk_y[line], line)
+    for net in LINES + ("en",):
+        core.label("M4", 0.3, trunk_y[net], net)
+    for net in ("en_off", "en_on"):
+        x, y = trunks.trunks[net]
+        core.label("M4", x + 0.2, y, net)
     return core
 
 
