@@ -14,9 +14,11 @@ TOP, CORE, BIAS = "kutvane", "kutvane_core", "kutvane_bias"
 # PORTS
 # In the .subckt line's order (spice/kutvane.spice), with their LEF direction and use.
 PORTS = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "ref": ("INPUT", "SIGNAL"),
-         "sense": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "high_drive": ("INPUT", "SIGNAL")}
+         "sense": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "high_drive": ("INPUT", "SIGNAL"),
+         "en": ("INPUT", "SIGNAL")}
 BIAS_LINES = ("vbn", "vbp", "vbpc", "vbnc")
-LEFT_PORTS = {"ref": "inp", "sense": "inn", "high_drive": "high_drive", "out": "out"}  # pins on the left edge
+JOINED = (*BIAS_LINES, "en")  # run across the gap from the core's trunk to the bias's pin
+LEFT_PORTS = {"ref": "inp", "sense": "inn", "high_drive": "high_drive", "en": "en", "out": "out"}  # pins on the left edge
 
 # LAYERS
 PIN, LABEL = 2, 25  # datatypes of a metal's pin shapes and labels
@@ -223,9 +225,9 @@ class Macro:
         self.wire("vdd", "M2", spine[0], bias_vdd.top - SUPPLY, bias_vdd.high[1], bias_vdd.top)
         self.pin("vdd", "M2", db.Box(nm(spine[0]), nm(top - PIN_LENGTH), nm(spine[1]), nm(top)))
 
-        # BIAS LINES
+        # BIAS LINES AND EN
         lines = {}
-        for line in BIAS_LINES:
+        for line in JOINED:
             trunk, pin = self.piece(CORE, line).horizontal(), self.piece(BIAS, line).horizontal()
             lines[line] = Line(trunk.y, trunk.width, trunk.right, pin.y, pin.width, pin.left)
         for index, line in enumerate(self.jog_order(lines)):

@@ -63,15 +63,19 @@ XMofffloor floor en_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 * which is their running level, and with v1 there cbuf sits at its running level too. When run_on rises
 * the output pair starts balanced, since M11 copies M10 and M13 and M14 are four units of each, and the
 * Miller switch joins two nodes at the same level, so the net is not moved.
-XMpark v1 run_off v2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; parks v1 on v2 while the core waits; off by 0.5 V when running, pA and a few fF on v1
-XMreadysource ready vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 36 nA at tt
-XMreadycap vss ready vss vss sg13_lv_nmos w=7u l=7u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; about 0.4 pF once ready is above threshold
+XMpark v1 run_off v2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; parks v1 on v2 while the core waits; off by 0.5 V when running, pA and a few fF on v1
+XMreadysource ready vbp vdd vdd sg13_lv_pmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; about 0.36 uA at tt; at a tenth of that the simulator found no operating point
+XMreadycap1 vss ready vss vss sg13_lv_nmos w=11u l=11u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u  ; four gates of 121 um2, about 7 pF once ready is above threshold: run_on about 20 us after en
+XMreadycap2 vss ready vss vss sg13_lv_nmos w=11u l=11u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+XMreadycap3 vss ready vss vss sg13_lv_nmos w=11u l=11u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+XMreadycap4 vss ready vss vss sg13_lv_nmos w=11u l=11u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
 XMreadyreset ready en_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Two inverters square up the slow ramp of ready, so that the park switch opens as the pair starts.
-XMrdyp1 ready_b ready vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrdyn1 ready_b ready vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrdyp2 ready_ok ready_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrdyn2 ready_ok ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Two inverters square up the slow ramp of ready, so that the park switch opens as the pair starts. Long
+* devices: with 0.13 um ones the simulator's time step stalled as ready crossed, at some corners.
+XMrdyp1 ready_b ready vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrdyn1 ready_b ready vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrdyp2 ready_ok ready_b vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrdyn2 ready_ok ready_b vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * run_on = en_on and ready_ok: a NAND and an inverter, so that en falling stops the core at once; the
 * start is drawn out over about 50 ns, where a sharp one stalled the simulator's time step at some corners.
 XMrunp1 run_off ready_ok vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
