@@ -365,6 +365,7 @@ def test_second_pair_counts_through_its_switch():
         set_value("m14x", key, value)
     set_value("msu", "gds", 18.5e-3)
     set_value("msd", "gds", 9e-3)
+    set_value("msdm", "gds", 1e6)  # M14's own switch, in triode: all of M14 reaches out
     point, _, second = bench.small_signal(found, roles, values)
     assert point["gm3"] == pytest.approx(1.21e-3)
     assert point["gmf"] == pytest.approx(1.0e-3)
@@ -399,7 +400,7 @@ def test_a_garbled_drive_setting_fails(environ):
 def test_deck_drives_the_pin_at_the_setting():
     found = bench.flatten((CASES / "note_core_schematic.spice").read_text())
     text = bench.deck("header.spice", "cells.spice", found, 0.6, 25.0, (2e-9, 500e-12), 1.2)
-    assert "xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc drive kutvane_core" in text
+    assert "xcore vdd 0 ref sense out cmo vbn vbp vbpc vbnc drive enable kutvane_core" in text
     assert "Vdrive drive_src 0 dc 1.2 pwl(0 0 10u 1.2)" in text
     assert "Rdrive drive_src drive 1k" in text
     assert "Cload load 0 2e-09" in text and "Rwire out load 25" in text

@@ -182,7 +182,8 @@ def test_two_top_cells_without_the_macro_fail(tmp_path):
 # macro that the rules bench measures, and writes its LEF abstract.
 MACRO = ROOT / "layout" / "kutvane.py"
 MOCK_BIAS = json.loads((ROOT / "tests" / "cases" / "macro_bias.json").read_text())["cells"]
-PORTS = {"vdd": "Metal2", "vss": "Metal2", "ref": "Metal4", "sense": "Metal4", "out": "Metal4", "high_drive": "Metal4"}
+PORTS = {"vdd": "Metal2", "vss": "Metal2", "ref": "Metal4", "sense": "Metal4", "out": "Metal4", "high_drive": "Metal4",
+         "en": "Metal4"}
 
 # Prints the core's labels as JSON: {text: [x, y]}, and its box's bottom.
 CORE_LABELS = """

@@ -1,7 +1,7 @@
 * Ideal stand-ins for the kit's devices and the bias cell. Each MOS is its gate capacitance
 * (NMOS at the density that the test sets, PMOS 8 fF/um2) with a fixed gate current toward its rail (NMOS 2, PMOS 3 pA/um2).
 .param vdd=1.2
-.subckt kutvane_bias vdd vss vbn vbp vbpc vbnc
+.subckt kutvane_bias vdd vss vbn vbp vbpc vbnc en
 Vbn vbn vss dc 0.3
 Vbp vdd vbp dc 0.45
 Vbpc vdd vbpc dc 0.7
