@@ -104,6 +104,7 @@ NOISE_RUN = signoff sim $(CONFIG) noise --corner tt,ss_hot
 STEP_RUN = signoff sim $(CONFIG) ring --corner tt --at high_drive=0 --at cload=100p,500p --at rwire=100
 PSRR_RUN = signoff sim $(CONFIG) psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 KICK_RUN = signoff sim $(CONFIG) model --corner tt,ss_hot
+SLEEP_RUN = signoff sim $(CONFIG) sleep --corner tt,ff_hot --at cload=100p --at edge=1e-8
 PLOT_INPUTS := $(CORE_GDS) $(wildcard spice/*.spice) benches/measure.py doc/plots.py
 
 # The plots need matplotlib, which nothing else here imports: the target installs it once, with pip.
@@ -113,7 +114,7 @@ $(MATPLOTLIB):
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	touch $@
 
-plots: doc/bode.png doc/bode_high_drive.png doc/noise.png doc/step.png doc/psrr.png doc/kick.png doc/output_noise.png
+plots: doc/bode.png doc/bode_high_drive.png doc/noise.png doc/step.png doc/psrr.png doc/kick.png doc/output_noise.png doc/sleep.png
 
 doc/bode.png: $(PLOT_INPUTS) benches/ac.sp | $(MATPLOTLIB)
 	$(BODE_RUN) --out $(PLOTS)/bode
@@ -138,6 +139,10 @@ doc/psrr.png: $(PLOT_INPUTS) benches/psrr.sp | $(MATPLOTLIB)
 doc/kick.png: $(PLOT_INPUTS) $(OSDI) benches/model.py model/fit.py | $(MATPLOTLIB)
 	$(KICK_RUN) --out $(PLOTS)/kick
 	$(PYTHON) doc/plots.py kick $(PLOTS)/kick $@ --run "$(KICK_RUN)"
+
+doc/sleep.png: $(PLOT_INPUTS) benches/sleep.sp | $(MATPLOTLIB)
+	$(SLEEP_RUN) --out $(PLOTS)/sleep
+	$(PYTHON) doc/plots.py sleep $(PLOTS)/sleep $@ --run "$(SLEEP_RUN)"
 
 # the model bench's run of doc/kick.png also holds both output noise spectra
 doc/output_noise.png: doc/kick.png

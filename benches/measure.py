@@ -339,12 +339,17 @@ def bench_sleep(folder, band=1e-3, idle_window=10e-6, before=1e-6, edge_window=2
     if abs(start) < 0.5 * ref.mean():
         raise MeasureError(f"the net is {start * 1e3:.3g} mV from the reference when en rises, not near 0 V")
 
-    awake = (time >= wake) & (time < sleep)
+    # the fall is counted from where en leaves its high level, so a slow edge's first half is outside the run
+    high = time[(time > wake) & (time < sleep) & (enable > 0.99 * enable.max())]
+    if not high.size:
+        raise MeasureError("en never reaches its high level between its first rise and its fall")
+    falls = high[-1]
+    awake = (time >= wake) & (time < falls)
     ready = ready_time(time[awake], load[awake] - ref[awake], wake, band)
-    level = mean_between(time, load, sleep - before, sleep)
-    if abs(level - mean_between(time, ref, sleep - before, sleep)) > band:
+    level = mean_between(time, load, falls - before, falls)
+    if abs(level - mean_between(time, ref, falls - before, falls)) > band:
         raise MeasureError(f"the net is not within {band * 1e3:g} mV of the reference when en falls")
-    edge = (time >= sleep) & (time <= sleep + edge_window)
+    edge = (time >= falls) & (time <= sleep + edge_window)
     held = time >= rewake
     distance = np.abs(load[held] - ref[held])
     return {

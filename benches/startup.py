@@ -29,7 +29,7 @@ Kutvane start-up from a supply ramp
 CORE
 .include TOP
 CIRCUIT
-.tran 200n STOP
+.tran 200n STOP 0 50n
 .save v(load) v(ref) i(vdd) STARTUP BRANCH
 .control
 run

@@ -81,6 +81,12 @@ from ``make gds``). The rest of Metal1 to TopMetal2 is obstruction over the whol
      - Metal4
      - left edge, 0.4 um
      - drive setting, a static CMOS level on vdd, 0 for the base setting and 1 for high drive
+   * - en
+     - input
+     - Metal4
+     - left edge, 0.4 um
+     - enable, a CMOS level on vdd: 1 runs the buffer, 0 turns every branch off and leaves out
+       high-impedance (section "Power-down")
 
 Operating conditions
 --------------------

@@ -509,3 +509,108 @@ Fix
   bias configurations build with it. Only the macro's own fault builds the macro.
 Run
   ``signoff run signoff/kutvane_core.toml`` before and after the change of build target.
+
+Power-up overshoot of the net
+-----------------------------
+Symptom
+  After a 10 us supply ramp the net overshot the reference by 78 to 84 mV into 500 pF at the
+  five corners, where start_peak allows 30 mV.
+Cause
+  While the net is far below the reference the input pair switches fully and v1 falls to vss,
+  taking cbuf with it through XM5A. Leaving that state costs the charge of C1 and of Cm
+  through cbuf, and the loop slews past the reference meanwhile.
+Fix
+  A floor on v1 (XMfloorsense, XMfloorsource, XMfloor) holds it about 50 mV under the Vgs of
+  M10 at its own current. The overshoot fell to 1 to 19 mV (ff_hot, 500 pF, worst).
+Run
+  ``signoff sim signoff/kutvane.toml startup --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+  with and without the floor.
+
+Wake from a held net: first attempt, clamps let go as en rises
+---------------------------------------------------------------
+Symptom
+  wake_held read 81.0 mV at 100 pF and 45.7 mV at 500 pF at tt (limit 10 mV).
+Cause
+  When the clamps let go, v2 and M13 came up while v1 was still near 0.2 V, so M13 pushed the
+  net up with M14 off. Before that, the Miller switch had joined cm_top to a cbuf still near
+  vss, and Cm's charge ran through XM5A into C1, pulling the net 25 mV down first.
+Fix
+  None kept; see the next attempts.
+Run
+  ``signoff sim signoff/kutvane.toml sleep --schematic --corner tt --at cload=100p,500p``.
+
+Wake from a held net: second attempt, m12 held until a timer fires
+------------------------------------------------------------------
+Symptom
+  wake_held read 505 mV at 100 pF and 165 mV at 500 pF at tt.
+Cause
+  With M13 held off and v1 released to its floor, M14 pulled the net down for about 20 us
+  until the timer let m12 go, and the floor kept the loop from turning M14 off.
+Fix
+  None kept.
+Run
+  The same command.
+
+Wake from a held net: third attempt, the whole core held until the timer fires
+------------------------------------------------------------------------------
+Symptom
+  wake_held read 63.0 mV at 100 pF and 40.6 mV at 500 pF at tt.
+Cause
+  With the bias settled the release is fast, but v1 still started from vss. Taking it to its
+  level costs the charge of the capacitance at v1, which the inner loop draws through Cm
+  from out: about 5.5 pF x 0.44 V / 60 pF, 40 mV.
+Fix
+  None kept.
+Run
+  The same command.
+
+Wake from a held net: fourth attempt, v1 parked on v2
+-----------------------------------------------------
+Symptom
+  With v1 joined to v2 while the core waits, and M14 switched off in its source, wake_held
+  read 8.5 mV at 100 pF and 4.9 mV at 500 pF at tt, and 6.0 and 4.4 mV once the timer's
+  ramp was squared by two inverters. At ff_hot it read 16.6 mV at 100 pF, and 22.1 mV at
+  500 pF in high drive.
+Cause
+  The park puts v1 and v2 at their running levels, so the pair starts balanced. At ff_hot the
+  net drooped during the 18 us wait: the Miller switch leaked 56 nA out of cm_top, and so out
+  of the net, and the pairs' stacked off devices about 30 nA more.
+Fix
+  The Miller switch became two halves in series with their middle at vdd while open, and
+  while the core waits each switched source of the pairs is taken to the far rail. wake_held
+  then read at most 5.7 mV at tt and ff_hot in both settings.
+Run
+  ``signoff sim signoff/kutvane.toml sleep --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  --at cload=100p,500p``, and with ``--at high_drive=1 --at cload=500p,2n --at rwire=25``.
+
+Source pulls in sleep broke the power-down current
+--------------------------------------------------
+Symptom
+  With the source pulls on in sleep too, power_down_current read 2.19 to 2.56 uA at ff_hot
+  (limit 2 uA).
+Cause
+  The pulls put the full supply across the off switches (XMSU 0.79 uA, XMSD 0.22 uA, XMSDm
+  0.11 uA at ff_hot).
+Fix
+  The pulls run only while the core waits (wait = en and not run_on). The current fell to
+  1.09 uA at ff_hot and 20 nA at tt, and wake_held stayed at most 5.3 mV.
+Run
+  The two commands of the previous entry.
+
+Simulator stalls at the wake
+----------------------------
+Symptom
+  Power-up transients stopped with "Timestep too small ... trouble with node ref" as the
+  timer fired (op at tt, follower at ss_hot, start-up at ss_cold and ff_cold, some crossings),
+  and the operating point of the model bench at ss_cold failed its gmin and source stepping,
+  leaving the core waiting with out high-impedance.
+Cause
+  The timer's 36 nA source into a high-impedance node, and the sharp edges of short inverters
+  on a slow ramp. Changing any one device near the release moved the failure elsewhere.
+Fix
+  A tenfold timer source (0.36 uA) into four gate capacitors of 121 um2, the inverters on
+  ready, the NAND's pull-down pair and the park switch at 1 um length, and a weak run_on
+  driver, so that the release is drawn out over tens of ns.
+Run
+  ``signoff sim signoff/kutvane.toml sleep startup op follower supply model mode --schematic
+  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, and the failing decks rerun alone.

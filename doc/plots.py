@@ -11,13 +11,13 @@ from matplotlib.ticker import LogLocator, StrMethodFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import STEP_EDGES, MeasureError, column, read_rejection, read_table  # noqa: E402
+from measure import SLEEP_EDGES, STEP_EDGES, MeasureError, column, enable_edges, read_rejection, read_table  # noqa: E402
 import model  # noqa: E402
 
 SIZE = (8, 5)  # inches at 100 dpi: 800 x 500 px
 DPI = 100
-PARAMETER = re.compile(r"_(cload|high_drive|rwire|vref|vdd|temp|ramp)_([^_]+)")
-UNITS = {"cload": "F", "rwire": "Ohm", "vref": "V", "vdd": "V", "temp": "C", "ramp": "s"}
+PARAMETER = re.compile(r"_(cload|edge|high_drive|rwire|vref|vdd|temp|ramp)_([^_]+)")
+UNITS = {"cload": "F", "edge": "s", "rwire": "Ohm", "vref": "V", "vdd": "V", "temp": "C", "ramp": "s"}
 
 
 def cases(folder, bench, table):
@@ -115,6 +115,29 @@ def plot_step(folder, out, run, bench="ring", before=0.5e-6, after=6e-6):
     finish(figure, out, run)
 
 
+# SLEEP AND WAKE
+def plot_sleep(folder, out, run):
+    figure, (wake_axes, sleep_axes, held_axes) = plt.subplots(1, 3, figsize=SIZE)
+    for name, path in cases(folder, "sleep", "sleep.dat"):
+        table = read_table(path)
+        time = column(table, "time", path).real
+        error = (column(table, "v(load)", path).real - column(table, "v(ref)", path).real) * 1e3
+        wake, sleep, rewake = enable_edges(time, column(table, "v(enable)", path).real, SLEEP_EDGES)
+        for axes, edge, span in ((wake_axes, wake, (-2e-6, 50e-6)), (sleep_axes, sleep, (-1e-6, 19e-6)),
+                                 (held_axes, rewake, (-2e-6, 50e-6))):
+            window = (time >= edge + span[0]) & (time <= edge + span[1])
+            axes.plot((time[window] - edge) * 1e6, error[window], label=name)
+    wake_axes.set_ylim(-650, 50)
+    for axes, title in ((wake_axes, "Wake from 0 V"), (sleep_axes, "Sleep while holding"),
+                        (held_axes, "Wake from the held net")):
+        axes.set_title(title)
+        axes.set_xlabel("time from the edge of en, us")
+        axes.grid(True, linewidth=0.3)
+    wake_axes.set_ylabel("v(load) - v(ref), mV")
+    held_axes.legend(fontsize=7)
+    finish(figure, out, run)
+
+
 # SUPPLY REJECTION
 # table, ripple column, pin and line style of each ripple run of benches/psrr.sp
 PSRR_RUNS = (("psrr.dat", "v(vdd)", "vdd", "-"), ("psrr_vss.dat", "v(vssb)", "vss", "--"))
@@ -194,7 +217,8 @@ def plot_output_noise(folder, out, run):
     finish(figure, out, run)
 
 
-PLOTS = {"bode": plot_bode, "output_noise": plot_output_noise, "noise": plot_noise, "step": plot_step, "psrr": plot_psrr, "kick": plot_kick}
+PLOTS = {"bode": plot_bode, "output_noise": plot_output_noise, "noise": plot_noise, "step": plot_step, "psrr": plot_psrr, "kick": plot_kick,
+         "sleep": plot_sleep}
 
 
 def main(argv=None):

@@ -429,3 +429,38 @@ def test_mode_change_still_off_at_the_end_fails(tmp_path):
 def test_mode_change_without_a_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_mode(tmp_path)
+
+
+# POWER-DOWN
+def sleep_run(path, edge=10e-9, enable=None):
+    """A typed sleep and wake: en rises at 60 us with the net at 0 V, falls at 120 us, rises at 140 us.
+    The net reaches the reference 20 us after the first rise, steps 2 mV down at the fall, and rises
+    3 mV above the reference 10 us after the second rise; the supply draws 30 nA in sleep."""
+    time = np.arange(0, 200e-6, 20e-9)
+    if enable is None:
+        enable = np.interp(time, [0, 60e-6, 60e-6 + edge, 120e-6, 120e-6 + edge, 140e-6, 140e-6 + edge],
+                           [0, 0, 1.2, 1.2, 0, 0, 1.2])
+    load = np.where(time < 80e-6, 0.0, 0.6)
+    load = np.where((time >= 120e-6 + edge) & (time < 150e-6), 0.598, load)
+    load = np.where((time >= 150e-6) & (time < 151e-6), 0.603, load)
+    current = np.where(time < 60e-6 + edge / 2, -30e-9, -200e-6)
+    write_table(path / "sleep.dat", {"time": time, "v(load)": load, "v(ref)": np.full_like(time, 0.6),
+                                     "v(enable)": enable, "i(vdd)": current})
+
+
+@pytest.mark.parametrize("edge", [10e-9, 1e-6])
+def test_sleep_figures_of_a_typed_run(tmp_path, edge):
+    sleep_run(tmp_path, edge)
+    figures = measure.bench_sleep(tmp_path)
+    assert figures["pd_current_na"] == pytest.approx(30)
+    assert figures["wake_us"] == pytest.approx(20 - edge / 2 * 1e6, abs=0.05)
+    assert figures["sleep_edge_mv"] == pytest.approx(2, rel=1e-6)
+    assert figures["wake_held_mv"] == pytest.approx(3 - 2, rel=1e-6)
+    assert figures["held_peak_mv"] == pytest.approx(3, rel=1e-6)
+
+
+def test_sleep_without_its_three_edges_fails(tmp_path):
+    time = np.arange(0, 200e-6, 20e-9)
+    sleep_run(tmp_path, enable=np.interp(time, [0, 60e-6, 60.01e-6], [0, 0, 1.2]))
+    with pytest.raises(measure.MeasureError, match="edges"):
+        measure.bench_sleep(tmp_path)

@@ -4,7 +4,8 @@ Kutvane is a low-noise 0.6 V reference buffer for on-die telemetry on IHP SG13G2
 devices, 1.08 to 1.32 V core rail, -20 to 105 C junction). In unity gain it drives a
 0.57 to 0.63 V reference onto a shared net of 100 to 500 pF of decoupling, which feeds the
 thermal and voltage-monitor ADCs across the die. A static pin, high_drive, selects a second
-drive setting for 500 pF to 2 nF. The amplifier is a three-stage reversed
+drive setting for 500 pF to 2 nF, and a pin en turns the whole macro off with out
+high-impedance, so that a held net keeps its charge through a short sleep. The amplifier is a three-stage reversed
 single active Miller compensation (RSAMC) design with one Miller capacitor, after "A Novel
 Topology in RNMC Amplifiers with Single Miller Compensation Capacitor" (Jalalifar, Yavari,
 Raissi), moved from its published 1.5 V supply onto the 1.2 V rail.
@@ -14,8 +15,9 @@ generator are each drawn by a klayout.db script, and a third places them as the 
 kutvane and writes its LEF abstract. All three are DRC-clean and LVS-matched, and every row
 runs on the extracted bias and core. A Verilog-A model fitted at each corner serves system
 simulation, a design note sets the RSAMC equations and a nodal model against the
-transistors, and the datasheet is doc/datasheet.rst. The design has no logic, so there is no
-RTL, Icarus bench or OpenROAD flow. What is open is listed in signoff/pending, which CI
+transistors, and the datasheet is doc/datasheet.rst. Its only logic is a handful of
+transistor-level gates that order the wake, drawn with the core, so there is no RTL, Icarus
+bench or OpenROAD flow. What is open is listed in signoff/pending, which CI
 prints; it is empty.
 
 ## Block diagram
@@ -39,12 +41,12 @@ prints; it is empty.
 
 | cell | file | ports |
 |---|---|---|
-| kutvane | spice/kutvane.spice | vdd vss ref sense out high_drive |
-| kutvane_bias | spice/kutvane_bias.spice | vdd vss vbn vbp vbpc vbnc |
-| kutvane_core | spice/kutvane_core.spice | vdd vss inp inn out cmo vbn vbp vbpc vbnc high_drive |
+| kutvane | spice/kutvane.spice | vdd vss ref sense out high_drive en |
+| kutvane_bias | spice/kutvane_bias.spice | vdd vss vbn vbp vbpc vbnc en |
+| kutvane_core | spice/kutvane_core.spice | vdd vss inp inn out cmo vbn vbp vbpc vbnc high_drive en |
 | kutvane_stage1 | spice/kutvane_stage1.spice | vdd vss inp inn v1 cbuf vbn vbp vbpc vbnc |
 | kutvane_stage2 | spice/kutvane_stage2.spice | vdd vss v1 v2 vbp |
-| kutvane_stage3 | spice/kutvane_stage3.spice | vdd vss v1 v2 out high_drive |
+| kutvane_stage3 | spice/kutvane_stage3.spice | vdd vss v1 v2 out high_drive run_on wait wait_b |
 
 Use: tie sense to out at the load, so the drop along the shared net is inside the loop,
 through no more than 100 Ohm of wire from the out pin to that point in the base setting, and
