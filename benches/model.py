@@ -52,6 +52,16 @@ RISE_WINDOW = (26e-6, 31e-6)
 FALL_WINDOW = (36e-6, 41e-6)
 KICK_WINDOW = (KICK_AT - 2e-6, KICK_AT + 4e-6)
 
+# WAKE TIMELINE
+# As the sleep bench's first wake: the supply ramps with en at 0, and en rises with the net at 0 V.
+SUPPLY_RAMP = 10e-6
+WAKE_AT = 60e-6
+WAKE_EDGE = 10e-9
+WAKE_END = 120e-6
+WAKE_BAND = 1e-3              # the net is awake once within this of the reference for good
+IDLE_WINDOW = 10e-6           # power-down current over this window before en leaves vss
+START_BAND = 0.1 * VREF       # the net must be this close to 0 V when en rises
+
 
 class BenchError(Exception):
     pass
@@ -113,15 +123,21 @@ def model_header(card):
     return [f".model kmodel kutvane {card}"]
 
 
-def buffer_lines(kind, drive, vdd, sense="load"):
-    """The buffer between ref, sense and out; the transistors' high_drive pin is driven through RDRIVE."""
+def buffer_lines(kind, drive, vdd, sense="load", wake=False):
+    """The buffer between ref, sense and out with en driven through RDRIVE, and the transistors'
+    high_drive pin too. In a wake the drive setting ramps with the supply and en rises at WAKE_AT."""
+    if wake:
+        setting = f"pwl(0 0 {SUPPLY_RAMP:g} {drive.high_drive * vdd:g})"
+        enable = f"pwl(0 0 {WAKE_AT:g} 0 {WAKE_AT + WAKE_EDGE:g} {vdd:g})"
+    else:
+        setting = f"{drive.high_drive * vdd:g}"
+        enable = f"{vdd:g}"
+    lines = [f"Venable enable_src 0 {enable}", f"Renable enable_src enable {RDRIVE:g}"]
     if kind != "transistor":
-        return [f"Ndut vdd 0 ref {sense} out kmodel"]
+        return [f"Ndut vdd 0 ref {sense} out enable kmodel"] + lines
     return [f"xdut vdd 0 ref {sense} out drive enable kutvane",
-            f"Vdrive drive_src 0 {drive.high_drive * vdd:g}",
-            f"Rdrive drive_src drive {RDRIVE:g}",
-            f"Venable enable_src 0 {vdd:g}",
-            f"Renable enable_src enable {RDRIVE:g}"]
+            f"Vdrive drive_src 0 {setting}",
+            f"Rdrive drive_src drive {RDRIVE:g}"] + lines
 
 
 def load_lines(drive):
@@ -181,6 +197,20 @@ def transient_deck(kind, head, vdd, drive):
         ".option method=gear reltol=1e-5",
     ]
     body = ["save v(load) v(ref) i(vdd)", f"tran 10n {TRAN_END:g}", "wrdata tran.dat v(load) v(ref) i(vdd)"]
+    return lines + control(kind, body)
+
+
+def wake_deck(kind, head, vdd, drive):
+    lines = [f"Kutvane wake from 0 V into {drive.label()}, {kind}"] + head + [
+        f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd})",
+        f"Vref src 0 dc {VREF}",
+        f"Rsrc src ref {RSOURCE:g}",
+        *buffer_lines(kind, drive, vdd, wake=True),
+        *load_lines(drive),
+        ".option method=gear reltol=1e-5",
+    ]
+    body = ["save v(load) v(ref) v(enable) i(vdd)", f"tran 20n {WAKE_END:g}",
+            "wrdata wake.dat v(load) v(ref) v(enable) i(vdd)"]
     return lines + control(kind, body)
 
 
@@ -244,6 +274,23 @@ def total_output_noise(log):
 
 def steps(folder):
     return table(folder, "tran.dat", "time", "v(load)", "v(ref)", "i(vdd)")
+
+
+def wake(folder):
+    """Time from en rising, with the net at 0 V, until the net is within WAKE_BAND of the reference
+    for good, and the supply current over IDLE_WINDOW before en leaves vss."""
+    time, load, ref, enable, supply = (column.real for column in table(
+        folder, "wake.dat", "time", "v(load)", "v(ref)", "v(enable)", "i(vdd)"))
+    (rise,) = measure.enable_edges(time, enable, ("rise",))
+    start = float(np.interp(rise, time, load))
+    if abs(start) > START_BAND:
+        raise BenchError(f"{folder.name}: the net is at {start * 1e3:.3g} mV when en rises, not at 0 V")
+    quiet = time[(time < rise) & (enable < 0.01 * enable.max())]
+    if not quiet.size or quiet[-1] - IDLE_WINDOW < SUPPLY_RAMP:
+        raise BenchError(f"{folder.name}: en leaves vss before the supply has settled")
+    idle = measure.mean_between(time, -supply, quiet[-1] - IDLE_WINDOW, quiet[-1])
+    awake = measure.ready_time(time, load - ref, rise, WAKE_BAND)
+    return awake, idle
 
 
 def kick_trace(time, load):
@@ -335,7 +382,8 @@ def main():
         head = transistor_header(header, netlist)
         run_all([(folder / "transistor_open", "open", open_loop_deck("transistor", head, vdd, drive)),
                  (folder / "transistor_closed", "closed", closed_loop_deck("transistor", head, vdd, drive, 10e6)),
-                 (folder / "transistor_tran", "tran", transient_deck("transistor", head, vdd, drive))])
+                 (folder / "transistor_tran", "tran", transient_deck("transistor", head, vdd, drive)),
+                 (folder / "transistor_wake", "wake", wake_deck("transistor", head, vdd, drive))])
 
         # FIT
         transient = steps(folder / "transistor_tran")
@@ -350,6 +398,16 @@ def main():
         seen = fit.slew_rates(mtime, mload, RISE_WINDOW, FALL_WINDOW)
         params["sr_rise"] *= target[0] / seen[0]
         params["sr_fall"] *= target[1] / seen[1]
+
+        # The model's wake is its delay plus its own slew and settling from 0 V, so a first run at
+        # the transistors' wake shows how far to move the delay.
+        wake_transistor, idle = wake(folder / "transistor_wake")
+        if not idle > 0:
+            raise BenchError(f"transistor_wake: power-down current of {idle * 1e9:.3g} nA")
+        params.update(ipd=idle, twake=wake_transistor)
+        run(folder / "model_wake_trial", "wake", wake_deck("model", model_header(card(params)), vdd, drive))
+        trial, _ = wake(folder / "model_wake_trial")
+        params["twake"] = fit.wake_delay(wake_transistor, trial, wake_transistor)
         (folder / "kutvane.model").write_text(f"* fitted into {drive.label()}\n"
                                               f".model kutvane_fit kutvane {card(params)}\n")
 
@@ -359,7 +417,8 @@ def main():
         logs = run_all([(folder / "model_open", "open", open_loop_deck("model", head, vdd, drive)),
                         (folder / "model_closed", "closed", closed_loop_deck("model", head, vdd, drive, NOISE_BAND[1])),
                         (folder / "model_tran", "tran", transient_deck("model", head, vdd, drive)),
-                        (folder / "model_train", "train", train_deck(head, vdd, drive, times))])
+                        (folder / "model_train", "train", train_deck(head, vdd, drive, times)),
+                        (folder / "model_wake", "wake", wake_deck("model", head, vdd, drive))])
 
         mfreq, mloop = response(folder / "model_open")
         model_ugf = fit.unity_gain_frequency(mfreq, mloop)
@@ -367,6 +426,7 @@ def main():
         mtime, mload, _, _ = steps(folder / "model_tran")
         match, dip_t, dip_m, recovery = kick_match(kick_trace(time, load), kick_trace(mtime, mload))
         worst = kick_error(*table(folder / "model_train", "train.dat", "time", "v(load)"), times)
+        wake_model, _ = wake(folder / "model_wake")
     except (BenchError, fit.FitError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -384,6 +444,9 @@ def main():
         "kick_recovery_ns": recovery * 1e9,
         "slew_rise_vus": target[0] / 1e6,
         "slew_fall_vus": target[1] / 1e6,
+        "wake_us_transistor": wake_transistor * 1e6,
+        "wake_us_model": wake_model * 1e6,
+        "wake_match_pct": 100 * abs(wake_model - wake_transistor) / wake_transistor,
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

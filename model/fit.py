@@ -212,3 +212,21 @@ def slew_rates(time, value, rise_window, fall_window):
             raise FitError("step: an edge does not move the output")
         rates.append(float(rate))
     return tuple(rates)
+
+
+# WAKE
+
+def wake_delay(trial_delay, trial_wake, target_wake):
+    """Wake delay (s) that moves the model's wake from trial_wake, seen with trial_delay, to target_wake.
+
+    The timer only shifts when the loop takes the net, so the wake moves one for one with the delay.
+    """
+    values = np.array([trial_delay, trial_wake, target_wake])
+    _checked("wake", values)
+    if not np.all(values > 0):
+        raise FitError("wake: delays and wakes must be above zero")
+    delay = float(trial_delay + target_wake - trial_wake)
+    if not delay > 0:
+        raise FitError(f"wake: the model settles {trial_wake - trial_delay:.3g} s after its release, "
+                       f"longer than the whole wake of {target_wake:.3g} s")
+    return delay

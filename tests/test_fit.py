@@ -162,10 +162,78 @@ def test_transistor_decks_drive_the_pin_and_the_model_has_none():
         assert "Vdrive drive_src 0 1.08" in deck
         assert "Rdrive drive_src drive 1000" in deck
         assert "Rwire out load 25" in deck and "Cload load 0 2e-09" in deck
-    assert "xdut vdd 0 ref sense out drive kutvane" in model.open_loop_deck("transistor", [], 1.08, drive)
+    assert "xdut vdd 0 ref sense out drive enable kutvane" in model.open_loop_deck("transistor", [], 1.08, drive)
     base = model.transient_deck("transistor", [], 1.2, model.Drive(0, 500e-12, 100.0))
     assert "Vdrive drive_src 0 0" in base and "Rwire out load 100" in base
     train = model.train_deck([], 1.2, drive, model.kick_times()[:3])
-    assert "Ndut vdd 0 ref load out kmodel" in train
+    assert "Ndut vdd 0 ref load out enable kmodel" in train
     assert not any(line.startswith("Vdrive") for line in train)
     assert "Cload load 0 2e-09" in train
+
+
+def test_every_deck_holds_en_on_through_its_resistor():
+    drive = model.Drive(0, 500e-12, 100.0)
+    for kind in ("transistor", "model"):
+        for deck in (model.open_loop_deck(kind, [], 1.2, drive),
+                     model.closed_loop_deck(kind, [], 1.2, drive, 10e6),
+                     model.transient_deck(kind, [], 1.2, drive)):
+            assert "Venable enable_src 0 1.2" in deck
+            assert "Renable enable_src enable 1000" in deck
+
+
+# WAKE
+
+def test_wake_decks_ramp_the_supply_and_raise_en_with_the_net_at_0_v():
+    drive = model.Drive(1, 2e-9, 25.0)
+    transistor = model.wake_deck("transistor", ["* head"], 1.08, drive)
+    fitted = model.wake_deck("model", [".model kmodel kutvane twake=2e-05"], 1.08, drive)
+    for deck in (transistor, fitted):
+        assert "Vdd vdd 0 pwl(0 0 1e-05 1.08)" in deck
+        assert "Venable enable_src 0 pwl(0 0 6e-05 0 6.001e-05 1.08)" in deck
+        assert "Renable enable_src enable 1000" in deck
+        assert "Rwire out load 25" in deck and "Cload load 0 2e-09" in deck
+        assert not any(line.startswith(".ic") or line.startswith(".nodeset") for line in deck)
+        assert "tran 20n 0.00012" in deck
+    assert "xdut vdd 0 ref load out drive enable kutvane" in transistor
+    assert "Vdrive drive_src 0 pwl(0 0 1e-05 1.08)" in transistor
+    assert "Ndut vdd 0 ref load out enable kmodel" in fitted
+    assert not any(line.startswith("Vdrive") for line in fitted)
+    assert any(line.startswith("pre_osdi") for line in fitted)
+
+
+def wake_record(folder, settle=26e-6, start=0.0, rises=(60e-6,), end=120e-6):
+    time = np.linspace(0, end, 12001)
+    enable = np.zeros_like(time)
+    for at in rises:
+        enable[time >= at] = 1.2 - enable[time >= at]
+    write_table(folder / "wake.dat", {"time": time,
+                                      "v(load)": np.where(time < 60e-6 + settle, start, 0.6),
+                                      "v(ref)": np.full_like(time, 0.6),
+                                      "v(enable)": enable,
+                                      "i(vdd)": np.where(time < 60e-6, -20e-9, -240e-6)})
+
+
+def test_wake_reads_the_time_to_the_reference_and_the_sleep_current(tmp_path):
+    wake_record(tmp_path)
+    awake, idle = model.wake(tmp_path)
+    assert awake == pytest.approx(26e-6, abs=0.02e-6)
+    assert idle == pytest.approx(20e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("record", [{"start": 0.3}, {"rises": (60e-6, 80e-6, 90e-6)}, {"rises": ()},
+                                    {"settle": 70e-6}])
+def test_wake_without_its_edge_or_level_fails(tmp_path, record):
+    wake_record(tmp_path, **record)
+    with pytest.raises((model.BenchError, measure.MeasureError)):
+        model.wake(tmp_path)
+
+
+def test_wake_delay_moves_one_for_one():
+    assert fit.wake_delay(26e-6, 28e-6, 26e-6) == pytest.approx(24e-6)
+    assert fit.wake_delay(20e-6, 22e-6, 30e-6) == pytest.approx(28e-6)
+
+
+@pytest.mark.parametrize("values", [(26e-6, 60e-6, 26e-6), (26e-6, float("nan"), 26e-6), (0.0, 2e-6, 26e-6)])
+def test_wake_delay_out_of_reach_fails(values):
+    with pytest.raises(fit.FitError):
+        fit.wake_delay(*values)
