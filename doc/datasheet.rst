@@ -1034,11 +1034,32 @@ record with a thousand kicks runs in seconds. Its states follow the open loop as
   transistors', and the wire and the load outside the model then give the output pole.
 - vn is a white plus flicker source at the input, and the supply draws idd.
 
+en is read against half the supply (never below 0.3 V, so a dead supply reads as off) through
+a tanh 20 mV wide, as on. A timer state charges towards 2 while en is on and is cleared in
+100 ns while it is off, and the loop is ready once the timer passes 1:
+
+.. math::
+
+   \frac{dv_t}{dt} = \mathrm{on} \, \frac{\ln 2}{t_{wake}} (2 - v_t) - (1 - \mathrm{on}) \frac{v_t}{t_{clear}},
+   \qquad \mathrm{ready} = \mathrm{on} \cdot \tfrac{1}{2} \left(1 + \tanh \frac{v_t - 1}{0.01}\right)
+
+so the timer crosses 1 at twake after en rises. The dominant-pole state runs its slew-limited
+equation times ready, and follows the net at 1e7 rad/s times (1 - ready); the inner pair
+follows it, so y equals the net until the loop takes over and a wake from a held net does not
+pull it. out is driven through ro times ready, with 1 pS to vss at all times, and the supply
+draws ipd + on (idd - ipd).
+
 The model bench (``benches/model.py``, bench model) fits every parameter at the corner that
 signoff gives, from runs of the same netlist that it simulates: the open loop into 500 pF
 with 100 Ohm (2 nF with 25 Ohm in high drive), the closed-loop impedance at the load, the
 .noise, a step of 200 mV each way for the slew rates, and the offset and idle current from
-the same transient. It then runs the model on the same benches and prints the rows above. The
+the same transient. For ipd and twake it runs a wake as the sleep bench's first one: the
+supply ramps over 10 us with en at 0, and en rises at 60 us with the net at 0 V. ipd is the
+supply current over the last 10 us before en rises. The model's wake is twake plus its own
+slew and settling, so a first model run with twake at the transistors' wake shows by how much
+to shorten it. It then runs the model on the same benches and prints the rows above, with
+wake_us_transistor, wake_us_model and their difference against the transistors' as
+wake_match_pct (row model_wake). The
 fits at tt from the model bench of the whole run (``signoff run signoff/kutvane.toml``,
 extracted bias and core) are:
 
@@ -1094,23 +1115,36 @@ extracted bias and core) are:
      - 241.6 uA
      - 366.9 uA
      - supply current
+   * - ipd
+     - 17.1 nA
+     - 17.2 nA
+     - supply current with en at 0
+   * - twake
+     - 24.58 us
+     - 25.16 us
+     - from en rising until the loop takes the net (the transistors' wake is 26.51 and
+       27.63 us)
 
 The poles and zeros describe the open loop below 18.2 MHz in the base setting and 17.9 MHz
 in high drive, twenty times the UGF, where the rms error of the fit's complex logarithm is
-0.021 and 0.031. They need not be single poles and zeros of the circuit.
+0.021 and 0.031. They need not be single poles and zeros of the circuit. ipd and twake are
+from ``signoff sim signoff/kutvane.toml model --corner tt,ss_cold,ff_hot`` on the same
+extracted bias and core, not from the whole run that gave the other fits.
 
 To use it, compile the model and load it before the circuit::
 
     .control
     pre_osdi build/osdi/kutvane.osdi
     .endc
-    Nbuf vdd vss ref load out kutvane_fit
+    Nbuf vdd vss ref load out en kutvane_fit
     .model kutvane_fit kutvane a0=... (the card above)
 
 Each card holds the open loop of its setting into the load and wire that it was fitted at,
 500 pF through 100 Ohm or 2 nF through 25 Ohm. Its output does not
-clip at the rails, and it has no supply rejection or start-up, so it serves the buffer in
-regulation only.
+clip at the rails, and it has no supply rejection or start-up from the supply, so it serves
+the buffer in regulation, asleep and waking. While it waits for twake the model holds the net
+where it is, where the transistors let a net at 0 V creep up by about 0.1 V (0.115 V at tt
+into 500 pF) before the loop takes it, so the model does not show the net during the wait.
 
 Client kicks
 ------------

@@ -371,15 +371,19 @@ leave every net of the macro in one piece, so only LVS sees either of them.
 ## Verilog-A model
 
 model/kutvane.va is the buffer for system simulation: the open loop as a dominant pole with
-rise and fall slew limits, an inner pole pair with its damping and two left-half-plane zeros,
-the offset, white and flicker input noise, the supply current, and an output resistance
-that the wire and the shared net load. `make osdi` compiles it with OpenVAF into
-build/osdi/kutvane.osdi. The model bench (benches/model.py, fitting code in model/fit.py)
-runs the transistor buffer at the corner that signoff gives, fits every parameter from those
-runs, runs the model on the same benches and prints ugf_error_pct, out_noise_uvrms and the
-kick figures. It fits a card in each drive setting: the kick train is 1 ms of 1 pC kicks at
-up to 1 MHz into 500 pF through 100 Ohm in the base setting, and into 2 nF through 25 Ohm in
-high drive. The datasheet gives the fitted card at tt and how to use it.
+rise and fall slew limits, an inner pole pair with its damping and two left-half-plane
+zeros, the offset, white and flicker input noise, the supply current, and an output
+resistance that the wire and the shared net load. Its last pin is en: at 0 the output is
+high-impedance and the supply draws the power-down current, and after en rises a timer state
+holds the output off for the fitted wake delay while the loop's states follow the net. `make
+osdi` compiles it with OpenVAF into build/osdi/kutvane.osdi. The model bench
+(benches/model.py, fitting code in model/fit.py) runs the transistor buffer at the corner
+that signoff gives, fits every parameter from those runs, runs the model on the same benches
+and prints ugf_error_pct, out_noise_uvrms, the kick figures and wake_match_pct, the model's
+wake from 0 V against the transistors'. It fits a card in each drive setting: the kick train
+is 1 ms of 1 pC kicks at up to 1 MHz into 500 pF through 100 Ohm in the base setting, and
+into 2 nF through 25 Ohm in high drive. The datasheet gives the fitted card at tt and how to
+use it.
 
 ## Design note
 
