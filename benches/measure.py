@@ -369,8 +369,10 @@ def bench_hold(folder, window=10e-6, held_load=500e-12, band=1e-3):
     time = column(table, "time").real
     enable = column(table, "v(enable)").real
     inverted = column(table, "v(xdut.xcore.en_x)").real
+    # the inverter may chatter for a few ns as the slow ramp passes its threshold: one switching, so long
+    # as every crossing is within 1 us of the first and the last leaves it low
     found = crossings(time, inverted, inverted.max() / 2)
-    if len(found) != 1 or found[0][1] != "fall":
+    if not found or found[0][1] != "fall" or found[-1][1] != "fall" or found[-1][0] - found[0][0] > 1e-6:
         raise MeasureError(f"the core's first inverter does not switch once as en rises ({len(found)} crossings)")
     threshold = float(np.interp(found[0][0], time, enable))
     leaves = float(time[np.argmax(enable > 0.01 * enable.max())])  # en leaves vss

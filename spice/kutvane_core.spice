@@ -74,6 +74,8 @@ XMreadyreset ready en_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 * devices: with 0.13 um ones the simulator's time step stalled as ready crossed, at some corners.
 XMrdyp1 ready_b ready vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrdyn1 ready_b ready vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpadb vss ready_b vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 25 fF on each inverter output: a slower edge, which the simulator follows
+XMpadok vss ready_ok vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrdyp2 ready_ok ready_b vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrdyn2 ready_ok ready_b vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * run_on = en_on and ready_ok: a NAND and an inverter, so that en falling stops the core at once; the
