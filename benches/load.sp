@@ -29,8 +29,7 @@ Iload iload 0 pwl(0 0 100u 0 2100u 600u 2110u 0 2200u 0 12200u -1m)
 .option method=gear reltol=1e-5
 .control
 save v(load) i(vload)
-* the wake is taken in steps of 50 ns at most, as in the power-up benches
-tran 1u 12200u 0 50n
+tran 1u 12200u
 set wr_singlescale
 set wr_vecnames
 wrdata load.dat v(load) i(vload)

@@ -204,7 +204,7 @@ def deck(header, netlist, found, vref, rwire, loads, drive):
              f".include {netlist}", circuit, ".control",
              f"save {probes} v(load) v(ref) v(cmo) i(vprobe)",
              "set wr_singlescale", "set wr_vecnames",
-             "tran 200n 120u 100u 50n", f"wrdata tran.dat {probes}",
+             "tran 200n 120u 100u", f"wrdata tran.dat {probes}",
              "alter rdc = 1meg", "alter cdc = 1k", "op", f"print {probes} v(load)"]
     for name, polarity, *_ in found["mos"]:
         lines.append("print " + " ".join(vector(name, polarity, value) for value in MOS_VALUES))

@@ -22,9 +22,7 @@ Cload load 0 {cload}
 .option method=gear reltol=1e-5
 .control
 save v(load) v(ref) i(vdd)
-* the wake (run_on about 20 us after the supply) is taken in steps of 50 ns at most: with longer ones
-* the simulator stalled there at some corners
-tran 200n 100u 0 50n
+tran 200n 100u
 set wr_singlescale
 set wr_vecnames
 wrdata tran.dat v(load) v(ref) i(vdd)

@@ -165,7 +165,7 @@ def deck(header, netlist, devices, cells, high_drive=0):
     lines = ["Kutvane operating point from power-up", f".include {header}", f".include {netlist}",
              f".include {TOP}", circuit(high_drive), ".control"]
     lines.append("save v(load) v(ref) " + " ".join(probes.values()) + " " + " ".join(v for _, v, _ in devices))
-    lines.append("tran 200n 120u 100u 50n")  # the wake in steps of 50 ns at most, where longer ones stalled
+    lines.append("tran 200n 120u 100u")
     lines += [f"let {name} = {vector}" for name, vector in probes.items()]
     lines += [f"let sat_{index} = {vector}" for index, (_, vector, _) in enumerate(devices)]
     lines += ["set wr_singlescale", "set wr_vecnames"]

@@ -29,7 +29,7 @@ Kutvane start-up from a supply ramp
 CORE
 .include TOP
 CIRCUIT
-.tran 200n STOP 0 50n
+.tran 200n STOP
 .save v(load) v(ref) i(vdd) STARTUP BRANCH
 .control
 run
@@ -88,7 +88,7 @@ def deck(header, netlist, cells, setting, mode="buffer"):
         raise measure.MeasureError("no subcircuit kutvane_core in the netlist; a bias alone takes bias mode")
     stop = measure.spice_number(setting["ramp"]) + 150e-6
     circuit = op.circuit(setting["high_drive"], load=setting["cload"], wire=setting["rwire"],
-                         ramp=setting["ramp"], vref="0.6", reltol="1e-4")
+                         ramp=setting["ramp"], vref="0.6", reltol="1e-5")
     core = "\n".join(f".include {path}" for path in CORE) if mode == "bias" else "* the core is in the netlist"
     values = {
         "HEADER": str(header), "NETLIST": str(netlist), "CORE": core, "TOP": str(op.TOP),
