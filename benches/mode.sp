@@ -24,7 +24,7 @@ Cload load 0 {cload}
 .nodeset v(load)=0.6 v(out)=0.6
 .control
 save v(load) v(ref) v(drive)
-tran 20n 50u
+tran 200n 50u
 set wr_singlescale
 set wr_vecnames
 wrdata mode.dat v(load) v(ref) v(drive)

@@ -209,7 +209,7 @@ def wake_deck(kind, head, vdd, drive):
         *load_lines(drive),
         ".option method=gear reltol=1e-5",
     ]
-    body = ["save v(load) v(ref) v(enable) i(vdd)", f"tran 20n {WAKE_END:g}",
+    body = ["save v(load) v(ref) v(enable) i(vdd)", f"tran 200n {WAKE_END:g}",
             "wrdata wake.dat v(load) v(ref) v(enable) i(vdd)"]
     return lines + control(kind, body)
 

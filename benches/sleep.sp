@@ -27,8 +27,7 @@ Cload load 0 {cload}
 .option method=gear reltol=1e-5
 .control
 save v(load) v(ref) v(enable) i(vdd)
-* steps of 50 ns at most, where the wake stalled the simulator with longer ones
-tran 100n 170u 0 50n
+tran 200n 170u
 set wr_singlescale
 set wr_vecnames
 wrdata sleep.dat v(load) v(ref) v(enable) i(vdd)
