@@ -117,8 +117,12 @@ def plot_step(folder, out, run, bench="ring", before=0.5e-6, after=6e-6):
 
 # SLEEP AND WAKE
 def plot_sleep(folder, out, run):
+    found = cases(folder, "sleep", "sleep.dat")
+    ran = [case for case in (Path(folder) / "spec" / "sleep").iterdir() if case.is_dir()]
+    if len(found) != len(ran):
+        raise MeasureError(f"{len(ran) - len(found)} of the sleep runs in {folder} wrote no table")
     figure, (wake_axes, sleep_axes, held_axes) = plt.subplots(1, 3, figsize=SIZE)
-    for name, path in cases(folder, "sleep", "sleep.dat"):
+    for name, path in found:
         table = read_table(path)
         time = column(table, "time", path).real
         error = (column(table, "v(load)", path).real - column(table, "v(ref)", path).real) * 1e3
