@@ -193,7 +193,7 @@ def test_wake_decks_ramp_the_supply_and_raise_en_with_the_net_at_0_v():
         assert "Renable enable_src enable 1000" in deck
         assert "Rwire out load 25" in deck and "Cload load 0 2e-09" in deck
         assert not any(line.startswith(".ic") or line.startswith(".nodeset") for line in deck)
-        assert "tran 20n 0.00012" in deck
+        assert "tran 200n 0.00012" in deck
     assert "xdut vdd 0 ref load out drive enable kutvane" in transistor
     assert "Vdrive drive_src 0 pwl(0 0 1e-05 1.08)" in transistor
     assert "Ndut vdd 0 ref load out enable kmodel" in fitted

@@ -90,7 +90,7 @@ def test_buffer_deck_probes_the_found_devices_with_the_row_values():
     assert "kutvane_stage1" not in text
     assert "Vdd vdd 0 pwl(0 0 1e-05 {vdd})" in text and "pwl(0 0 1e-05 {1*vdd})" in text
     assert "Vref src 0 dc 0.6" in text and "Cload load 0 2n" in text and "Rwire out load 25" in text
-    assert "reltol=1e-4" in text and ".tran 200n 0.00016\n" in text
+    assert "reltol=1e-5" in text and ".tran 200n 0.00016\n" in text
     assert "let branch = @n.xdut.xbias.x1.nsg13_lv_nmos[ids]" in text
     assert "let startup = @n.xdut.xbias.x16.nsg13_lv_nmos[ids]" in text
     assert "HEADER" not in text and "STOP" not in text and "CIRCUIT" not in text
