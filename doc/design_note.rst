@@ -328,9 +328,16 @@ The values are taken as follows:
   capacitors on the net and the cap_cmim devices at their corner values. PSP reports a
   device that runs source for drain in its own orientation (sdint = -1), so its drain and
   source values go to the other nets.
-- Capacitances between two nodes of the model (Cm with the extracted cbuf to cmo
+- Capacitances between two nodes of the model (Cm with the extracted cm_top to cmo
   capacitance, the gate-drain capacitances of M10 and M14, XCS) are stamped between them
   and taken off both nodes' own.
+- Cm reaches cbuf through the Miller switch, which opens in power-down: two NMOS halves in
+  series (XMcm1 and XMcm2) whose gds at the operating point gives the model's series
+  resistor rz, 61 Ohm at tt and 112 Ohm at ss_hot (``make note``). Its middle node's capacitance is added to
+  cbuf's. M14 reaches vss through XMSDm, the switch that holds it off while the core waits
+  after a wake, and enters through that switch as the second pair does through theirs.
+  The power-down logic, the clamps, the wake timer and the v1 floor carry no signal while
+  the buffer holds the net; only their capacitances count at their nodes.
 - XR1 and XRS come from the rppd model's resistance at the corner, XRS as the network of
   its extracted pieces.
 - gmb is gm + gmbs of XM5A alone, and gmc, the transconductance of the fold nodes, is the
@@ -390,53 +397,53 @@ _high_drive_1_rwire_25 after the corner.
      - eq. (9) margin
      - RHP poles
    * - tt
-     - 0.490
+     - 0.491
      - 373
      - 2.84
      - 60.1
      - 986
      - 1480
-     - 1.63
+     - 1.62
      - 89
      - 0
    * - ss_cold
-     - 0.513
+     - 0.514
      - 297
      - 3.08
      - 66.1
      - 714
      - 1071
-     - 1.57
-     - 125
+     - 1.56
+     - 124
      - 0
    * - ss_hot
-     - 0.552
+     - 0.553
      - 305
      - 2.98
      - 66.2
      - 733
      - 1099
-     - 1.60
+     - 1.59
      - 71
      - 0
    * - ff_cold
-     - 0.441
+     - 0.442
      - 462
      - 2.65
      - 54.1
      - 1359
      - 2039
-     - 1.69
-     - 93
+     - 1.68
+     - 92
      - 0
    * - ff_hot
-     - 0.501
-     - 437
+     - 0.502
+     - 436
      - 2.74
      - 54.2
-     - 1283
-     - 1925
-     - 1.72
+     - 1282
+     - 1923
+     - 1.71
      - 61
      - 0
 
@@ -454,164 +461,164 @@ _high_drive_1_rwire_25 after the corner.
      - inner GM, dB
    * - tt
      - 500p, 100 Ohm
-     - 902 / 909 (0.992)
-     - 70.8 / 70.8 (+0.1)
-     - 54.1 / 52.6 (+1.5)
-     - 7.80 / 7.75 (1.006)
-     - 132.7 / 132.7 (+0.0)
-     - 46.7 / 38.0 (n.c.)
+     - 906 / 914 (0.992)
+     - 71.8 / 71.8 (+0.0)
+     - 52.9 / 51.3 (+1.6)
+     - 6.95 / 6.91 (1.005)
+     - 128.8 / 128.5 (+0.3)
+     - 44.9 / 38.8 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 985 / 995 (0.991)
-     - 91.1 / 91.2 (-0.1)
-     - 40.2 / 38.6 (+1.6)
-     - 18.93 / 18.96 (0.998)
-     - 109.6 / 109.3 (+0.4)
-     - 46.7 / 38.0 (n.c.)
+     - 990 / 1000 (0.990)
+     - 92.3 / 92.5 (-0.2)
+     - 38.9 / 37.3 (+1.6)
+     - 17.03 / 16.97 (1.003)
+     - 106.0 / 105.1 (+0.8)
+     - 44.9 / 38.8 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 984 / 993 (0.991)
-     - 85.0 / 85.0 (-0.0)
-     - 47.7 / 46.1 (+1.6)
-     - 3.77 / 3.75 (1.005)
-     - 72.9 / 73.0 (-0.1)
-     - 84.2 / 76.5 (n.c.)
+     - 991 / 1001 (0.990)
+     - 86.1 / 86.1 (-0.1)
+     - 46.4 / 44.7 (+1.7)
+     - 3.67 / 3.66 (1.003)
+     - 71.1 / 71.0 (+0.1)
+     - 85.2 / 73.7 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 990 / 999 (0.990)
-     - 94.6 / 94.8 (-0.2)
-     - 33.7 / 32.1 (+1.6)
-     - 13.77 / 13.76 (1.000)
-     - 67.7 / 67.5 (+0.1)
-     - 25.5 / 23.7 (+1.8)
+     - 994 / 1004 (0.990)
+     - 95.9 / 96.1 (-0.2)
+     - 32.5 / 30.8 (+1.6)
+     - 13.05 / 13.03 (1.002)
+     - 65.8 / 65.4 (+0.5)
+     - 25.1 / 23.6 (+1.5)
    * - ss_cold
      - 500p, 100 Ohm
-     - 678 / 684 (0.992)
-     - 75.9 / 75.9 (+0.0)
-     - 54.6 / 53.1 (+1.5)
-     - 5.12 / 5.10 (1.004)
-     - 123.3 / 123.3 (-0.0)
-     - 48.1 / 39.8 (n.c.)
+     - 682 / 688 (0.991)
+     - 77.1 / 77.1 (-0.0)
+     - 53.1 / 51.6 (+1.6)
+     - 4.68 / 4.66 (1.003)
+     - 119.1 / 118.9 (+0.2)
+     - 46.1 / 40.6 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 715 / 722 (0.990)
-     - 92.3 / 92.4 (-0.1)
-     - 40.6 / 39.1 (+1.5)
-     - 14.15 / 14.18 (0.998)
-     - 104.5 / 104.3 (+0.2)
-     - 48.1 / 39.8 (n.c.)
+     - 719 / 726 (0.990)
+     - 93.7 / 93.9 (-0.2)
+     - 39.2 / 37.6 (+1.6)
+     - 12.82 / 12.80 (1.001)
+     - 100.5 / 99.9 (+0.6)
+     - 46.1 / 40.6 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 716 / 723 (0.990)
-     - 87.1 / 87.2 (-0.0)
-     - 48.9 / 47.3 (+1.5)
-     - 3.25 / 3.24 (1.004)
-     - 70.8 / 71.0 (-0.1)
-     - 86.0 / 78.5 (n.c.)
+     - 721 / 729 (0.990)
+     - 88.4 / 88.5 (-0.1)
+     - 47.4 / 45.8 (+1.7)
+     - 3.14 / 3.13 (1.002)
+     - 68.7 / 68.7 (+0.1)
+     - 86.7 / 74.0 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 717 / 724 (0.990)
-     - 94.8 / 95.0 (-0.2)
-     - 34.9 / 33.3 (+1.6)
-     - 11.64 / 11.65 (0.999)
-     - 67.8 / 67.7 (+0.1)
-     - 25.9 / 24.2 (+1.7)
+     - 720 / 728 (0.990)
+     - 96.3 / 96.5 (-0.2)
+     - 33.5 / 31.9 (+1.6)
+     - 10.93 / 10.91 (1.001)
+     - 65.9 / 65.5 (+0.4)
+     - 25.6 / 24.1 (+1.4)
    * - ss_hot
      - 500p, 100 Ohm
-     - 682 / 687 (0.992)
-     - 73.6 / 73.6 (+0.0)
-     - 55.4 / 53.8 (+1.6)
-     - 3.95 / 3.93 (1.006)
-     - 119.5 / 119.4 (+0.1)
-     - 48.0 / 39.6 (n.c.)
+     - 686 / 693 (0.991)
+     - 75.1 / 75.2 (-0.0)
+     - 53.7 / 52.0 (+1.7)
+     - 3.65 / 3.63 (1.005)
+     - 115.1 / 114.9 (+0.3)
+     - 46.1 / 40.5 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 728 / 736 (0.990)
-     - 91.4 / 91.6 (-0.2)
-     - 41.4 / 39.8 (+1.6)
-     - 11.66 / 11.64 (1.001)
-     - 102.8 / 102.5 (+0.3)
-     - 48.0 / 39.6 (n.c.)
+     - 733 / 741 (0.990)
+     - 93.3 / 93.5 (-0.2)
+     - 39.8 / 38.0 (+1.7)
+     - 10.53 / 10.50 (1.003)
+     - 98.4 / 97.7 (+0.6)
+     - 46.1 / 40.5 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 724 / 731 (0.990)
-     - 84.5 / 84.6 (-0.1)
-     - 50.3 / 48.7 (+1.6)
-     - 2.81 / 2.80 (1.004)
-     - 73.9 / 74.0 (-0.1)
-     - 86.0 / 78.2 (n.c.)
+     - 731 / 738 (0.990)
+     - 86.2 / 86.3 (-0.1)
+     - 48.6 / 46.8 (+1.8)
+     - 2.71 / 2.71 (1.003)
+     - 71.5 / 71.4 (+0.1)
+     - 86.7 / 75.5 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 731 / 738 (0.990)
-     - 94.0 / 94.2 (-0.2)
-     - 36.4 / 34.7 (+1.7)
-     - 10.20 / 10.19 (1.001)
-     - 70.4 / 70.2 (+0.2)
-     - 28.2 / 26.0 (+2.2)
+     - 735 / 743 (0.990)
+     - 95.9 / 96.2 (-0.2)
+     - 34.8 / 33.0 (+1.8)
+     - 9.47 / 9.45 (1.003)
+     - 68.1 / 67.7 (+0.4)
+     - 27.7 / 25.9 (+1.8)
    * - ff_cold
      - 500p, 100 Ohm
-     - 1198 / 1206 (0.993)
-     - 66.4 / 66.3 (+0.1)
-     - 53.2 / 51.7 (+1.5)
-     - 22.46 / 22.68 (0.990)
-     - 136.6 / 136.1 (+0.5)
-     - 45.5 / 36.4 (n.c.)
+     - 1202 / 1211 (0.992)
+     - 67.2 / 67.2 (+0.0)
+     - 52.1 / 50.6 (+1.5)
+     - 17.50 / 17.46 (1.003)
+     - 135.9 / 135.3 (+0.6)
+     - 43.8 / 37.1 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 1360 / 1372 (0.991)
-     - 90.1 / 90.2 (-0.1)
-     - 39.2 / 37.7 (+1.6)
-     - 32.66 / 32.89 (0.993)
-     - 111.6 / 110.9 (+0.8)
-     - 45.5 / 36.4 (n.c.)
+     - 1365 / 1379 (0.990)
+     - 91.2 / 91.3 (-0.1)
+     - 38.1 / 36.6 (+1.5)
+     - 28.34 / 28.16 (1.006)
+     - 109.4 / 108.2 (+1.1)
+     - 43.8 / 37.1 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1362 / 1375 (0.991)
-     - 84.4 / 84.4 (+0.0)
-     - 45.5 / 44.0 (+1.5)
-     - 4.81 / 4.79 (1.006)
-     - 72.3 / 72.5 (-0.2)
-     - 82.5 / 74.7 (n.c.)
+     - 1372 / 1386 (0.990)
+     - 85.3 / 85.4 (-0.0)
+     - 44.3 / 42.7 (+1.6)
+     - 4.70 / 4.68 (1.004)
+     - 70.7 / 70.7 (+0.1)
+     - 83.7 / 73.0 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 1370 / 1383 (0.990)
-     - 95.0 / 95.1 (-0.1)
-     - 31.4 / 29.9 (+1.6)
-     - 17.61 / 17.61 (1.000)
-     - 65.2 / 65.1 (+0.1)
-     - 23.8 / 22.1 (+1.6)
+     - 1376 / 1390 (0.990)
+     - 96.1 / 96.3 (-0.2)
+     - 30.3 / 28.7 (+1.6)
+     - 16.79 / 16.76 (1.002)
+     - 63.4 / 62.9 (+0.5)
+     - 23.4 / 22.0 (+1.4)
    * - ff_hot
      - 500p, 100 Ohm
-     - 1114 / 1121 (0.993)
-     - 65.0 / 64.9 (+0.1)
-     - 54.8 / 53.0 (+1.7)
-     - 9.23 / 9.25 (0.998)
-     - 135.8 / 136.2 (-0.4)
-     - 45.5 / 36.4 (n.c.)
+     - 1118 / 1126 (0.993)
+     - 66.0 / 65.9 (+0.0)
+     - 53.4 / 51.7 (+1.7)
+     - 8.05 / 8.05 (1.000)
+     - 131.9 / 132.0 (-0.1)
+     - 43.8 / 37.1 (n.c.)
    * -
      - 100p, 100 Ohm
-     - 1273 / 1285 (0.991)
-     - 89.0 / 89.1 (-0.1)
-     - 40.8 / 39.0 (+1.8)
-     - 20.45 / 20.83 (0.982)
-     - 111.9 / 111.9 (-0.0)
-     - 45.5 / 36.4 (n.c.)
+     - 1279 / 1291 (0.991)
+     - 90.3 / 90.5 (-0.2)
+     - 39.5 / 37.7 (+1.8)
+     - 18.18 / 18.37 (0.990)
+     - 107.9 / 107.6 (+0.4)
+     - 43.8 / 37.1 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1260 / 1270 (0.992)
-     - 81.0 / 80.9 (+0.0)
-     - 48.2 / 46.4 (+1.8)
-     - 3.91 / 3.89 (1.005)
-     - 75.3 / 75.6 (-0.3)
-     - 82.8 / 74.6 (n.c.)
+     - 1269 / 1281 (0.991)
+     - 82.0 / 82.1 (-0.0)
+     - 46.9 / 45.0 (+1.9)
+     - 3.81 / 3.79 (1.003)
+     - 73.5 / 73.6 (-0.1)
+     - 83.9 / 75.1 (n.c.)
    * -
      - 100p, 1 Ohm
-     - 1283 / 1295 (0.991)
-     - 93.5 / 93.6 (-0.2)
-     - 34.3 / 32.4 (+1.8)
-     - 14.36 / 14.43 (0.995)
-     - 68.5 / 68.7 (-0.2)
-     - 26.9 / 24.5 (+2.4)
+     - 1289 / 1302 (0.990)
+     - 94.9 / 95.1 (-0.2)
+     - 33.0 / 31.1 (+1.9)
+     - 13.59 / 13.63 (0.997)
+     - 66.5 / 66.3 (+0.2)
+     - 26.4 / 24.3 (+2.1)
 
 .. note_table end
 
@@ -659,7 +666,7 @@ corners. The first table takes eq. (2) against the .ac UGF and the bound of eq. 
      - 60.1
      - 986
      - 1480
-     - 1.66
+     - 1.65
      - 65
      - 0
    * - ss_cold
@@ -669,7 +676,7 @@ corners. The first table takes eq. (2) against the .ac UGF and the bound of eq. 
      - 66.1
      - 714
      - 1071
-     - 1.59
+     - 1.57
      - 91
      - 0
    * - ss_hot
@@ -679,7 +686,7 @@ corners. The first table takes eq. (2) against the .ac UGF and the bound of eq. 
      - 66.2
      - 733
      - 1099
-     - 1.63
+     - 1.61
      - 52
      - 0
    * - ff_cold
@@ -689,17 +696,17 @@ corners. The first table takes eq. (2) against the .ac UGF and the bound of eq. 
      - 54.1
      - 1359
      - 2039
-     - 1.73
+     - 1.72
      - 68
      - 0
    * - ff_hot
      - 0.501
-     - 437
+     - 436
      - 2.74
      - 54.2
-     - 1283
-     - 1925
-     - 1.76
+     - 1282
+     - 1923
+     - 1.75
      - 45
      - 0
 
@@ -717,164 +724,164 @@ corners. The first table takes eq. (2) against the .ac UGF and the bound of eq. 
      - inner GM, dB
    * - tt
      - 2n, 25 Ohm
-     - 886 / 893 (0.993)
-     - 68.5 / 68.4 (+0.1)
-     - 54.0 / 52.3 (+1.7)
-     - 4.62 / 4.58 (1.008)
-     - 122.3 / 122.3 (+0.0)
-     - 57.2 / 44.0 (n.c.)
+     - 890 / 898 (0.992)
+     - 69.4 / 69.4 (+0.0)
+     - 52.7 / 51.0 (+1.7)
+     - 4.36 / 4.33 (1.006)
+     - 119.2 / 119.0 (+0.2)
+     - 56.3 / 45.7 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 984 / 994 (0.990)
-     - 89.4 / 89.5 (-0.1)
-     - 41.9 / 40.1 (+1.7)
-     - 10.97 / 10.97 (1.001)
-     - 102.1 / 102.2 (-0.0)
-     - 57.2 / 44.0 (n.c.)
+     - 989 / 999 (0.990)
+     - 90.7 / 90.8 (-0.2)
+     - 40.6 / 38.9 (+1.7)
+     - 10.25 / 10.23 (1.002)
+     - 98.8 / 98.5 (+0.3)
+     - 56.3 / 45.7 (n.c.)
    * -
      - 2n, 1 Ohm
-     - 974 / 983 (0.991)
-     - 81.0 / 81.0 (+0.0)
-     - 48.9 / 47.2 (+1.7)
-     - 2.97 / 2.96 (1.005)
-     - 74.2 / 74.3 (-0.1)
-     - 81.8 / 71.6 (n.c.)
+     - 982 / 992 (0.990)
+     - 82.0 / 82.1 (-0.0)
+     - 47.5 / 45.8 (+1.7)
+     - 2.91 / 2.90 (1.003)
+     - 72.5 / 72.5 (+0.0)
+     - 86.0 / 74.9 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 993 / 1003 (0.990)
-     - 93.7 / 93.8 (-0.2)
-     - 36.6 / 35.0 (+1.7)
-     - 8.87 / 8.86 (1.001)
-     - 65.5 / 65.7 (-0.1)
-     - 81.8 / 71.6 (n.c.)
+     - 998 / 1008 (0.990)
+     - 95.0 / 95.2 (-0.2)
+     - 35.3 / 33.7 (+1.7)
+     - 8.51 / 8.49 (1.002)
+     - 63.7 / 63.5 (+0.1)
+     - 86.0 / 33.9 (n.c.)
    * - ss_cold
      - 2n, 25 Ohm
-     - 670 / 676 (0.992)
-     - 73.7 / 73.7 (+0.1)
-     - 54.6 / 52.9 (+1.7)
-     - 3.46 / 3.45 (1.005)
-     - 113.6 / 113.6 (-0.0)
-     - 59.3 / 46.0 (n.c.)
+     - 674 / 680 (0.991)
+     - 74.8 / 74.8 (+0.0)
+     - 53.1 / 51.5 (+1.7)
+     - 3.28 / 3.27 (1.003)
+     - 110.2 / 110.1 (+0.1)
+     - 57.7 / 51.1 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 715 / 722 (0.990)
-     - 91.1 / 91.2 (-0.1)
-     - 42.4 / 40.8 (+1.7)
-     - 8.65 / 8.65 (1.000)
-     - 96.1 / 96.2 (-0.1)
-     - 59.3 / 46.0 (n.c.)
+     - 719 / 727 (0.990)
+     - 92.5 / 92.7 (-0.2)
+     - 41.0 / 39.3 (+1.7)
+     - 8.06 / 8.05 (1.001)
+     - 92.5 / 92.3 (+0.2)
+     - 57.7 / 51.1 (n.c.)
    * -
      - 2n, 1 Ohm
-     - 713 / 720 (0.991)
-     - 84.0 / 84.0 (+0.0)
-     - 50.1 / 48.5 (+1.6)
-     - 2.58 / 2.57 (1.004)
-     - 71.6 / 71.8 (-0.2)
-     - 83.9 / 73.7 (n.c.)
+     - 719 / 726 (0.990)
+     - 85.2 / 85.3 (-0.1)
+     - 48.6 / 47.0 (+1.7)
+     - 2.51 / 2.51 (1.002)
+     - 69.6 / 69.6 (+0.0)
+     - 88.5 / 75.5 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 719 / 726 (0.990)
-     - 94.2 / 94.3 (-0.2)
-     - 37.9 / 36.3 (+1.6)
-     - 7.51 / 7.51 (1.000)
-     - 64.7 / 64.9 (-0.1)
-     - 84.0 / 34.0 (n.c.)
+     - 723 / 730 (0.990)
+     - 95.6 / 95.8 (-0.2)
+     - 36.4 / 34.8 (+1.6)
+     - 7.14 / 7.13 (1.001)
+     - 62.7 / 62.6 (+0.1)
+     - 88.1 / 32.9 (n.c.)
    * - ss_hot
      - 2n, 25 Ohm
-     - 670 / 675 (0.992)
-     - 71.1 / 71.1 (+0.0)
-     - 55.5 / 53.7 (+1.9)
-     - 2.76 / 2.74 (1.006)
-     - 111.4 / 111.3 (+0.1)
-     - 59.7 / 45.7 (n.c.)
+     - 675 / 681 (0.991)
+     - 72.5 / 72.5 (+0.0)
+     - 53.8 / 51.9 (+1.9)
+     - 2.63 / 2.61 (1.005)
+     - 107.8 / 107.6 (+0.2)
+     - 57.8 / 48.2 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 728 / 736 (0.990)
-     - 90.1 / 90.2 (-0.2)
-     - 43.4 / 41.5 (+1.9)
-     - 7.32 / 7.30 (1.002)
-     - 94.6 / 94.5 (+0.0)
-     - 59.7 / 45.7 (n.c.)
+     - 734 / 741 (0.990)
+     - 91.9 / 92.1 (-0.2)
+     - 41.7 / 39.8 (+1.9)
+     - 6.79 / 6.77 (1.003)
+     - 90.6 / 90.3 (+0.3)
+     - 57.8 / 48.2 (n.c.)
    * -
      - 2n, 1 Ohm
-     - 716 / 723 (0.991)
-     - 80.8 / 80.7 (+0.0)
-     - 51.6 / 49.8 (+1.8)
-     - 2.21 / 2.20 (1.005)
-     - 75.1 / 75.2 (-0.1)
-     - 84.4 / 73.3 (n.c.)
+     - 724 / 732 (0.990)
+     - 82.3 / 82.4 (-0.1)
+     - 49.8 / 48.0 (+1.9)
+     - 2.15 / 2.14 (1.003)
+     - 72.8 / 72.7 (+0.1)
+     - 88.4 / 78.0 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 733 / 740 (0.990)
-     - 93.2 / 93.4 (-0.2)
-     - 39.4 / 37.6 (+1.8)
-     - 6.60 / 6.59 (1.002)
-     - 67.1 / 67.1 (-0.0)
-     - 84.4 / 73.3 (n.c.)
+     - 738 / 746 (0.990)
+     - 95.1 / 95.3 (-0.2)
+     - 37.7 / 35.9 (+1.9)
+     - 6.23 / 6.21 (1.003)
+     - 64.6 / 64.5 (+0.1)
+     - 88.0 / 78.0 (n.c.)
    * - ff_cold
      - 2n, 25 Ohm
-     - 1174 / 1181 (0.993)
-     - 64.3 / 64.1 (+0.1)
-     - 52.9 / 51.2 (+1.6)
-     - 8.72 / 8.64 (1.009)
-     - 132.4 / 132.5 (-0.1)
-     - 54.8 / 42.2 (n.c.)
+     - 1178 / 1187 (0.993)
+     - 65.0 / 64.9 (+0.1)
+     - 51.7 / 50.1 (+1.6)
+     - 7.92 / 7.86 (1.008)
+     - 129.4 / 129.2 (+0.2)
+     - 55.0 / 43.5 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 1356 / 1369 (0.991)
-     - 88.0 / 88.0 (-0.1)
-     - 40.7 / 39.0 (+1.7)
-     - 16.91 / 16.94 (0.998)
-     - 109.1 / 109.1 (+0.0)
-     - 54.8 / 42.2 (n.c.)
+     - 1363 / 1376 (0.990)
+     - 89.0 / 89.2 (-0.1)
+     - 39.5 / 37.9 (+1.6)
+     - 15.53 / 15.49 (1.003)
+     - 105.9 / 105.4 (+0.4)
+     - 55.0 / 43.5 (n.c.)
    * -
      - 2n, 1 Ohm
-     - 1347 / 1358 (0.991)
-     - 79.9 / 79.8 (+0.1)
-     - 46.6 / 45.0 (+1.6)
-     - 3.80 / 3.78 (1.006)
-     - 74.1 / 74.3 (-0.2)
-     - 79.5 / 69.8 (n.c.)
+     - 1357 / 1371 (0.990)
+     - 80.8 / 80.7 (+0.0)
+     - 45.3 / 43.7 (+1.6)
+     - 3.73 / 3.72 (1.004)
+     - 72.6 / 72.5 (+0.0)
+     - 82.3 / 72.7 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1375 / 1389 (0.990)
-     - 93.8 / 93.9 (-0.1)
-     - 34.3 / 32.7 (+1.6)
-     - 11.34 / 11.33 (1.002)
-     - 64.0 / 64.2 (-0.2)
-     - 79.5 / 69.8 (n.c.)
+     - 1382 / 1397 (0.990)
+     - 95.0 / 95.1 (-0.2)
+     - 33.1 / 31.5 (+1.6)
+     - 10.93 / 10.91 (1.002)
+     - 62.3 / 62.1 (+0.2)
+     - 82.3 / 32.0 (n.c.)
    * - ff_hot
      - 2n, 25 Ohm
-     - 1085 / 1092 (0.994)
-     - 62.5 / 62.4 (+0.1)
-     - 54.6 / 52.7 (+1.9)
-     - 5.12 / 5.06 (1.013)
-     - 126.6 / 126.5 (+0.1)
-     - 55.8 / 42.2 (n.c.)
+     - 1089 / 1097 (0.993)
+     - 63.4 / 63.3 (+0.1)
+     - 53.3 / 51.4 (+1.8)
+     - 4.80 / 4.75 (1.011)
+     - 123.5 / 123.2 (+0.3)
+     - 55.0 / 43.7 (n.c.)
    * -
      - 500p, 25 Ohm
-     - 1269 / 1281 (0.991)
-     - 86.7 / 86.8 (-0.1)
-     - 42.5 / 40.6 (+1.9)
-     - 11.85 / 11.80 (1.004)
-     - 104.8 / 104.8 (+0.1)
-     - 55.8 / 42.2 (n.c.)
+     - 1276 / 1288 (0.990)
+     - 88.0 / 88.1 (-0.1)
+     - 41.2 / 39.3 (+1.9)
+     - 11.02 / 10.96 (1.006)
+     - 101.2 / 100.8 (+0.4)
+     - 55.0 / 43.7 (n.c.)
    * -
      - 2n, 1 Ohm
-     - 1235 / 1245 (0.992)
-     - 76.0 / 75.9 (+0.1)
-     - 49.3 / 47.5 (+1.8)
-     - 3.05 / 3.03 (1.007)
-     - 77.3 / 77.4 (-0.1)
-     - 80.4 / 69.8 (n.c.)
+     - 1245 / 1256 (0.991)
+     - 77.0 / 77.0 (+0.1)
+     - 47.9 / 46.1 (+1.8)
+     - 3.00 / 2.98 (1.005)
+     - 75.7 / 75.6 (+0.1)
+     - 84.6 / 75.9 (n.c.)
    * -
      - 500p, 1 Ohm
-     - 1287 / 1300 (0.991)
-     - 92.1 / 92.2 (-0.1)
-     - 37.1 / 35.3 (+1.8)
-     - 9.33 / 9.30 (1.004)
-     - 66.7 / 66.8 (-0.1)
-     - 80.4 / 69.7 (n.c.)
+     - 1295 / 1308 (0.990)
+     - 93.5 / 93.7 (-0.2)
+     - 35.7 / 33.9 (+1.8)
+     - 8.95 / 8.91 (1.004)
+     - 64.7 / 64.5 (+0.1)
+     - 84.6 / 76.0 (n.c.)
 
 .. note_table high_drive end
 

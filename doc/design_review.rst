@@ -475,3 +475,65 @@ on the design of this table, with the extracted bias and core.
        bias lines, whose loads are 500 pF to 2 nF and 15 pF. The function row runs on the
        flat extraction and reads the same 0.292 mV at ss_hot as the models configuration.
      - function, signoff/kutvane_macro.toml.
+
+Review of the power-down plan
+-----------------------------
+
+One reader outside the work read the plan's power-down revision, the specification and the
+landed netlists, with no simulation, and raised X1 to X5; X4 and X5 concern the area and are
+not in this table. The slow-edge case M1 came from a review of the drawn buffer. Figures are
+from ``signoff run signoff/kutvane.toml`` on the design of this table, with the extracted
+bias and core at the five corners, in both drive settings and with 10 ns and 1 us edges on en
+and high_drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered here by
+   * - X1
+     - tt, en at 0: xmpull's gate on vss keeps it on, so with start_gate held low its 0.1 to
+       0.35 uA flows into the clamp for the whole sleep, all of power_down_current's 100 nA.
+     - serious
+     - xmpull's gate moved to en_off, so it is off before xmoffs holds start_gate low. The
+       planted fault pull_up_on_vss puts it back on vss in the schematic and the drawn bias.
+     - power_down_current_tt (worst 18.1 nA) and power_down_current (worst 1068 nA at
+       ff_hot, high drive, 2 nF) in both settings; the planted fault, caught by power_down_current_tt.
+   * - X2
+     - en falls while the net holds 0.6 V: cbuf falls from about 0.2 V to vss as the mirror
+       stops, and with out high-impedance the net moves by 0.2 V x Cm / (Cm + CL), 75 mV at
+       100 pF, and again on the wake.
+     - serious
+     - A Miller switch, two 30 um halves in series between cbuf and Cm with their middle at vdd
+       while open, keeps Cm's charge. It is closed only while the core runs, and its 61 to
+       112 Ohm is in the design note's nodal model as a resistor in series with Cm. The wake parks v1 on
+       v2 until the bias has settled, so the switch closes between two nodes at one level
+       ("Design failures", the four wake attempts).
+     - sleep_edge (worst 1.39 mV at ff_hot, 100 pF, 1 us edges) and wake_held (worst 5.34 mV at
+       tt, high drive, 500 pF, 1 us edges) at the smallest and largest load of each setting; note_phase_margin.
+   * - X3
+     - ff_hot, en at 0: the off pairs' leakage drains a held net, about 0.3 mV per us at
+       500 pF by the plan's estimate, so a 20 us sleep could break wake_held.
+     - serious
+     - wake_held counts from the net's distance when en rises. Both pairs are off in sleep
+       whatever high_drive is, the Miller switch no longer drains Cm, and while the core waits
+       after a wake each switched source is taken to the far rail.
+     - wake_held, start_peak_held (worst 7.53 mV), and the drift figure of the datasheet
+       ("Power-down"): 26.5 nA out of a held net at ff_hot, which a 500 pF net holds to
+       1 mV for 18.8 us.
+   * - M1
+     - high_drive changed with 1 us edges through 1 kOhm, 500 pF through 25 Ohm: the net moved
+       by 4.7 mV at tt and 7.2 mV at ff_hot, against mode_change_deviation's 1 mV, because
+       the NMOS switch (gate on high_drive) and the PMOS switch (gate on an inverter) changed
+       state at different input levels, so one half of the second pair ran alone for a few
+       hundred ns.
+     - serious
+     - high_drive and run_on meet in a NAND, and two inverters drive both switches, so they
+       change within a gate delay of each other however slow the pin. en's edges pass an
+       inverter chain in each block.
+     - mode_change_deviation (worst 0.577 mV at ff_hot, 500 pF, 1 us edges) and mode_change_recovery, each
+       with 10 ns and 1 us edges.

@@ -606,11 +606,37 @@ Symptom
   leaving the core waiting with out high-impedance.
 Cause
   The timer's 36 nA source into a high-impedance node, and the sharp edges of short inverters
-  on a slow ramp. Changing any one device near the release moved the failure elsewhere.
+  on a slow ramp. Changing any one device near the release moved a failure to another run,
+  so each fix was judged on whole sweeps rather than on the failing deck alone.
 Fix
-  A tenfold timer source (0.36 uA) into four gate capacitors of 121 um2, the inverters on
-  ready, the NAND's pull-down pair and the park switch at 1 um length, and a weak run_on
-  driver, so that the release is drawn out over tens of ns.
+  A tenfold timer source (0.36 uA) into four gate capacitors of 121 um2 gave an operating
+  point at every corner. The inverters on ready, the NAND's pull-down pair and the park
+  switch went to 1 um length, run_on got a weak driver, and a gate capacitor of about 25 fF
+  went on each of ready_b and ready_ok, after which the crossings sweep (240 power-up runs)
+  and the power-up benches at the five corners ran without a stall. The start-up bench
+  still stalled in 3 of 50 runs at its tolerance of 1e-4 and runs at 1e-5, as the op bench
+  does. A step limit of 50 ns on every power-up bench also removed the stalls, but those
+  benches took 5,800 CPU-seconds with it against 3,600 without it (two runs of ``signoff
+  run signoff/kutvane.toml``, the times of their run folders summed), about 4 minutes of CI
+  on 8 cores, and it was dropped.
 Run
   ``signoff sim signoff/kutvane.toml sleep startup op follower supply model mode --schematic
-  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, and the failing decks rerun alone.
+  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``, ``signoff sim signoff/kutvane.toml
+  crossings --schematic --corner tt``, and the failing decks rerun alone.
+
+Supply rejection lower after power-down
+---------------------------------------
+Symptom
+  psrr_min fell from 55.15 dB (ss_hot) to 45.37 dB (ss_cold, 1.26 MHz) on the extracted bias
+  and core, and from 56.5 to 46.6 dB at ss_cold on the schematic. The row's 40 dB still holds.
+Cause
+  Partly traced. With the Miller switch's gates on a quiet 1.08 V source the schematic reads
+  49.4 dB: the gates sit at vdd through their driver, and their channel capacitance couples a
+  vdd ripple into the Miller path. Removing the v1 floor or the source switch of M14 moved the
+  figure by under 0.2 dB. The rest of the fall is not traced.
+Fix
+  None yet. The row is met, and the datasheet states the figure.
+Run
+  ``signoff sim signoff/kutvane.toml psrr --schematic --corner ss_cold`` on scratch copies of
+  the schematic with each change, and on the design before power-down; the CI run for the
+  extracted figure.

@@ -27,7 +27,7 @@ XCm8 cm_top cmo cap_cmim w=70.7u l=70.7u
 * halves in series, with their middle taken to vdd while open: the half on cm_top then sees its gate
 * 0.2 V under its source and does not drain Cm, where one switch with its gate at its source's level
 * leaked 56 nA out of cm_top, and so out of the net, at ff_hot. Each half is 30 um at the minimum
-* length, about 80 Ohm in all at ss_cold, 8 % of 1/gmb in the inner loop; each adds about 60 fF.
+* length, 61 Ohm in all at tt and 112 Ohm at ss_hot, about a tenth of 1/gmb in the inner loop.
 XMcm1 cm_top run_on cm_mid vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 XMcm2 cbuf run_on cm_mid vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 XMcmp cm_mid run_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the middle at vdd while open

@@ -37,6 +37,8 @@ prints; it is empty.
                                                                                                                              |
   high_drive --+-- XMSD (gate) ----- second pair: XM13X (8 M12 units, gate m12) and XM14X (8 M10 units, gate v1) ------------+
                +-- inverter -- drive_b -- XMSU (gate)      sources joined to vdd through XMSU and to vss through XMSD
+  en ----------+-- kutvane_bias: beta multiplier held off at 0
+               +-- kutvane_core: clamps on v1, v2 and m12 at 0, Miller switch between cbuf and Cm, wake timer
 ```
 
 | cell | file | ports |
@@ -53,99 +55,122 @@ through no more than 100 Ohm of wire from the out pin to that point in the base 
 no more than 25 Ohm in the high-drive setting. Every ac figure of the base setting holds to
 200 Ohm, where the phase margin into 500 pF is 55.11 degrees at ff_hot, so the limit leaves
 100 Ohm for the wire's spread and the vias at the load (`signoff sim signoff/kutvane.toml ac
---at rwire=200,205`, extracted bias and core; the datasheet, section "Wire from out to the
-load"). The buffer's vss, the ground of
+--at rwire=200,205`, extracted bias and core before power-down was added; the datasheet,
+section "Wire from out to the load"). The buffer's vss, the ground of
 the reference and the return of the net's decoupling must be one ground, with no
 current-carrying return between them. Cm returns into a node that follows vss, so a ripple
 between the buffer's vss and that ground reaches the net as a vdd ripple did before the
 current buffer moved (section "Supply rejection" below). cmo, the output-side plate of Cm, is
 tied to out inside kutvane; it is a core port only so the ac bench can break the inner loop.
+en is driven from logic on vdd like high_drive, or tied to vdd where the net never sleeps. A
+power-up with en at 1 runs the same wake as a rising en (section "Power-down" below).
 
 ## Results
 
-Run: `signoff run signoff/kutvane.toml`, with the bias and the core each extracted from its
+Run: `signoff run signoff/kutvane.toml` in the CI run of a clean clone of commit db376ef
+(`.ci/run`, section "Commands"), with the bias and the core each extracted from its
 layout (capacitance only) and joined by the top-level netlist spice/kutvane.spice, at the
 five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 105 C), ff_cold
 (1.32 V, -20 C) and ff_hot (1.32 V, 105 C). The base setting has 100 Ohm from out to the
 sensed load unless a row says 1 Ohm, and high drive 25 Ohm unless a row says 1 Ohm. Its
 verdict is SIGNOFF PASS: every row is met and the planted faults are caught. The last three
-rows come from the configurations of the bias alone and of the whole macro, each SIGNOFF
-PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives typical figures beside
-these, PSRR, load current, the largest wire and the comparison with the published design.
+rows come from the configurations of the bias alone and of the whole macro in the same CI
+run, each SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+typical figures beside these, PSRR, load current, the largest wire, the power-down rows at
+each corner and the comparison with the published design.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| dc_gain | >= 80 dB | 83.05 dB (88.44 at tt) | ss_hot, 100 pF | extracted bias and core | met |
-| ugf_slow | >= 300 kHz | 684.1 kHz | ss_cold, 500 pF | extracted bias and core | met |
-| phase_margin | >= 55 deg | 64.93 deg | ff_hot, 500 pF | extracted bias and core | met |
-| gain_margin | >= 10 dB | 37.68 dB | ff_cold, 100 pF | extracted bias and core | met |
+| dc_gain | >= 80 dB | 83.19 dB (88.57 at tt) | ss_hot, 100 pF | extracted bias and core | met |
+| ugf_slow | >= 300 kHz | 688.1 kHz | ss_cold, 500 pF | extracted bias and core | met |
+| phase_margin | >= 55 deg | 65.93 deg | ff_hot, 500 pF | extracted bias and core | met |
+| gain_margin | >= 10 dB | 36.56 dB | ff_cold, 100 pF | extracted bias and core | met |
 | stability_step | <= 1 % | 1.2e-05 % | ss_cold, 500 pF | extracted bias and core | met |
 | noise_100k | <= 40 nV/rtHz | 33.50 nV/rtHz (26.34 at tt) | ss_hot | extracted bias and core | met |
-| offset_sigma | <= 4 mV | 1.05 mV | tt, 30 samples | extracted bias and core | met |
-| settling | <= 6 us (stretch 4 us) | 1.22 us | ss_cold | extracted bias and core | met |
-| function_tt | <= 1 mV | 0.0860 mV | tt, ref 0.63 V | extracted bias and core | met |
-| function | <= 1 mV | 0.292 mV | ss_hot, ref 0.63 V | extracted bias and core | met |
-| startup | <= 50 us | 24.94 us | ss_hot, 10 us ramp | extracted bias and core | met |
+| offset_sigma | <= 4 mV | 0.95 mV | tt, 30 samples | extracted bias and core | met |
+| settling | <= 6 us (stretch 4 us) | 1.15 us | ss_cold | extracted bias and core | met |
+| function_tt | <= 1 mV | 0.0866 mV | tt, ref 0.63 V | extracted bias and core | met |
+| function | <= 1 mV | 0.296 mV | ss_hot, ref 0.63 V | extracted bias and core | met |
+| startup | <= 50 us | 31.11 us | ss_cold, 10 us ramp | extracted bias and core | met |
 | startup_off | <= 1 % | 3.7e-05 % | ff_hot, 10 us ramp | extracted bias and core | met |
-| supply_current | <= 400 uA | 241.3 uA | tt | extracted bias and core | met |
-| model_ugf | <= 15 % | 0.84 % | ss_hot | model against extracted bias and core | met |
-| output_noise_model (stretch) | <= 50 uVrms | 30.60 uVrms | ss_hot | model | met |
-| phase_margin_high_drive | >= 55 deg | 62.40 deg | ff_hot, 2 nF, 25 Ohm | extracted bias and core | met |
-| gain_margin_high_drive | >= 10 dB | 32.69 dB | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
-| function_high_drive | <= 1 mV | 0.291 mV | ss_hot, 2 nF, 25 Ohm, ref 0.63 V | extracted bias and core | met |
-| supply_current_high_drive | <= 400 uA | 366.4 uA | tt | extracted bias and core | met |
-| own_lu_b | <= 20 um | 7.74 um | drawn macro | drawn macro, own script | met |
-| own_wide_space | >= 0 um | 0.065 um | drawn macro, Metal3 in the bias | drawn macro, own script | met |
-| psrr_min (project) | >= 40 dB | 55.15 dB (57.92 at tt) | ss_hot | extracted bias and core | met |
-| inner_phase_margin (project) | >= 55 deg | 65.08 deg | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
-| inner_gain_margin (project) | >= 10 dB | 22.12 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
-| short_wire_phase_margin (project) | >= 55 deg | 80.91 deg | ff_hot, 500 pF, 1 Ohm | extracted bias and core | met |
-| short_wire_gain_margin (project) | >= 10 dB | 29.87 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| supply_current | <= 400 uA | 241.8 uA | tt | extracted bias and core | met |
+| model_ugf | <= 15 % | 0.82 % | ff_hot | model against extracted bias and core | met |
+| output_noise_model (stretch) | <= 50 uVrms | 30.41 uVrms | ss_hot | model | met |
+| phase_margin_high_drive | >= 55 deg | 63.35 deg | ff_hot, 2 nF, 25 Ohm | extracted bias and core | met |
+| gain_margin_high_drive | >= 10 dB | 31.48 dB | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| function_high_drive | <= 1 mV | 0.292 mV | ss_hot, 2 nF, 25 Ohm, ref 0.63 V | extracted bias and core | met |
+| supply_current_high_drive | <= 400 uA | 366.9 uA | tt | extracted bias and core | met |
+| own_lu_b | <= 20 um | 9.525 um | drawn macro | drawn macro, own script | met |
+| own_wide_space | >= 0 um | 0.070 um | drawn macro, Metal3 in the core | drawn macro, own script | met |
+| psrr_min (project) | >= 40 dB | 45.37 dB (45.64 at tt) | ss_cold | extracted bias and core | met |
+| inner_phase_margin (project) | >= 55 deg | 62.87 deg | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| inner_gain_margin (project) | >= 10 dB | 21.95 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_phase_margin (project) | >= 55 deg | 82.06 deg | ff_hot, 500 pF, 1 Ohm | extracted bias and core | met |
+| short_wire_gain_margin (project) | >= 10 dB | 28.72 dB | ff_cold, 100 pF, 1 Ohm | extracted bias and core | met |
 | short_wire_step (project) | <= 1 % | 1.3e-05 % | ss_cold, 500 pF, 1 Ohm | extracted bias and core | met |
-| short_wire_settling (project) | <= 6 us | 1.56 us | ss_cold, 1 Ohm | extracted bias and core | met |
-| supply_current_corners (project) | <= 400 uA | 379.3 uA | ff_hot | extracted bias and core | met |
-| v1_window (project) | 0.4 to 0.6 V | 0.441 to 0.553 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted bias and core | met |
-| saturation (project) | >= 50 mV | 54.70 mV | ss_hot, ref 0.55 V | extracted bias and core | met |
-| saturation_supply (project) | >= 50 mV | 54.70 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
-| saturation_crossings (project) | >= 50 mV | 51.85 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
-| dc_gain_crossings (project) | >= 80 dB | 81.60 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted bias and core | met |
-| op_error (project) | <= 1 mV | 0.297 mV | ss_hot, ref 0.65 V | extracted bias and core | met |
-| kick_error (project) | <= 36 uV | 4.38 uV | ss_cold | model | met |
-| kick_match (project) | <= 50 % | 3.08 % | ss_cold | model against extracted bias and core | met |
+| short_wire_settling (project) | <= 6 us | 1.61 us | ss_cold, 1 Ohm | extracted bias and core | met |
+| supply_current_corners (project) | <= 400 uA | 380.1 uA | ff_hot | extracted bias and core | met |
+| v1_window (project) | 0.4 to 0.6 V | 0.441 to 0.554 V | ff_cold, ref 0.65 V; ss_hot, ref 0.55 V | extracted bias and core | met |
+| saturation (project) | >= 50 mV | 54.72 mV | ss_hot, ref 0.55 V | extracted bias and core | met |
+| saturation_supply (project) | >= 50 mV | 54.72 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
+| saturation_crossings (project) | >= 50 mV | 51.98 mV | ss, bcs, 1.08 V, 105 C, ref 0.55 V, on XM6B (of forty crossings) | extracted bias and core | met |
+| dc_gain_crossings (project) | >= 80 dB | 81.75 dB | ss, bcs, 1.08 V, 105 C (of forty crossings) | extracted bias and core | met |
+| op_error (project) | <= 1 mV | 0.301 mV | ss_hot, ref 0.65 V | extracted bias and core | met |
+| kick_error (project) | <= 36 uV | 6.06 uV | ss_cold | model | met |
+| kick_match (project) | <= 50 % | 3.73 % | ss_hot | model against extracted bias and core | met |
+| model_wake (project) | <= 20 % | 0.030 % | ss_hot | model against extracted bias and core | met |
 | note_stable (project) | 0 poles | 0 | every corner | design note | met |
 | note_buffer_ratio (project) | >= 2 | 2.65 | ff_cold | operating point of the extracted bias and core | met |
-| note_ugf (project) | 0.9 to 1.1 | 0.9916 | ss_cold | design note against extracted bias and core | met |
-| note_phase_margin (project) | -5 to 5 deg | 0.10 deg | ff_cold | design note against extracted bias and core | met |
-| inner_phase_margin_high_drive (project) | >= 55 deg | 64.20 deg | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
-| inner_gain_margin_high_drive (project) | >= 10 dB | 34.00 dB | ss_cold, 500 pF, 1 Ohm | extracted bias and core | met |
-| stability_step_high_drive (project) | <= 1 % | 1.4e-05 % | ss_cold, 2 nF, 1 Ohm | extracted bias and core | met |
-| settling_high_drive (project) | <= 6 us | 1.51 us | ss_hot, 2 nF, 25 Ohm | extracted bias and core | met |
-| startup_high_drive (project) | <= 50 us | 24.91 us | ss_hot, 2 nF, 10 us ramp | extracted bias and core | met |
+| note_ugf (project) | 0.9 to 1.1 | 0.9911 | ss_cold | design note against extracted bias and core | met |
+| note_phase_margin (project) | -5 to 5 deg | 0.05 deg | ff_cold | design note against extracted bias and core | met |
+| inner_phase_margin_high_drive (project) | >= 55 deg | 62.15 deg | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| inner_gain_margin_high_drive (project) | >= 10 dB | 32.01 dB | ff_cold, 500 pF, 1 Ohm | extracted bias and core | met |
+| stability_step_high_drive (project) | <= 1 % | 1.2e-05 % | ss_cold, 2 nF, 25 Ohm | extracted bias and core | met |
+| settling_high_drive (project) | <= 6 us | 1.32 us | ss_cold, 2 nF, 25 Ohm | extracted bias and core | met |
+| startup_high_drive (project) | <= 50 us | 32.06 us | ss_cold, 2 nF, 10 us ramp | extracted bias and core | met |
 | startup_off_high_drive (project) | <= 1 % | 3.7e-05 % | ff_hot, 2 nF, 10 us ramp | extracted bias and core | met |
-| saturation_high_drive (project) | >= 50 mV | 54.70 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
-| saturation_crossings_high_drive (project) | >= 50 mV | 51.64 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
-| dc_gain_crossings_high_drive (project) | >= 80 dB | 81.76 dB | of forty crossings, 2 nF, 25 Ohm | extracted bias and core | met |
-| mode_change_deviation (project) | <= 1 mV | 0.73 mV | ff_hot, 500 pF | extracted bias and core | met |
-| mode_change_recovery (project) | <= 6 us | 0.11 us | ss_hot, 500 pF | extracted bias and core | met |
+| saturation_high_drive (project) | >= 50 mV | 54.72 mV | ss_hot, 1.08 V, ref 0.55 V | extracted bias and core | met |
+| saturation_crossings_high_drive (project) | >= 50 mV | 51.73 mV | ff, wcs, 1.08 V, 105 C, ref 0.65 V, on XM5A (of forty crossings) | extracted bias and core | met |
+| dc_gain_crossings_high_drive (project) | >= 80 dB | 81.81 dB | ss, bcs, 1.08 V, 105 C, 2 nF, 25 Ohm (of forty crossings) | extracted bias and core | met |
+| mode_change_deviation (project) | <= 1 mV | 0.58 mV | ff_hot, 500 pF, 1 us edge | extracted bias and core | met |
+| mode_change_recovery (project) | <= 6 us | 0.49 us | ff_hot, 500 pF, 1 us edge | extracted bias and core | met |
 | model_ugf_high_drive (project) | <= 15 % | 1.15 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
-| kick_error_high_drive (project) | <= 36 uV | 1.14 uV | tt, 2 nF, 25 Ohm | model | met |
-| kick_match_high_drive (project) | <= 50 % | 3.49 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
+| kick_error_high_drive (project) | <= 36 uV | 1.14 uV | ss_cold, 2 nF, 25 Ohm | model | met |
+| kick_match_high_drive (project) | <= 50 % | 3.71 % | ss_cold, 2 nF, 25 Ohm | model against extracted bias and core | met |
+| model_wake_high_drive (project) | <= 20 % | 0.039 % | ss_hot, 2 nF, 25 Ohm | model against extracted bias and core | met |
 | note_stable_high_drive (project) | 0 poles | 0 | every corner | design note | met |
-| note_ugf_high_drive (project) | 0.9 to 1.1 | 0.9918 | ss_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
-| note_phase_margin_high_drive (project) | -5 to 5 deg | 0.12 deg | ff_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
+| note_ugf_high_drive (project) | 0.9 to 1.1 | 0.9911 | ss_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
+| note_phase_margin_high_drive (project) | -5 to 5 deg | 0.07 deg | ff_cold, 2 nF, 25 Ohm | design note against extracted bias and core | met |
 | note_output_gm_high_drive (project) | 2.7 to 3.3 | 2.90 | ss_hot | operating point of the extracted bias and core | met |
-| bias_startup | <= 50 us | 46.24 us | ss_cold, 10 us ramp | extracted bias, schematic core | met |
+| power_down_current (project) | <= 2 uA | 1.06 uA (18.1 nA at tt) | ff_hot, 500 pF, 10 ns edge | extracted bias and core | met |
+| power_down_current_tt (project) | <= 100 nA | 18.1 nA | tt, 500 pF, 10 ns edge | extracted bias and core | met |
+| wake_time (project) | <= 50 us | 35.31 us | ss_cold, 500 pF, 1 us edge | extracted bias and core | met |
+| sleep_edge (project) | <= 5 mV | 1.39 mV | ff_hot, 100 pF, 1 us edge | extracted bias and core | met |
+| wake_held (project) | <= 10 mV | 5.31 mV | tt, 100 pF, 1 us edge | extracted bias and core | met |
+| start_peak_wake (project) | <= 30 mV | 13.33 mV | ff_hot, 500 pF, 10 ns edge | extracted bias and core | met |
+| start_peak_held (project) | <= 30 mV | 7.53 mV | ff_hot, 100 pF, 1 us edge | extracted bias and core | met |
+| power_down_current_high_drive (project) | <= 2 uA | 1.07 uA | ff_hot, 2 nF, 25 Ohm, 10 ns edge | extracted bias and core | met |
+| power_down_current_tt_high_drive (project) | <= 100 nA | 18.1 nA | tt, 2 nF, 25 Ohm, 10 ns edge | extracted bias and core | met |
+| wake_time_high_drive (project) | <= 50 us | 36.25 us | ss_cold, 2 nF, 25 Ohm, 1 us edge | extracted bias and core | met |
+| sleep_edge_high_drive (project) | <= 5 mV | 0.237 mV | ss_hot, 500 pF, 25 Ohm, 1 us edge | extracted bias and core | met |
+| wake_held_high_drive (project) | <= 10 mV | 5.34 mV | tt, 500 pF, 25 Ohm, 1 us edge | extracted bias and core | met |
+| start_peak_wake_high_drive (project) | <= 30 mV | 13.78 mV | ff_hot, 2 nF, 25 Ohm, 10 ns edge | extracted bias and core | met |
+| start_peak_held_high_drive (project) | <= 30 mV | 5.97 mV | ff_hot, 500 pF, 25 Ohm, 1 us edge | extracted bias and core | met |
+| start_peak (project) | <= 30 mV | 12.29 mV | ff_hot, 500 pF, 10 us ramp | extracted bias and core | met |
+| start_peak_high_drive (project) | <= 30 mV | 12.95 mV | ff_hot, 2 nF, 25 Ohm, 10 us ramp | extracted bias and core | met |
+| bias_startup | <= 50 us | 47.24 us | ss_cold, 10 us ramp | extracted bias, schematic core | met |
 | bias_startup_off | <= 1 % | 3.7e-05 % | ff_hot, 10 us ramp | extracted bias, schematic core | met |
-| function (macro) | <= 1 mV | 0.292 mV | ss_hot, ref 0.63 V | flat extraction of the whole macro | met |
+| function (macro) | <= 1 mV | 0.296 mV | ss_hot, ref 0.63 V | flat extraction of the whole macro | met |
 
-The 300-sample offset run, `make offset300` (outside CI, about 20 minutes on 8 cores beside
-other runs), gave a sigma of 1.15 mV at tt on the extracted core with the schematic bias, on
-the design before the second pair was drawn; it was not rerun for the present design. The
-30-sample sigma reads 1.05 mV on the extracted bias and core, 1.08 mV with the schematic
-bias and 1.21 mV before the second pair. The offset deck's time step does not move it
-(1.08 mV with the earlier 20 ns step, `signoff sim signoff/kutvane.toml offset --samples 30`
-on a copy), so the changes come with the added and drawn devices, which take mismatch draws
-of their own under the same fixed seeds.
+The 300-sample offset run, `make offset300` (`signoff sim signoff/kutvane.toml offset --corner tt
+--samples 300`, outside CI, 6 min 20 s on 8 cores), gave a sigma of 1.06 mV at tt on the
+extracted bias and core of this design, from -3.24 to 4.09 mV. Before the second pair was drawn
+it gave 1.15 mV on the extracted core with the schematic bias. The 30-sample sigma reads 0.95 mV
+in the CI run. Before power-down was added it read 1.05 mV on the extracted bias and core,
+1.08 mV with the schematic bias, and 1.21 mV before the second pair. The offset deck's time
+step did not move it (1.08 mV with the earlier 20 ns step, `signoff sim signoff/kutvane.toml
+offset --samples 30` on a copy), so those changes came with the added and drawn devices, which
+take mismatch draws of their own under the same fixed seeds.
 
 ## Quick start
 
@@ -165,9 +190,18 @@ that CI runs.
 The clients are ADCs on a processor's core rail, whose ripple is largest between 10 kHz and
 a few MHz. The current buffer of the compensation is therefore the output-side NMOS cascode
 XM5A, and Cm returns into its source (cbuf), which sits at vbnc less a Vgs and follows vss.
-A ripple on vdd drives no current through Cm, and the least rejection from 10 Hz to 100 MHz
-is 55.15 dB (ss_hot, at 158 kHz) against the project's 40 dB row. On the source of the
-PMOS cascode, where Cm returned before, the node followed vdd, every ripple drove
+A ripple on vdd drives no current through Cm at cbuf, and the least rejection from 10 Hz to
+100 MHz is 45.37 dB (ss_cold, at 1.26 MHz) against the project's 40 dB row. Before
+power-down was added it was 55.15 dB (ss_hot, at 158 kHz). The least now lies near the UGF,
+at 1.1 to 1.8 MHz at every corner. On the schematic at ss_cold the least rejection is 46.6 dB, against 56.5 dB on the design
+before power-down. With the Miller switch's gates on a quiet 1.08 V source it reads 49.4 dB, so
+the switch, whose gates sit at vdd through their driver, costs about 3 dB. Removing the v1
+floor or the source switch of M14 moves it by under 0.2 dB, and the rest has not been traced
+(`signoff sim signoff/kutvane.toml psrr --schematic --corner ss_cold` on scratch copies of
+the schematic).
+
+On the source of the PMOS cascode, where Cm returned before, the
+node followed vdd, every ripple drove
 j w Cm dVdd into v1, and the rejection equalled the loop gain: 18.6 dB at 100 kHz and about
 1 dB near the UGF ("Design failures", section "Supply rejection lost through the
 current-buffer node"). The loop's polarity is the same either way, because a current pushed
@@ -175,21 +209,23 @@ into the source of XM5A takes as much less from v1 as one pushed into the PMOS c
 source gave to it.
 
 The move puts that path on vss. A ripple on the buffer's vss alone, with vdd, the reference
-and the load on a quiet ground, is rejected by 17.2 to 22.8 dB at 100 kHz and by 0.61 to
-0.77 dB at its least near 1.1 to 1.8 MHz. No row holds it, and the buffer relies on the
+and the load on a quiet ground, is rejected by 17.2 to 22.7 dB at 100 kHz and by 0.68 to
+0.86 dB at its least near 1.3 to 1.8 MHz. No row holds it, and the buffer relies on the
 condition of use above.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vdd, 100 kHz | 58.0 dB | 56.6 dB | 55.2 dB | 61.2 dB | 57.9 dB |
-| vdd, least (row psrr_min) | 57.9 dB | 56.6 dB | 55.1 dB | 60.9 dB | 57.6 dB |
-| vss, 100 kHz | 20.0 dB | 17.2 dB | 17.4 dB | 22.8 dB | 22.2 dB |
-| vss, least | 0.69 dB | 0.61 dB | 0.62 dB | 0.77 dB | 0.68 dB |
+| vdd, 100 kHz | 57.5 dB | 55.3 dB | 54.6 dB | 62.1 dB | 58.9 dB |
+| vdd, least (row psrr_min) | 45.6 dB | 45.4 dB | 47.5 dB | 51.6 dB | 55.0 dB |
+| vss, 100 kHz | 19.9 dB | 17.2 dB | 17.4 dB | 22.7 dB | 22.2 dB |
+| vss, least | 0.76 dB | 0.68 dB | 0.74 dB | 0.86 dB | 0.80 dB |
 
-Figures from `signoff run signoff/kutvane.toml` (bench psrr, extracted bias and core, unity
-gain into 500 pF through 100 Ohm). The plot, vdd solid and vss dashed
-at the five corners, is from `signoff sim signoff/kutvane.toml psrr --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot` (`make plots`); ss_hot is the worst corner for vdd.
+Figures from `signoff run signoff/kutvane.toml` in the CI run of "Results" (bench psrr,
+extracted bias and core, unity gain into 500 pF through 100 Ohm). The plot, vdd solid and vss
+dashed at the five corners, is from `signoff sim signoff/kutvane.toml psrr --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` (`make plots`) on the design before power-down was added,
+where ss_hot was the worst corner for vdd and the least rejection lay between 126 and
+355 kHz. It has not been redrawn.
 
 ![supply rejection](doc/psrr.png)
 
@@ -253,23 +289,52 @@ setting and ss_hot in high drive; not a row.)
 
 The off pair's gates stay on m12 and v1, so they load the base setting's inner loop. At its
 worst (ff_cold, 100 pF, 1 Ohm, extracted bias and core) the base inner loop reads
-65.08 degrees and 22.12 dB with the pair drawn. On the extracted core with the schematic bias
-it read 65.11 degrees and 22.08 dB, against 68.27 degrees and 24.06 dB before the pair was
-drawn (the same ac bench, `signoff run signoff/kutvane.toml`, before and after). In high
-drive the idle current is 366.4 uA at tt against the specification's 400 uA, and 575.3 uA
-at ff_hot (`signoff sim signoff/kutvane.toml supply --at high_drive=1`); the specification
-sets the current at typical only. The datasheet gives both settings at every corner.
+62.87 degrees and 21.95 dB in the run of "Results", and read 65.08 degrees and 22.12 dB
+before power-down was added. On the extracted core with the schematic bias it read
+65.11 degrees and 22.08 dB with the pair drawn, against 68.27 degrees and 24.06 dB before
+the pair was drawn (the same ac bench, `signoff run signoff/kutvane.toml`, before and after).
+In high drive the idle current is 366.9 uA at tt against the specification's 400 uA (run of
+"Results"), and it was 575.3 uA at ff_hot on the design before power-down (`signoff sim
+signoff/kutvane.toml supply --at high_drive=1`). The specification sets the current at
+typical only. The datasheet gives both settings at every corner.
 
-Changing high_drive while the buffer holds 0.6 V moves the sensed net by 0.73 mV at most
-(ff_hot, 500 pF, 25 Ohm), mostly the switches' charge in the first 10 to 150 ns, and the net
-is back within 0.1 % of the reference after 0.11 us at most (benches/mode.sp, rows
-mode_change_deviation and mode_change_recovery).
+Changing high_drive while the buffer holds 0.6 V, with 10 ns or 1 us edges, moves the
+sensed net by 0.58 mV at most (ff_hot, 500 pF, 25 Ohm, 1 us edge), and the net is back within
+0.1 % of the reference 0.49 us after the change at most, in the same case (benches/mode.sp,
+rows mode_change_deviation and mode_change_recovery, run of "Results").
 
 ![open loop into 2 nF](doc/bode_high_drive.png)
 
 The open loop in high drive into 2 nF through 25 Ohm at tt and ff_hot, from `signoff sim
 signoff/kutvane_core.toml ac --corner tt,ff_hot --at high_drive=1 --at cload=2n --at
-rwire=25` on the extracted core (`make plots`).
+rwire=25` on the extracted core (`make plots`), drawn on the design before power-down was
+added.
+
+## Power-down
+
+With en at 0 the bias holds its beta multiplier off, the core clamps v1 and v2 to vss and m12
+to vdd, both output pairs are off whatever high_drive is, and out is high-impedance. The
+Miller switch, two halves in series (XMcm1 and XMcm2) between cbuf and Cm, opens, so Cm keeps
+its charge while cbuf falls and the net keeps its level through a short sleep.
+
+When en rises the bias restarts as at power-up, and a timer charged by a current that follows
+the bias holds the core off for 18 to 35 us. Meanwhile XMpark joins v1 to v2, which puts both
+at their running levels, M14 is held off by its source switch, and each switched source of
+the pairs is taken to the far rail so that the off devices do not leak the held net away. The
+output pair then starts balanced and the Miller switch closes between two nodes at one level.
+A net far below the reference is slewed up as at power-up, and a floor on v1 (XMfloor) keeps
+the loop from winding up. The floor removed the overshoot of about 80 mV that a power-up had
+before ("Design failures", section "Power-up overshoot of the net"). Why the earlier forms of
+the wake failed is in the sections of "Design failures" that follow that one.
+
+The sleep bench (benches/sleep.sp) runs 170 us: en rises at 60 us with the net at 0 V, falls
+at 105 us while the buffer holds the reference, and rises again at 125 us, with 10 ns and 1 us
+edges through 1 kOhm at both loads of each setting. Its figures are the rows power_down_current
+(every corner) and power_down_current_tt, wake_time, sleep_edge, wake_held, start_peak_wake and
+start_peak_held, each also in high drive. start_peak holds the net's height above the reference
+after a power-up (bench startup), and model_wake holds the model's wake against the
+transistors'. The datasheet gives the rows at each corner, the current into a held net and the
+level at which en switches, in its section "Power-down".
 
 ## Layout
 
@@ -278,14 +343,17 @@ rwire=25` on the extracted core (`make plots`).
 The macro is drawn by three klayout.db scripts, one a cell, with the kit's PCells and no
 router or generator library. `make gds` runs all three and writes build/gds/kutvane_core.gds,
 build/gds/kutvane_bias.gds, build/gds/kutvane.gds and the LEF abstract build/lef/kutvane.lef;
-`make layout-png` draws the picture above (core left, bias right).
+`make layout-png` draws the picture above (core left, bias right). The picture shows the
+macro before the power-down devices were drawn and has not been redrawn.
 
 - layout/kutvane_core.py draws the core. The input pair is ABBA over BAAB with dummies at
   the row ends, the fold sources, cascodes and mirror devices are interdigitated with end
   dummies, and the eight Cm plates sit in two rows of four with their bottom plates on one
-  Metal5 sheet (cmo). Their top plates are joined on TopMetal2 and come down onto the
-  Metal4 trunk of cbuf. The second output pair shares its rows with its switches, and each
-  switched source node stays on one Metal2 wire inside its row.
+  Metal5 sheet (cmo). Their top plates are joined on TopMetal2 as cm_top, which the two
+  halves of the Miller switch (XMcm1 and XMcm2) join to the Metal4 trunk of cbuf. The second
+  output pair shares its rows with its switches, and each switched source node stays on one
+  Metal2 wire inside its row. The clamps, the floor on v1, the wake timer with its inverters
+  and the en buffer are drawn in the core's rows.
 - layout/kutvane_bias.py draws the bias with the core script's row, band and trunk
   classes. xmref sits in the middle of the four xmwide fingers, two on each side, with a
   dummy at each end, and the three PMOS units are interdigitated as A B C C B A between two
@@ -293,22 +361,24 @@ build/gds/kutvane_bias.gds, build/gds/kutvane.gds and the LEF abstract build/lef
   into a ring of taps. The seven resistors are rppd serpentines of PCell pieces in series,
   so LVS and extraction read the schematic's l. The four filter capacitors stay cap_cmim, two
   70.7 um plates a line, with the bottom plates of vbn and vbnc on a vss sheet and those of
-  vbp and vbpc on a vdd sheet. The four lines leave on Metal4 at the cell's left edge.
+  vbp and vbpc on a vdd sheet. The devices that hold the beta multiplier off and the en
+  buffer sit in the bands, and the start-up pull-up xmpull is gated by en_off. The four lines
+  leave, and en enters, on Metal4 at the cell's left edge.
 - layout/kutvane.py places the bias 10 um right of the core with their bottoms level, and
   only joins them with straight wires. It finds every joint by the cells' labels and the
   metal under them, and the macro's DRC and LVS judge the joins. The core's Metal4 trunks of
-  the four bias lines run into the gap, jog on Metal3 and enter the bias's pins on Metal4.
-  A Metal2 vdd spine in the gap joins both cells' vdd spines and runs to the top edge. The
+  the four bias lines and of en run into the gap, jog on Metal3 and enter the bias's pins on
+  Metal4. A Metal2 vdd spine in the gap joins both cells' vdd spines and runs to the top edge. The
   core's vss spine continues down to a Metal2 strip along the bottom edge, which joins the
   bias's. A Metal5 column at the left edge ties the Miller sheet (cmo) to out. The trunks of
-  ref, sense, out and high_drive run on to the left edge, where their ends are the pins.
+  ref, sense, out, high_drive and en run on to the left edge, where their ends are the pins.
 
 MOS capacitors would be six to eight times denser than cap_cmim on every bias line, but
 their gate current through the 400 kOhm filter would move each line by more than the 1 mV
 the plan allows at ff_hot: 1.7 mV on vbn, 2.7 mV on vbp, 15.6 mV on vbnc and 20.6 mV on vbpc
 for 15 pF sized at the line's own voltage (`signoff sim signoff/kutvane_bias.toml moscap
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, benches/moscap.sp, extracted bias). The plates
-therefore stay MIM. The core's own gates on vbp (XM3A, XM3B and XM9) already move it by
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, benches/moscap.sp, extracted bias before
+power-down was added). The plates therefore stay MIM. The core's own gates on vbp (XM3A, XM3B and XM9) already move it by
 3.6 mV at ff_hot in the same bench; every row includes that, because the kit's models carry
 the gate current.
 
@@ -322,27 +392,29 @@ The macro's pins, from its LEF:
 | sense | input | Metal4 | left, 0.4 um wide |
 | out | output | Metal4 | left, 1 um wide for 2 mA |
 | high_drive | input | Metal4 | left, 0.4 um wide |
+| en | input | Metal4 | left, 0.4 um wide |
 
 The rest of the metal, Metal1 to TopMetal2, is obstruction over the whole macro, cut away
 only around the pins.
 
-Four configurations judge the drawn design, each SIGNOFF PASS:
+Four configurations judge the drawn design, each SIGNOFF PASS in the CI run of "Results",
+which also gives the areas:
 
 | configuration | kind | holds | area |
 |---|---|---|---|
 | signoff/kutvane.toml | models | every row of the buffer, on the extracted bias and core joined by spice/kutvane.spice, so the ac bench can still break the inner loop at the core's cmo port | |
-| signoff/kutvane_core.toml | analog | DRC, LVS and extraction of the core, and phase_margin on it with the schematic bias | 86,221 um2 (298.53 by 288.82 um) |
-| signoff/kutvane_bias.toml | analog | DRC, LVS and extraction of the bias, and its start-up rows on it with the schematic core as its load | 90,858 um2 (292.60 by 310.52 um) |
-| signoff/kutvane_macro.toml | analog | DRC, LVS and the LEF check of the whole macro, and the function row on its flat extraction | 188,880 um2 (602.45 by 313.52 um) |
+| signoff/kutvane_core.toml | analog | DRC, LVS and extraction of the core, and phase_margin on it with the schematic bias | 90,992 um2 (298.53 by 304.80 um) |
+| signoff/kutvane_bias.toml | analog | DRC, LVS and extraction of the bias, and its start-up rows on it with the schematic core as its load | 90,882 um2 (292.60 by 310.60 um) |
+| signoff/kutvane_macro.toml | analog | DRC, LVS and the LEF check of the whole macro, and the function row on its flat extraction | 188,928 um2 (602.45 by 313.60 um) |
 
 The kit's deck checks LU.b and the wide-metal spacing more weakly than the specification
 states them: it flags an N+ area only where the whole polygon misses the sized tie, and it
 passed a 0.21 um notch inside one Metal1 polygon. layout/rules.py therefore measures both
 rules on the drawn GDS as stated, and the rules bench (benches/rules.py, which builds the
 core, the bias and the macro itself) prints the figures for rows own_lu_b and
-own_wide_space over the whole macro. The farthest N+ lies 7.74 um from a tie, and the
-smallest space beside a wide line is 0.305 um of Metal3 in the bias against 0.24 um
-(`signoff run signoff/kutvane.toml`, bench rules).
+own_wide_space over the whole macro. The farthest N+ lies 9.525 um from a tie, in the core,
+and the smallest space beside a wide line is 0.310 um of Metal3 in the core against 0.24 um
+(`signoff run signoff/kutvane.toml`, bench rules, in the run of "Results").
 
 ## Planted faults
 
@@ -356,19 +428,21 @@ smallest space beside a wide line is 0.305 um of Metal3 in the bias against 0.24
 | the PMOS source switch XMSU gated by high_drive instead of its complement drive_b, in schematic and layout, so the push half of the second pair is off in high drive | tests/faults/push_switch_gate.patch | row phase_margin_high_drive, signoff/kutvane.toml |
 | the vbpc filter plates of the bias drawn over the vss sheet instead of the vdd sheet, a wrong rail in the bias script's device table | tests/faults/filter_plate_rail.patch | LVS, signoff/kutvane_bias.toml |
 | ref and sense taken from the core's inn and inp, the inputs exchanged in the macro script's port table | tests/faults/inputs_exchanged.patch | LVS, signoff/kutvane_macro.toml |
+| the start-up pull-up xmpull of the bias gated by vss, as before power-down was added, instead of en_off, in schematic and layout, so in sleep it pours its current into the start_gate clamp | tests/faults/pull_up_on_vss.patch | row power_down_current_tt, signoff/kutvane.toml |
 
-On the present design the faults check of `signoff run signoff/kutvane.toml` reads
--58.5 mV of saturation margin at ss_hot with the long replica, 102.8 uV of kick error at
-ff_hot with one push unit (two of the five corners over 36 uV), 29.58 um of tie reach with
-the tie left out, 0.77 dB of least supply rejection at ss_cold with Cm on the PMOS
-cascode (every corner under 1.03 dB), and 49.98 degrees of phase margin at ff_hot into 2 nF
-through 25 Ohm with the push switch on the wrong gate (two of twenty cases under 55
-degrees). The turned-over capacitor, the plate on the wrong rail and the exchanged inputs
+In the CI run of "Results" the faults check of `signoff run signoff/kutvane.toml` reads
+-58.48 mV of saturation margin at ss_hot with the long replica, 99.69 uV of kick error at
+ff_hot with one push unit (three of the five corners over 36 uV), 33.12 um of tie reach with
+the tie left out, 8.06 dB of least supply rejection at ff_hot with Cm on the PMOS cascode
+(all five corners under 40 dB), 50.61 degrees of phase margin at ff_hot into 2 nF through
+25 Ohm with the push switch on the wrong gate (two of twenty cases under 55 degrees), and
+209.7 nA of power-down current at tt with the pull-up gated by vss (all four cases over
+100 nA). The turned-over capacitor, the plate on the wrong rail and the exchanged inputs
 fail LVS in the configurations of the core, the bias and the macro. Patched copies with Cm
-on the PMOS cascode, and with the push switch on high_drive, pass DRC and LVS (`signoff run
-signoff/kutvane_core.toml --only drc,lvs` on each copy), so only their rows see those slips.
-The plate on the wrong rail still filters its line and passes DRC, and the exchanged inputs
-leave every net of the macro in one piece, so only LVS sees either of them.
+on the PMOS cascode, and with the push switch on high_drive, passed DRC and LVS on the design
+before power-down (`signoff run signoff/kutvane_core.toml --only drc,lvs` on each copy), so
+only their rows see those slips. The plate on the wrong rail still filters its line and
+passes DRC, and the exchanged inputs leave every net of the macro in one piece, so only LVS sees either of them.
 
 ## Verilog-A model
 
@@ -426,25 +500,30 @@ damped pole at v1").
   the compiled model, the pending list, and `signoff run` of the four configurations whole,
   signoff/kutvane.toml, kutvane_core.toml, kutvane_bias.toml and kutvane_macro.toml.
 
-`.ci/run` installs what is needed and runs `make check`. In a clean clone with an empty HOME
-and the shared lock beside it, on 8 cores, it took 18 min 32 s: the tests, the nodal model, the
-GDS and the compiled model in about 40 s, signoff/kutvane.toml in about 17 min (spec 809 s
-over both drive settings, the five planted faults 194 s; verdict SIGNOFF PASS), and the
-configurations of the core, the bias and the macro in about 2 min together (each SIGNOFF
-PASS). CI is held under 20 minutes on 8 cores. The spec group took 540 s with the schematic
-bias; every simulation now carries the extracted bias, and the settle bench at three corners
-took 70 s against 48 s on a scratch copy of the configuration without the bias's layout
-(`signoff sim settle --corner tt,ss_cold,ss_hot`). Running the four configurations at once
-took 1078 s against 1077 s one after the other in an earlier clean run, so they run one after
-the other.
+`.ci/run` installs what is needed and runs `make check`. In a clean clone of commit db376ef,
+with the shared lock beside it, on 8 cores, it took 26 min 46 s: the tools, the tests, the
+nodal model, the GDS and the compiled model in about 32 s, signoff/kutvane.toml in about
+25 min (spec 1256 s over both drive settings, the six planted faults 239 s, verdict "SIGNOFF
+PASS kutvane"), and the configurations of the core, the bias and the macro in about 78 s
+together (verdicts "SIGNOFF PASS kutvane_core", "SIGNOFF PASS kutvane_bias" and "SIGNOFF
+PASS kutvane_macro"). CI is held under 30 minutes on 8 cores. Before power-down was added
+the same run took 18 min 32 s, with a spec group of 809 s and five faults in 194 s. With the
+schematic bias the spec group took 540 s. Every simulation now carries the extracted bias,
+and the settle bench at three corners took 70 s against 48 s on a scratch copy of the
+configuration without the bias's layout (`signoff sim settle --corner tt,ss_cold,ss_hot`).
+Running the four configurations at once took 1078 s against 1077 s one after the other in an
+earlier clean run, so they run one after the other.
 
 The print step of a transient also bounds ngspice's largest time step, so the decks that only
-settle to DC (op, follower, offset, supply, start-up) print at 200 ns, the mode deck at 20 ns
-and the model bench's transistor transient at 10 ns. Against the finer steps used before
-(20 or 50 ns, 5 ns and 2 ns), each rerun once on a copy of its deck at one corner, the
-start-up time moved by 0.11 us (ss_cold, 10 us ramp), the output error, idle current and
-saturation margin by less than 0.01 %, the mode deviation by 0.05 uV and kick_match by
-0.003 points, while the spec group of the whole run took 540 s instead of 1351 s.
+settle to DC (op, follower, offset, supply, start-up) print at 200 ns, and so do the mode
+deck, the sleep deck, which runs 170 us, and the model bench's wake. The model bench's
+transistor transient prints at 10 ns. When the DC decks moved to 200 ns from 20 or 50 ns,
+and that transient to 10 ns from 2 ns, each was rerun once on a copy at one corner, on the
+design before power-down: the start-up time moved by 0.11 us (ss_cold, 10 us ramp), the
+output error, idle current and saturation margin by less than 0.01 %, and kick_match by 0.003
+points. The mode deck and the model bench's wake printed at 20 ns before, and the sleep deck
+took steps of 50 ns at most. At 200 ns they give the same figures to 0.03 mV in a third of the
+time.
 
 ## Layout of the repository
 
@@ -460,8 +539,8 @@ saturation margin by less than 0.01 %, the mode deviation by 0.05 uV and kick_ma
   GDS.
 - design/: the design note and its nodal model.
 - signoff/: the four configurations, the locked limits (equal copies) and the pending list.
-- tests/: tests of the fit, the note, the nodal model, the measurements (supply rejection
-  and start-up among them), the crossings
+- tests/: tests of the fit, the note, the nodal model, the measurements (supply rejection,
+  start-up and sleep among them), the crossings
   header swap and the rule script; tests/cases holds the inputs they read and tests/faults
   the planted faults. One case is a listed miss (an expected failure that does not fail
   CI): as first stated, a 60 um N+ strip with a tie at each end was to read under 20 um, but
