@@ -506,7 +506,10 @@ nodal model, the GDS and the compiled model in about 32 s, signoff/kutvane.toml 
 25 min (spec 1256 s over both drive settings, the six planted faults 239 s, verdict "SIGNOFF
 PASS kutvane"), and the configurations of the core, the bias and the macro in about 78 s
 together (verdicts "SIGNOFF PASS kutvane_core", "SIGNOFF PASS kutvane_bias" and "SIGNOFF
-PASS kutvane_macro"). CI is held under 30 minutes on 8 cores. Before power-down was added
+PASS kutvane_macro"). A second clean clone, of commit 7dbdb2a, which differs only in its
+documents and one schematic comment, took 28 min 25 s (spec 1339 s, faults 255 s), with the same
+four verdicts. CI is held under 30 minutes on 8 cores, with less than 2 minutes to spare in the
+slower run. Before power-down was added
 the same run took 18 min 32 s, with a spec group of 809 s and five faults in 194 s. With the
 schematic bias the spec group took 540 s. Every simulation now carries the extracted bias,
 and the settle bench at three corners took 70 s against 48 s on a scratch copy of the
