@@ -320,6 +320,15 @@ def enable_edges(time, enable, expected):
     return [at for at, _ in found]
 
 
+def leaves_vss(time, enable, edge):
+    """The last time before edge at which en is still at vss, within 1 % of its swing: an idle window
+    ending there holds none of the current that en's inverters draw on the edge."""
+    quiet = time[(time < edge) & (enable < 0.01 * enable.max())]
+    if not quiet.size:
+        raise MeasureError("en is never at vss before its rise")
+    return float(quiet[-1])
+
+
 def bench_sleep(folder, band=1e-3, idle_window=10e-6, before=1e-6, edge_window=2e-6):
     """Power-down current late in the first sleep, wake from 0 V, the sleep edge while holding the
     reference, and the wake from the held net."""
@@ -327,14 +336,11 @@ def bench_sleep(folder, band=1e-3, idle_window=10e-6, before=1e-6, edge_window=2
     time = column(table, "time").real
     load = column(table, "v(load)").real
     ref = column(table, "v(ref)").real
-    wake, sleep, rewake = enable_edges(time, column(table, "v(enable)").real, SLEEP_EDGES)
-    current = -column(table, "i(vdd)").real
     enable = column(table, "v(enable)").real
-    # the sleep's idle window ends where en's rise leaves vss, before its inverters draw any current
-    quiet = time[(time < wake) & (enable < 0.01 * enable.max())]
-    if not quiet.size:
-        raise MeasureError("en is never at vss before its first rise")
-    idle = mean_between(time, current, quiet[-1] - idle_window, quiet[-1])
+    wake, sleep, rewake = enable_edges(time, enable, SLEEP_EDGES)
+    current = -column(table, "i(vdd)").real
+    quiet = leaves_vss(time, enable, wake)
+    idle = mean_between(time, current, quiet - idle_window, quiet)
     start = load[np.searchsorted(time, wake)] - ref[np.searchsorted(time, wake)]
     if abs(start) < 0.5 * ref.mean():
         raise MeasureError(f"the net is {start * 1e3:.3g} mV from the reference when en rises, not near 0 V")
@@ -375,7 +381,7 @@ def bench_hold(folder, window=10e-6, held_load=500e-12, band=1e-3):
     if not found or found[0][1] != "fall" or found[-1][1] != "fall" or found[-1][0] - found[0][0] > 1e-6:
         raise MeasureError(f"the core's first inverter does not switch once as en rises ({len(found)} crossings)")
     threshold = float(np.interp(found[0][0], time, enable))
-    leaves = float(time[np.argmax(enable > 0.01 * enable.max())])  # en leaves vss
+    leaves = leaves_vss(time, enable, found[0][0])
     current = mean_between(time, column(table, "i(vhold)").real, leaves - window, leaves)
     if current == 0:
         raise MeasureError("no current into the held net")

@@ -285,10 +285,10 @@ def wake(folder):
     start = float(np.interp(rise, time, load))
     if abs(start) > START_BAND:
         raise BenchError(f"{folder.name}: the net is at {start * 1e3:.3g} mV when en rises, not at 0 V")
-    quiet = time[(time < rise) & (enable < 0.01 * enable.max())]
-    if not quiet.size or quiet[-1] - IDLE_WINDOW < SUPPLY_RAMP:
+    quiet = measure.leaves_vss(time, enable, rise)
+    if quiet - IDLE_WINDOW < SUPPLY_RAMP:
         raise BenchError(f"{folder.name}: en leaves vss before the supply has settled")
-    idle = measure.mean_between(time, -supply, quiet[-1] - IDLE_WINDOW, quiet[-1])
+    idle = measure.mean_between(time, -supply, quiet - IDLE_WINDOW, quiet)
     awake = measure.ready_time(time, load - ref, rise, WAKE_BAND)
     return awake, idle
 
