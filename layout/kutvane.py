@@ -274,8 +274,9 @@ class Macro:
 
 def lef(gds, path):
     """Writes the LEF abstract of the top cell in gds: each pin from the top cell's pin shapes and the label in it, and
-    on each metal an obstruction over the metal's extent, less each pin and its space, but over any other metal
-    there."""
+    on every metal an obstruction over the whole outline, less each pin and its space, but over any other metal
+    there. The outline, not the metal's extent: where a metal is drawn only in part of the macro, a router must
+    still keep its wires off the analog nets below."""
     if not os.path.isfile(gds):
         raise MacroError(f"no GDS at {gds}")
     layout = db.Layout()
@@ -326,11 +327,9 @@ def lef(gds, path):
     lines.append("  OBS")
     for name in METALS:
         metal = region(*LAYER[name]).merged()
-        if metal.is_empty():
-            continue
         own = db.Region([shape for port in pins.values() for metal_name, shape in port if metal_name == name])
         keep_out = own.sized(int(round(LEF_SPACE[name] / layout.dbu)))
-        cover = (db.Region(metal.bbox()) - keep_out) + ((metal & keep_out) - own)
+        cover = (db.Region(box) - keep_out) + ((metal & keep_out) - own)
         rects = cover.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
         lines.append(f"    LAYER {LEF_LAYER[name]} ;")
         for polygon in sorted(rects.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):

@@ -182,6 +182,7 @@ def test_two_top_cells_without_the_macro_fail(tmp_path):
 # macro that the rules bench measures, and writes its LEF abstract.
 MACRO = ROOT / "layout" / "kutvane.py"
 MOCK_BIAS = json.loads((ROOT / "tests" / "cases" / "macro_bias.json").read_text())["cells"]
+LEF_SPACE = {"Metal2": 0.21, "Metal4": 0.21}  # the kit's tech LEF spacing on the pins' metals, as in layout/kutvane.py
 PORTS = {"vdd": "Metal2", "vss": "Metal2", "ref": "Metal4", "sense": "Metal4", "out": "Metal4", "high_drive": "Metal4",
          "en": "Metal4"}
 
@@ -267,7 +268,27 @@ def test_macro_brings_every_port_to_its_edge(tmp_path, core_gds):
     out, vss, vdd = found["pins"]["out"][0], found["pins"]["vss"][0], found["pins"]["vdd"][0]
     assert out[4] - out[2] == pytest.approx(1.0) and vss[4] - vss[2] == pytest.approx(2.0) and vdd[3] - vdd[1] == pytest.approx(2.0)
     assert set(found["obs"]) == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"}
+    for layer, rects in found["obs"].items():
+        # every metal is obstructed over the whole outline, less only the pins on it and their space
+        assert (min(r[0] for r in rects), min(r[1] for r in rects)) == (0, 0), layer
+        assert (max(r[2] for r in rects), max(r[3] for r in rects)) == (pytest.approx(width), pytest.approx(height)), layer
+        pins = [shape[1:] for shapes in found["pins"].values() for shape in shapes if shape[0] == layer]
+        kept = sum(clipped_area(grown(pin, LEF_SPACE[layer]), width, height) for pin in pins)
+        area = sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in rects)
+        assert width * height - kept - 1e-3 <= area <= width * height + 1e-3, layer
+        for x1, y1, x2, y2 in rects:
+            assert not any(x1 < px2 and px1 < x2 and y1 < py2 and py1 < y2 for px1, py1, px2, py2 in pins), layer
     assert figures(gds)["lu_b_max_um"] < 20  # the rules script measures the placed macro
+
+
+def grown(rect, by):
+    x1, y1, x2, y2 = rect
+    return x1 - by, y1 - by, x2 + by, y2 + by
+
+
+def clipped_area(rect, width, height):
+    x1, y1, x2, y2 = max(rect[0], 0), max(rect[1], 0), min(rect[2], width), min(rect[3], height)
+    return max(x2 - x1, 0) * max(y2 - y1, 0)
 
 
 def test_missing_bias_pin_fails(tmp_path, core_gds):
