@@ -44,7 +44,8 @@ Pins
 ----
 
 The pins are on the macro's edges, each on one metal of the LEF abstract (build/lef/kutvane.lef,
-from ``make gds``). The rest of Metal1 to TopMetal2 is obstruction over the whole macro.
+from ``make gds``). Every metal, Metal1 to TopMetal2, is obstruction over the whole outline of
+the macro, less each pin and its spacing.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +64,8 @@ from ``make gds``). The rest of Metal1 to TopMetal2 is obstruction over the whol
    * - vss
      - supply
      - Metal2
-     - bottom edge, a 2 um strip under both cells
+     - bottom edge, a 2 um strip under the core, on to the bias's vss spine (x = 1.35 to
+       314.85 um)
      - ground
    * - ref
      - input
@@ -977,10 +979,14 @@ Load current
 The load bench draws a slowly ramped DC current from the shared net, up to 600 uA, then
 pushes one into it, up to 1 mA, and reports the largest current for which the net stays
 within 1 mV of its unloaded level. The base setting runs into 500 pF through 100 Ohm
-(``signoff sim signoff/kutvane.toml load``), and high drive into 2 nF through 25 Ohm (the
-same with ``--at high_drive=1 --at cload=2n --at rwire=25``), both on the design before the
-bias was drawn (extracted core with the schematic bias). No row uses the load bench, so the
-whole run does not run it, and these runs have not been repeated.
+(``signoff sim signoff/kutvane.toml load --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``), and
+high drive into 2 nF through 25 Ohm (the same with ``--at high_drive=1 --at cload=2n --at
+rwire=25``), both on the extracted bias and core of commit 0d76d22, whose circuit is that of
+"Results". No row uses the load bench, so CI does not run it. In high drive at ff_cold and
+ff_hot the net stays within 1 mV to the end of one ramp, and there the bench's post script
+stops without figures; the other figure of each of those two corners was read from the same
+records with the script's own function (largest_current in benches/datasheet.py). The ramps
+were not lengthened to find the limits marked "over".
 
 .. list-table::
    :header-rows: 1
@@ -993,39 +999,39 @@ whole run does not run it, and these runs have not been repeated.
      - ff_cold
      - ff_hot
    * - drawn from the net, base setting
-     - 262 uA
-     - 181 uA
-     - 192 uA
-     - 299 uA
-     - 287 uA
+     - 176 uA
+     - 117 uA
+     - 160 uA
+     - 195 uA
+     - 265 uA
    * - pushed into the net, base setting
-     - 310 uA
-     - 281 uA
-     - 143 uA
-     - 545 uA
-     - 280 uA
+     - 298 uA
+     - 268 uA
+     - 139 uA
+     - 520 uA
+     - 270 uA
    * - drawn from the net, high drive
-     - over 600 uA
-     - 525 uA
-     - 556 uA
-     - over 600 uA
+     - 511 uA
+     - 339 uA
+     - 460 uA
+     - 569 uA
      - over 600 uA
    * - pushed into the net, high drive
-     - 909 uA
-     - 818 uA
-     - 421 uA
+     - 897 uA
+     - 805 uA
+     - 417 uA
      - over 1 mA
-     - 822 uA
+     - 809 uA
 
-In the base setting the net holds a DC client load of 140 uA either way at every corner.
-Drawn current ends abruptly where the push device M13 runs out of drive (at ss_cold the net
-falls by 0.48 V at 200 uA). Pushed current moves the net gradually through the closed-loop
-output resistance, about 3.3 Ohm at tt (the slope of a straight line fitted over the first
-180 uA). In high
-drive the net holds 420 uA either way. Where the net stays within 1 mV up to the end of a
-ramp, the bench's post script stops without figures, so the high-drive figures at tt,
-ff_cold and ff_hot were read from the same records with the script's own function. The
-ramps were not lengthened to find the limits marked "over".
+Every row of this datasheet holds with no DC client current, and none was run with one. Drawn current ends where the
+floor on v1 (XMfloor) stops v1 from falling further, so the loop can no longer turn up the
+push device M13: past that point the net drops fast, at ss_cold by 70 mV at 140 uA drawn in
+the base setting and by 102 mV at 420 uA in high drive (read from the same records). Without
+XMfloor, in a scratch copy of the schematic, the drawn limit at ss_cold is 181 uA against
+118 uA with it (``signoff sim signoff/kutvane.toml load --corner ss_cold --schematic`` on
+both copies). Pushed current moves the net gradually through the closed-loop output
+resistance, 3.45 Ohm at tt in the base setting (the slope of a straight line fitted over the
+first 180 uA of the same records).
 
 Noise
 -----

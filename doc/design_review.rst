@@ -537,3 +537,9 @@ and high_drive.
        inverter chain in each block.
      - mode_change_deviation (worst 0.577 mV at ff_hot, 500 pF, 1 us edges) and mode_change_recovery, each
        with 10 ns and 1 us edges.
+   * - L1
+     - A drawn DC current pulls v1 onto its floor (XMfloor): at ss_cold the schematic leaves
+       1 mV at 118 uA, 181 uA without it.
+     - minor, stated
+     - None; no DC client load is specified.
+     - ``signoff sim`` load, no row (datasheet, "Load current").

@@ -369,9 +369,10 @@ macro before the power-down devices were drawn and has not been redrawn.
   metal under them, and the macro's DRC and LVS judge the joins. The core's Metal4 trunks of
   the four bias lines and of en run into the gap, jog on Metal3 and enter the bias's pins on
   Metal4. A Metal2 vdd spine in the gap joins both cells' vdd spines and runs to the top edge. The
-  core's vss spine continues down to a Metal2 strip along the bottom edge, which joins the
-  bias's. A Metal5 column at the left edge ties the Miller sheet (cmo) to out. The trunks of
-  ref, sense, out, high_drive and en run on to the left edge, where their ends are the pins.
+  core's vss spine continues down to a Metal2 strip along the bottom edge, which runs under
+  the core and the gap to the bias's vss spine. A Metal5 column at the left edge ties the
+  Miller sheet (cmo) to out. The trunks of ref, sense, out, high_drive and en run on to the
+  left edge, where their ends are the pins.
 
 MOS capacitors would be six to eight times denser than cap_cmim on every bias line, but
 their gate current through the 400 kOhm filter would move each line by more than the 1 mV
@@ -387,15 +388,17 @@ The macro's pins, from its LEF:
 | pin | direction | LEF layer | place on the edge |
 |---|---|---|---|
 | vdd | inout, power | Metal2 | top, 2 um wide |
-| vss | inout, ground | Metal2 | bottom, a 2 um strip under both cells |
+| vss | inout, ground | Metal2 | bottom, a 2 um strip under the core, on to the bias's vss spine (x = 1.35 to 314.85 um) |
 | ref | input | Metal4 | left, 0.4 um wide |
 | sense | input | Metal4 | left, 0.4 um wide |
 | out | output | Metal4 | left, 1 um wide for 2 mA |
 | high_drive | input | Metal4 | left, 0.4 um wide |
 | en | input | Metal4 | left, 0.4 um wide |
 
-The rest of the metal, Metal1 to TopMetal2, is obstruction over the whole macro, cut away
-only around the pins.
+Every metal, Metal1 to TopMetal2, is obstruction over the whole outline of the macro, cut
+away only around the pins by the kit's spacing. The macro configuration's LEF check passed on
+this LEF (`signoff run signoff/kutvane_macro.toml` on commit 8215890, verdict "SIGNOFF PASS
+kutvane_macro").
 
 Four configurations judge the drawn design, each SIGNOFF PASS in the CI run of "Results",
 which also gives the areas:
