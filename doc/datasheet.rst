@@ -1023,13 +1023,13 @@ were not lengthened to find the limits marked "over".
      - over 1 mA
      - 809 uA
 
-Every row of this datasheet holds with no DC client current, and none was run with one. Drawn current ends where the
-floor on v1 (XMfloor) stops v1 from falling further, so the loop can no longer turn up the
-push device M13: past that point the net drops fast, at ss_cold by 70 mV at 140 uA drawn in
-the base setting and by 102 mV at 420 uA in high drive (read from the same records). Without
-XMfloor, in a scratch copy of the schematic, the drawn limit at ss_cold is 181 uA against
-118 uA with it (``signoff sim signoff/kutvane.toml load --corner ss_cold --schematic`` on
-both copies). Pushed current moves the net gradually through the closed-loop output
+Every row of this datasheet holds with no DC client current, and none was run with one.
+Drawn current is limited by the floor on v1 (XMfloor), which holds v1 up as a drawn load
+pulls it down: without XMfloor, in a scratch copy of the schematic, the drawn limit at
+ss_cold is 181 uA against 118 uA with it (``signoff sim signoff/kutvane.toml load --corner
+ss_cold --schematic`` on both copies). Past the limit the net drops fast, at ss_cold by
+70 mV at 140 uA drawn in the base setting and by 102 mV at 420 uA in high drive (read from
+the records of the table's runs). Pushed current moves the net gradually through the closed-loop output
 resistance, 3.45 Ohm at tt in the base setting (the slope of a straight line fitted over the
 first 180 uA of the same records).
 

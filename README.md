@@ -514,10 +514,11 @@ documents and one schematic comment, took 28 min 25 s (spec 1339 s, faults 255 s
 four verdicts. CI aims at 30 minutes on 8 cores, and those two runs held it, with less than 2
 minutes to spare in the slower. A clean clone of commit 363409c, whose circuit and decks are
 those of db376ef (one helper of the post scripts, the documents and the LEF writer differ),
-took 44 min 14 s (spec 2080 s, faults 396 s, the other three configurations about 180 s),
-with the same four verdicts; each group took about 1.5 times as long as in the first run,
-and the cause was not traced. Before power-down was added the same run took 18 min 32 s, with a spec group of 809 s and five faults in 194 s. With the
-schematic bias the spec group took 540 s. Every simulation now carries the extracted bias,
+took 44 min 14 s (spec 2080 s, faults 396 s, the steps of the other three configurations about 180 s in all),
+with the same four verdicts: the spec and fault groups took 1.66 times as long as in the
+first run and the other three configurations 2.3 times, and the cause was not traced.
+Before power-down was added the same run took 18 min 32 s, with a spec group of 809 s and
+five faults in 194 s. With the schematic bias the spec group took 540 s. Every simulation now carries the extracted bias,
 and the settle bench at three corners took 70 s against 48 s on a scratch copy of the
 configuration without the bias's layout (`signoff sim settle --corner tt,ss_cold,ss_hot`).
 Running the four configurations at once took 1078 s against 1077 s one after the other in an
