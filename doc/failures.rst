@@ -640,3 +640,37 @@ Run
   ``signoff sim signoff/kutvane.toml psrr --schematic --corner ss_cold`` on scratch copies of
   the schematic with each change, and on the design before power-down; the CI run for the
   extracted figure.
+
+Drawn load current cut by the v1 floor
+--------------------------------------
+Symptom
+  The load bench's largest drawn current fell from 181 to 117 uA at ss_cold and from 262 to
+  176 uA at tt in the base setting, against the design before power-down. 140 uA drawn at
+  ss_cold lowers the net by 70 mV.
+Cause
+  The floor on v1 (XMfloor), added with power-down, holds v1 up as a drawn load pulls it
+  down. Without XMfloor the schematic reads 181 uA at ss_cold again, against 118 uA with it.
+Fix
+  None: the specification sets no DC client load. The datasheet gives the limits and states
+  that every row holds with no DC client current.
+Run
+  ``signoff sim signoff/kutvane.toml load --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the
+  extracted bias and core, and ``--corner ss_cold,tt --schematic`` with and without XMfloor
+  on scratch copies.
+
+LEF obstruction short of the macro's outline
+--------------------------------------------
+Symptom
+  On Metal1 to Metal4 the LEF's obstruction ended about 150 um short of the macro's right
+  edge (x = 441.83 um on Metal1 of 602.45 um), leaving the right part of the bias open to
+  routing, and TopMetal1 and TopMetal2 stopped short of the edges. The macro's LEF check
+  passed, since nothing drawn lay outside the obstruction.
+Cause
+  The LEF writer obstructed each metal over the box of that metal's own shapes.
+Fix
+  Every metal is obstructed over the macro's whole outline, less the pins and their spacing.
+  The macro test holds the coverage, and failed on the earlier writer.
+Run
+  ``make gds`` and a reading of build/lef/kutvane.lef before and after;
+  ``python3 -m pytest tests/test_rules.py -k macro_brings`` on both writers;
+  ``signoff run signoff/kutvane_macro.toml`` on commit 8215890.
